@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# measure.py: edges, frequency, phase error and lock criterion
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The waveform or log cannot give the figure asked for."""
+
+
+# ---------------------------------------------------------------- waveforms
+
+def read_wrdata(path, columns):
+    """Time and one array per signal from an ngspice wrdata file.
+
+    wrdata writes a time column before every signal, so a file of k signals has
+    2k columns, and every time column must be the same.
+    """
+    try:
+        with open(path) as stream:
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    if any(len(row) != 2 * columns for row in rows):
+        raise MeasureError(f"{path}: every row must have {2 * columns} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = table[:, 0]
+    if np.any(table[:, 0::2] != time[:, None]):
+        raise MeasureError(f"{path}: the time columns differ")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, [table[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs two or more points and one value for each time")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, start=None, stop=None, least=3):
+    """Mean frequency of the edges that lie between start and stop."""
+    edges = np.asarray(edges, float)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < least:
+        raise MeasureError(f"{edges.size} edges in the window, {least} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ---------------------------------------------------------------- loop
+
+def phase_errors(reference, feedback):
+    """Feedback edge minus the nearest reference edge, for each reference edge.
+
+    Positive means the divider output lags the reference. A reference edge with no
+    feedback edge within half a reference period gives nan.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("phase error needs two reference edges and one feedback edge")
+    period = np.median(np.diff(reference))
+    position = np.searchsorted(feedback, reference)
+    errors = np.full(reference.size, np.nan)
+    for k, (edge, at) in enumerate(zip(reference, position)):
+        near = [feedback[j] - edge for j in (at - 1, at) if 0 <= j < feedback.size]
+        best = min(near, key=abs) if near else math.inf
+        if abs(best) < period / 2:
+            errors[k] = best
+    return errors
+
+
+def counts_agree(reference, feedback, start, cycles, windows):
+    """Whether each of the last windows of reference cycles holds as many feedback edges."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    reference = reference[reference >= start]
+    if reference.size < cycles * windows + 1:
+        return False
+    for window in range(windows):
+        first = reference[-1 - (window + 1) * cycles]
+        last = reference[-1 - window * cycles]
+        if np.count_nonzero((feedback > first) & (feedback <= last)) != cycles:
+            return False
+    return True
+
+
+def lock_verdict(reference, feedback, release, bound, offset_bound, cycles=16, windows=2):
+    """Lock figures of a closed-loop run released at time release.
+
+    The loop is locked when the divider and reference counts agree over the last
+    windows of cycles, every phase error of the last window lies within bound of the
+    final error (that window's mean), and the final error is within offset_bound. The settle time counts from release to the first reference edge
+    after which every error stays within bound of the final error.
+    """
+    reference = np.asarray(reference, float)
+    after = reference >= release
+    errors = phase_errors(reference, feedback)[after]
+    times = reference[after]
+    tail = cycles * windows
+    if errors.size < tail or np.any(np.isnan(errors[-tail:])):
+        return {"locked": 0, "final_ps": math.nan, "settle_ns": math.nan}
+    final = float(np.mean(errors[-cycles:]))
+    inside = np.abs(errors - final) <= bound
+    outside = np.nonzero(~inside | np.isnan(errors))[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    settled = first <= errors.size - cycles
+    agree = counts_agree(reference, feedback, release, cycles, windows)
+    locked = int(bool(settled and agree and abs(final) <= offset_bound))
+    settle = (times[first] - release) if first < times.size else math.nan
+    return {"locked": locked, "final_ps": final * 1e12, "settle_ns": settle * 1e9}

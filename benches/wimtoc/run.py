@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# run.py: ngspice decks of the command benches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open|no such command|Undefined parameter|singular matrix", re.M)
+
+
+class Corner:
+    """The corner that the sign-off tool sets in the environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"the bench runs under signoff, which sets SIGNOFF_*: {error}") from None
+
+
+def deck(corner, title, body, levels=("spice/vco.spice",)):
+    """Text of a deck on the corner's models and the bench's cells."""
+    lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / level}"' for level in levels]
+    return "\n".join(lines + [body.strip(), ".end", ""])
+
+
+def ngspice(corner, name, text, stop=None):
+    """Run one deck in the corner's folder; returns (log text, CPU seconds).
+
+    An aborted transient can still exit 0, so the log is read for errors and, for a
+    transient, for the last time point.
+    """
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if done.returncode != 0 or FATAL.search(log):
+        found = FATAL.search(log)
+        raise MeasureError(f"ngspice failed on {name}: {found[0] if found else 'exit ' + str(done.returncode)}; see {corner.folder / name}.log")
+    if stop is not None:
+        ends = [float(value) for value in re.findall(r"^ENDTIME\s*=\s*(\S+)", log, re.M)]
+        if not ends or ends[-1] < stop * 0.999:
+            raise MeasureError(f"{name} stopped before {stop:g} s; see {corner.folder / name}.log")
+    return log, seconds
