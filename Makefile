@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist test signoff pending loop-n16 out-buf vco-gain clean
+.PHONY: all netlist test loop-n16 loop-from-vc swap plots out-buf vco-gain clean
 
 all: netlist
 	signoff sim $(CONFIG) loop --corner tt
@@ -27,6 +27,35 @@ $(NETLISTS)/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/devices/*.sym) 
 	    --rcfile xschemrc -o $(abspath $(NETLISTS)) $*.sch > $(abspath $(NETLISTS))/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(NETLISTS)/$*.log; exit 1; }
 	@! grep -q '^\*\*\.subckt $* *$$' $@ || { echo "$* has no ports"; exit 1; }
+
+# ---------------------------------------------------------------- tests and sign-off
+JOBS ?= $(shell nproc)
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee $(BUILD)/signoff.log; status=$$?; \
+	echo "---- signoff/pending"; grep -v '^#' signoff/pending | grep -v '^$$'; \
+	last=$$(tail -n 1 $(BUILD)/signoff.log); \
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "sign-off ended: $$last"; exit 1 ;; esac
+
+# ---------------------------------------------------------------- recorded runs outside CI
+loop-n16: netlist
+	signoff sim $(CONFIG) loop_n16 --corner tt | tee $(BUILD)/loop_n16.log
+
+loop-from-vc: netlist
+	signoff sim $(CONFIG) loop_from_vc --corner tt | tee $(BUILD)/loop_from_vc.log
+
+swap: netlist
+	signoff sim $(CONFIG) swap --corner tt | tee $(BUILD)/swap.log
+
+plots:
+	$(PYTHON) doc/plots.py
+
+out-buf: netlist
+	signoff sim $(CONFIG) out_buf --corner tt,ss,ff | tee $(BUILD)/out_buf.log
+
+vco-gain: netlist
+	signoff sim $(CONFIG) vco_gain --corner tt,ss,ff | tee $(BUILD)/vco_gain.log
 
 clean:
 	rm -rf $(BUILD)

@@ -12,7 +12,7 @@ vsrca srca 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rsrca srca ina 1k
 cpina ina  0   20f
 xbufa ina clka vdda 0 ref_buf
-cpfda clka 0 2f
+xpfda clka 0 up_a upb_a dn_a dnb_a vdd 0 pfd
 xffa  0 vdd clka 0 qa DFFHQNx1_ASAP7_75t_L
 
 * ---------------------------------------------------------------- 200 ps edges
@@ -20,26 +20,32 @@ vsrcb srcb 0 pulse(0 {vdd} 1n 200p 200p 1.8n 4n)
 rsrcb srcb inb 1k
 cpinb inb  0   20f
 xbufb inb clkb vdd 0 ref_buf
-cpfdb clkb 0 2f
+xpfdb clkb 0 up_b upb_b dn_b dnb_b vdd 0 pfd
 xffb  0 vdd clkb 0 qb DFFHQNx1_ASAP7_75t_L
 
-* ---------------------------------------------------------------- threshold sweep
-vramp inh 0 0
+* ---------------------------------------------------------------- threshold ramp
+* Thresholds are read at the Schmitt node to leave out the buffer delay. Regeneration starts slowly near
+* each threshold, so the ramp reads about 10 mV more hysteresis than a converged DC sweep (tt).
+vramp inh 0 pwl(0 0 20n {vdd} 40n 0)
 xbufh inh clkh vdd 0 ref_buf
-cpfdh clkh 0 2f
+xpfdh clkh 0 up_h upb_h dn_h dnb_h vdd 0 pfd
 
 .control
-tran 1p 13n 0 1p
+* Start from zero with uic, because the operating point of the PFD loads does not converge at tt 0 C.
+tran 1p 13n 0 1p uic
 let half = v(mid)[0]
 let supply = v(vdd)[0]
-set halfv = $&half
-set topv = $&supply
-meas tran tr_a  trig v(ina) val=$&half rise=2 targ v(clka) val=$&half rise=2
-meas tran tf_a  trig v(ina) val=$&half fall=2 targ v(clka) val=$&half fall=2
-meas tran hi_a  trig v(clka) val=$&half rise=2 targ v(clka) val=$&half fall=2
-meas tran tr_b  trig v(inb) val=$&half rise=2 targ v(clkb) val=$&half rise=2
-meas tran hi_b  trig v(clkb) val=$&half rise=2 targ v(clkb) val=$&half fall=2
-meas tran slew_a trig v(clka) val=0.14 rise=2 targ v(clka) val=0.56 rise=2
+let low20 = 0.2 * supply
+let high80 = 0.8 * supply
+set h = $&half
+set l20 = $&low20
+set h80 = $&high80
+meas tran tr_a  trig v(ina) val=$h td=4.5n rise=1 targ v(clka) val=$h td=4.5n rise=1
+meas tran tf_a  trig v(ina) val=$h td=4.5n fall=1 targ v(clka) val=$h td=4.5n fall=1
+meas tran hi_a  trig v(clka) val=$h td=4.5n rise=1 targ v(clka) val=$h td=4.5n fall=1
+meas tran tr_b  trig v(inb) val=$h td=4.5n rise=1 targ v(clkb) val=$h td=4.5n rise=1
+meas tran hi_b  trig v(clkb) val=$h td=4.5n rise=1 targ v(clkb) val=$h td=4.5n fall=1
+meas tran slew_a trig v(clka) val=$l20 td=4.5n rise=1 targ v(clka) val=$h80 td=4.5n rise=1
 meas tran iavg_a avg i(vdda) from=5n to=13n
 let ref_buf_delay_ps      = tr_a * 1e12
 let ref_buf_delay_fall_ps = tf_a * 1e12
@@ -51,15 +57,12 @@ let ref_buf_power_uw      = -iavg_a * supply * 1e6
 print ref_buf_delay_ps ref_buf_delay_fall_ps ref_buf_duty_pct
 print ref_buf_delay_slow_ps ref_buf_duty_slow_pct ref_buf_rise_ps ref_buf_power_uw
 
-* Sweep up and then down, each from its own end, so the latch keeps its state along the sweep.
-dc vramp 0 $topv 0.5m
-meas dc vth_rise when v(clkh)=$halfv rise=1
-set vthr = $&vth_rise
-dc vramp $topv 0 -0.5m
-meas dc vth_fall when v(clkh)=$halfv fall=1
-let ref_buf_vth_rise_mv = $vthr * 1e3
+tran 1p 40n 0 1p uic
+meas tran vth_rise find v(inh) when v(xbufh.trig_b)=$h td=1n fall=1
+meas tran vth_fall find v(inh) when v(xbufh.trig_b)=$h td=21n rise=1
+let ref_buf_vth_rise_mv = vth_rise * 1e3
 let ref_buf_vth_fall_mv = vth_fall * 1e3
-let ref_buf_hyst_mv     = ($vthr - vth_fall) * 1e3
+let ref_buf_hyst_mv     = (vth_rise - vth_fall) * 1e3
 print ref_buf_vth_rise_mv ref_buf_vth_fall_mv ref_buf_hyst_mv
 .endc
 

@@ -55,7 +55,13 @@ def test_wrdata_reads_two_signals():
     assert second == pytest.approx([0.7, 0.35, 0.0])
 
 
-@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_empty.txt", "wrdata_short_row.txt", "missing.txt"])
+def test_wrdata_keeps_the_last_value_of_a_repeated_time():
+    time, (first, _) = read_wrdata(CASES / "wrdata_repeated.txt", 2)
+    assert time == pytest.approx([0.0, 1e-12, 2e-12])
+    assert first == pytest.approx([0.0, 0.5, 0.7])
+
+
+@pytest.mark.parametrize("name", ["wrdata_backwards.txt", "wrdata_garbled.txt", "wrdata_empty.txt", "wrdata_short_row.txt", "missing.txt"])
 def test_bad_wrdata_fails(name):
     with pytest.raises(MeasureError):
         read_wrdata(CASES / name, 2)
@@ -87,27 +93,50 @@ def decaying_loop(error0, tau, cycles=75, offset=0.0):
     return reference, reference + offset + error0 * np.exp(-reference / tau)
 
 
-def test_settled_loop_is_locked_with_its_settle_time():
-    reference, feedback = decaying_loop(100e-12, 40e-9)
-    verdict = lock_verdict(reference, feedback, 0.0, 2e-12, 20e-12)
+def test_loop_inside_the_window_is_locked_with_its_settle_time():
+    reference, feedback = decaying_loop(400e-12, 60e-9)
+    verdict = lock_verdict(reference, feedback, 0.0, 50e-12)
     assert verdict["locked"] == 1
-    # 100 ps decaying with 40 ns is within 2 ps of its end after 40 ns ln(50) = 156 ns, at the next edge
-    assert verdict["settle_ns"] == pytest.approx(160, abs=4.1)
-    assert verdict["final_ps"] == pytest.approx(np.mean(100 * np.exp(-reference[-16:] / 40e-9)), rel=1e-6)
+    # 400 ps decaying with 60 ns enters 50 ps after 60 ns ln(8) = 124.8 ns, at the next edge
+    assert verdict["settle_ns"] == pytest.approx(128, abs=0.1)
+    assert verdict["final_ps"] == pytest.approx(np.mean(400 * np.exp(-reference[-16:] / 60e-9)), rel=1e-6)
+
+
+def test_negative_errors_count_the_same():
+    reference, feedback = decaying_loop(-400e-12, 60e-9)
+    verdict = lock_verdict(reference, feedback, 0.0, 50e-12)
+    assert verdict["locked"] == 1 and verdict["settle_ns"] == pytest.approx(128, abs=0.1)
+    assert verdict["final_ps"] < 0
 
 
 def test_slow_loop_is_not_locked():
-    reference, feedback = decaying_loop(100e-12, 120e-9)
-    assert lock_verdict(reference, feedback, 0.0, 2e-12, 20e-12)["locked"] == 0
+    reference, feedback = decaying_loop(400e-12, 200e-9)
+    verdict = lock_verdict(reference, feedback, 0.0, 50e-12)
+    assert verdict["locked"] == 0 and np.isnan(verdict["settle_ns"])
 
 
-def test_large_static_offset_is_not_locked():
-    reference, feedback = decaying_loop(100e-12, 20e-9, offset=-40e-12)
-    verdict = lock_verdict(reference, feedback, 0.0, 2e-12, 20e-12)
-    assert verdict["locked"] == 0 and verdict["final_ps"] == pytest.approx(-40, abs=0.1)
+def test_static_offset_outside_the_window_is_not_locked():
+    reference, feedback = decaying_loop(100e-12, 20e-9, offset=-60e-12)
+    verdict = lock_verdict(reference, feedback, 0.0, 50e-12)
+    assert verdict["locked"] == 0 and verdict["final_ps"] == pytest.approx(-60, abs=0.1)
+
+
+def test_settle_time_counts_from_release():
+    reference, feedback = decaying_loop(400e-12, 60e-9)
+    feedback[:10] = reference[:10] + 1e-9
+    verdict = lock_verdict(reference, feedback, reference[10], 50e-12)
+    assert verdict["settle_ns"] == pytest.approx(128 - 40, abs=0.1)
+
+
+def test_fine_settle_time_is_the_entry_near_the_final_error():
+    reference = np.arange(60) * 4e-9
+    errors = np.where(np.arange(60) < 10, 300e-12, np.where(np.arange(60) < 20, 20e-12, -5e-12))
+    verdict = lock_verdict(reference, reference + errors, 0.0, 50e-12)
+    assert verdict["settle_ns"] == pytest.approx(40) and verdict["settle_fine_ns"] == pytest.approx(80)
+    assert verdict["final_ps"] == pytest.approx(-5)
 
 
 def test_slipping_loop_is_not_locked():
     reference = np.arange(75) * 4e-9
     feedback = reference * (1 + 0.0005)
-    assert lock_verdict(reference, feedback, 0.0, 1e-12, 20e-12)["locked"] == 0
+    assert lock_verdict(reference, feedback, 0.0, 50e-12)["locked"] == 0

@@ -37,9 +37,11 @@ def read_wrdata(path, columns):
     time = table[:, 0]
     if np.any(table[:, 0::2] != time[:, None]):
         raise MeasureError(f"{path}: the time columns differ")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, [table[:, 2 * k + 1] for k in range(columns)]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # Event-driven parts repeat a time point; the last value at that time stands.
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], [table[keep, 2 * k + 1] for k in range(columns)]
 
 
 def crossings(time, value, level, edge="rise"):
@@ -107,27 +109,34 @@ def counts_agree(reference, feedback, start, cycles, windows):
     return True
 
 
-def lock_verdict(reference, feedback, release, bound, offset_bound, cycles=16, windows=2):
+def _entry(errors, inside):
+    """Index of the first error after which every error is inside."""
+    outside = np.nonzero(~inside)[0]
+    return 0 if outside.size == 0 else outside[-1] + 1
+
+
+def lock_verdict(reference, feedback, release, window, cycles=16, windows=2, fine=2e-12):
     """Lock figures of a closed-loop run released at time release.
 
     The loop is locked when the divider and reference counts agree over the last
-    windows of cycles, every phase error of the last window lies within bound of the
-    final error (that window's mean), and the final error is within offset_bound. The settle time counts from release to the first reference edge
-    after which every error stays within bound of the final error.
+    windows of cycles and every phase error of the last window lies inside
+    +-window. The settle time counts from release to the first reference edge after
+    which every error stays inside the window. The final error is the mean of the
+    last window, and the fine settle time is that of staying within fine of it.
     """
     reference = np.asarray(reference, float)
     after = reference >= release
     errors = phase_errors(reference, feedback)[after]
     times = reference[after]
-    tail = cycles * windows
-    if errors.size < tail or np.any(np.isnan(errors[-tail:])):
-        return {"locked": 0, "final_ps": math.nan, "settle_ns": math.nan}
+    if errors.size < cycles * windows or np.any(np.isnan(errors[-cycles:])):
+        return {"locked": 0, "final_ps": math.nan, "settle_ns": math.nan, "settle_fine_ns": math.nan}
     final = float(np.mean(errors[-cycles:]))
-    inside = np.abs(errors - final) <= bound
-    outside = np.nonzero(~inside | np.isnan(errors))[0]
-    first = 0 if outside.size == 0 else outside[-1] + 1
-    settled = first <= errors.size - cycles
+    first = _entry(errors, np.abs(errors) <= window)
+    steady = _entry(errors, np.abs(errors - final) <= fine)
+    inside = first <= errors.size - cycles
     agree = counts_agree(reference, feedback, release, cycles, windows)
-    locked = int(bool(settled and agree and abs(final) <= offset_bound))
-    settle = (times[first] - release) if first < times.size else math.nan
-    return {"locked": locked, "final_ps": final * 1e12, "settle_ns": settle * 1e9}
+
+    def since(index):
+        return (times[index] - release) * 1e9 if index < times.size else math.nan
+
+    return {"locked": int(bool(inside and agree)), "final_ps": final * 1e12, "settle_ns": since(first), "settle_fine_ns": since(steady)}

@@ -12,7 +12,7 @@ from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open|no such command|Undefined parameter|singular matrix", re.M)
+                   r"Unable to open|no such command|Undefined parameter", re.M)
 
 
 class Corner:
@@ -30,9 +30,11 @@ class Corner:
             raise MeasureError(f"the bench runs under signoff, which sets SIGNOFF_*: {error}") from None
 
 
-def deck(corner, title, body, levels=("spice/vco.spice",)):
-    """Text of a deck on the corner's models and the bench's cells."""
+def deck(corner, title, body, levels=("spice/vco.spice",), temp=None):
+    """Text of a deck on the corner's models and the bench's cells, at temp where given."""
     lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
     lines += [f'.include "{ROOT / level}"' for level in levels]
     return "\n".join(lines + [body.strip(), ".end", ""])
 

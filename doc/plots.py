@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plots.py: datasheet figures from the bench runs in build/
+# ----------------------------------------------------------------------------
+# Writes doc/tuning_tt.png and doc/lock_tt.png from the outputs of
+# `signoff sim signoff/wimtoc.toml bands --corner tt`, `... vco_gain --corner tt`
+# and `... loop --corner tt`. The PNG files are generated; rerun this script after
+# those runs to renew them.
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from wimtoc import measure  # noqa: E402
+
+SIM = ROOT / "build/signoff"
+
+
+def rows(path):
+    with open(path) as stream:
+        return list(csv.DictReader(stream))
+
+
+def tuning():
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    for folder in sorted((SIM / "wimtoc.sim.bands/spec/bands").glob("tt_*")):
+        table = rows(folder / "bands.csv")
+        band = [int(row["band"]) for row in table]
+        label = folder.name.replace("tt_", "").replace("_", " ")
+        left.plot(band, [float(row["f_low_ghz"]) for row in table], "v-", ms=3, label=f"{label}, 0.20 V")
+        left.plot(band, [float(row["f_high_ghz"]) for row in table], "^-", ms=3, label=f"{label}, 0.50 V")
+    left.axhspan(2.0, 4.0, color="0.9")
+    left.set(xlabel="band code", ylabel="frequency (GHz)", title="Band ends, tt (schematic)")
+    left.legend(fontsize=5)
+    table = rows(SIM / "wimtoc.sim.vco_gain/spec/vco_gain/tt/vco_gain.csv")
+    for band in sorted({row["band"] for row in table}):
+        chosen = [row for row in table if row["band"] == band]
+        right.plot([float(row["vctrl_v"]) for row in chosen], [float(row["f_ghz"]) for row in chosen], "o-", ms=3, label=f"band {band}")
+    right.set(xlabel="vctrl (V)", ylabel="frequency (GHz)", title="Fine tuning, tt (schematic)")
+    right.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/tuning_tt.png")
+
+
+def lock():
+    folder = SIM / "wimtoc.sim.loop/spec/loop/tt"
+    time, (reference, feedback, vctrl) = measure.read_wrdata(folder / "loop.txt", 3)
+    ref_edges, fb_edges = measure.crossings(time, reference, 0.35), measure.crossings(time, feedback, 0.35)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=90, sharex=True)
+    top.plot(ref_edges * 1e9, errors * 1e12, ".-", ms=3)
+    top.axhspan(-50, 50, color="0.9")
+    top.set(ylabel="phase error (ps)", title="Transistor loop, N = 8, tt (schematic)")
+    step = max(1, time.size // 4000)
+    bottom.plot(time[::step] * 1e9, vctrl[::step] * 1e3)
+    bottom.set(xlabel="time (ns)", ylabel="vctrl (mV)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/lock_tt.png")
+
+
+if __name__ == "__main__":
+    tuning()
+    lock()
