@@ -91,8 +91,9 @@ LEVELS = ("spice/vco.spice", "spice/wimtoc_analog.spice")
 
 def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS):
     # The detector's latches have no unique operating point, so every run starts from
-    # zero with the filter at its start voltage.
-    body = loop_body(cal, ratio, delay, closed) + circuit.transient(stop, STEP, ["ref_clk", "fb_clk", "vctrl"], f"{name}.txt", True)
+    # zero with the filter at its start voltage. Gear integration, because trap rings on
+    # the kit cells' extracted input nets and stalled the ff run at a 2 ps step.
+    body = loop_body(cal, ratio, delay, closed) + ".option method=gear\n" + circuit.transient(stop, STEP, ["ref_clk", "fb_clk", "vctrl"], f"{name}.txt", True)
     text = run.deck(corner, name, body, levels)
     _, seconds = run.ngspice(corner, name, text, stop)
     time, (reference, feedback, vctrl) = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
@@ -144,6 +145,7 @@ def main():
     print(f"settle_ns = {verdict['settle_ns']:.1f}")
     print(f"settle_fine_ns = {verdict['settle_fine_ns']:.1f}")
     print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_bench_s = {sum(run.CPU_SECONDS):.1f}")
     print(f"locked = {verdict['locked']}")
 
 

@@ -12,7 +12,7 @@ Wimtoc design review
 The plan was reviewed before design work on the requirements and the plan alone,
 working concrete cases through headroom, range, stability, start-up, the logic's
 sequences and the CPU time of the longest run. A second reading of the plan added
-five cases (R1 to R5). Each fault below was shown with a failing case, and no limit
+five cases (R1 to R5), and the first closed loop on transistors one more (R6). Each fault below was shown with a failing case, and no limit
 was eased to remove it.
 
 2 Faults and fixes
@@ -124,12 +124,15 @@ later bench, and that part stands on signoff/pending.
    * - R2
      - With I_band = I_u (4 + code), band 0 at the fast extreme sits far above
        2.0 GHz at V_c, so vctrl locks near the bottom of the transconductor, where
-       its gain is a fraction of the trimmed value.
+       its gain is a fraction of the trimmed value. Band 2 of the DAC as built
+       carries that band 0's current, and at ss, rscale 0.85, 0 C it spans 2.05 to
+       3.44 GHz over vctrl 0.20 to 0.50 V, so 2.0 GHz would be out of reach.
      - serious
-     - I_band = I_u (2 + code). The bands bench shows band 0 at V_c at most
-       2.4 GHz over the corners and resistor extremes, so 2.0 GHz needs well
-       over one unit of fine current.
-     - Bands bench, loop bench at ff.
+     - I_band = I_u (2 + code). Band 0 then spans 1.13 to 2.81 GHz at that point,
+       and the own row band0_reach holds band 0 at vctrl = 0.30 V at or below
+       2.0 GHz (worst 1.55 GHz, ss, rscale 0.85, 100 C).
+     - Bands bench, rows band_low and band0_reach at every corner and resistor
+       extreme.
    * - R3
      - Lock can be flagged while the loop slips once in 100 cycles with the
        frequency 1 % to 3 % low, because only slips are checked.
@@ -152,6 +155,21 @@ later bench, and that part stands on signoff/pending.
      - The clamp is 1.5 times the code that the fixed default target gives, and
        it applies to every code sent to the pump.
      - tests/test_calibration.py; logic register case (not built yet).
+
+   * - R6
+     - The plan took one count of VCO/2 (16 MHz) as the residual at V_c, but the
+       band step leaves up to half a unit, 149 MHz on band 1 at tt. From V_c the
+       transistor loop then holds a phase error of up to 1.1 ns that decays with
+       R1 C1 = 105 ns, and it was still 74 ps off after 300 ns (make
+       loop-from-vc). Acquisition from V_c takes about 350 ns at tt against the
+       plan's 0.40 us, and the relock budget of 60 acquisition cycles is short.
+     - moderate
+     - The loop bench starts from the lock voltage found from the trim counts, so
+       the lock rows judge the phase-step response. The model must carry the
+       pull-in from V_c in the cold-start and relock rows, and a short
+       high-current pump gear is the lever if relock misses.
+     - Loop bench and make loop-from-vc (schematic); model relock and cold-start
+       rows (not built yet).
 
 3 Not adopted
 =============

@@ -15,6 +15,9 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
                    r"Unable to open|no such command|Undefined parameter", re.M)
 
 
+CPU_SECONDS = []          # every ngspice run of this process, for the benches' own CPU figures
+
+
 class Corner:
     """The corner that the sign-off tool sets in the environment."""
 
@@ -53,6 +56,7 @@ def ngspice(corner, name, text, stop=None):
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU_SECONDS.append(seconds)
     if done.returncode != 0 or FATAL.search(log):
         found = FATAL.search(log)
         raise MeasureError(f"ngspice failed on {name}: {found[0] if found else 'exit ' + str(done.returncode)}; see {corner.folder / name}.log")
