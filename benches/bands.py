@@ -13,18 +13,13 @@ VCTRL_ENDS = (0.20, 0.50)
 VCTRL_REACH = 0.30       # band 0 must come down to 2.0 GHz by here, where the fine gain is still high
 
 
-def overlaps(low, high):
-    """Overlap of each band with the next, as a share of the frequency where they meet."""
-    return [100 * (high[band] - low[band + 1]) / ((high[band] + low[band + 1]) / 2) for band in range(len(low) - 1)]
-
-
 def main():
     corner = run.Corner()
     low, high = [], []
     for band in range(16):
         low.append(band_frequency(corner, band, VCTRL_ENDS[0]))
         high.append(band_frequency(corner, band, VCTRL_ENDS[1]))
-    shared = overlaps(low, high)
+    shared = measure.band_overlaps(low, high)
     reach = band_frequency(corner, 0, VCTRL_REACH)
     with open(corner.folder / "bands.csv", "w", newline="") as stream:
         table = csv.writer(stream)

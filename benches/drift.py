@@ -31,7 +31,7 @@ def main():
     for ratio in RATIOS:
         band = band_at(corner, ratio)
         frequencies = {temp: preset_frequency(corner, band, "vc", temp)[0] for temp in TEMPERATURES}
-        drift = 100 * (max(frequencies.values()) - min(frequencies.values())) / frequencies[SET_AT]
+        drift = measure.drift_pct(frequencies.values(), frequencies[SET_AT])
         worst = max(worst, drift)
         rows += [[ratio, band, temp, f"{frequency / 1e9:.4f}", f"{drift:.2f}"] for temp, frequency in frequencies.items()]
     with open(corner.folder / "drift.csv", "w", newline="") as stream:

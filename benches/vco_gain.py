@@ -20,7 +20,7 @@ def main():
     rows = []
     for band in BANDS:
         frequencies = np.array([band_frequency(corner, band, float(level)) for level in VCTRL])
-        gains = np.diff(frequencies) / np.diff(VCTRL)
+        gains = measure.tuning_gain(VCTRL, frequencies)
         rows += [(band, level, frequency, gain) for level, frequency, gain in zip(VCTRL, frequencies, [*gains, np.nan])]
         middle = len(VCTRL) // 2
         print(f"kvco_band{band}_mid_ghz_per_v = {(gains[middle - 1] + gains[middle]) / 2e9:.3f}")

@@ -104,14 +104,16 @@ later bench, and that part stands on signoff/pending.
        each failure a runt pulse.
      - moderate
      - Two falling-edge TSPC flops ahead of the gate in out_buf.
-     - out_buf bench (make out-buf), oe toggled at many phases.
+     - out_buf bench (make out-buf): 48 oe phases at 4 GHz, no runt pulse at tt,
+       ss or ff (schematic).
    * - 12
      - A 300 ns transistor loop at N = 16 had not settled at ss and had no CPU
        margin.
      - moderate
      - The loop bench runs N = 8, N = 16 at typical is a make target, and the CPU
        time of each corner is recorded.
-     - Loop bench (loop.cpu_s), make loop-n16.
+     - Loop bench (loop.cpu_s, 633 to 662 s a corner, schematic); make loop-n16
+       locked at tt in 805 s.
    * - R1
      - A Gray code on a ripple counter does not make it safe to sample. Near the
        127 to 128 carry a reference edge can read a false word such as 0, and the
@@ -130,7 +132,7 @@ later bench, and that part stands on signoff/pending.
      - serious
      - I_band = I_u (2 + code). Band 0 then spans 1.13 to 2.81 GHz at that point,
        and the own row band0_reach holds band 0 at vctrl = 0.30 V at or below
-       2.0 GHz (worst 1.55 GHz, ss, rscale 0.85, 100 C).
+       2.0 GHz (worst 1.57 GHz, tt, rscale 0.85, 100 C).
      - Bands bench, rows band_low and band0_reach at every corner and resistor
        extreme.
    * - R3
@@ -157,12 +159,12 @@ later bench, and that part stands on signoff/pending.
      - tests/test_calibration.py; logic register case (not built yet).
 
    * - R6
-     - The plan took one count of VCO/2 (16 MHz) as the residual at V_c, but the
+     - The frequency budget took one count of VCO/2 (16 MHz) as the residual at V_c, but the
        band step leaves up to half a unit, 149 MHz on band 1 at tt. From V_c the
        transistor loop then holds a phase error of up to 1.1 ns that decays with
        R1 C1 = 105 ns, and it was still 74 ps off after 300 ns (make
        loop-from-vc). Acquisition from V_c takes about 350 ns at tt against the
-       plan's 0.40 us, and the relock budget of 60 acquisition cycles is short.
+       cold-start budget of 0.40 us, and the relock budget of 60 acquisition cycles is short.
      - moderate
      - The loop bench starts from the lock voltage found from the trim counts, so
        the lock rows judge the phase-step response. The model must carry the

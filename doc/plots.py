@@ -15,13 +15,14 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
 from wimtoc import measure  # noqa: E402
 
 SIM = ROOT / "build/signoff"
+RELEASE_NS = loop.RELEASE * 1e9
 
 
 def rows(path):
@@ -58,7 +59,9 @@ def lock():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=90, sharex=True)
     top.plot(ref_edges * 1e9, errors * 1e12, ".-", ms=3)
     top.axhspan(-50, 50, color="0.9")
-    top.set(ylabel="phase error (ps)", title="Transistor loop, N = 8, tt (schematic)")
+    for axis in (top, bottom):
+        axis.axvline(RELEASE_NS, color="0.5", lw=0.8, ls="--")
+    top.set(ylabel="phase error (ps)", title=f"Transistor loop, N = 8, tt, released at {RELEASE_NS:g} ns (schematic)")
     step = max(1, time.size // 4000)
     bottom.plot(time[::step] * 1e9, vctrl[::step] * 1e3)
     bottom.set(xlabel="time (ns)", ylabel="vctrl (mV)")

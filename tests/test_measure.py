@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wimtoc.measure import (MeasureError, counts_agree, crossings, frequency, lock_verdict,
-                            phase_errors, read_wrdata)
+from wimtoc.measure import (MeasureError, band_overlaps, counts_agree, crossings, drift_pct, frequency,
+                            lock_verdict, phase_errors, read_wrdata, tuning_gain)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -140,3 +140,46 @@ def test_slipping_loop_is_not_locked():
     reference = np.arange(75) * 4e-9
     feedback = reference * (1 + 0.0005)
     assert lock_verdict(reference, feedback, 0.0, 50e-12)["locked"] == 0
+
+
+# ---------------------------------------------------------------- bands and drift
+
+def test_overlap_of_units_at_4ghz():
+    # bands of 4 units at 290 MHz, one unit apart, share 3 units: 870 MHz where
+    # band 0's top (4.35 GHz) and band 1's bottom (3.48 GHz) meet, about 3.915 GHz
+    low = np.array([3.19e9, 3.48e9])
+    high = low + 4 * 0.29e9
+    assert band_overlaps(low, high) == pytest.approx([100 * 0.87 / 3.915], rel=1e-6)
+
+
+def test_least_overlap_is_found_in_either_order():
+    low, high = np.array([1.0, 1.5, 2.6]), np.array([2.0, 2.8, 3.0])
+    assert band_overlaps(low, high).min() == pytest.approx(100 * 0.2 / 2.7)
+    low, high = np.array([1.0, 1.1, 2.2]), np.array([2.0, 2.4, 3.0])
+    assert band_overlaps(low, high).min() == pytest.approx(100 * 0.2 / 2.3)
+
+
+def test_gap_between_bands_is_negative():
+    assert band_overlaps([1.0, 2.2], [2.0, 3.0])[0] < 0
+
+
+@pytest.mark.parametrize("low, high", [([1.0], [2.0]), ([1.0, 2.0], [2.0]), ([1.0, float("nan")], [2.0, 3.0]), ([2.0, 2.5], [1.0, 3.0])])
+def test_bad_band_tables_fail(low, high):
+    with pytest.raises(MeasureError):
+        band_overlaps(low, high)
+
+
+def test_drift_is_spread_over_the_reference():
+    assert drift_pct([2.0, 2.04, 1.98], 2.0) == pytest.approx(3.0)
+    assert drift_pct([1.98, 2.04, 2.0], 2.0) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        drift_pct([2.0], 2.0)
+    with pytest.raises(MeasureError):
+        drift_pct([2.0, 2.1], 0.0)
+
+
+def test_tuning_gain_keeps_its_sign():
+    assert tuning_gain([0.2, 0.3], [2.0e9, 2.5e9]) == pytest.approx([5e9])
+    assert tuning_gain([0.2, 0.3], [2.5e9, 2.0e9]) == pytest.approx([-5e9])
+    with pytest.raises(MeasureError):
+        tuning_gain([0.3, 0.2], [2.0e9, 2.5e9])

@@ -73,6 +73,39 @@ def frequency(edges, start=None, stop=None, least=3):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+# ---------------------------------------------------------------- bands and drift
+
+def band_overlaps(low, high):
+    """Overlap of each band with the next, in % of the frequency where they meet.
+
+    low[k] and high[k] are band k's frequencies at the two vctrl ends. A gap between
+    bands gives a negative overlap.
+    """
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != high.shape or low.size < 2 or np.any(~np.isfinite(low)) or np.any(~np.isfinite(high)):
+        raise MeasureError("band overlap needs two or more bands with both ends measured")
+    if np.any(high <= low):
+        raise MeasureError("a band's top end is not above its bottom end")
+    meet = (high[:-1] + low[1:]) / 2
+    return 100 * (high[:-1] - low[1:]) / meet
+
+
+def drift_pct(frequencies, reference):
+    """Spread of the frequencies as a % of the reference frequency."""
+    values = np.asarray(list(frequencies), float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or not reference > 0:
+        raise MeasureError("drift needs two or more frequencies and a positive reference")
+    return 100 * (values.max() - values.min()) / reference
+
+
+def tuning_gain(vctrl, frequency):
+    """Gain between neighbouring points of a tuning curve, in Hz/V."""
+    vctrl, frequency = np.asarray(vctrl, float), np.asarray(frequency, float)
+    if vctrl.shape != frequency.shape or vctrl.size < 2 or np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("a tuning curve needs two or more points at rising vctrl")
+    return np.diff(frequency) / np.diff(vctrl)
+
+
 # ---------------------------------------------------------------- loop
 
 def phase_errors(reference, feedback):

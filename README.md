@@ -29,11 +29,11 @@ are listed in [signoff/pending](signoff/pending), which CI prints.
 | band_low | at most 2.0 GHz | 1.134 GHz (tt, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
 | band_high | at least 4.0 GHz | 4.752 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
 | band_overlap | at least 5 % | 6.13 % (tt, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| band0_reach (own row) | at most 2.0 GHz | 1.546 GHz (ss, rscale 0.85, 100 C) | bands at ss, ff | schematic |
+| band0_reach (own row) | at most 2.0 GHz | 1.574 GHz (tt, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
 | drift | at most 4 % | 7.39 % at ff, missed (3.16 % ss, 2.54 % tt) | drift at tt, ss, ff | schematic |
 | lock_typical | locked | locked, 17.6 ns into +-50 ps | loop at tt | schematic |
 | lock_corners | locked | locked at tt, ss and ff | loop at tt, ss, ff | schematic |
-| loop CPU | under 30 min a corner | 778 to 802 s a corner | loop at tt, ss, ff | schematic |
+| loop CPU | two-run form beyond 30 min a corner | 778 to 802 s a corner | loop at tt, ss, ff | schematic |
 | N = 16 lock at tt | locked | locked, 17.4 ns into +-50 ps | make loop-n16 | schematic |
 | out_buf runt pulses | none | none in 48 oe phases, narrowest 118.6 ps at ss | make out-buf | schematic |
 | relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model yet) | | |

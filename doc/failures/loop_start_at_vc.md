@@ -6,7 +6,7 @@ Started with the filter preset to V_c and a 100 ps phase error, the transistor l
 
 ## 2 Cause
 
-The band search leaves the frequency at V_c up to half a band unit (about 190 MHz at 2 GHz, tt) from the target, not the 16 MHz of one count that the plan took as its residual. After release the integrating capacitor must move by that frequency over Kvco (about 30 mV), and the proportional path holds a phase error of that step times T_ref/(R1 Icp) while it does, decaying with R1 C1 = 105 ns. From 1 ns that takes about 320 ns to reach 50 ps, so no start at V_c can settle in 300 ns at every band and corner.
+The band search leaves the frequency at V_c up to half a band unit (about 190 MHz at 2 GHz, tt) from the target, not the 16 MHz of one count that the frequency budget assumed. After release the integrating capacitor must move by that frequency over Kvco (about 30 mV), and the proportional path holds a phase error of that step times T_ref/(R1 Icp) while it does, decaying with R1 C1 = 105 ns. From 1 ns that takes about 320 ns to reach 50 ps, so no start at V_c can settle in 300 ns at every band and corner.
 
 ## 3 Fix
 
