@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py: closed loop on transistors from V_c with a phase error
+# loop.py: closed loop on transistors from a phase error
 # ----------------------------------------------------------------------------
 
 import argparse
