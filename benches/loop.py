@@ -52,6 +52,16 @@ def lock_voltage(corner, cal, ratio):
     return round(second, 5), left
 
 
+def start_point(corner, ratio, start):
+    """Calibration and the filter's start voltage: V_c, or the lock voltage."""
+    cal = calibrate(corner, ratio) | {"start": start}
+    if start == "lock":
+        cal["v_start"], cal["f_left"] = lock_voltage(corner, cal, ratio)
+    else:
+        cal["v_start"], cal["f_left"] = cal["v_c"], cal["f_vc"] - ratio * F_REF
+    return cal
+
+
 # ---------------------------------------------------------------- loop runs
 
 def loop_body(cal, ratio, delay, closed):
@@ -121,11 +131,7 @@ def main():
     parser.add_argument("--start", choices=("lock", "vc"), default="lock")
     args = parser.parse_args()
     corner = run.Corner()
-    cal = calibrate(corner, args.ratio) | {"start": args.start}
-    if args.start == "lock":
-        cal["v_start"], cal["f_left"] = lock_voltage(corner, cal, args.ratio)
-    else:
-        cal["v_start"], cal["f_left"] = cal["v_c"], cal["f_vc"] - args.ratio * F_REF
+    cal = start_point(corner, args.ratio, args.start)
     delay = reference_delay(corner, cal, args.ratio)
     stop = RELEASE + args.ns * 1e-9
     reference, feedback, seconds = loop_run(corner, "loop", cal, args.ratio, delay, True, stop)

@@ -44,8 +44,7 @@ def step(job):
 
 def main():
     corner = run.Corner()
-    cal = loop.calibrate(corner, 8) | {"start": "lock"}
-    cal["v_start"], cal["f_left"] = loop.lock_voltage(corner, cal, 8)
+    cal = loop.start_point(corner, 8, "lock")
     jobs = [(run.Corner(), cal, count) for count in range(len(ORDER) + 1)]
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
         results = sorted(pool.map(step, jobs))

@@ -10,14 +10,14 @@ def bits(name, code, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(width))
 
 
-def vco_stage(vctrl, band):
-    """The oscillator at a band code and a held control voltage, loaded by its next stages."""
+def vco_stage(band, hold):
+    """The oscillator at a band code, loaded by its next stages, with vctrl held by the lines hold."""
     return f"""
 vdd      vdd 0 {{vdd}}
 vbias    bias_en 0 {{vdd}}
 ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
-vctrl    vctrl 0 {vctrl}
 {bits("band", band, 4)}
+{hold.strip()}
 xvco     vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd 0 vco
 xdiv2    vco_out vco_en d2 vdd 0 div2_tspc
 xout     vco_out vdd ck_out vdd 0 out_buf

@@ -18,26 +18,18 @@ def _frequency(corner, name, body, temp, signals=("vco_out",)):
 def band_frequency(corner, band, vctrl, temp=None):
     """Frequency at a band code with vctrl held by a source."""
     name = f"band{band:02d}_v{round(vctrl * 1000)}" + (f"_t{temp:g}" if temp is not None else "")
-    return _frequency(corner, name, circuit.vco_stage(vctrl, band), temp)[0]
+    return _frequency(corner, name, circuit.vco_stage(band, f"vctrl    vctrl 0 {vctrl}"), temp)[0]
 
 
 def preset_frequency(corner, band, level, temp=None):
     """(frequency, vctrl) with vctrl and the filter held by vc_ref at a preset level."""
     name = f"preset_band{band:02d}_{level}" + (f"_t{temp:g}" if temp is not None else "")
-    body = f"""
-vdd      vdd 0 {{vdd}}
-vbias    bias_en 0 {{vdd}}
-ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
-{circuit.bits("band", band, 4)}
+    hold = f"""
 {circuit.bits("preset", PRESET[level], 2)}
 {circuit.bits("rsel", 0, 2)}
-xvco     vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd 0 vco
 xvcref   preset1 preset0 vctrl c1top nbias pbias vdd 0 vc_ref
 xlpf     vctrl c1top rsel1 rsel0 vdd 0 lpf
-xdiv2    vco_out vco_en d2 vdd 0 div2_tspc
-xout     vco_out vdd ck_out vdd 0 out_buf
-cload    ck_out 0 {{50f*cscale}}
-{circuit.bias_nodeset()}
 """
+    body = circuit.vco_stage(band, hold)
     frequency, (_, vctrl) = _frequency(corner, name, body, temp, ("vco_out", "vctrl"))
     return frequency, float(vctrl[-1])
