@@ -1,3 +1,4 @@
+* ----------------------------------------------------------------------------
 * divider.sp: division ratio of div2_tspc and div_prog
 * ----------------------------------------------------------------------------
 

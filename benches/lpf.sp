@@ -1,4 +1,6 @@
+* ----------------------------------------------------------------------------
 * lpf.sp: loop filter resistor at each rsel setting
+* ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- conditions
 .param sel  = 0
@@ -24,7 +26,11 @@ xlpf vctrl c1top rsel1 rsel0 vdd 0 lpf
 vref rtop 0 0.01
 rref rtop 0 {6.4k*rscale} tc1={rtc1}
 
+* ---------------------------------------------------------------- measured vectors
+.save i(vctl) i(vref)
+
 .control
+* ---------------------------------------------------------------- R1 by setting and vctrl
 foreach v 300 375 450
   alterparam vmv = $v
   foreach s 0 1 2 3

@@ -1,8 +1,8 @@
-* pfd testbench
-* ============================================================================
-* pfd.sp - PFD pulse widths, reset overlap, output skew and power
-* ============================================================================
+* ----------------------------------------------------------------------------
+* pfd.sp: PFD pulse widths, reset overlap, skew and power
+* ----------------------------------------------------------------------------
 
+* ---------------------------------------------------------------- supplies
 vdd  vdd  0 {vdd}
 vdd0 vdd0 0 {vdd}
 vmid mid  0 {vdd/2}
@@ -60,7 +60,16 @@ cupb_m100 upb_m100 0 1f
 cdn_m100  dn_m100  0 1f
 cdnb_m100 dnb_m100 0 1f
 
+* ---------------------------------------------------------------- measured vectors
+.save v(mid) v(vdd) i(vdd0)
+.save v(up_p100) v(dn_p100) v(upb_p100) v(dnb_p100)
+.save v(up_p10)  v(dn_p10)
+.save v(up_0)    v(dn_0)    v(upb_0)    v(dnb_0)
+.save v(up_m10)  v(dn_m10)
+.save v(up_m100) v(dn_m100) v(upb_m100) v(dnb_m100)
+
 .control
+* ---------------------------------------------------------------- transient
 * Start from zero with uic, because the operating point of the latch loops does not converge at tt 0 C.
 * The PFDs settle in the first cycle, and every figure is read in the second.
 tran 0.5p 9n 0 0.5p uic

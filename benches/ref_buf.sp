@@ -1,8 +1,8 @@
-* ref_buf testbench
-* ============================================================================
-* ref_buf.sp - reference buffer delay, duty, hysteresis and power
-* ============================================================================
+* ----------------------------------------------------------------------------
+* ref_buf.sp: reference buffer delay, duty, hysteresis and power
+* ----------------------------------------------------------------------------
 
+* ---------------------------------------------------------------- supplies
 vdd  vdd  0 {vdd}
 vdda vdda 0 {vdd}
 vmid mid  0 {vdd/2}
@@ -30,7 +30,13 @@ vramp inh 0 pwl(0 0 20n {vdd} 40n 0)
 xbufh inh clkh vdd 0 ref_buf
 xpfdh clkh 0 up_h upb_h dn_h dnb_h vdd 0 pfd
 
+* ---------------------------------------------------------------- measured vectors
+.save v(mid) v(vdd) i(vdda)
+.save v(ina) v(clka) v(inb) v(clkb)
+.save v(inh) v(xbufh.trig_b)
+
 .control
+* ---------------------------------------------------------------- delay, duty and power
 * Start from zero with uic, because the operating point of the PFD loads does not converge at tt 0 C.
 tran 1p 13n 0 1p uic
 let half = v(mid)[0]
@@ -57,6 +63,7 @@ let ref_buf_power_uw      = -iavg_a * supply * 1e6
 print ref_buf_delay_ps ref_buf_delay_fall_ps ref_buf_duty_pct
 print ref_buf_delay_slow_ps ref_buf_duty_slow_pct ref_buf_rise_ps ref_buf_power_uw
 
+* ---------------------------------------------------------------- thresholds on the ramp
 tran 1p 40n 0 1p uic
 meas tran vth_rise find v(inh) when v(xbufh.trig_b)=$h td=1n fall=1
 meas tran vth_fall find v(inh) when v(xbufh.trig_b)=$h td=21n rise=1

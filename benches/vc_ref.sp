@@ -1,4 +1,10 @@
-* vc_ref.sp: preset levels and filter settling
+* ----------------------------------------------------------------------------
+* vc_ref.sp: preset levels, settling of both plates and power
+* ----------------------------------------------------------------------------
+
+* With the default charge tolerance the time step collapses at the fast input
+* edges (1 ns at ff, 61 ns at tt), so it is tightened here.
+.option chgtol=1e-16
 
 * ---------------------------------------------------------------- supply and bias
 vdd  vdd  0 {vdd}
@@ -6,49 +12,101 @@ vddr vddr 0 {vdd}
 ven  en   0 {vdd}
 xbias en nbias pbias vdd 0 bias_tc
 
-* ---------------------------------------------------------------- preset sequence
-* 00 with the filter at 0.30 V, 01 (vc) at 1 ns, 11 (vh) at 41 ns.
-vp1  p1_s 0 pwl(0 0 41n 0 41.015n {vdd})
-vp0  p0_s 0 pwl(0 0  1n 0  1.015n {vdd})
-rp1  p1_s preset1 200
-rp0  p0_s preset0 200
+* ---------------------------------------------------------------- I_u and I_u R_x/32
+* fiu copies the current of a unit NMOS into R_x/32.
+xunit iu_drain nbias 0 unit_nmos
+viu   iu_drain 0 0.3
+fiu   step_ref 0 viu 1
+rstep step_ref 0 {562.5*rscale} tc1={rtc1}
 
-* ---------------------------------------------------------------- reference and filter, N = 16
-xref preset1 preset0 vctrl c1top nbias pbias vddr 0 vc_ref
+.subckt unit_nmos d g s
+n1 d  g m1 s nmos_lvt l=20n nfin=2
+n2 m1 g m2 s nmos_lvt l=20n nfin=2
+n3 m2 g m3 s nmos_lvt l=20n nfin=2
+n4 m3 g s  s nmos_lvt l=20n nfin=2
+.ends unit_nmos
+
+* ---------------------------------------------------------------- preset sequence
+* Plates discharged as after power-up. pre_en at 1 ns with k = 0, then
+* k = -16 at 61 ns, k = +16 at 81 ns, k = 0 at 101 ns, release at 121 ns.
+vpre  pre_s 0 pwl(0 0 1n 0 1.015n {vdd} 121n {vdd} 121.015n 0)
+vcp   cp_s  0 pwl(0 0 121n 0 121.015n {vdd})
+vb5   b5_s  0 pwl(0 0 81n 0 81.015n {vdd} 101n {vdd} 101.015n 0)
+vb4   b4_s  0 pwl(0 {vdd} 61n {vdd} 61.015n 0 101n 0 101.015n {vdd})
+rpre  pre_s pre_en  200
+rcp   cp_s  cp_en   200
+rb5   b5_s  preset5 200
+rb4   b4_s  preset4 200
+rb3   preset3 0 200
+rb2   preset2 0 200
+rb1   preset1 0 200
+rb0   preset0 0 200
+
+* ---------------------------------------------------------------- preset and filter, N = 16
+xref pre_en preset5 preset4 preset3 preset2 preset1 preset0 cp_en vctrl c1top nbias pbias vddr 0 vc_ref
 xlpf vctrl c1top rsel1 rsel0 vdd 0 lpf
 vr1  rsel1 0 {vdd}
 vr0  rsel0 0 {vdd}
-.ic v(vctrl)=0.30 v(c1top)=0.30
+.ic v(vctrl)=0 v(c1top)=0
+
+.save v(vctrl) v(c1top) v(vddr) v(xref.vc) v(xref.tap0) v(xref.tap32) v(step_ref) i(viu) i(vddr)
 
 .control
-* ---------------------------------------------------------------- levels and idle power
-op
-let vc = v(xref.vc)
-let vl = v(xref.vl)
-let vh = v(xref.vh)
-let idle_power_uw = -i(vddr)*v(vddr)*1e6
-print vc vl vh idle_power_uw
-set vcdc = $&vc
-set vhdc = $&vh
+tran 10p 131n
 
-* ---------------------------------------------------------------- settling
-tran 1p 81n
-meas tran top_vc find v(c1top) at=40.5n
-meas tran top_vh find v(c1top) at=80.5n
-let err_top1 = abs(v(c1top) - top_vc)
-let err_ctl1 = abs(v(vctrl) - top_vc)
-let err_top2 = abs(v(c1top) - top_vh)
-let err_ctl2 = abs(v(vctrl) - top_vh)
-meas tran last_top1 when err_top1=1m cross=LAST from=1n to=40.5n
-meas tran last_ctl1 when err_ctl1=1m cross=LAST from=1n to=40.5n
-meas tran last_top2 when err_top2=1m cross=LAST from=41n to=80.5n
-meas tran last_ctl2 when err_ctl2=1m cross=LAST from=41n to=80.5n
-meas tran idrive avg i(vddr) from=60n to=80n
-let settle_vc_ns = (max(last_top1, last_ctl1) - 1n)*1e9
-let settle_vh_ns = (max(last_top2, last_ctl2) - 41n)*1e9
-let error_vc_mv = (top_vc - $vcdc)*1e3
-let error_vh_mv = (top_vh - $vhdc)*1e3
-let drive_power_uw = -idrive*v(vddr)[0]*1e6
-print settle_vc_ns settle_vh_ns error_vc_mv error_vh_mv drive_power_uw
+* ---------------------------------------------------------------- levels
+meas tran vc     find v(xref.vc)    at=60n
+meas tran v_low  find v(xref.tap0)  at=60n
+meas tran v_high find v(xref.tap32) at=60n
+meas tran iu     find i(viu)        at=60n
+meas tran step_iu_rx find v(step_ref) at=60n
+let step_mv       = (v_high - v_low)/32*1e3
+let step_iu_rx_mv = step_iu_rx*1e3
+let step_ratio    = step_mv/step_iu_rx_mv
+let iu_ua         = -iu*1e6
+print step_mv step_iu_rx_mv step_ratio iu_ua
+
+* ---------------------------------------------------------------- plate levels at the end of each window
+meas tran top_c    find v(c1top) at=60.5n
+meas tran top_low  find v(c1top) at=80.5n
+meas tran top_high find v(c1top) at=100.5n
+meas tran top_back find v(c1top) at=120.5n
+let error_vc_mv   = (top_c - vc)*1e3
+let error_low_mv  = (top_low - v_low)*1e3
+let error_high_mv = (top_high - v_high)*1e3
+print error_vc_mv error_low_mv error_high_mv
+
+* ---------------------------------------------------------------- settling to 1 mV
+let err_top0 = abs(v(c1top) - top_c)
+let err_ctl0 = abs(v(vctrl) - top_c)
+let err_top1 = abs(v(c1top) - top_low)
+let err_ctl1 = abs(v(vctrl) - top_low)
+let err_top2 = abs(v(c1top) - top_high)
+let err_ctl2 = abs(v(vctrl) - top_high)
+let err_top3 = abs(v(c1top) - top_back)
+let err_ctl3 = abs(v(vctrl) - top_back)
+meas tran last_top0 when err_top0=1m cross=LAST from=1n   to=60.5n
+meas tran last_ctl0 when err_ctl0=1m cross=LAST from=1n   to=60.5n
+meas tran last_top1 when err_top1=1m cross=LAST from=61n  to=80.5n
+meas tran last_ctl1 when err_ctl1=1m cross=LAST from=61n  to=80.5n
+meas tran last_top2 when err_top2=1m cross=LAST from=81n  to=100.5n
+meas tran last_ctl2 when err_ctl2=1m cross=LAST from=81n  to=100.5n
+meas tran last_top3 when err_top3=1m cross=LAST from=101n to=120.5n
+meas tran last_ctl3 when err_ctl3=1m cross=LAST from=101n to=120.5n
+let settle_power_up_ns = (max(last_top0, last_ctl0) - 1n)*1e9
+let settle_down_ns     = (max(last_top1, last_ctl1) - 61n)*1e9
+let settle_up_ns       = (max(last_top2, last_ctl2) - 81n)*1e9
+let settle_back_ns     = (max(last_top3, last_ctl3) - 101n)*1e9
+print settle_power_up_ns settle_down_ns settle_up_ns settle_back_ns
+
+* ---------------------------------------------------------------- power and release
+meas tran idrive avg i(vddr) from=115n to=120n
+meas tran iidle  avg i(vddr) from=126n to=131n
+meas tran top_released  find v(c1top) at=131n
+meas tran ctrl_released find v(vctrl) at=131n
+let drive_power_uw  = -idrive*v(vddr)[0]*1e6
+let idle_power_uw   = -iidle*v(vddr)[0]*1e6
+let release_step_mv = max(abs(top_released - top_back), abs(ctrl_released - top_back))*1e3
+print drive_power_uw idle_power_uw release_step_mv
 .endc
 .end

@@ -2,11 +2,12 @@
 * vco.spice: band-switched current-starved ring oscillator
 * ----------------------------------------------------------------------------
 * The band current and the fine current both sink from the ring's PMOS diode
-* (node itune), so f = K_f (I_u (2 + band) + I_fine).
+* (node itune), so f = K_f (I_u (2 + band) + I_fine). vco_en low stops the ring
+* and both sinks, and bias_tc stays on for the pump and vc_ref.
 
 .subckt vco vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd vss
-xbias  bias_en nbias pbias vdd vss                  bias_tc
-xdac   band0 band1 band2 band3 nbias itune vdd vss  band_dac
-xgm    vctrl itune vdd vss                          vco_gm
-xring  itune vco_en vco_out vdd vss                 ring5
+xbias  bias_en nbias pbias vdd vss                          bias_tc
+xdac   band0 band1 band2 band3 vco_en nbias itune vdd vss   band_dac
+xgm    vctrl vco_en itune vdd vss                           vco_gm
+xring  itune vco_en vco_out vdd vss                         ring5
 .ends vco
