@@ -142,6 +142,123 @@ def test_slipping_loop_is_not_locked():
     assert lock_verdict(reference, feedback, 0.0, 50e-12)["locked"] == 0
 
 
+def crossing_errors(crossing, slope=1e-12, cycles=75):
+    """Reference edges every 4 ns and feedback edges whose error falls by slope per
+    cycle and crosses zero between edges at crossing."""
+    reference = np.arange(cycles) * 4e-9
+    return reference, reference + slope * (crossing - np.arange(cycles))
+
+
+@pytest.mark.parametrize("crossing", [50.5, 66.5])
+@pytest.mark.parametrize("slope", [1e-12, -1e-12])
+def test_error_changing_sign_inside_a_window_is_no_slip(crossing, slope):
+    # the windows hold edges 43 to 58 and 59 to 74; counted between reference edges,
+    # the window of the crossing read 17 or 15
+    reference, feedback = crossing_errors(crossing, slope)
+    assert counts_agree(reference, feedback, 0.0, 16, 2)
+    assert lock_verdict(reference, feedback, 0.0, 50e-12)["locked"] == 1
+
+
+def test_negative_step_settling_to_a_negative_error_is_locked():
+    # released 100 ps early and ringing about -7.5 ps: the error is positive at edge 58
+    # and negative at edge 74, every error of the last window inside +-50 ps
+    reference = np.arange(75) * 4e-9
+    errors = -7.5e-12 - 92.5e-12 * np.exp(-reference / 100e-9) * np.cos(2 * np.pi * reference / 150e-9)
+    assert errors[0] == pytest.approx(-100e-12) and errors[58] > 0 > errors[74]
+    verdict = lock_verdict(reference, reference + errors, 0.0, 50e-12)
+    assert verdict["locked"] == 1 and verdict["final_ps"] == pytest.approx(-7.4, abs=0.1)
+
+
+def ringing_loop(error0, cycles=75):
+    reference = np.arange(cycles) * 4e-9
+    return reference, reference + error0 * np.exp(-reference / 60e-9) * np.cos(2 * np.pi * reference / 150e-9)
+
+
+def test_mirrored_steps_settle_alike():
+    # 100 ps ringing with a 150 ns period crosses zero at 187.5 and 262.5 ns, inside both windows
+    early, late = lock_verdict(*ringing_loop(100e-12), 0.0, 50e-12), lock_verdict(*ringing_loop(-100e-12), 0.0, 50e-12)
+    assert early["locked"] == late["locked"] == 1
+    # 100 ps exp(-t / 60 ns) cos is 60 ps at 16 ns and 48 ps at 20 ns, and stays inside after
+    assert early["settle_ns"] == late["settle_ns"] == pytest.approx(20)
+    assert early["final_ps"] == pytest.approx(-late["final_ps"])
+
+
+def test_slip_inside_a_window_is_not_locked():
+    reference = np.arange(75) * 4e-9
+    feedback = reference + 5e-12
+    assert counts_agree(reference, feedback, 0.0, 16, 2)
+    assert not counts_agree(reference, np.delete(feedback, 50), 0.0, 16, 2)
+    assert not counts_agree(reference, np.sort(np.append(feedback, reference[50] + 1.9e-9)), 0.0, 16, 2)
+    assert lock_verdict(reference, np.delete(feedback, 50), 0.0, 50e-12)["locked"] == 0
+
+
+@pytest.mark.parametrize("edge", [43, 58, 59, 74])
+def test_slip_at_a_window_edge_is_not_locked(edge):
+    # Edge 58 is the slip that counts between reference edges missed: with the error
+    # crossing zero in the last window, both of those windows read 16.
+    reference, feedback = crossing_errors(66.5)
+    feedback = np.delete(feedback, edge)
+    assert not counts_agree(reference, feedback, 0.0, 16, 2)
+    assert lock_verdict(reference, feedback, 0.0, 50e-12)["locked"] == 0
+
+
+def test_feedback_edge_after_the_last_reference_edge_is_not_counted():
+    # the record stops between an early feedback edge and its reference edge
+    reference = np.arange(76) * 4e-9
+    feedback = reference - 5e-12
+    assert counts_agree(reference[:-1], feedback, 0.0, 16, 2)
+    assert lock_verdict(reference[:-1], feedback, 0.0, 50e-12)["locked"] == 1
+
+
+def test_slip_before_the_windows_is_not_counted():
+    reference, feedback = crossing_errors(66.5)
+    assert counts_agree(reference, np.delete(feedback, 42), 0.0, 16, 2)
+
+
+def test_divider_one_cycle_in_17_fast_is_not_locked():
+    reference = np.arange(75) * 4e-9
+    fast = np.arange(80) * 4e-9 * 16 / 17
+    assert not counts_agree(reference, fast, 0.0, 16, 2)
+    assert lock_verdict(reference, fast, 0.0, 50e-12)["locked"] == 0
+
+
+def test_extra_edge_every_17_cycles_is_seen_by_the_count_alone():
+    # every reference edge keeps its own feedback edge, so only the count shows the extra ones
+    reference = np.arange(75) * 4e-9
+    feedback = np.sort(np.concatenate((reference + 1e-12, reference[::17] + 1.6e-9)))
+    assert np.allclose(phase_errors(reference, feedback), 1e-12)
+    assert not counts_agree(reference, feedback, 0.0, 16, 2)
+    assert lock_verdict(reference, feedback, 0.0, 50e-12)["locked"] == 0
+
+
+def test_short_record_or_no_feedback_is_not_locked():
+    reference = np.arange(75) * 4e-9
+    short = lock_verdict(reference[:31], reference[:31] + 1e-12, 0.0, 50e-12)
+    assert short["locked"] == 0 and math.isnan(short["final_ps"])
+    assert not counts_agree(reference[:31], reference[:31] + 1e-12, 0.0, 16, 2)
+    assert lock_verdict(reference, reference + 1e-12, reference[44], 50e-12)["locked"] == 0
+    with pytest.raises(MeasureError):
+        lock_verdict(reference, [], 0.0, 50e-12)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "repeated", "two columns"])
+def test_garbled_edges_fail(garble):
+    reference = np.arange(75) * 4e-9
+    feedback = reference + 1e-12
+    if garble == "nan":
+        feedback[40] = np.nan
+    elif garble == "backwards":
+        feedback[[40, 41]] = feedback[[41, 40]]
+    elif garble == "repeated":
+        feedback[41] = feedback[40]
+    else:
+        feedback = np.stack((feedback, feedback))
+    for measure in (lambda: phase_errors(reference, feedback), lambda: counts_agree(reference, feedback, 0.0, 16, 2),
+                    lambda: lock_verdict(reference, feedback, 0.0, 50e-12), lambda: phase_errors(feedback, reference)):
+        with pytest.raises(MeasureError):
+            measure()
+
+
 # ---------------------------------------------------------------- bands and drift
 
 def test_overlap_of_units_at_4ghz():

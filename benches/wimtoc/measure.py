@@ -108,13 +108,20 @@ def tuning_gain(vctrl, frequency):
 
 # ---------------------------------------------------------------- loop
 
+def _edges(edges, name):
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"the {name} edges must be finite times in rising order")
+    return edges
+
+
 def phase_errors(reference, feedback):
     """Feedback edge minus the nearest reference edge, for each reference edge.
 
     Positive means the divider output lags the reference. A reference edge with no
     feedback edge within half a reference period gives nan.
     """
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
     if reference.size < 2 or feedback.size < 1:
         raise MeasureError("phase error needs two reference edges and one feedback edge")
     period = np.median(np.diff(reference))
@@ -129,15 +136,24 @@ def phase_errors(reference, feedback):
 
 
 def counts_agree(reference, feedback, start, cycles, windows):
-    """Whether each of the last windows of reference cycles holds as many feedback edges."""
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
-    reference = reference[reference >= start]
-    if reference.size < cycles * windows + 1:
+    """Whether each of the last windows of cycles reference edges holds as many feedback edges.
+
+    A window opens and closes half a period away from the reference edges, at the
+    midpoints between them, so a feedback edge a little before or after its reference
+    edge is counted once whichever side it falls on. Windows that end on reference edges
+    gain or lose an edge when the phase error changes sign, with no slip.
+    """
+    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
+    if cycles < 1 or windows < 1:
+        raise MeasureError(f"{windows} windows of {cycles} cycles cannot be counted")
+    if np.count_nonzero(reference >= start) < cycles * windows or reference.size < 2:
         return False
+    half = np.median(np.diff(reference)) / 2
+    bounds = np.concatenate(([reference[0] - half], (reference[:-1] + reference[1:]) / 2, [reference[-1] + half]))
     for window in range(windows):
-        first = reference[-1 - (window + 1) * cycles]
-        last = reference[-1 - window * cycles]
-        if np.count_nonzero((feedback > first) & (feedback <= last)) != cycles:
+        stop = reference.size - window * cycles
+        inside = (feedback > bounds[stop - cycles]) & (feedback <= bounds[stop])
+        if np.count_nonzero(inside) != cycles:
             return False
     return True
 
