@@ -12,15 +12,20 @@ Wimtoc design review
 The plan was reviewed before design work on the requirements and the plan alone,
 working concrete cases through headroom, range, stability, start-up, the logic's
 sequences and the CPU time of the longest run. A second reading of the plan added
-five cases (R1 to R5), and the first closed loop on transistors one more (R6). Each fault below was shown with a failing case, and no limit
-was eased to remove it.
+five cases (R1 to R5), and the first closed loop on transistors one more (R6). The
+netlists, benches and waveforms of that loop were then read as a design review,
+which added L1 to L10, and a reading of the revised plan against the specification
+added P1 to P5. Each fault below was shown with a failing case, and no limit was
+eased to remove it.
 
 2 Faults and fixes
 ==================
 
 The table below gives each fault, its severity, the fix and the run or test that
 covers it. "Not built yet" marks a part that comes with the logic, the model or a
-later bench, and that part stands on signoff/pending.
+later bench, and that part stands on signoff/pending. "To be run" marks a covering
+run that has not yet been made on the circuit as fixed, so nothing in it is claimed
+as passed.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +146,7 @@ later bench, and that part stands on signoff/pending.
      - serious
      - Lock also needs the VCO/2 count over each 32-cycle window to be within one
        of 16 N, to set and to keep it, and the model asserts on its true
-       frequency.
+       frequency. P2 tightens the count to exactly 16 N.
      - Logic and model (not built yet).
    * - R4
      - Lock stays high through standby when the reference stops at the same
@@ -157,21 +162,200 @@ later bench, and that part stands on signoff/pending.
      - The clamp is 1.5 times the code that the fixed default target gives, and
        it applies to every code sent to the pump.
      - tests/test_calibration.py; logic register case (not built yet).
-
    * - R6
-     - The frequency budget took one count of VCO/2 (16 MHz) as the residual at V_c, but the
-       band step leaves up to half a unit, 149 MHz on band 1 at tt. From V_c the
-       transistor loop then holds a phase error of up to 1.1 ns that decays with
-       R1 C1 = 105 ns, and it was still 74 ps off after 300 ns (make
+     - The frequency budget took one count of VCO/2 (16 MHz) as the residual at
+       V_c, but the band step leaves up to half a unit, 149 MHz on band 1 at tt.
+       From V_c the transistor loop then holds a phase error of up to 1.1 ns that
+       decays with R1 C1 = 105 ns, and it was still 74 ps off after 300 ns (make
        loop-from-vc). Acquisition from V_c takes about 350 ns at tt against the
-       cold-start budget of 0.40 us, and the relock budget of 60 acquisition cycles is short.
+       cold-start budget of 0.40 us, and the relock budget of 60 acquisition
+       cycles is short.
      - moderate
      - The loop bench starts from the lock voltage found from the trim counts, so
        the lock rows judge the phase-step response. The model must carry the
        pull-in from V_c in the cold-start and relock rows, and a short
-       high-current pump gear is the lever if relock misses.
+       high-current pump gear is the lever if relock misses. The frequency
+       preset of L4 replaces the bench's start at the lock voltage.
      - Loop bench and make loop-from-vc (schematic); model relock and cold-start
        rows (not built yet).
+   * - L1
+     - 71 transistors were drawn at 40, 100, 200 or 400 nm, but the kit fixes the
+       gate at 20 nm (each of the 3,813 transistors of its cell netlist is 20 nm).
+       Mirror ratios, the temperature balance of the bias, K_f and the band
+       overlap rested on single long gates that cannot be drawn, with the model
+       far from where it was fitted.
+     - serious
+     - Every gate is 20 nm, and a longer channel is a series stack of 20 nm
+       devices. The bias units are stacks of four (NMOS nfin 2, PMOS nfin 4) at
+       I_u, and every block copies I_u by fins or by repeated stacks.
+     - To be run: every leaf netlist checked for 20 nm gates, then bands, drift,
+       cp and vc_ref at tt, ss and ff on the rebuilt cells.
+   * - L2
+     - Drift reached 7.39 % at ff against 4 % (2.54 % at tt, 3.16 % at ss). The
+       resistor TC removes about 7, 9.6 and 12 points at ss, tt and ff, but
+       without it the drift is 5.86 %, 12.2 % and 19.6 %, 13.7 points apart, so
+       retuning Rs and K leaves a window of about +-2.6 % before curvature. I_u
+       is flat at ss but rises 11 % at ff.
+     - serious
+     - The uncompensated slope is made to follow process less, through the
+       inversion level of the bias pair and how hard the ring is starved. The
+       beta multiplier is kept.
+     - To be run: drift row at tt, ss and ff on the rebuilt bias and ring, with
+       its stretch rows printed.
+   * - L3
+     - The band ends are taken at vctrl 0.20 and 0.50 V, but the pump was shown
+       matched only at 0.30, 0.375 and 0.45 V, and at 0.50 V and ss only 0.165 V
+       is left for the UP source and its switch. Over 0.30 to 0.45 V the tightest
+       pair (bands 14 and 15, tt, rscale 0.85, 100 C) keeps about 2.3 % overlap
+       against 5 %.
+     - moderate
+     - The cp bench runs vctrl 0.20 to 0.50 V at codes 15, 26 and 53 with the
+       pulse-pair charge at both ends and the middle. The row pump_match holds
+       the worst up/down mismatch to 2 % at every corner (ss at 0.665 V) at 0 and
+       100 C. A DC run of the first-cut pump over 0.20 to 0.50 V (ss, code 26)
+       gave up and down within 0.35 % at 100 C and 0.1 % at 0 C, so the gap was
+       in the evidence.
+     - To be run: cp bench at tt, ss and ff, 0 and 100 C (row pump_match), then
+       band_overlap.
+   * - L4
+     - The loop bench set vctrl and C1 by .ic to a lock voltage that the bench
+       found and the chip cannot preset. From the real preset V_c the band
+       residual (149 MHz at tt) left -74 ps after 300 ns (make loop-from-vc). Run
+       on to 700 ns, the same loop entered +-50 ps at 324 ns and 2 ps at 548 ns,
+       so relock from V_c would take most of its 0.6 us.
+     - serious
+     - vc_ref presets the filter to V_c + k I_u R_x/32, k = -16 to +16, with k
+       computed from the calibration counts (P1). The loop bench starts at
+       power-up with uic, the bias and vc_ref charge both plates, and the loop
+       is released from the preset with no node set by an initial condition.
+     - To be run: lock_typical and lock_corners from the preset (loop bench at
+       tt, ss and ff). Model relock row (not built yet).
+   * - L5
+     - The search's failure test assumed 2 units of fine reach at every band, but
+       band 15 spans 0.47 GHz against 1.57 GHz on band 0 (tt, rscale 0.85,
+       100 C). A target between 6.00 and 6.43 GHz passed, and the loop railed
+       with no calibration failure.
+     - serious
+     - Reach is judged from the counts at the two trim levels, widened only by
+       what the band table shows at that corner. A loop whose count is still
+       wrong a fixed number of windows after release ends in calibration
+       failure.
+     - To be run: reach cases on a top-band table in tests/test_calibration.py.
+       Logic case with the top-band table and row calibration_failure (not built
+       yet).
+   * - L6
+     - The locked loop sat at -18.1 ps at ss, 100 C against -5.0 ps at tt, about
+       68 nA net into the filter, of which pump mismatch explains under 1 ps. A
+       DC run of the released vc_ref with vctrl and c1top held at 0.37 V gave
+       7.8 nA into vctrl and 46.9 nA into c1top at ss, 100 C (1.7 nA at tt), so
+       the released driver and its 48-fin switches were the leak.
+     - moderate
+     - The leak is removed at its cause in vc_ref, and the row preset_leakage
+       holds the released leakage into both plates to at most 1 nA at every
+       corner at 0 and 100 C.
+     - To be run: preset_leak bench at tt, ss and ff, 0 and 100 C (row
+       preset_leakage), and the loop bench's static phase error at ss. Pump
+       bench spur (not built yet).
+   * - L7
+     - The divider's top-frequency test drove M = 5 alone with ideal edges
+       through 200 ohm, not the ring's own output at its top band, which reaches
+       6.45 GHz (tt, rscale 0.85, 0 C). Both dividers driven by the ring at
+       band 15 on a copy of the design divided correctly at ff, 0 C (6.19 GHz)
+       and ss, 100 C (4.92 GHz), so the gap was in the evidence.
+     - moderate
+     - The dividers are driven by the ring at band 15 and vctrl 0.50 V at every
+       modulus, and the row divider_top allows no wrong fb_clk period.
+     - To be run: div_top bench at tt, ss and ff, 0 and 100 C, rscale 0.85 (row
+       divider_top).
+   * - L8
+     - band_dac had no enable, so in standby the ring's diode and mirror carried
+       up to about 0.3 mA.
+     - minor
+     - band_dac and vco_gm are off in standby with the codes kept, and the
+       standby current is printed.
+     - To be run: standby current of the analog core at tt (benches/standby.sp).
+   * - L9
+     - The lock verdict counted divider edges between reference edges, so a
+       phase error that changes sign inside a window adds one edge without a
+       slip. A loop released with a negative step settled to -7.5 ps, every
+       error of its last window inside +-50 ps, and read as not locked because
+       one window held 17 divider edges. The same flaw can hide a real slip at a
+       window edge.
+     - serious (measurement)
+     - The verdict counts over windows whose ends sit half a reference period
+       from the reference edges, so a locked loop reads exactly the cycle count
+       and a slip shows.
+     - To be run: known-answer tests in tests/test_measure.py (an error crossing
+       zero inside a window, a slip inside a window and at its edge, both step
+       signs, a divider one cycle in 17 fast, a short record).
+   * - L10
+     - The oscillator with its bias, DAC, transconductor, dividers and out_buf
+       into 50 fF drew 0.28 mW at 3.95 GHz (tt), so the ring ran near 0.1 mW
+       against the plan's 2 mW. At a ring figure of merit of -155 to -160 dBc/Hz
+       that leaves 2.3 to 4.1 ps at 4.0 GHz and N = 16 from the ring alone,
+       before flicker, bias and in-band sources, against 5 ps.
+     - serious
+     - The ring's current is raised by its own mirror ratio from the diode to
+       the stage headers and feet, with the stage widths scaled to keep the
+       frequency plan. I_u is kept, so the pump LSB, the preset string and the
+       transconductor keep their values. The first jitter estimate comes from
+       the figure-of-merit formula.
+     - To be run: ring power at 4 GHz (tt) and the estimate in the datasheet.
+       Jitter row (ISF bench) and power row (not built yet).
+   * - P1
+     - k = 16 (C_target - C_c)/(C_high - C_low) mixed 32-cycle and 64-cycle
+       counts. At ss, N = 8, band 1 (2.045 GHz at V_c, difference 73, C_c = 130)
+       k rounded to 0 and the loop was released 45 MHz fast, about -56 ps left
+       at 300 ns plus -18 ps of offset, outside +-50 ps. With 16 steps and a
+       32-cycle C_c the residual still reaches 33 MHz.
+     - serious
+     - Every count is taken over 64 reference cycles, and k = 32 (32 N - C_c)/
+       (C_high - C_low) over 32 preset steps, rounded and clamped to +-16,
+       leaves under 17 MHz. The case above (C_c = 261) gives k = -2.
+     - To be run: the same case in tests/test_calibration.py, and lock_corners
+       at ss from the preset.
+   * - P2
+     - "Within one of 16 N over 32 cycles" passes a true error under 2 counts,
+       1.56 % at N = 8. A ring 1.2 % low with vctrl railed reads 127 in about
+       half the windows, is free of slips over two 16-cycle windows 61 % of the
+       time, and lock sets and clears repeatedly.
+     - serious
+     - Lock needs exactly 16 N counts in each of two consecutive 32-cycle
+       windows, opened and closed on d2 so that a locked loop reads exactly. The
+       relock budget is 140 cycles.
+     - Logic cases at N = 8 with 1.0 % and 1.5 % error, and the invariants row.
+       The test is still to be built, because the logic is not built yet.
+   * - P3
+     - model_error_pct compared runs that each start with their own frequency
+       residual at the preset. At 7.25 ps of peak phase error per MHz (tt), 20 %
+       of a 100 to 150 ps error asks the model's ring to land within 2.5 to
+       4 MHz (0.2 %), which two vctrl points per band cannot give.
+     - serious
+     - The model starts at the transistor ring's frequency at release, measured
+       over the last nanosecond of the preset, and carries the pump's static
+       offset.
+     - Row model_match of the loop bench. The test is still to be built, because
+       the model is not built yet.
+   * - P4
+     - Under the rule that band ends lie where the pump is shown to match, the
+       tightest overlap falls to about 2.3 % if the pump stays proven only from
+       0.30 to 0.45 V.
+     - moderate (the DC run in L3 suggests that the pump holds)
+     - The pump is proven over 0.20 to 0.50 V at ss (L3), so the band ends stay
+       at 0.20 and 0.50 V.
+     - To be run: row pump_match, then band_overlap at tt, ss and ff.
+   * - P5
+     - A straight line through the trim levels overstates reach below 0.30 V.
+       Band 2 at tt extrapolates to 1.60 GHz at 0.20 V but reaches only
+       1.77 GHz, and in the same way a 137 MHz reference at N = 8 passes the
+       reach check below band 0 and the loop rails.
+     - moderate
+     - No line is extrapolated past a trim level. A target outside the span
+       between the trim levels, widened only by the reach that the band table
+       shows at that corner, is a calibration failure (L5).
+     - To be run: reach cases in tests/test_calibration.py (a target below
+       band 0 and one above band 15). Logic case below band 0 and row
+       calibration_failure (not built yet).
 
 3 Not adopted
 =============
