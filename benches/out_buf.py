@@ -82,6 +82,7 @@ def write_deck(path, first_phase, count):
         "",
         ".control",
         "set wr_singlescale",
+        "save %s i(vdd0)" % probes,
         # The flops have no DC path while vco_out is held, so the run starts from zero without an operating point.
         "tran 0.5p %g uic" % STOP_S,
         "meas tran supply_avg avg i(vdd0) from=%g to=%g" % (OE_RISE_S + 0.5e-9, OE_RISE_S + 1.5e-9),

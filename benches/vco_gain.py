@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from wimtoc import measure, run
-from wimtoc.oscillator import band_frequency
+from wimtoc.oscillator import band_frequencies
 
 BANDS = (2, 8)
 VCTRL = np.round(np.arange(0.20, 0.501, 0.05), 3)
@@ -19,7 +19,7 @@ def main():
     corner = run.Corner()
     rows = []
     for band in BANDS:
-        frequencies = np.array([band_frequency(corner, band, float(level)) for level in VCTRL])
+        frequencies = np.array(band_frequencies(corner, f"gain_band{band:02d}", [(band, float(level)) for level in VCTRL]))
         gains = measure.tuning_gain(VCTRL, frequencies)
         rows += [(band, level, frequency, gain) for level, frequency, gain in zip(VCTRL, frequencies, [*gains, np.nan])]
         middle = len(VCTRL) // 2
@@ -30,6 +30,7 @@ def main():
         table = csv.writer(stream)
         table.writerow(["band", "vctrl_v", "f_ghz", "kvco_next_ghz_per_v"])
         table.writerows([band, f"{level:.2f}", f"{frequency / 1e9:.4f}", f"{gain / 1e9:.3f}"] for band, level, frequency, gain in rows)
+    print(f"cpu_s = {sum(run.CPU_SECONDS):.1f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@
 
 .subckt wimtoc_analog ref_in ref_clk fb_clk d2 ck_out vctrl
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ mod2 mod1 mod0 rsel1 rsel0 preset1 preset0
++ mod2 mod1 mod0 rsel1 rsel0 pre_en preset5 preset4 preset3 preset2 preset1 preset0
 + bias_en vco_en div_en cp_en oe vdd vss
 
 * reference and phase detector
@@ -16,7 +16,8 @@ xpfd   ref_clk fb_clk up upb dn dnb vdd vss         pfd
 * pump, filter and preset
 xcp    up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 cp_en vctrl nbias pbias vdd vss cp
 xlpf   vctrl c1top rsel1 rsel0 vdd vss              lpf
-xvcref preset1 preset0 vctrl c1top nbias pbias vdd vss vc_ref
+xvcref pre_en preset5 preset4 preset3 preset2 preset1 preset0 cp_en vctrl c1top nbias pbias vdd vss
++      vc_ref
 
 * oscillator
 xvco   vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd vss vco

@@ -46,19 +46,19 @@ c1    c1top vss {20p*cscale}
 c2    vctrl vss {0.4p*cscale}
 .ends lpf_model
 
-* preset driver onto both plates
-.subckt vc_ref_model preset1 preset0 vctrl c1top nbias pbias vdd vss vc=0.38 dv=0.064
+* preset driver onto both plates, vc + dv k/16 with k the preset word less 16
+.subckt vc_ref_model pre_en preset5 preset4 preset3 preset2 preset1 preset0 cp_en vctrl c1top nbias pbias vdd vss vc=0.38 dv=0.064
 .param g=0.01
-bdrv1 vss vctrl  i = {g} * (1 - (1 - (0.5+0.5*tanh(40*(v(preset1)-0.5*v(vdd))))) * (1 - (0.5+0.5*tanh(40*(v(preset0)-0.5*v(vdd))))))
-+     * ({vc} + {dv} * (0.5+0.5*tanh(40*(v(preset1)-0.5*v(vdd)))) * (2 * (0.5+0.5*tanh(40*(v(preset0)-0.5*v(vdd)))) - 1) - v(vctrl))
-bdrv2 vss c1top  i = {g} * (1 - (1 - (0.5+0.5*tanh(40*(v(preset1)-0.5*v(vdd))))) * (1 - (0.5+0.5*tanh(40*(v(preset0)-0.5*v(vdd))))))
-+     * ({vc} + {dv} * (0.5+0.5*tanh(40*(v(preset1)-0.5*v(vdd)))) * (2 * (0.5+0.5*tanh(40*(v(preset0)-0.5*v(vdd)))) - 1) - v(c1top))
+bword  word vss v = 32*(0.5+0.5*tanh(40*(v(preset5)-0.5*v(vdd)))) + 16*(0.5+0.5*tanh(40*(v(preset4)-0.5*v(vdd)))) + 8*(0.5+0.5*tanh(40*(v(preset3)-0.5*v(vdd)))) + 4*(0.5+0.5*tanh(40*(v(preset2)-0.5*v(vdd)))) + 2*(0.5+0.5*tanh(40*(v(preset1)-0.5*v(vdd)))) + 1*(0.5+0.5*tanh(40*(v(preset0)-0.5*v(vdd)))) - 16
+bdrv1  vss vctrl i = {g} * (0.5+0.5*tanh(40*(v(pre_en)-0.5*v(vdd)))) * ({vc} + {dv} * v(word) / 16 - v(vctrl))
+bdrv2  vss c1top i = {g} * (0.5+0.5*tanh(40*(v(pre_en)-0.5*v(vdd)))) * ({vc} + {dv} * v(word) / 16 - v(c1top))
 .ends vc_ref_model
 
-* oscillator: phase integrator, f = f_c + kv (vctrl - vc), with the transistor bias
-.subckt vco_model vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd vss fc=2e9 kv=5e9 vc=0.38
+* oscillator: phase integrator, f = f_c + kv (vctrl - vc) + kq (vctrl - vc)^2, with the transistor bias
+.subckt vco_model vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd vss fc=2e9 kv=5e9 kq=0 vc=0.38
 xbias bias_en nbias pbias vdd vss bias_tc
-bint  vss phase i = 1e-9 * max({fc} + {kv} * (v(vctrl) - {vc}), 1e8) * (v(vco_en) > 0.5 * v(vdd) ? 1 : 0)
+bint  vss phase i = 1e-9 * max({fc} + {kv} * (v(vctrl) - {vc}) + {kq} * (v(vctrl) - {vc}) * (v(vctrl) - {vc}), 1e8)
++     * (v(vco_en) > 0.5 * v(vdd) ? 1 : 0)
 cint  phase vss 1e-9
 rint  phase vss 1e15
 bout  vco_out vss v = v(vdd) * 0.5 * (1 + tanh(8 * sin(6.283185307 * v(phase))))

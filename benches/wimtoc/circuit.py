@@ -2,6 +2,9 @@
 # circuit.py: stimulus lines shared by the command benches
 # ----------------------------------------------------------------------------
 
+PRESET_BITS = 6
+PRESET_SPAN = 16         # k runs from -16 to +16, sent as k + 16
+
 
 def bits(name, code, width):
     """Sources holding a digital code on nodes name0, name1 ... at the supply."""
@@ -10,13 +13,47 @@ def bits(name, code, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(width))
 
 
+def preset_code(k):
+    """The preset word of vc_ref for a frequency preset k."""
+    if not -PRESET_SPAN <= k <= PRESET_SPAN:
+        raise ValueError(f"preset k = {k} is outside -{PRESET_SPAN} to +{PRESET_SPAN}")
+    return k + PRESET_SPAN
+
+
+def preset_word():
+    """The nodes of the preset word, most significant bit first."""
+    return " ".join(f"preset{bit}" for bit in reversed(range(PRESET_BITS)))
+
+
+def preset_hold(k, rsel=0):
+    """vc_ref holding vctrl and both plates of the filter at preset k, pump off."""
+    return f"""
+vpre_en  pre_en 0 {{vdd}}
+vcp_en   cp_en 0 0
+{bits("preset", preset_code(k), PRESET_BITS)}
+{bits("rsel", rsel, 2)}
+xvcref   pre_en {preset_word()} cp_en vctrl c1top nbias pbias vdd 0 vc_ref
+xlpf     vctrl c1top rsel1 rsel0 vdd 0 lpf
+"""
+
+
+# The operating point with vc_ref holding the filter converges or fails by chance on
+# vc_ref's amplifier (at 0, 25 or 100 C with one nodeset, not with another), so a run
+# whose operating point fails is repeated with the next aid. A 1 to 10 Gohm shunt on
+# every node leaks under 0.4 nA from vctrl against microamperes of drive.
+OPERATING_POINT_AIDS = ("", ".option rshunt=1e10", ".option rshunt=1e9",
+                        ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9\n.nodeset v(vctrl)=0.3 v(c1top)=0.3")
+
+
 def vco_stage(band, hold):
-    """The oscillator at a band code, loaded by its next stages, with vctrl held by the lines hold."""
+    """The oscillator, loaded by its next stages, with the band code as a number or as
+    lines driving band3 to band0, and vctrl held by the lines hold."""
+    code = bits("band", band, 4) if isinstance(band, int) else band.strip()
     return f"""
 vdd      vdd 0 {{vdd}}
 vbias    bias_en 0 {{vdd}}
 ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
-{bits("band", band, 4)}
+{code}
 {hold.strip()}
 xvco     vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd 0 vco
 xdiv2    vco_out vco_en d2 vdd 0 div2_tspc
@@ -27,12 +64,14 @@ cload    ck_out 0 {{50f*cscale}}
 
 
 def transient(stop, step, signals, data="wave.txt", uic=False):
-    """A transient that writes the signals and the last time point for the log check."""
+    """A transient that keeps and writes only the signals, and the last time point for the log check."""
+    vectors = " ".join(f"v({signal})" for signal in signals)
     return f"""
-.tran {step} {stop} 0 {step}{" uic" * uic}
+.save {vectors}
+.tran {step:.4g} {stop:.6g} 0 {step:.4g}{" uic" * uic}
 .control
 run
-wrdata {data} {' '.join(f'v({signal})' for signal in signals)}
+wrdata {data} {vectors}
 let endtime = time[length(time)-1]
 echo ENDTIME = $&endtime
 .endc
