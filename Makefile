@@ -13,10 +13,9 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist test loop-n16 loop-from-vc swap plots out-buf vco-gain clean
+.PHONY: all netlist test loop loop-full loop-n16 loop-from-vc swap plots out-buf vco-gain standby div-top divider clean
 
 all: netlist
-	signoff sim $(CONFIG) loop --corner tt
 
 # ---------------------------------------------------------------- netlists
 netlist: $(NETLIST_FILES)
@@ -39,6 +38,12 @@ test: netlist
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "sign-off ended: $$last"; exit 1 ;; esac
 
 # ---------------------------------------------------------------- recorded runs outside CI
+loop: netlist
+	signoff sim $(CONFIG) loop --corner tt | tee $(BUILD)/loop.log
+
+loop-full: netlist
+	signoff sim $(CONFIG) loop_full --corner tt,ss,ff | tee $(BUILD)/loop_full.log
+
 loop-n16: netlist
 	signoff sim $(CONFIG) loop_n16 --corner tt | tee $(BUILD)/loop_n16.log
 
@@ -56,6 +61,15 @@ out-buf: netlist
 
 vco-gain: netlist
 	signoff sim $(CONFIG) vco_gain --corner tt,ss,ff | tee $(BUILD)/vco_gain.log
+
+standby: netlist
+	signoff sim $(CONFIG) standby --corner tt | tee $(BUILD)/standby.log
+
+div-top: netlist
+	signoff sim $(CONFIG) div_top --corner tt,ss,ff | tee $(BUILD)/div_top.log
+
+divider: netlist
+	signoff sim $(CONFIG) divider --corner tt,ss,ff | tee $(BUILD)/divider.log
 
 clean:
 	rm -rf $(BUILD)

@@ -9,7 +9,7 @@ import re
 import sys
 
 import loop
-from wimtoc import measure, run
+from wimtoc import calibration, measure, run
 
 ORDER = ("ref_buf", "pfd", "cp", "lpf", "vc_ref", "vco", "div2_tspc", "div_prog", "out_buf")
 WORKERS = 4
@@ -18,8 +18,9 @@ WORKERS = 4
 def top_level(corner, cal, on_transistors, folder):
     """The analog top with every block not yet on transistors replaced by its ideal twin."""
     text = (run.ROOT / "spice/wimtoc_analog.spice").read_text()
-    extra = {"vco": f" fc={8 * loop.F_REF + cal['f_left']:.6e} kv={cal['kvco']:.6e} vc={cal['v_start']:.5f}",
-             "vc_ref": f" vc={cal['v_c']:.5f} dv={cal['v_step']:.5f}",
+    gain = (cal["f_high"] - cal["f_low"]) / (cal["v_high"] - cal["v_low"])
+    extra = {"vco": f" fc={cal['f_preset']:.6e} kv={gain:.6e} vc={cal['v_preset']:.5f}",
+             "vc_ref": f" vc={cal['v_c']:.5f} dv={(cal['v_high'] - cal['v_low']) / 2:.5f}",
              "div_prog": " m=4"}
     for block in ORDER:
         if block not in on_transistors:
@@ -37,14 +38,14 @@ def step(job):
     corner.folder = folder
     levels = ("spice/vco.spice", "benches/design/behavioural.spice", str(top_level(corner, cal, on_transistors, folder)))
     delay = loop.reference_delay(corner, cal, 8, levels)
-    reference, feedback, seconds = loop.loop_run(corner, "loop", cal, 8, delay, True, loop.RELEASE + 300e-9, levels)
+    reference, feedback, _, _, seconds = loop.loop_run(corner, "loop", cal, 8, delay, True, loop.RELEASE + 300e-9, levels)
     verdict = measure.lock_verdict(reference, feedback, loop.RELEASE, loop.LOCK_WINDOW)
     return count, on_transistors[-1] if on_transistors else "none", verdict, seconds
 
 
 def main():
     corner = run.Corner()
-    cal = loop.start_point(corner, 8, "lock")
+    cal = loop.calibrate(corner, 8)
     jobs = [(run.Corner(), cal, count) for count in range(len(ORDER) + 1)]
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
         results = sorted(pool.map(step, jobs))
@@ -60,5 +61,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, calibration.CalibrationError) as error:
         sys.exit(f"swap: {error}")

@@ -4,9 +4,11 @@
 # ----------------------------------------------------------------------------
 # Writes doc/tuning_tt.png and doc/lock_tt.png from the outputs of
 # `signoff sim signoff/wimtoc.toml bands --corner tt`, `... vco_gain --corner tt`
-# and `... loop --corner tt`. The PNG files are generated; rerun this script after
+# and `... loop --corner tt`, in their default folders or in the run folders given as
+# --bands, --gain and --loop. The PNG files are generated; rerun this script after
 # those runs to renew them.
 
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -30,9 +32,9 @@ def rows(path):
         return list(csv.DictReader(stream))
 
 
-def tuning():
+def tuning(bands, gain):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
-    for folder in sorted((SIM / "wimtoc.sim.bands/spec/bands").glob("tt_*")):
+    for folder in sorted(bands.glob("tt_*")):
         table = rows(folder / "bands.csv")
         band = [int(row["band"]) for row in table]
         label = folder.name.replace("tt_", "").replace("_", " ")
@@ -41,7 +43,7 @@ def tuning():
     left.axhspan(2.0, 4.0, color="0.9")
     left.set(xlabel="band code", ylabel="frequency (GHz)", title="Band ends, tt (schematic)")
     left.legend(fontsize=5)
-    table = rows(SIM / "wimtoc.sim.vco_gain/spec/vco_gain/tt/vco_gain.csv")
+    table = rows(gain / "tt/vco_gain.csv")
     for band in sorted({row["band"] for row in table}):
         chosen = [row for row in table if row["band"] == band]
         right.plot([float(row["vctrl_v"]) for row in chosen], [float(row["f_ghz"]) for row in chosen], "o-", ms=3, label=f"band {band}")
@@ -51,9 +53,10 @@ def tuning():
     figure.savefig(ROOT / "doc/tuning_tt.png")
 
 
-def lock():
-    folder = SIM / "wimtoc.sim.loop/spec/loop/tt"
-    time, (reference, feedback, vctrl) = measure.read_wrdata(folder / "loop.txt", 3)
+def lock(folder):
+    # the two-run form's settling run, or the whole transistor loop
+    record = folder / "settle.txt" if (folder / "settle.txt").is_file() else folder / "loop.txt"
+    time, (reference, feedback, vctrl) = measure.read_wrdata(record, 3)
     ref_edges, fb_edges = measure.crossings(time, reference, 0.35), measure.crossings(time, feedback, 0.35)
     errors = measure.phase_errors(ref_edges, fb_edges)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=90, sharex=True)
@@ -61,7 +64,8 @@ def lock():
     top.axhspan(-50, 50, color="0.9")
     for axis in (top, bottom):
         axis.axvline(RELEASE_NS, color="0.5", lw=0.8, ls="--")
-    top.set(ylabel="phase error (ps)", title=f"Transistor loop, N = 8, tt, released at {RELEASE_NS:g} ns (schematic)")
+    kind = "settling run, behavioural ring and dividers" if record.name == "settle.txt" else "transistor loop"
+    top.set(ylabel="phase error (ps)", title=f"Loop, N = 8, tt, {kind}, released at {RELEASE_NS:g} ns", fontsize=8)
     step = max(1, time.size // 4000)
     bottom.plot(time[::step] * 1e9, vctrl[::step] * 1e3)
     bottom.set(xlabel="time (ns)", ylabel="vctrl (mV)")
@@ -70,5 +74,10 @@ def lock():
 
 
 if __name__ == "__main__":
-    tuning()
-    lock()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bands", type=Path, default=SIM / "wimtoc.sim.bands/spec/bands")
+    parser.add_argument("--gain", type=Path, default=SIM / "wimtoc.sim.vco_gain/spec/vco_gain")
+    parser.add_argument("--loop", type=Path, default=SIM / "wimtoc.sim.loop/spec/loop/tt")
+    args = parser.parse_args()
+    tuning(args.bands, args.gain)
+    lock(args.loop)

@@ -11,3 +11,7 @@ The PFD's edge latches have several DC solutions with both inputs low, as found 
 ## 3 Fix
 
 Every loop run now starts from zero with `uic`, the filter's two plates set by `.ic` to the start voltage. The bias starts through its own start-up device, the ring is enabled at 100 ps and the dividers at 1 ns, and the pump stays off until release at 24 ns, so the loop sees no start-up transient.
+
+## 4 Later change
+
+The filter's plates are no longer set by `.ic`, since the chip cannot preset them to an arbitrary voltage. Every loop run still starts from zero with `uic`, and vc_ref charges both plates to the preset level from power-up, with pre_en high and the pump off until release. At ss, 100 C the rebuilt vc_ref brings the filter within 0.2 mV of its level in 20 ns at k = 0 and k = +16, so the preset is held for 32 ns. The ring is enabled 8 ns and the dividers 7 ns before release.

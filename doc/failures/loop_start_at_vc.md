@@ -11,3 +11,7 @@ The band search leaves the frequency at V_c up to half a band unit (about 190 MH
 ## 3 Fix
 
 The loop bench now starts the filter at the lock voltage: the line through the two trim counts gives a first estimate, one secant step on the oscillator with vctrl held there refines it (residual 0.03 MHz at tt), and the run starts from that voltage with the 100 ps phase error. This is the phase-step response that the lock rows judge. Acquisition from V_c, with its pull-in of up to half a band, belongs to the cold-start and relock rows of the model, and the V_c start stays a recorded make target (make loop-from-vc). A faster acquisition (a short high-current pump gear) is the lever for relock_stretch.
+
+## 4 Later change
+
+The lock-voltage start set the filter by `.ic` to a voltage that the chip cannot preset. The loop bench now releases the loop from the frequency preset k that the calibration arithmetic computes from 64-cycle counts of the simulated ring, with vc_ref holding both plates until release, which leaves the residual of one preset step and one count instead of half a band. The V_c start stays a recorded make target (make loop-from-vc, now the preset k = 0).
