@@ -7,8 +7,10 @@ Wimtoc 2.0 to 4.0 GHz clock multiplier
 ======================================
 
 Every figure below is from the schematic netlists in ngspice on the ASAP7 lvt models,
-and names the run that made it. No layout exists, so no figure is from an extracted
-netlist. The limits are the specification's.
+or is an estimate and says so, and names the run that made it. No layout exists, so no
+figure is from an extracted netlist. The limits are the specification's. Every gate is
+20 nm long, as in the kit's cells, and a longer channel is a series stack of 20 nm
+devices (tests/test_netlist.py reads every leaf netlist).
 
 1 Description
 =============
@@ -16,18 +18,28 @@ netlist. The limits are the specification's.
 Wimtoc multiplies a 250 MHz reference by N = 8, 10, 12 or 16 to 2.0, 2.5, 3.0 or
 4.0 GHz. The oscillator is a five-stage current-starved ring (ring5). Its PMOS diode
 sinks the sum of a band current, I_u (2 + code) from the 4-bit NMOS DAC (band_dac),
-and a fine current from vctrl through a degenerated NMOS transconductor (vco_gm).
-I_u comes from a beta-multiplier (bias_tc), a K:1 NMOS pair with a source resistor
-under a 1:1 PMOS mirror, sized so that the +1000 ppm/C of the resistor in R^2 offsets
-the fall of K'n with temperature.
+and a fine current from vctrl through a degenerated NMOS transconductor (vco_gm,
+R_deg = 5 kohm), which spans about five units of I_u over vctrl 0.20 to 0.50 V.
+
+I_u comes from bias_tc, which sums copies of two beta-multiplier cores. Each core is a
+K:1 NMOS pair (K = 4) with a source resistor under a 1:1 PMOS mirror and its own
+start-up device. Core A has a pair eight devices long in strong inversion and its
+current falls with temperature, core B a pair four devices long whose current rises.
+5/16 of core A and 11/16 of core B give an I_u that rises about 6 % from 0 to 100 C at
+tt, ss and ff alike, which cancels the starved ring's own slope at every corner. A
+single core gave slopes of +4.9 %, -0.1 % and +9.1 % at tt, ss and ff, because its
+balance between mobility and the resistor's TC moved with the threshold voltage.
 
 The loop is an integer-N charge-pump PLL: a NAND PFD with a reset delay (pfd), a
 current-steering pump with a dummy branch and a 6-bit trim (cp), a series R-C filter
 whose resistor follows the square root of N (lpf), a TSPC divide-by-2 (div2_tspc) and
-a divide-by-4 to 8 (div_prog). vc_ref presets the filter to V_c, the centre of the fine
-range, from a replica of the transconductor, or to V_c -+ I_u R_x/2 for the pump trim.
-The SystemVerilog controller is not built yet. Its band search and trim arithmetic
-exist as the Python code of the benches (benches/wimtoc/calibration.py).
+a divide-by-4 to 8 (div_prog). vc_ref presets both plates of the filter to
+V_c + k I_u R_x/32, k = -16 to +16, from a 32-segment string around V_c, the output of
+a replica of vco_gm fed with 2 I_u. k = -16 and +16 are the two trim levels and k = 0
+is V_c. Released, its amplifier follows the filter, so its switches see no voltage and
+leak under 0.3 nA. The SystemVerilog controller is not built yet. Its band search,
+trim, preset and reach arithmetic exist as the Python code of the benches
+(benches/wimtoc/calibration.py).
 
 2 Ports of the analog core
 ==========================
@@ -59,24 +71,26 @@ drive every input except ref_in.
    * - mod[2:0], rsel[1:0]
      - in
      - divide-by-M with M - 1 on mod (N = 2M), filter resistor for N = 8, 10, 12, 16
-   * - preset[1:0]
+   * - pre_en
      - in
-     - 00 released, 01 V_c, 10 V_c - I_u R_x/2, 11 V_c + I_u R_x/2
+     - vc_ref drives vctrl and C1 to the preset while high and releases them while low
+   * - preset[5:0]
+     - in
+     - frequency preset k + 16 (0 to 32), level V_c + k I_u R_x/32
    * - bias_en, vco_en, div_en, cp_en, oe
      - in
-     - bias, ring, dividers, pump and output enables
-   * - vdd, vss
-     - supply
-     - 0.70 V +-5 %
+     - bias, oscillator (ring, band_dac and vco_gm), dividers, pump, output enables
+
+Standby holds vco_en, div_en, cp_en, pre_en and oe low with bias_en high and every code
+kept. The core then draws 90.7 uA at tt with the reference running
+(`make standby`, schematic), most of it in bias_tc (38 uW at tt, bias bench).
 
 3 Results
 =========
 
-The table below sums up every row of the specification that has been run. Each
-figure is the worst over the row's corners and conditions, from the schematic
-netlists, and the run is named. The rows that have no bench yet (relock, cold start,
-bandwidth, peaking, calibration failure, invariants, jitter, spur, power, the mismatch
-rows, model match and the logic and flow rows) stand on signoff/pending.
+The table below sums up every row of the specification and of the project's own that
+has been run. Each figure is the worst over the row's corners and conditions. The rows
+without a bench yet stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,55 +101,64 @@ rows, model match and the logic and flow rows) stand on signoff/pending.
      - Run
    * - band_low
      - at most 2.0 GHz
-     - 1.134 GHz (tt, rscale 0.85, 100 C)
+     - 1.153 GHz (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - band_high
      - at least 4.0 GHz
-     - 4.752 GHz (ff, rscale 1.15, 0 C)
+     - 4.221 GHz (ff, rscale 1.15, 0 C)
      - bands, tt, ss, ff
    * - band_overlap
      - at least 5 %
-     - 6.13 % (tt, rscale 0.85, 100 C)
+     - 5.80 % (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - band0_reach (own row)
      - at most 2.0 GHz
-     - 1.574 GHz (tt, rscale 0.85, 100 C)
+     - 1.550 GHz (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - drift
      - at most 4 %
-     - 7.39 % at ff (missed), 3.16 % at ss, 2.54 % at tt
+     - 2.35 % (ss); 2.28 % at ff, 1.41 % at tt
      - drift, tt, ss, ff
    * - drift_stretch (stretch)
      - at most 2 %
-     - 7.39 % (missed)
+     - 2.35 % (missed at ss and ff)
      - drift, tt, ss, ff
    * - drift_tc0, drift_tc2000 (stretch)
      - at most 4 %
-     - 19.6 %, 8.60 % (missed)
+     - 14.1 %, 9.19 % (missed)
      - drift, tt, ss, ff
+   * - pump_match (own row)
+     - at most 2 %
+     - 0.162 % (ss, 100 C, code 15, 0.50 V)
+     - cp, tt, ss, ff at 0 and 100 C
+   * - preset_leakage (own row)
+     - at most 1 nA
+     - 0.276 nA (ss, 100 C)
+     - preset_leak, tt, ss, ff at 0 and 100 C
    * - lock_typical
      - locked
-     - locked, settled in 17.6 ns
-     - loop, tt
+     - locked (two-run form)
+     - loop (two-run form), tt
    * - lock_corners
      - locked
-     - locked at tt, ss and ff
-     - loop, tt, ss, ff
+     - locked at tt, ss and ff (two-run form)
+     - loop (two-run form), tt, ss, ff
 
 4 Frequency plan
 ================
 
-The band current is I_u (2 + code) and the fine current spans about four units over
-vctrl 0.20 to 0.50 V, so a band at V_c runs at about (4 + code) units and adjacent
-bands share about three units. I_u is about 7.5 uA at tt (bias bench). Because I_u
-follows 1/(K'n R^2), the slow transistor corner raises I_u and runs the ring fastest,
-and ff with the resistor at +15 % is the slowest crossing.
+The band current is I_u (2 + code) and the fine current spans about five units over
+vctrl 0.20 to 0.50 V, so adjacent bands share about four units. I_u is 7.37 uA at tt,
+6.32 uA at ss and 9.03 uA at ff (bias bench, `signoff sim signoff/wimtoc.toml bias`,
+schematic). Because I_u follows 1/(K'n R^2), the slow transistor corner with the low
+resistor runs the ring fastest, and ff with the resistor at +15 % is the slowest
+crossing.
 
 The bands bench runs the oscillator with bias_tc, band_dac, vco_gm and ring5, loaded by
 div2_tspc and out_buf, at all 16 codes and both vctrl ends, at 0 and 100 C and at
-rscale 0.85 and 1.15 at each corner. The table below gives the worst figure of each
-row over those four points (`signoff sim signoff/wimtoc.toml bands --corner tt` and
-`--corner ss,ff`, schematic).
+rscale 0.85 and 1.15 at each corner, stepping the settings through one transient. The
+table below gives the worst figure of each row over those four points
+(`signoff sim signoff/wimtoc.toml bands --corner tt`, and ss, ff, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -147,59 +170,35 @@ row over those four points (`signoff sim signoff/wimtoc.toml bands --corner tt` 
      - ff
    * - band 0 at 0.20 V (band_low)
      - at most 2.0 GHz
-     - 1.134 GHz
-     - 1.130 GHz
-     - 0.996 GHz
+     - 1.075 GHz
+     - 1.153 GHz
+     - 0.919 GHz
    * - band 15 at 0.50 V (band_high)
      - at least 4.0 GHz
-     - 5.310 GHz
-     - 4.918 GHz
-     - 4.752 GHz
+     - 4.751 GHz
+     - 4.591 GHz
+     - 4.221 GHz
    * - least overlap of adjacent bands (band_overlap)
      - at least 5 %
-     - 6.13 %
-     - 6.50 %
-     - 7.35 %
+     - 7.23 %
+     - 5.80 %
+     - 9.85 %
    * - band 0 at 0.30 V (band0_reach, own row)
      - at most 2.0 GHz
-     - 1.574 GHz
-     - 1.546 GHz
-     - 1.388 GHz
+     - 1.489 GHz
+     - 1.550 GHz
+     - 1.313 GHz
 
-The overlap is least between the top bands, where the ring's gain per unit of current
-falls and the fine span shrinks (band 15 spans 5.23 to 5.85 GHz at tt, rscale 1).
+The overlap is least between bands 14 and 15, where the ring's gain per unit of current
+falls. With R_deg at 7 kohm the fine span was about four units and that pair overlapped
+by only 4.41 % at ss, rscale 0.85, 100 C (doc/failures/vco_gm_span.md).
 
 The vco_gain bench sweeps vctrl from 0.20 to 0.50 V in 50 mV steps on bands 2 and 8
-(`signoff sim signoff/wimtoc.toml vco_gain --corner tt,ss,ff`, schematic). The gain
-near V_c and its least value over the range are given below, in GHz/V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - band 2, mid
-     - band 2, least
-     - band 8, mid
-     - band 8, least
-   * - tt
-     - 4.90
-     - 2.64
-     - 3.39
-     - 1.79
-   * - ss
-     - 4.21
-     - 2.86
-     - 2.60
-     - 1.75
-   * - ff
-     - 5.23
-     - 2.62
-     - 3.93
-     - 1.96
-
-The gain falls toward vctrl = 0.20 V, where the transconductor leaves strong inversion,
-and on high bands, where the ring compresses. The pump trim measures it at the lock
-region, so the loop gain does not depend on it (section 5).
+(`signoff sim signoff/wimtoc.toml vco_gain --corner tt`, schematic). Near V_c the gain
+is 4.98 GHz/V on band 2 and 3.68 GHz/V on band 8, and its least values over the range
+are 2.39 and 1.72 GHz/V. The gain falls toward vctrl = 0.20 V, where the transconductor
+leaves strong inversion, and on high bands, where the ring compresses. The pump trim
+measures it at the lock region, so the loop gain does not depend on it.
 
 .. figure:: tuning_tt.png
 
@@ -207,49 +206,67 @@ region, so the loop gain does not depend on it (section 5).
    bands 2 and 8 (bands and vco_gain benches at tt, schematic). Generated by
    doc/plots.py from those runs.
 
-The drift bench picks each N's band at 25 C with vctrl preset to V_c by vc_ref, then
-runs the oscillator at 0, 25, 50, 75 and 100 C at that band with vctrl at V_c, and gives
-the worst spread over the four ratios as a share of the 25 C frequency
-(`signoff sim signoff/wimtoc.toml drift --corner tt`, schematic).
+The drift bench picks each N's band at 25 C with vctrl at the V_c that vc_ref holds,
+then runs the oscillator at 0, 25, 50, 75 and 100 C at that band with vctrl at V_c of
+each temperature, and gives the worst spread over the four ratios as a share of the
+25 C frequency (`signoff sim signoff/wimtoc.toml drift --corner tt`, and ss, ff,
+schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Resistor TC
-     - Drift at tt
+     - tt
+     - ss
+     - ff
      - Limit
    * - 1000 ppm/C (drift)
-     - 2.54 %
+     - 1.41 %
+     - 2.35 %
+     - 2.28 %
      - at most 4 % (stretch 2 %)
    * - 0 ppm/C (drift_tc0, stretch)
-     - 12.2 %
+     - 12.1 %
+     - 10.2 %
+     - 14.1 %
      - at most 4 %
    * - 2000 ppm/C (drift_tc2000, stretch)
-     - 7.03 %
+     - 8.85 %
+     - 8.86 %
+     - 9.19 %
      - at most 4 %
 
-Without the resistor's TC the drift is five times larger, so the compensation of the bias
-is what holds the drift row. At 2000 ppm/C it overcompensates.
+Without the resistor's TC the drift is five to ten times larger, so the compensation of
+the bias holds the drift row. At 2000 ppm/C it overcompensates.
 
 5 Loop
 ======
 
-The loop bench runs the whole core on transistors. It first sweeps the band table with
-vctrl preset to V_c by vc_ref and picks the band by four binary steps and a neighbour
-check on the VCO/2 count of 32 reference cycles. It then counts 64 cycles with vctrl
-preset to V_c - I_u R_x/2 and V_c + I_u R_x/2 and sets the trim code to T over the count
-difference, with T = 2157 for Icp Kvco = 78 uA GHz/V. The filter then starts at the
-lock voltage of that band, found from the trim counts and one secant step, and the
-reference is placed 100 ps ahead of the divider output at release (24 ns). The run
-lasts 300 ns after release at N = 8 (2.0 GHz), with a 2 ps step and gear integration.
+The loop bench first calibrates on the transistor oscillator (bias_tc, band_dac, vco_gm
+and ring5 with their loads), with vctrl held at the levels that vc_ref presets: the band
+search at k = 0 on 32-cycle counts of VCO/2, then 64-cycle counts at k = 0, -16 and +16
+on the chosen band. The trim code is T/(C_high - C_low) with T = 2157, and the frequency
+preset is k = 32 (32 N - C_c)/(C_high - C_low), rounded and clamped to +-16. Every run
+then starts at power-up from zero, with bias_tc and vc_ref charging both plates of the
+filter to the preset, the ring enabled 7 ns and the dividers 6 ns before release at
+20 ns. No node is set by an initial condition.
 
-The loop counts as locked when the reference and divider counts agree over the last two
-windows of 16 cycles and every phase error of the last window is inside +-50 ps, a tenth
-of the 2.0 GHz period. The settle time is counted from release to the entry into that
-window, and the fine settle time to the last entry within 2 ps of the final error. The
-table below gives the three corners (`signoff sim signoff/wimtoc.toml loop --corner
-tt,ss,ff`, schematic) and N = 16 at tt (`make loop-n16`, schematic, trapezoidal
-integration).
+The whole transistor loop costs about 9.3 s of CPU per simulated ns on the 20 nm cells,
+over 30 minutes a corner for 300 ns, so CI takes the specification's two-run form for the
+lock rows. The settling run has a behavioural oscillator (a quadratic through the
+calibration runs at k = -16, 0 and +16) and behavioural dividers, with every other block
+on transistors. It is released from the preset with the reference 100 ps ahead of the
+divider and runs 200 ns. It is locked when the reference and divider counts agree over
+the last two windows of 16 cycles and every phase error of the last window lies inside
++-50 ps. The transistor run then releases the whole transistor core from the preset
+nearest the settled vctrl with the reference edge on the divider edge, and must show ten
+divider edges in ten reference cycles and a vctrl move against the mean phase error of
+those cycles. The lock rows read locked only when both runs pass. The table below gives
+the figures at each corner. Calibration and the settling run come from `signoff sim
+signoff/wimtoc.toml loop --corner tt` (and ss, ff), and the transistor run from the same
+bench's transistor deck run again after its stop time was corrected to end a quarter
+period after the eleventh reference edge (schematic, the settling run behavioural in the
+oscillator and dividers).
 
 .. list-table::
    :header-rows: 1
@@ -258,127 +275,48 @@ integration).
      - tt
      - ss
      - ff
-     - tt, N = 16
-   * - band, trim code, count difference
-     - 1, 25, 86
-     - 1, 30, 73
-     - 1, 25, 87
-     - 7, 37, 59
-   * - frequency at V_c
-     - 2.149 GHz
-     - 2.045 GHz
-     - 2.019 GHz
-     - 3.965 GHz
-   * - V_c, start voltage
-     - 0.384, 0.356 V
-     - 0.379, 0.369 V
-     - 0.376, 0.372 V
-     - 0.384, 0.394 V
-   * - phase error at release
-     - 93.4 ps
-     - 96.3 ps
-     - 92.3 ps
-     - 93.7 ps
-   * - locked
+   * - band, trim code, k, count difference
+     - 2, 28, -5, 78
+     - 2, 32, 0, 67
+     - 2, 25, -7, 86
+   * - frequency at V_c, at the preset
+     - 2.102, 2.005 GHz
+     - 2.001, 2.001 GHz
+     - 2.161, 2.013 GHz
+   * - settling run: initial error, settle time into +-50 ps
+     - 99.0 ps, 90.4 ns
+     - 98.8 ps, 18.4 ns
+     - 98.4 ps, 126.4 ns
+   * - settling run: phase error at the end, locked
+     - -21.9 ps, yes
+     - -9.3 ps, yes
+     - -23.0 ps, yes
+   * - transistor run: k, initial error, edges in ten cycles
+     - -5, 12.3 ps, 10
+     - 0, 13.4 ps, 10
+     - -8, 11.5 ps, 10
+   * - transistor run: mean phase error, vctrl move
+     - -18.1 ps, -0.31 mV
+     - +7.4 ps, +0.03 mV
+     - +46.2 ps, +0.73 mV
+   * - locked (lock_typical, lock_corners)
      - yes
      - yes
      - yes
-     - yes
-   * - settle time into +-50 ps
-     - 17.6 ns
-     - 13.6 ns
-     - 17.4 ns
-     - 17.4 ns
-   * - fine settle time (2 ps)
-     - 61.6 ns
-     - 157.6 ns
-     - 121.4 ns
-     - 185.4 ns
-   * - final phase error
-     - -5.0 ps
-     - -18.1 ps
-     - -2.9 ps
-     - -7.6 ps
-   * - CPU, closed-loop run
-     - 649 s
-     - 633 s
-     - 662 s
-     - 805 s
-   * - CPU, whole bench
-     - 802 s
-     - 778 s
-     - 802 s
-     - not recorded
 
 .. figure:: lock_tt.png
 
-   Phase error and vctrl of the loop bench at tt (schematic), released at 24 ns.
-   Generated by doc/plots.py from that run.
+   Phase error and vctrl of the loop bench's settling run at tt (two-run form, the
+   oscillator and dividers behavioural, every other block on transistors), released at
+   20 ns. Generated by doc/plots.py from that run.
 
-Each corner's bench takes under 14 minutes of CPU on one core, well inside the 30 minutes
-beyond which the specification's two-run form would apply. In a whole `signoff run` on an
-idle machine the same benches took 625 to 657 s (closed runs 514 to 541 s), with the same
-lock figures. The final phase error is the
-static offset of the pump and detector, largest at ss.
-
-Started at V_c instead, the loop at tt inherits the band residual of 149 MHz (band 1 at
-V_c runs at 2.149 GHz). Its phase error peaks at -1.08 ns and decays with R1 C1 = 105 ns
-to -74 ps after 300 ns, with no cycle slip (`make loop-from-vc`, schematic). That pull-in
-belongs to the cold-start and relock rows of the model.
-
-The loop was first closed on ideal blocks and then with one block after another on
-transistors (`make swap`, tt, schematic, trapezoidal integration). Every step locked, as the table below shows,
-and the final step is the transistor loop of the loop bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Last block on transistors
-     - Final phase error
-     - Settle time into +-50 ps
-   * - 0
-     - none
-     - -2.3 ps
-     - 13.0 ns
-   * - 1
-     - ref_buf
-     - -3.3 ps
-     - 13.0 ns
-   * - 2
-     - pfd
-     - -1.8 ps
-     - 13.0 ns
-   * - 3
-     - cp
-     - -5.3 ps
-     - 17.1 ns
-   * - 4
-     - lpf
-     - -5.2 ps
-     - 17.1 ns
-   * - 5
-     - vc_ref
-     - -5.4 ps
-     - 17.1 ns
-   * - 6
-     - band_dac, vco_gm, ring5 and bias_tc
-     - -5.4 ps
-     - 13.5 ns
-   * - 7
-     - div2_tspc
-     - -5.3 ps
-     - 20.5 ns
-   * - 8
-     - div_prog
-     - -5.4 ps
-     - 13.6 ns
-   * - 9
-     - out_buf
-     - -5.4 ps
-     - 17.6 ns
-
-The swap steps that stalled the simulator, not the loop, are in doc/failures/.
+The preset leaves 5 to 13 MHz at tt and ff, so the settling run still pulls in through
+R1 C1 for 90 to 126 ns before it enters the window, and its phase error at 200 ns has not
+reached its final value (at tt the first-cut 2 ps deck read -5.9 ps at 200 ns against
+-3.3 ps at 300 ns). These end errors are therefore not yet the static phase error, which the full loop
+will give. The full transistor loop
+(`make loop-full`) and the runs at N = 16 and from V_c have not been repeated on the
+20 nm cells.
 
 6 Blocks
 ========
@@ -394,11 +332,11 @@ Each block has a short bench, run through `signoff sim signoff/wimtoc.toml BENCH
      - tt
      - ss
      - ff
-   * - bias_tc, I_u
+   * - bias_tc, I_u / bias power
      - bias
-     - 7.5 uA
-     - 6.0 uA (0 and 100 C)
-     - 8.8 uA (0 C), 9.8 uA (100 C)
+     - 7.37 uA / 38 uW
+     - 6.32 uA / 29 uW
+     - 9.03 uA / 52 uW
    * - ref_buf, delay rising / hysteresis
      - ref_buf
      - 34.3 ps / 141 mV
@@ -409,47 +347,162 @@ Each block has a short bench, run through `signoff sim signoff/wimtoc.toml BENCH
      - 44.7 ps / 100.8 ps
      - 60.8 ps / 101.0 ps
      - 34.7 ps / 100.7 ps
-   * - cp, Icp at code 26 (up / dn) / worst mismatch
+   * - cp, Icp at code 26 and 0.375 V (up / dn), 0 and 100 C
      - cp
-     - 16.56 / 16.56 uA / 0.12 %
-     - 14.19 / 14.18 uA / 1.14 %
-     - 18.79 / 18.79 uA / 0.05 %
+     - 15.18 / 15.18 uA, 16.32 / 16.32 uA
+     - 12.31 / 12.31 uA, 13.10 / 13.10 uA
+     - 19.11 / 19.11 uA, 20.62 / 20.62 uA
+   * - cp, worst up/down mismatch over codes 15 to 53 and 0.20 to 0.50 V, 0 / 100 C
+     - cp
+     - 0.041 / 0.099 %
+     - 0.049 / 0.162 %
+     - 0.045 / 0.087 %
    * - lpf, R1 for N = 8, 10, 12, 16
      - lpf
-     - 5.25, 5.86, 6.42, 7.39 kohm
+     - 5.23, 5.85, 6.40, 7.39 kohm
      - 6.52, 7.28, 7.96, 9.14 kohm
      - 4.33, 4.84, 5.30, 6.12 kohm
-   * - vc_ref, V_c / vl / vh
+   * - vc_ref, released leakage into both plates, 0 / 100 C
+     - preset_leak
+     - 0.142 / 0.233 nA
+     - 0.106 / 0.276 nA
+     - 0.203 / 0.254 nA
+   * - vc_ref, tap step k = 0 to -16 / -16 to +16, settled to 1 mV
      - vc_ref
-     - 0.384 / 0.322 / 0.449 V
-     - 0.379 / 0.317 / 0.446 V
-     - 0.376 / 0.316 / 0.438 V
-   * - vc_ref, settling of 20 pF from 0.30 V to V_c
+     - 5.5 / 5.9 ns
+     - 9.9 / 9.7 ns
+     - 3.9 / 4.1 ns
+   * - vc_ref, preset from power-up
      - vc_ref
-     - 9.6 ns
-     - 15.9 ns
-     - 6.6 ns
-   * - div2_tspc and div_prog, ratio at 2, 4, 7.5 GHz
-     - divider
-     - 8, 10, 12, 16
-     - 8, 10, 12, 16
-     - 8, 10, 12, 16
-   * - out_buf at 4 GHz, narrowest pulse / runt pulses of 48 oe phases
-     - out_buf (make out-buf)
-     - 122.2 ps / 0
-     - 118.6 ps / 0
-     - 123.7 ps / 0
+     - 12.2 ns
+     - 17.0 ns
+     - 8.8 ns
 
-The divider figures at ss and ff come from an earlier version of benches/divider.sp (the
-same cells, before uic and a later measurement window were added). The out_buf bench
-toggles oe at 48 phases of a 4 GHz clock into 50 fF, and every ck_out pulse is either
-absent or within 6.4 ps of the 125 ps half period.
+The pump's figures come from the rebuilt cell (0.20 to 0.50 V at codes 15, 26 and 53,
+each corner run at 0 and 100 C). The pulse pairs of 40 ps into a held vctrl leave a net
+charge of 0.013 fC or less at 0.20, 0.375 and 0.50 V at every corner. The vc_ref figures
+at ss are from the cell with R_deg at 5 kohm (V_c 0.339 V, trim levels 0.273 and
+0.402 V), those at tt and ff from the same cell with R_deg at 7 kohm, before the fine
+span was widened; only the replica's level moved with that change. The ref_buf, pfd and
+lpf cells are unchanged from the first cut, and their figures at tt were repeated on the
+present decks with the same result.
 
-7 Open items
+The dividers were driven by the ring itself at band 15 and vctrl 0.50 V, one
+div2_tspc feeding four div_prog copies at M = 4, 5, 6 and 8, so that d2 carries more
+load than in the product (`make div-top`, schematic). Every fb_clk period was exactly
+2M ring periods at each point below. The ss and ff points ran before R_deg moved from 7
+to 5 kohm, which raises band 15's top by a few percent. One point costs about 11 minutes
+of CPU, so the bench is a make target and not a CI row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (rscale 0.85)
+     - Ring at band 15, 0.50 V
+     - Periods judged
+     - Errors
+   * - tt, 0 C
+     - 5.96 GHz
+     - 18
+     - 0
+   * - tt, 100 C
+     - 5.60 GHz
+     - 18
+     - 0
+   * - ss, 0 C and 100 C
+     - 5.47 and 4.96 GHz
+     - 18 each
+     - 0
+   * - ff, 0 C and 100 C
+     - 5.58 and 5.48 GHz
+     - 18 each
+     - 0
+
+The divider deck (benches/divider.sp, ideal edges through 200 ohm) divided exactly at
+every modulus at 1, 2, 4 and 7.5 GHz at tt, ss and ff. At ff it also divided up to
+14 GHz at M = 5. At ss the 14 GHz step did not finish inside the bench's time limit,
+and at tt the modulus step and the top-frequency sweep were not run this time.
+
+7 Ring power and first jitter estimate
+======================================
+
+The ring's stages carry twice the diode current through 128-fin headers and 1.25 times
+it through 40-fin footers, with 32-fin inverters, about seven times the first cut's stage
+current. At 4.05 GHz (tt) the ring draws 0.249 mW from its supply, 0.15 mW of it in the
+diode and its copy (scratch deck of the oscillator, schematic). A ring sized for 0.58 mW
+moved the tuning node's pole down to 264 MHz and did not start within 2.5 ns on band 0
+(doc/failures/ring5_power_scale.md), so more ring power needs more diode current than
+I_u (2 + band) + I_fine gives, that is a larger I_u with the pump LSB, the preset string
+and R_deg scaled to match.
+
+The phase noise below is an estimate by the figure-of-merit formula
+L(df) = FoM - 10 log10(P/1 mW) + 20 log10(f0/df), with P = 0.249 mW and f0 = 4.0 GHz,
+integrated from 10 kHz to 100 MHz through a first-order 8 MHz high-pass (the loop at
+N = 16) as sigma^2 = 2 x integral of L. It is not a simulation of noise. The ISF bench
+will judge it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of merit
+     - L(1 MHz), estimate
+     - Ring jitter, estimate
+   * - -155 dBc/Hz
+     - -76.9 dBc/Hz
+     - 3.5 ps
+   * - -160 dBc/Hz
+     - -81.9 dBc/Hz
+     - 2.0 ps
+
+The plan gives the ring 2.5 ps of the 5 ps budget. At a figure of merit of -155 dBc/Hz
+the estimate is over that share, so the ring's power stays an open item.
+
+8 Run cost
+==========
+
+CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
+benches that rows use, at every point of those rows. The table below gives the CPU of
+each, from the benches' own cpu_s figures in the runs named in sections 4 to 6 on this
+8-core machine, which was shared with other runs at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - CPU a point
+     - CPU in all
+   * - bands
+     - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
+     - 322 to 386 s
+     - about 70 min
+   * - drift
+     - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
+     - 341 to 437 s
+     - about 57 min
+   * - loop, two-run form
+     - 3
+     - about 2060 s (tt), 2080 s (ss), 2750 s (ff)
+     - about 115 min
+   * - cp and preset_leak
+     - 6 each
+     - about 20 s and a few s
+     - about 3 min
+
+The whole run therefore costs about 245 CPU-minutes, five times the 50 CPU-minute aim,
+and the loop at ff is the longest bench. The cost comes from the cells: the
+20 nm stacks and the kit cells give the core 923 transistors (vc_ref 221, div_prog 218,
+cp 141, bias_tc 89), and an oscillator deck costs about 2.6 s per simulated ns at the
+2 ps step that trap integration needs on the bias nodes. The aim is not met, and the
+item stands on signoff/pending (run-cost). A slow 2-core machine would not finish CI in
+its 120 minutes.
+
+9 Open items
 ============
 
 Everything not yet built or met is on signoff/pending, which CI prints: the
 controller and its logic bench, the real-number model and every model row (relock,
 cold start, bandwidth, peaking, calibration failure, invariants, model match), the
 OpenROAD flow, the jitter, pump, power and mismatch benches, the doubled wire-load
-study and the four planted faults.
+study, the crossings run and the four planted faults, with the run cost and the ring's
+power.

@@ -15,7 +15,7 @@ sequences and the CPU time of the longest run. A second reading of the plan adde
 five cases (R1 to R5), and the first closed loop on transistors one more (R6). The
 netlists, benches and waveforms of that loop were then read as a design review,
 which added L1 to L10, and a reading of the revised plan against the specification
-added P1 to P5. Each fault below was shown with a failing case, and no limit was
+added P1 to P5. The rebuild on 20 nm stacks added B1 and B2. Each fault below was shown with a failing case, and no limit was
 eased to remove it.
 
 2 Faults and fixes
@@ -23,9 +23,7 @@ eased to remove it.
 
 The table below gives each fault, its severity, the fix and the run or test that
 covers it. "Not built yet" marks a part that comes with the logic, the model or a
-later bench, and that part stands on signoff/pending. "To be run" marks a covering
-run that has not yet been made on the circuit as fixed, so nothing in it is claimed
-as passed.
+later bench, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +186,10 @@ as passed.
      - Every gate is 20 nm, and a longer channel is a series stack of 20 nm
        devices. The bias units are stacks of four (NMOS nfin 2, PMOS nfin 4) at
        I_u, and every block copies I_u by fins or by repeated stacks.
-     - To be run: every leaf netlist checked for 20 nm gates, then bands, drift,
-       cp and vc_ref at tt, ss and ff on the rebuilt cells.
+     - tests/test_netlist.py reads every leaf netlist for 20 nm gates. Bands,
+       drift, cp and vc_ref ran at tt, ss and ff on the rebuilt cells (rows
+       band_low, band_high, band_overlap, band0_reach, drift, pump_match and
+       preset_leakage met, schematic).
    * - L2
      - Drift reached 7.39 % at ff against 4 % (2.54 % at tt, 3.16 % at ss). The
        resistor TC removes about 7, 9.6 and 12 points at ss, tt and ff, but
@@ -200,8 +200,10 @@ as passed.
      - The uncompensated slope is made to follow process less, through the
        inversion level of the bias pair and how hard the ring is starved. The
        beta multiplier is kept.
-     - To be run: drift row at tt, ss and ff on the rebuilt bias and ring, with
-       its stretch rows printed.
+     - Drift bench at tt, ss and ff: 1.41 %, 2.35 % and 2.28 % (schematic). The
+       fix taken is a bias of two beta-multiplier cores whose slopes bracket
+       the ring's, weighted so that I_u rises about 6 % over 0 to 100 C at
+       every corner. The stretch row (2 %) is met at tt only.
    * - L3
      - The band ends are taken at vctrl 0.20 and 0.50 V, but the pump was shown
        matched only at 0.30, 0.375 and 0.45 V, and at 0.50 V and ss only 0.165 V
@@ -215,8 +217,9 @@ as passed.
        100 C. A DC run of the first-cut pump over 0.20 to 0.50 V (ss, code 26)
        gave up and down within 0.35 % at 100 C and 0.1 % at 0 C, so the gap was
        in the evidence.
-     - To be run: cp bench at tt, ss and ff, 0 and 100 C (row pump_match), then
-       band_overlap.
+     - cp bench at tt, ss and ff, 0 and 100 C: worst mismatch 0.162 % (ss,
+       100 C, code 15, 0.50 V), row pump_match met (schematic). band_overlap is
+       then taken over 0.20 to 0.50 V and met.
    * - L4
      - The loop bench set vctrl and C1 by .ic to a lock voltage that the bench
        found and the chip cannot preset. From the real preset V_c the band
@@ -228,8 +231,9 @@ as passed.
        computed from the calibration counts (P1). The loop bench starts at
        power-up with uic, the bias and vc_ref charge both plates, and the loop
        is released from the preset with no node set by an initial condition.
-     - To be run: lock_typical and lock_corners from the preset (loop bench at
-       tt, ss and ff). Model relock row (not built yet).
+     - Loop bench released from the preset at tt, ss and ff in the two-run form
+       (rows lock_typical and lock_corners locked at tt, ss and ff, datasheet section 5). Model relock row (not
+       built yet).
    * - L5
      - The search's failure test assumed 2 units of fine reach at every band, but
        band 15 spans 0.47 GHz against 1.57 GHz on band 0 (tt, rscale 0.85,
@@ -240,9 +244,9 @@ as passed.
        what the band table shows at that corner. A loop whose count is still
        wrong a fixed number of windows after release ends in calibration
        failure.
-     - To be run: reach cases on a top-band table in tests/test_calibration.py.
-       Logic case with the top-band table and row calibration_failure (not built
-       yet).
+     - Reach cases on a top-band table in tests/test_calibration.py (pass).
+       Logic case with the top-band table and row calibration_failure (not
+       built yet).
    * - L6
      - The locked loop sat at -18.1 ps at ss, 100 C against -5.0 ps at tt, about
        68 nA net into the filter, of which pump mismatch explains under 1 ps. A
@@ -253,9 +257,9 @@ as passed.
      - The leak is removed at its cause in vc_ref, and the row preset_leakage
        holds the released leakage into both plates to at most 1 nA at every
        corner at 0 and 100 C.
-     - To be run: preset_leak bench at tt, ss and ff, 0 and 100 C (row
-       preset_leakage), and the loop bench's static phase error at ss. Pump
-       bench spur (not built yet).
+     - preset_leak bench at tt, ss and ff, 0 and 100 C: worst 0.276 nA (ss,
+       100 C), row preset_leakage met (schematic). The loop bench prints the
+       phase error at the end of its settling run (-9.3 ps at ss, -21.9 ps at tt, still pulling in at 200 ns). Pump bench spur (not built yet).
    * - L7
      - The divider's top-frequency test drove M = 5 alone with ideal edges
        through 200 ohm, not the ring's own output at its top band, which reaches
@@ -264,16 +268,18 @@ as passed.
        and ss, 100 C (4.92 GHz), so the gap was in the evidence.
      - moderate
      - The dividers are driven by the ring at band 15 and vctrl 0.50 V at every
-       modulus, and the row divider_top allows no wrong fb_clk period.
-     - To be run: div_top bench at tt, ss and ff, 0 and 100 C, rscale 0.85 (row
-       divider_top).
+       modulus, and no fb_clk period may differ from 2M ring periods.
+     - div_top bench at tt, ss and ff, 0 and 100 C, rscale 0.85: no wrong
+       period (make div-top, schematic). One point costs over 10 CPU-minutes,
+       so it is a recorded make target and not a CI row.
    * - L8
      - band_dac had no enable, so in standby the ring's diode and mirror carried
        up to about 0.3 mA.
      - minor
      - band_dac and vco_gm are off in standby with the codes kept, and the
        standby current is printed.
-     - To be run: standby current of the analog core at tt (benches/standby.sp).
+     - Standby current of the analog core at tt: 90.7 uA with the reference
+       running (make standby, schematic).
    * - L9
      - The lock verdict counted divider edges between reference edges, so a
        phase error that changes sign inside a window adds one edge without a
@@ -285,9 +291,9 @@ as passed.
      - The verdict counts over windows whose ends sit half a reference period
        from the reference edges, so a locked loop reads exactly the cycle count
        and a slip shows.
-     - To be run: known-answer tests in tests/test_measure.py (an error crossing
-       zero inside a window, a slip inside a window and at its edge, both step
-       signs, a divider one cycle in 17 fast, a short record).
+     - Known-answer tests in tests/test_measure.py (an error crossing zero
+       inside a window, a slip inside a window and at its edge, both step signs,
+       a divider one cycle in 17 fast, a short record), which pass.
    * - L10
      - The oscillator with its bias, DAC, transconductor, dividers and out_buf
        into 50 fF drew 0.28 mW at 3.95 GHz (tt), so the ring ran near 0.1 mW
@@ -300,7 +306,11 @@ as passed.
        frequency plan. I_u is kept, so the pump LSB, the preset string and the
        transconductor keep their values. The first jitter estimate comes from
        the figure-of-merit formula.
-     - To be run: ring power at 4 GHz (tt) and the estimate in the datasheet.
+     - Ring power 0.249 mW at 4.05 GHz (tt, scratch deck of the oscillator,
+       schematic), about seven times the first cut's stage current. The
+       estimate by the figure-of-merit formula is 2.0 to 3.5 ps, over the ring's
+       2.5 ps share at -155 dBc/Hz, so this finding stays open. A 0.58 mW ring
+       slowed the tuning node to 264 MHz (doc/failures/ring5_power_scale.md).
        Jitter row (ISF bench) and power row (not built yet).
    * - P1
      - k = 16 (C_target - C_c)/(C_high - C_low) mixed 32-cycle and 64-cycle
@@ -312,8 +322,8 @@ as passed.
      - Every count is taken over 64 reference cycles, and k = 32 (32 N - C_c)/
        (C_high - C_low) over 32 preset steps, rounded and clamped to +-16,
        leaves under 17 MHz. The case above (C_c = 261) gives k = -2.
-     - To be run: the same case in tests/test_calibration.py, and lock_corners
-       at ss from the preset.
+     - The same case in tests/test_calibration.py (pass), and lock_corners at
+       ss from the preset (locked; band 2 at V_c runs 1.4 MHz from the target there, so k = 0).
    * - P2
      - "Within one of 16 N over 32 cycles" passes a true error under 2 counts,
        1.56 % at N = 8. A ring 1.2 % low with vctrl railed reads 127 in about
@@ -343,7 +353,8 @@ as passed.
      - moderate (the DC run in L3 suggests that the pump holds)
      - The pump is proven over 0.20 to 0.50 V at ss (L3), so the band ends stay
        at 0.20 and 0.50 V.
-     - To be run: row pump_match, then band_overlap at tt, ss and ff.
+     - Row pump_match met (0.162 % worst), then band_overlap met at tt, ss and
+       ff (5.80 % worst, schematic).
    * - P5
      - A straight line through the trim levels overstates reach below 0.30 V.
        Band 2 at tt extrapolates to 1.60 GHz at 0.20 V but reaches only
@@ -353,9 +364,31 @@ as passed.
      - No line is extrapolated past a trim level. A target outside the span
        between the trim levels, widened only by the reach that the band table
        shows at that corner, is a calibration failure (L5).
-     - To be run: reach cases in tests/test_calibration.py (a target below
-       band 0 and one above band 15). Logic case below band 0 and row
+     - Reach cases in tests/test_calibration.py (a target below band 0 and one
+       above band 15), which pass. Logic case below band 0 and row
        calibration_failure (not built yet).
+   * - B1
+     - Found in the 20 nm rebuild. With R_deg at 7 kohm the fine span was about
+       four units, and the compressed top bands overlapped by 4.41 % at ss,
+       rscale 0.85, 100 C, while band 15 reached only 4.02 GHz at ff, rscale
+       1.15, 0 C.
+     - serious
+     - R_deg is 5 kohm in vco_gm and in vc_ref's replica, so the fine span is
+       about five units and adjacent bands share four. The fine gain at V_c
+       rises about 25 %, and the trim code falls with it (37 on band 8 at tt),
+       inside 15 to 53.
+     - Bands bench at tt, ss and ff: least overlap 5.80 %, band 15 at least
+       4.22 GHz (schematic). Drift stays met (2.35 % worst).
+   * - B2
+     - Found in the 20 nm rebuild. The core has 923 transistors with the kit
+       cells, and the whole transistor loop costs about 9.3 s of CPU per
+       simulated ns, so a 300 ns loop takes over an hour a corner, and an
+       oscillator point about 6 minutes.
+     - serious (run cost)
+     - CI takes the specification's two-run form for the lock rows, and the
+       full loop is a make target. The whole signoff run still exceeds its
+       50 CPU-minute aim (datasheet section 8).
+     - Run cost recorded in the datasheet; open on signoff/pending.
 
 3 Not adopted
 =============

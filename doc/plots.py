@@ -65,7 +65,8 @@ def lock(folder):
     for axis in (top, bottom):
         axis.axvline(RELEASE_NS, color="0.5", lw=0.8, ls="--")
     kind = "settling run, behavioural ring and dividers" if record.name == "settle.txt" else "transistor loop"
-    top.set(ylabel="phase error (ps)", title=f"Loop, N = 8, tt, {kind}, released at {RELEASE_NS:g} ns", fontsize=8)
+    top.set(ylabel="phase error (ps)")
+    top.set_title(f"Loop, N = 8, tt, {kind}, released at {RELEASE_NS:g} ns", fontsize=8)
     step = max(1, time.size // 4000)
     bottom.plot(time[::step] * 1e9, vctrl[::step] * 1e3)
     bottom.set(xlabel="time (ns)", ylabel="vctrl (mV)")

@@ -15,38 +15,47 @@ ref_in -> ref_buf -+-> pfd -> cp -> lpf --vctrl--> vco_gm ------+
                    |    |           vc_ref   bias_tc -> band_dac -> ring5 -> out_buf -> ck_out
                    |    +-- div_prog <- div2_tspc <-------------+
                    |          | fb_clk     | d2 (VCO/2, calibration counts)
-                   +-> logic <+------------+   (band, trim, mod, rsel, enables, preset; lock, lor, registers)
+                   +-> logic <+------------+   (band, trim, mod, rsel, enables, pre_en, preset k; lock, lor, registers)
 ```
 
 ## Results
 
 The table below gives every figure measured so far. Each comes from the schematic netlists
-(no layout exists) through the named run. The limits are the specification's. Rows still open
-are listed in [signoff/pending](signoff/pending), which CI prints.
+(no layout exists) through the named run, or is an estimate and says so. The limits are the
+specification's. Rows still open are listed in [signoff/pending](signoff/pending), which CI
+prints.
 
 | Row | Limit | Figure (worst) | Run | Source |
 |---|---|---|---|---|
-| band_low | at most 2.0 GHz | 1.134 GHz (tt, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| band_high | at least 4.0 GHz | 4.752 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
-| band_overlap | at least 5 % | 6.13 % (tt, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| band0_reach (own row) | at most 2.0 GHz | 1.574 GHz (tt, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| drift | at most 4 % | 7.39 % at ff, missed (3.16 % ss, 2.54 % tt) | drift at tt, ss, ff | schematic |
-| lock_typical | locked | locked, 17.6 ns into +-50 ps | loop at tt | schematic |
-| lock_corners | locked | locked at tt, ss and ff | loop at tt, ss, ff | schematic |
-| loop CPU | two-run form beyond 30 min a corner | 778 to 802 s a corner | loop at tt, ss, ff | schematic |
-| N = 16 lock at tt | locked | locked, 17.4 ns into +-50 ps | make loop-n16 | schematic |
-| out_buf runt pulses | none | none in 48 oe phases, narrowest 118.6 ps at ss | make out-buf | schematic |
+| band_low | at most 2.0 GHz | 1.153 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| band_high | at least 4.0 GHz | 4.221 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
+| band_overlap | at least 5 % | 5.80 % (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| band0_reach (own row) | at most 2.0 GHz | 1.550 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| drift | at most 4 % | 2.35 % at ss (2.28 % ff, 1.41 % tt) | drift at tt, ss, ff | schematic |
+| drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.35 %, 14.1 %, 9.19 % (missed) | drift at tt, ss, ff | schematic |
+| pump_match (own row) | at most 2 % | 0.162 % (ss, 100 C) | cp at tt, ss, ff, 0 and 100 C | schematic |
+| preset_leakage (own row) | at most 1 nA | 0.276 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
+| dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 | make div-top | schematic |
+| lock_typical | locked | locked, settling run entered +-50 ps 90.4 ns after release | loop (two-run form) at tt | schematic and behavioural settling run |
+| lock_corners | locked | locked at tt, ss and ff | loop (two-run form) at tt, ss, ff | schematic and behavioural settling run |
+| standby current | | 90.7 uA at tt | make standby | schematic |
+| ring jitter, first estimate | | 2.0 to 3.5 ps at 0.249 mW (FoM -160 to -155 dBc/Hz) | figure-of-merit formula | estimate |
+| whole signoff run | aim of 50 CPU-minutes | about 245 CPU-minutes, missed | sum of the benches' own CPU figures (datasheet, section 8) | |
 | relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model yet) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | logic_cases, reset_unknowns, setup_slack, hold_slack, timing_derate, route_violations | | not built (no logic yet) | | |
 
 The figures come from `signoff sim signoff/wimtoc.toml BENCH --corner ...` runs on the
-schematic netlists, and the make targets named. The drift row misses at ff and stands on
-the pending list with its figure.
+schematic netlists and the make targets named. The whole transistor loop takes over
+30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
+the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
+corner, and ten reference cycles on the whole transistor core started in lock. The full
+loop is `make loop-full`.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, the frequency plan and
-the loop figures. [doc/design_review.rst](doc/design_review.rst) keeps the review of the plan,
-and [doc/failures/](doc/failures/) one note on each design failure met so far.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, the frequency plan,
+the loop figures and the run cost. [doc/design_review.rst](doc/design_review.rst) keeps the
+review of the plan, and [doc/failures/](doc/failures/) one note on each design failure met
+so far.
 
 ## Use
 
@@ -54,11 +63,13 @@ Two commands cover the project:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf cell from its schematic and runs the typical loop bench |
+| `make` | netlists every leaf cell from its schematic |
 | `make test` | runs the unit tests, then `signoff run signoff/wimtoc.toml` whole, and prints signoff/pending |
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Longer runs outside CI are make
-targets: `make loop-n16`, `make loop-from-vc`, `make swap`, `make out-buf` and `make vco-gain`.
+targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole transistor loop at
+every corner), `make loop-n16`, `make loop-from-vc`, `make swap`, `make out-buf`, `make vco-gain`,
+`make standby`, `make div-top` and `make divider`.
 
 ## Tools
 
