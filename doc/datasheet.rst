@@ -266,7 +266,8 @@ the figures at each corner. Calibration and the settling run come from `signoff 
 signoff/wimtoc.toml loop --corner tt` (and ss, ff), and the transistor run from the same
 bench's transistor deck run again after its stop time was corrected to end a quarter
 period after the eleventh reference edge (schematic, the settling run behavioural in the
-oscillator and dividers).
+oscillator and dividers). The CI run on a clean clone of commit 6ce9b9e
+(section 8) gave every figure of the table again at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -462,8 +463,8 @@ the estimate is over that share, so the ring's power stays an open item.
 
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
 benches that rows use, at every point of those rows. The table below gives the CPU of
-each, from the benches' own cpu_s figures in the runs named in sections 4 to 6 on this
-8-core machine, which was shared with other runs at the time.
+each bench, from the benches' own cpu_s figures in one `.ci/run` on a clean clone of
+commit 6ce9b9e with an empty HOME, on this 8-core machine with nothing else running.
 
 .. list-table::
    :header-rows: 1
@@ -474,28 +475,41 @@ each, from the benches' own cpu_s figures in the runs named in sections 4 to 6 o
      - CPU in all
    * - bands
      - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
-     - 322 to 386 s
-     - about 70 min
+     - 307 to 382 s
+     - 67 min
    * - drift
      - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
-     - 341 to 437 s
-     - about 57 min
+     - 316 to 400 s
+     - 55 min
    * - loop, two-run form
      - 3
-     - about 2060 s (tt), 2080 s (ss), 2750 s (ff)
-     - about 115 min
+     - 2329 s (tt), 2304 s (ss), 3184 s (ff)
+     - 130 min
    * - cp and preset_leak
      - 6 each
      - about 20 s and a few s
      - about 3 min
 
-The whole run therefore costs about 245 CPU-minutes, five times the 50 CPU-minute aim,
-and the loop at ff is the longest bench. The cost comes from the cells: the
-20 nm stacks and the kit cells give the core 923 transistors (vc_ref 221, div_prog 218,
-cp 141, bias_tc 89), and an oscillator deck costs about 2.6 s per simulated ns at the
-2 ps step that trap integration needs on the bias nodes. The aim is not met, and the
-item stands on signoff/pending (run-cost). A slow 2-core machine would not finish CI in
-its 120 minutes.
+The loop's CPU splits at tt into calibration 173 s, the behavioural open and settling
+runs 91 s and 755 s, and the transistor open and ten-cycle runs 284 s and 1026 s. The
+loop at ff is the longest bench (3184 s), and the loop runs' peak memory was 86 MB (tt,
+ss) and 112 MB (ff). The whole `.ci/run` took 65 minutes of wall time and 255
+CPU-minutes (15250 s user, 24 s system), against the 50 CPU-minute aim, so the aim is
+missed by five times. A slow 2-core machine would not finish CI in its 120 minutes.
+
+The cost comes from the cells. The 20 nm stacks and the kit cells give the core 923
+transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the CPU of a run follows
+the number of time steps times the number of devices: on the oscillator deck (231
+transistors) the Sparse and KLU solvers, gear or trap, and a looser reltol all cost the
+same 1.47 s per simulated ns at a 2 ps step, so the device model dominates. Two attempts
+at a longer step were run on the bands deck at tt. Limits of 6, 8 and 12 ps stalled at
+the ring's first edge ("Timestep too small" on the bias core's internal node apa1) with
+trap, gear, a larger itl4, vntol or abstol alike. A 4 ps limit (3.5 ps on the top bands
+by the 64-steps-a-cycle rule) ran, but a 4 ps run of the top bands at ff, rscale 0.85,
+0 C stalled on itune, and at tt it saved only 13 to 33 % of the bands bench (228 to 276 s
+a point) and 31 % of one drift run (227 s) while the single-period settle check read up
+to 2871 ppm against its 3000 ppm bound and the top bands moved 0.1 %. The 2 ps step was
+kept. The run cost stays on signoff/pending (run-cost).
 
 9 Open items
 ============

@@ -40,7 +40,7 @@ prints.
 | lock_corners | locked | locked at tt, ss and ff | loop (two-run form) at tt, ss, ff | schematic and behavioural settling run |
 | standby current | | 90.7 uA at tt | make standby | schematic |
 | ring jitter, first estimate | | 2.0 to 3.5 ps at 0.249 mW (FoM -160 to -155 dBc/Hz) | figure-of-merit formula | estimate |
-| whole signoff run | aim of 50 CPU-minutes | about 245 CPU-minutes, missed | sum of the benches' own CPU figures (datasheet, section 8) | |
+| whole signoff run | aim of 50 CPU-minutes | 255 CPU-minutes (65 min on 8 cores), missed | `.ci/run` on a clean clone of commit 6ce9b9e (datasheet, section 8) | |
 | relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model yet) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | logic_cases, reset_unknowns, setup_slack, hold_slack, timing_derate, route_violations | | not built (no logic yet) | | |
