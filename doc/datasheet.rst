@@ -464,7 +464,7 @@ the estimate is over that share, so the ring's power stays an open item.
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
 benches that rows use, at every point of those rows. The table below gives the CPU of
 each bench, from the benches' own cpu_s figures in one `.ci/run` on a clean clone of
-commit 6ce9b9e with an empty HOME, on this 8-core machine with nothing else running.
+commit 6ce9b9e with an empty HOME, on this 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -495,7 +495,10 @@ runs 91 s and 755 s, and the transistor open and ten-cycle runs 284 s and 1026 s
 loop at ff is the longest bench (3184 s), and the loop runs' peak memory was 86 MB (tt,
 ss) and 112 MB (ff). The whole `.ci/run` took 65 minutes of wall time and 255
 CPU-minutes (15250 s user, 24 s system), against the 50 CPU-minute aim, so the aim is
-missed by five times. A slow 2-core machine would not finish CI in its 120 minutes.
+missed by five times. A second `.ci/run` on a clean clone of commit 352aafb gave every
+row figure again in 53.5 minutes and 235 CPU-minutes, with the loop at 1798 s (tt),
+1792 s (ss) and 2384 s (ff), so the same benches vary by about 25 % between runs on this
+machine. A slow 2-core machine would not finish CI in its 120 minutes.
 
 The cost comes from the cells. The 20 nm stacks and the kit cells give the core 923
 transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the CPU of a run follows
@@ -503,7 +506,7 @@ the number of time steps times the number of devices: on the oscillator deck (23
 transistors) the Sparse and KLU solvers, gear or trap, and a looser reltol all cost the
 same 1.47 s per simulated ns at a 2 ps step, so the device model dominates. Two attempts
 at a longer step were run on the bands deck at tt. Limits of 6, 8 and 12 ps stalled at
-the ring's first edge ("Timestep too small" on the bias core's internal node apa1) with
+the ring's first edge ("Timestep too small" on the bias core's nodes apa1, and en_b with gear) with
 trap, gear, a larger itl4, vntol or abstol alike. A 4 ps limit (3.5 ps on the top bands
 by the 64-steps-a-cycle rule) ran, but a 4 ps run of the top bands at ff, rscale 0.85,
 0 C stalled on itune, and at tt it saved only 13 to 33 % of the bands bench (228 to 276 s
