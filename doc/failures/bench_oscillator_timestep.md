@@ -11,3 +11,7 @@ Trap integration rings on the high-impedance bias nodes when the steps grow acro
 ## 3 Fix
 
 The oscillator runs keep trap with a 2 ps limit, and the rule of steps a cycle (64) only binds above 7.8 GHz. On the rebuilt cells a 3 ps limit ran slower than 2 ps (14 s against 9 s for one 3.9 ns run), because more steps were rejected.
+
+## 4 Longer steps to cut the run cost
+
+A run's CPU follows its number of steps, so longer steps were tried again on the bands deck at tt (rscale 0.85, 100 C). Limits of 6, 8 and 12 ps stopped at 0.84 ns, at the ring's first edge, on "Timestep too small" at apa1 with trap, and at en_b with gear. A larger itl4, vntol, abstol, rshunt, xmu or trtol changed nothing. A 4 ps limit ran at tt but stopped at 0.61 ns on itune on the top bands at ff, rscale 0.85, 0 C. On the four bands points at tt it cut the CPU by 13 to 33 %, but the single-period settle check read up to 2871 of its 3000 ppm and the top bands moved 0.1 %. The 2 ps limit was kept.
