@@ -12,26 +12,32 @@ from wimtoc.oscillator import band_frequencies
 BANDS       = range(16)
 VCTRL_ENDS  = (0.20, 0.50)
 VCTRL_REACH = 0.30       # band 0 must come down to 2.0 GHz by here, where the fine gain is still high
+RING_POWER_AT = 4.0e9    # the top output frequency, where the jitter row is set
 
 
 def main():
     corner = run.Corner()
 
     # band 0 at the reach point leads the low end's run
-    low = band_frequencies(corner, "bands_low", [(0, VCTRL_REACH)] + [(band, VCTRL_ENDS[0]) for band in BANDS])
-    reach, low = low[0], low[1:]
-    high = band_frequencies(corner, "bands_high", [(band, VCTRL_ENDS[1]) for band in BANDS])
+    low, low_mw = band_frequencies(corner, "bands_low", [(0, VCTRL_REACH)] + [(band, VCTRL_ENDS[0]) for band in BANDS], power=True)
+    reach, low, low_mw = low[0], low[1:], low_mw[1:]
+    high, high_mw = band_frequencies(corner, "bands_high", [(band, VCTRL_ENDS[1]) for band in BANDS], power=True)
+    # the ring's power at 4.0 GHz, the larger of the two vctrl ends, each interpolated
+    # between the bands that bracket 4.0 GHz there
+    ring_mw = max(measure.value_at_frequency(low, low_mw, RING_POWER_AT), measure.value_at_frequency(high, high_mw, RING_POWER_AT))
     shared = measure.band_overlaps(low, high)
 
     with open(corner.folder / "bands.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["band", "f_low_ghz", "f_high_ghz", "overlap_next_pct"])
+        table.writerow(["band", "f_low_ghz", "f_high_ghz", "overlap_next_pct", "ring_low_mw", "ring_high_mw"])
         for band in BANDS:
-            table.writerow([band, f"{low[band] / 1e9:.4f}", f"{high[band] / 1e9:.4f}", f"{shared[band]:.2f}" if band < 15 else ""])
+            table.writerow([band, f"{low[band] / 1e9:.4f}", f"{high[band] / 1e9:.4f}", f"{shared[band]:.2f}" if band < 15 else "",
+                            f"{low_mw[band] * 1e3:.4f}", f"{high_mw[band] * 1e3:.4f}"])
     print(f"f_low_ghz = {low[0] / 1e9:.4f}")
     print(f"f_high_ghz = {high[-1] / 1e9:.4f}")
     print(f"overlap_min_pct = {min(shared):.3f}")
     print(f"f_band0_reach_ghz = {reach / 1e9:.4f}")
+    print(f"ring_power_mw = {ring_mw * 1e3:.4f}")
     print(f"cpu_s = {sum(run.CPU_SECONDS):.1f}")
 
 

@@ -16,8 +16,8 @@ from wimtoc import calibration, circuit, measure, run
 from wimtoc.oscillator import expected_at, frequency_at, preset_levels
 
 F_REF       = 250e6
-RELEASE     = 20e-9          # preset held from power-up, pump off, until here
-RING_ON     = 7e-9           # the ring starts this long before release, dividers 1 ns later
+RELEASE     = 7e-9           # preset held from the preset state's operating point, pump off, until here
+RING_ON     = 6.5e-9         # the ring starts this long before release, dividers 1 ns later
 STEP_ERROR  = 100e-12        # the reference edge leads the divider edge by this at release
 LOCK_WINDOW = 50e-12         # phase error window of lock, a tenth of the 2.0 GHz period
 STEP        = 2e-12
@@ -28,6 +28,7 @@ TRANSISTOR_CYCLES = 10       # reference cycles of the two-run form's transistor
 MODULUS     = {8: 4, 10: 5, 12: 6, 16: 8}
 RSEL        = {8: 0, 10: 1, 12: 2, 16: 3}
 LEVELS      = ("spice/vco.spice", "spice/wimtoc_analog.spice")
+NO_OPERATING_POINT = re.compile(r"(gmin|source) stepping failed|[Ii]teration limit reached|could not be simulated")
 
 
 # ---------------------------------------------------------------- calibration
@@ -65,8 +66,9 @@ def calibrate(corner, ratio, start="preset"):
 # ---------------------------------------------------------------- loop runs
 
 def loop_body(cal, ratio, delay, closed):
-    """The core from power-up at the calibrated codes, vc_ref holding the filter at k
-    until release, then the pump on."""
+    """The core in its preset state at the calibrated codes (bias on, vc_ref holding
+    the filter at k, ring, dividers and pump off), the ring and dividers started, and
+    at release the pump on."""
     ring = RELEASE - RING_ON
     preset = f"pwl(0 {{vdd}} {RELEASE - 50e-12:.6e} {{vdd}} {RELEASE:.6e} 0)" if closed else "{vdd}"
     pump = f"pwl(0 0 {RELEASE - 50e-12:.6e} 0 {RELEASE:.6e} {{vdd}})" if closed else "0"
@@ -95,14 +97,30 @@ cload    ck_out 0 {{50f*cscale}}
 
 
 def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=STEP):
-    """(reference edges, divider edges, time, vctrl, CPU seconds) of one run from power-up."""
-    # The detector's latches have no unique operating point, so every run starts from
-    # zero and the bias and vc_ref bring the filter up. Gear integration, because trap
+    """(reference edges, divider edges, time, vctrl, CPU seconds) of one run from the preset state."""
+    # The run starts from the operating point of the preset state, which the chip holds
+    # for as long as its logic keeps it there: every node is a DC solution of the
+    # circuit, none is set by hand. Started from zero, the bias and vc_ref took 13 ns
+    # of 2 ps steps on the whole core to bring the filter up. The operating point of
+    # vc_ref's amplifier converges or fails by chance (circuit.OPERATING_POINT_AIDS), so
+    # a failed one is run once more with the next aid. Gear integration, because trap
     # rings on the kit cells' extracted input nets and stalled the ff run at a 2 ps step.
-    body = (loop_body(cal, ratio, delay, closed) + ".option method=gear\n"
-            + circuit.transient(stop, step, ["ref_clk", "fb_clk", "vctrl"], f"{name}.txt", True))
-    text = run.deck(corner, name, body, levels)
-    _, seconds = run.ngspice(corner, name, text, stop)
+    seconds = 0.0
+    for attempt, aid in enumerate(circuit.OPERATING_POINT_AIDS):
+        body = (f"{aid}\n" + loop_body(cal, ratio, delay, closed) + ".option method=gear\n"
+                + circuit.transient(stop, step, ["ref_clk", "fb_clk", "vctrl"], f"{name}.txt"))
+        try:
+            _, spent = run.ngspice(corner, name, run.deck(corner, name, body, levels), stop)
+            seconds += spent
+            break
+        except measure.MeasureError:
+            seconds += run.CPU_SECONDS[-1]
+            log = corner.folder / f"{name}.log"
+            if not NO_OPERATING_POINT.search(log.read_text()):
+                raise
+            log.rename(corner.folder / f"{name}_no_operating_point_{attempt}.log")
+    else:
+        raise measure.MeasureError(f"{name}: no operating point of the preset state with any aid")
     time, (reference, feedback, vctrl) = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
     level = corner.vdd / 2
     return measure.crossings(time, reference, level), measure.crossings(time, feedback, level), time, vctrl, seconds

@@ -17,9 +17,11 @@ devices (tests/test_netlist.py reads every leaf netlist).
 
 Wimtoc multiplies a 250 MHz reference by N = 8, 10, 12 or 16 to 2.0, 2.5, 3.0 or
 4.0 GHz. The oscillator is a five-stage current-starved ring (ring5). Its PMOS diode
-sinks the sum of a band current, I_u (2 + code) from the 4-bit NMOS DAC (band_dac),
+sinks the sum of a band current, 4 I_u (2 + code) from the 4-bit NMOS DAC (band_dac),
 and a fine current from vctrl through a degenerated NMOS transconductor (vco_gm,
-R_deg = 5 kohm), which spans about five units of I_u over vctrl 0.20 to 0.50 V.
+R_deg = four 5 kohm units in parallel), which spans about five ring units of 4 I_u over
+vctrl 0.20 to 0.50 V. The ring unit is four bias units so that the ring draws about
+1 mW at 4.0 GHz for its jitter, while the pump LSB, the preset string and V_c keep I_u.
 
 I_u comes from bias_tc, which sums copies of two beta-multiplier cores. Each core is a
 K:1 NMOS pair (K = 4) with a source resistor under a 1:1 PMOS mirror and its own
@@ -67,7 +69,7 @@ drive every input except ref_in.
      - filter voltage, for observation
    * - band[3:0], trim[5:0]
      - in
-     - band code (I_u (2 + code)) and pump trim (code x I_u/12)
+     - band code (4 I_u (2 + code)) and pump trim (code x I_u/12)
    * - mod[2:0], rsel[1:0]
      - in
      - divide-by-M with M - 1 on mod (N = 2M), filter resistor for N = 8, 10, 12, 16
@@ -147,16 +149,21 @@ without a bench yet stand on signoff/pending.
 4 Frequency plan
 ================
 
-The band current is I_u (2 + code) and the fine current spans about five units over
+The band current is 4 I_u (2 + code) and the fine current spans about five ring units over
 vctrl 0.20 to 0.50 V, so adjacent bands share about four units. I_u is 7.37 uA at tt,
 6.32 uA at ss and 9.03 uA at ff (bias bench, `signoff sim signoff/wimtoc.toml bias`,
 schematic). Because I_u follows 1/(K'n R^2), the slow transistor corner with the low
 resistor runs the ring fastest, and ff with the resistor at +15 % is the slowest
 crossing.
 
-The bands bench runs the oscillator with bias_tc, band_dac, vco_gm and ring5, loaded by
+The bands bench runs the oscillator with band_dac, vco_gm and ring5, loaded by
 div2_tspc and out_buf, at all 16 codes and both vctrl ends, at 0 and 100 C and at
-rscale 0.85 and 1.15 at each corner, stepping the settings through one transient. The
+rscale 0.85 and 1.15 at each corner, stepping the settings through one transient. nbias,
+which feeds only gates, is held by a source at bias_tc's own operating point at the
+run's temperature: at tt every band of the seven tables that both decks gave lay within
+155 ppm of the deck with the whole bias core (doc/failures/bench_oscillator_settling.md,
+section 4), at a third less CPU. The
+ring has a supply of its own, and the bench prints the ring's power at 4.0 GHz. The
 table below gives the worst figure of each row over those four points
 (`signoff sim signoff/wimtoc.toml bands --corner tt`, and ss, ff, schematic).
 

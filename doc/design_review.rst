@@ -301,17 +301,20 @@ later bench, and that part stands on signoff/pending.
        that leaves 2.3 to 4.1 ps at 4.0 GHz and N = 16 from the ring alone,
        before flicker, bias and in-band sources, against 5 ps.
      - serious
-     - The ring's current is raised by its own mirror ratio from the diode to
-       the stage headers and feet, with the stage widths scaled to keep the
-       frequency plan. I_u is kept, so the pump LSB, the preset string and the
-       transconductor keep their values. The first jitter estimate comes from
-       the figure-of-merit formula.
-     - Ring power 0.249 mW at 4.05 GHz (tt, scratch deck of the oscillator,
-       schematic), about seven times the first cut's stage current. The
-       estimate by the figure-of-merit formula is 2.0 to 3.5 ps, over the ring's
-       2.5 ps share at -155 dBc/Hz, so this finding stays open. A 0.58 mW ring
-       slowed the tuning node to 264 MHz (doc/failures/ring5_power_scale.md).
-       Jitter row (ISF bench) and power row (not built yet).
+     - The diode current is raised four-fold with I_u kept: band_dac's mirrors
+       and switches and vco_gm's stack are four times wider (I_band =
+       4 I_u (2 + code), R_deg four 5 kohm units in parallel, vc_ref's replica
+       a quarter of vco_gm), and ring5's diodes, stages, tap loads and enable
+       four times wider with them, so the tuning node's poles and the
+       frequency plan stay where they were. The pump LSB, the preset string
+       and V_c keep their values. A first try that raised only the stages'
+       mirror ratio slowed the tuning node to 264 MHz
+       (doc/failures/ring5_power_scale.md). The first jitter estimate comes
+       from the figure-of-merit formula (model/noise_budget.py).
+     - Bands bench at tt (`signoff sim signoff/wimtoc.toml bands --corner tt`,
+       schematic): the ring draws 0.92 to 1.01 mW at 4.0 GHz. The estimate by
+       the figure-of-merit formula at 0.92 mW is 1.0 to 1.8 ps (FoM -160 to
+       -155 dBc/Hz), inside the ring's 2.5 ps share. Jitter row (ISF bench) and power row not built yet.
    * - P1
      - k = 16 (C_target - C_c)/(C_high - C_low) mixed 32-cycle and 64-cycle
        counts. At ss, N = 8, band 1 (2.045 GHz at V_c, difference 73, C_c = 130)

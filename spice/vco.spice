@@ -2,7 +2,8 @@
 * vco.spice: band-switched current-starved ring oscillator
 * ----------------------------------------------------------------------------
 * The band current and the fine current both sink from the ring's PMOS diode
-* (node itune), so f = K_f (I_u (2 + band) + I_fine). vco_en low stops the ring
+* (node itune), so f = K_f (4 I_u (2 + band) + I_fine): four bias units make one
+* ring unit, for the ring's jitter. vco_en low stops the ring
 * and both sinks, and bias_tc stays on for the pump and vc_ref.
 
 .subckt vco vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd vss

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from wimtoc.measure import (MeasureError, band_overlaps, counts_agree, crossings, drift_pct, frequency,
-                            lock_verdict, phase_errors, read_wrdata, tuning_gain)
+                            lock_verdict, phase_errors, read_wrdata, tuning_gain, value_at_frequency, window_mean)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -300,3 +300,37 @@ def test_tuning_gain_keeps_its_sign():
     assert tuning_gain([0.2, 0.3], [2.5e9, 2.0e9]) == pytest.approx([-5e9])
     with pytest.raises(MeasureError):
         tuning_gain([0.3, 0.2], [2.0e9, 2.5e9])
+
+
+# ---------------------------------------------------------------- ring power
+
+def test_window_mean_of_a_ramp_and_of_a_square_wave():
+    time = np.linspace(0.0, 10e-9, 1001)
+    assert window_mean(time, 2.0 * time / 10e-9, 2e-9, 6e-9) == pytest.approx(0.8)
+    square_time, square_value = square(1e9, 10e-9)
+    assert window_mean(square_time, square_value, 1e-9, 9e-9) == pytest.approx(0.35, rel=2e-3)
+
+
+def test_window_mean_fails_outside_the_run_and_on_garbled_input():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        window_mean(time, np.append(time[:-1], np.nan), 0.1e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        window_mean(time, time[:-1], 0.1e-9, 0.5e-9)
+
+
+def test_value_at_frequency_between_two_settings_in_either_order():
+    assert value_at_frequency([3.8e9, 4.2e9], [1.0, 2.0], 4.0e9) == pytest.approx(1.5)
+    assert value_at_frequency([4.2e9, 3.8e9], [2.0, 1.0], 4.0e9) == pytest.approx(1.5)
+    assert value_at_frequency([3.0e9, 3.9e9, 4.3e9], [0.5, 0.9, 1.3], 4.0e9) == pytest.approx(1.0)
+
+
+def test_value_at_frequency_fails_off_the_table_and_on_garbled_input():
+    with pytest.raises(MeasureError):
+        value_at_frequency([3.0e9, 3.5e9], [1.0, 2.0], 4.0e9)
+    with pytest.raises(MeasureError):
+        value_at_frequency([3.0e9, math.nan, 4.5e9], [1.0, 2.0, 3.0], 4.0e9)
+    with pytest.raises(MeasureError):
+        value_at_frequency([3.0e9, 4.5e9], [1.0], 4.0e9)

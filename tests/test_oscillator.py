@@ -71,7 +71,7 @@ def test_expected_scales_with_band_units_from_the_nearest_band():
 
 
 def test_probe_interpolates_on_the_current_scale():
-    # five fine units over vctrl 0.20 to 0.50 V with R_deg at 5 kohm
+    # five fine ring units over vctrl 0.20 to 0.50 V with R_deg four 5 kohm units in parallel
     assert oscillator._units((0, 0.20)) == pytest.approx(2)
     assert oscillator._units((0, 0.50)) == pytest.approx(7)
     assert oscillator._units((3, 0.35)) == pytest.approx(7.5)

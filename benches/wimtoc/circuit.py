@@ -45,27 +45,38 @@ OPERATING_POINT_AIDS = ("", ".option rshunt=1e10", ".option rshunt=1e9",
                         ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9\n.nodeset v(vctrl)=0.3 v(c1top)=0.3")
 
 
-def vco_stage(band, hold):
+def vco_stage(band, hold, nbias):
     """The oscillator, loaded by its next stages, with the band code as a number or as
-    lines driving band3 to band0, and vctrl held by the lines hold."""
+    lines driving band3 to band0, vctrl held by the lines hold, and nbias held by a
+    source at the bias core's operating point. The ring has a supply of its own, vring,
+    whose current gives the ring's power.
+
+    nbias feeds only gates, so the bias core's DC level is the level that the DAC
+    copies; the core's 89 devices would cost a third of each time step, and their
+    level does not move while the ring runs (the held and the whole deck are compared
+    in the datasheet).
+    """
     code = bits("band", band, 4) if isinstance(band, int) else band.strip()
     return f"""
 vdd      vdd 0 {{vdd}}
-vbias    bias_en 0 {{vdd}}
+vring    vdd_ring 0 {{vdd}}
+vnbias   nbias 0 {nbias:.6f}
 ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
 {code}
 {hold.strip()}
-xvco     vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd 0 vco
+xdac     band0 band1 band2 band3 vco_en nbias itune vdd 0 band_dac
+xgm      vctrl vco_en itune vdd 0 vco_gm
+xring    itune vco_en vco_out vdd_ring 0 ring5
 xdiv2    vco_out vco_en d2 vdd 0 div2_tspc
 xout     vco_out vdd ck_out vdd 0 out_buf
 cload    ck_out 0 {{50f*cscale}}
-{bias_nodeset()}
 """
 
 
 def transient(stop, step, signals, data="wave.txt", uic=False):
-    """A transient that keeps and writes only the signals, and the last time point for the log check."""
-    vectors = " ".join(f"v({signal})" for signal in signals)
+    """A transient that keeps and writes only the signals (node names, or vectors such as
+    i(vring) as they are), and the last time point for the log check."""
+    vectors = " ".join(signal if "(" in signal else f"v({signal})" for signal in signals)
     return f"""
 .save {vectors}
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}{" uic" * uic}

@@ -106,6 +106,35 @@ def tuning_gain(vctrl, frequency):
     return np.diff(frequency) / np.diff(vctrl)
 
 
+def window_mean(time, value, start, stop):
+    """Time average of value between start and stop, by the trapezoid rule on the
+    samples inside and the values interpolated at both ends."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise MeasureError("a mean needs two or more finite points and one value for each time")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    at = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(at, time, value)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(at)) / 2 / (stop - start))
+
+
+def value_at_frequency(frequencies, values, target):
+    """values interpolated linearly at target between the two settings whose frequencies
+    bracket it, failing where no two settings do."""
+    frequencies, values = np.asarray(frequencies, float), np.asarray(values, float)
+    if frequencies.shape != values.shape or frequencies.size < 2:
+        raise MeasureError("an interpolation needs two or more settings with one value each")
+    order = np.argsort(frequencies)
+    frequencies, values = frequencies[order], values[order]
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(values))) or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the settings' frequencies must be finite and distinct")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasureError(f"{target:g} Hz is outside the settings' {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    return float(np.interp(target, frequencies, values))
+
+
 # ---------------------------------------------------------------- loop
 
 def _edges(edges, name):

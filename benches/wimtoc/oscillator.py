@@ -10,10 +10,10 @@ import numpy as np
 
 from . import circuit, measure, run
 
-START           = 6.0e-9     # enable at 100 ps, then the start-up of the ring and its current sinks
+START           = 2.5e-9     # enable at 100 ps, then the start-up of the ring and its current sinks
 SETTLE          = 0.4e-9     # after a vctrl step of up to SMALL_STEP
 SMALL_STEP      = 0.1
-BAND_SETTLE     = 2.5e-9     # after a band step or a larger vctrl step, whose tails decay in about 0.8 ns
+BAND_SETTLE     = 1.0e-9     # after a band step or a larger vctrl step
 EDGE            = 20e-12
 STEPS_PER_CYCLE = 64         # at 50 the periods of one window scattered by 0.3 %
 PERIODS         = 4          # least whole periods in a measured window, an even number
@@ -24,13 +24,14 @@ MARGIN          = 0.85       # below an interpolated frequency, for the windows
 FAST_MARGIN     = 1.05       # above the fastest probed frequency, for the step
 PROBE_STEP      = 2e-12
 PROBE_WINDOW    = 2.0e-9
-FINE_UNITS      = 5          # fine span of vco_gm with R_deg at 5 kohm
+FINE_UNITS      = 5          # fine span of vco_gm in ring units (4 I_u), R_deg four 5 kohm units in parallel
 PROBE_SLOW      = 5.0e-9     # band 0 at vctrl 0.20 V runs near 0.5 GHz at ff, rscale 1.15
 
 # Trap integration lost a bias node (pbias, then the rebuilt bias core's apa1) at 4 and
 # 5 ps maximum steps, and a 2 ps limit ran faster than 3 ps on the rebuilt cells because
 # fewer steps were rejected, so the step never exceeds 2 ps whatever the period.
 STEP_LIMIT      = 2e-12
+NBIAS_LEAST     = 0.25       # nbias of the working bias core is 0.4 to 0.5 V; its zero-current state sits near 0
 
 
 # ---------------------------------------------------------------- schedule
@@ -65,22 +66,48 @@ def _band_bits(bands, spans):
                             lambda level: "{vdd}" if level else "0") for bit in range(4))
 
 
-def _body(settings, spans):
+def _body(settings, spans, nbias):
     return circuit.vco_stage(_band_bits([band for band, _ in settings], spans),
-                             _steps("vctrl", [vctrl for _, vctrl in settings], spans))
+                             _steps("vctrl", [vctrl for _, vctrl in settings], spans), nbias)
+
+
+_NBIAS = {}
+
+def bias_level(corner, temp=None):
+    """nbias at the bias core's operating point at temp (the corner's where None),
+    failing on the core's zero-current state."""
+    temp = corner.temp if temp is None else temp
+    if (corner.folder, temp) not in _NBIAS:
+        body = f"""
+vdd      vdd 0 {{vdd}}
+vbias    bias_en 0 {{vdd}}
+xbias    bias_en nbias pbias vdd 0 bias_tc
+{circuit.bias_nodeset()}
+"""
+        analysis = f"option temp={temp:g}\nop\nlet level = v(nbias)\necho NBIAS {temp:g} $&level"
+        found = _levels(corner, f"nbias_t{temp:g}", body, analysis, "NBIAS")
+        level = found.get(float(temp))
+        if level is None or not NBIAS_LEAST < level < corner.vdd:
+            raise measure.MeasureError(f"nbias at {temp:g} C is {level}, not the bias core's working state")
+        _NBIAS[corner.folder, temp] = level
+    return _NBIAS[corner.folder, temp]
 
 
 # ---------------------------------------------------------------- runs
 
 def _run(corner, name, settings, temp, windows, step, least):
+    """(frequency, edges, ring power) of each setting's window."""
     spans = _segments(settings, windows)
     stop = spans[-1][2]
-    body = _body(settings, spans) + circuit.transient(stop, step, ["vco_out"], f"{name}.txt")
+    body = _body(settings, spans, bias_level(corner, temp)) + circuit.transient(stop, step, ["vco_out", "i(vring)"], f"{name}.txt")
     run.ngspice(corner, name, run.deck(corner, name, body, temp=temp), stop)
-    time, (wave,) = measure.read_wrdata(corner.folder / f"{name}.txt", 1)
+    time, (wave, current) = measure.read_wrdata(corner.folder / f"{name}.txt", 2)
     edges = measure.crossings(time, wave, corner.vdd / 2)
     inside = [edges[(edges >= first) & (edges <= last)] for _, first, last in spans]
-    return [_frequency(edges, least) for edges in inside], inside
+    # vring's current flows into its positive node, so the ring draws -i(vring)
+    power = [-corner.vdd * measure.window_mean(time, current, found[0], found[-1]) if found.size > 1 else math.nan
+             for found in inside]
+    return [_frequency(edges, least) for edges in inside], inside, power
 
 
 def _frequency(edges, least):
@@ -107,7 +134,7 @@ def _probe(corner, name, settings, temp):
     """Expected frequency of each setting, interpolated on the plan's current scale
     between short runs of the slowest and the fastest."""
     ends = [min(settings, key=_units), max(settings, key=_units)]
-    (slow, fast), _ = _run(corner, f"{name}_probe", ends, temp, [PROBE_SLOW, PROBE_WINDOW], PROBE_STEP, 2)
+    (slow, fast), _, _ = _run(corner, f"{name}_probe", ends, temp, [PROBE_SLOW, PROBE_WINDOW], PROBE_STEP, 2)
     if not (slow > 0 and fast > 0):
         raise measure.MeasureError(f"{name}: the probe saw no oscillation")
     low, high = _units(ends[0]), _units(ends[1])
@@ -127,7 +154,7 @@ def _settled(edges):
     return 1 / periods[0], 1 / periods[last]
 
 
-def sweep(corner, name, settings, temp=None, expected=None, margin=MARGIN):
+def sweep(corner, name, settings, temp=None, expected=None, margin=MARGIN, power=False):
     """Frequency at each (band, vctrl) setting, stepped through one transient with vctrl
     from a source.
 
@@ -137,13 +164,14 @@ def sweep(corner, name, settings, temp=None, expected=None, margin=MARGIN):
     misses them (a window short of edges, or a setting faster than its step allows)
     is run once more on what it saw. The first and last periods of each window must
     agree within SETTLED, which shows that the step before the window has settled.
+    With power, the ring's power in each window comes back beside the frequencies.
     """
     if expected is None:
         expected = _probe(corner, name, settings, temp)
     for _ in range(2):
         windows = [(PERIODS + 1) / (margin * frequency) for frequency in expected]
         step = min(STEP_LIMIT, 1 / (STEPS_PER_CYCLE * FAST_MARGIN * max(expected)))
-        frequencies, inside = _run(corner, name, settings, temp, windows, step, PERIODS + 1)
+        frequencies, inside, powers = _run(corner, name, settings, temp, windows, step, PERIODS + 1)
         if all(math.isfinite(frequency) for frequency in frequencies) and step * STEPS_PER_CYCLE * max(frequencies) <= 1:
             break
         expected = [frequency if math.isfinite(frequency) else 0.6 * guess for frequency, guess in zip(frequencies, expected)]
@@ -153,19 +181,20 @@ def sweep(corner, name, settings, temp=None, expected=None, margin=MARGIN):
     checks = [_settled(edges) for edges in inside]
     with open(corner.folder / f"{name}.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["band", "vctrl_v", "f_ghz", "f_first_period_ghz", "f_last_period_ghz", "settled_ppm"])
-        for (band, vctrl), frequency, (first, last) in zip(settings, frequencies, checks):
+        table.writerow(["band", "vctrl_v", "f_ghz", "f_first_period_ghz", "f_last_period_ghz", "settled_ppm", "ring_mw"])
+        for (band, vctrl), frequency, (first, last), used in zip(settings, frequencies, checks, powers):
             table.writerow([band, vctrl, f"{frequency / 1e9:.5f}", f"{first / 1e9:.5f}",
-                            f"{last / 1e9:.5f}", f"{1e6 * abs(last - first) / frequency:.0f}"])
+                            f"{last / 1e9:.5f}", f"{1e6 * abs(last - first) / frequency:.0f}", f"{used * 1e3:.4f}"])
     for (band, vctrl), frequency, (first, last) in zip(settings, frequencies, checks):
         if abs(last - first) > SETTLED * frequency:
             raise measure.MeasureError(f"{name}: band {band} had not settled ({first / 1e9:.4f} then {last / 1e9:.4f} GHz)")
-    return frequencies
+    return (frequencies, powers) if power else frequencies
 
 
-def band_frequencies(corner, name, settings, temp=None, expected=None):
-    """Frequencies at (band, vctrl) settings with vctrl held by a source."""
-    return sweep(corner, name, settings, temp, expected)
+def band_frequencies(corner, name, settings, temp=None, expected=None, power=False):
+    """Frequencies at (band, vctrl) settings with vctrl held by a source, and with power
+    the ring's power at each."""
+    return sweep(corner, name, settings, temp, expected, power=power)
 
 
 def expected_at(band, known, guess=F_GUESS):
