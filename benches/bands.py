@@ -15,6 +15,16 @@ VCTRL_REACH = 0.30       # band 0 must come down to 2.0 GHz by here, where the f
 RING_POWER_AT = 4.0e9    # the top output frequency, where the jitter row is set
 
 
+def ring_power(tables, target):
+    """The larger power at target over the (frequencies, powers) tables whose bands reach
+    it; at the slow crossings band 15 at vctrl 0.20 V stays below 4.0 GHz."""
+    found = [measure.value_at_frequency(frequencies, powers, target) for frequencies, powers in tables
+             if min(frequencies) <= target <= max(frequencies)]
+    if not found:
+        raise measure.MeasureError(f"no vctrl end reaches {target / 1e9:g} GHz, so the ring's power there is unknown")
+    return max(found)
+
+
 def main():
     corner = run.Corner()
 
@@ -22,9 +32,9 @@ def main():
     low, low_mw = band_frequencies(corner, "bands_low", [(0, VCTRL_REACH)] + [(band, VCTRL_ENDS[0]) for band in BANDS], power=True)
     reach, low, low_mw = low[0], low[1:], low_mw[1:]
     high, high_mw = band_frequencies(corner, "bands_high", [(band, VCTRL_ENDS[1]) for band in BANDS], power=True)
-    # the ring's power at 4.0 GHz, the larger of the two vctrl ends, each interpolated
-    # between the bands that bracket 4.0 GHz there
-    ring_mw = max(measure.value_at_frequency(low, low_mw, RING_POWER_AT), measure.value_at_frequency(high, high_mw, RING_POWER_AT))
+    # the ring's power at 4.0 GHz, the larger of the two vctrl ends that reach it, each
+    # interpolated between the bands that bracket 4.0 GHz there
+    ring_mw = ring_power(((low, low_mw), (high, high_mw)), RING_POWER_AT)
     shared = measure.band_overlaps(low, high)
 
     with open(corner.folder / "bands.csv", "w", newline="") as stream:

@@ -323,17 +323,17 @@ def full(corner, args, cal, step):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratio", type=int, default=8, choices=sorted(MODULUS))
-    parser.add_argument("--ns", type=float, help="closed run after release, 300 ns, or 200 ns in the two-run form")
+    parser.add_argument("--ns", type=float, default=300.0, help="closed run after release")
     parser.add_argument("--start", choices=("preset", "vc"), default="preset")
     parser.add_argument("--form", choices=("full", "two-run"), default="full")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     parser.add_argument("--settle-step-ps", type=float, default=SETTLE_STEP * 1e12)
     args = parser.parse_args()
     # The lock verdict counts edges over the last two 16-cycle windows (128 ns) and
-    # reads the phase error over the last one, so 200 ns after release leaves the
-    # settling run some 70 ns to settle before those windows.
-    if args.ns is None:
-        args.ns = 300 if args.form == "full" else 200
+    # reads the phase error over the last one. A preset up to half a count and half a
+    # k step off (10 MHz at ss) pulls in through R1 C1 for some 150 ns, so 200 ns
+    # after release left the settling run at ss outside the window; both forms run
+    # 300 ns.
     corner = run.Corner()
     step = args.step_ps * 1e-12
 

@@ -254,9 +254,13 @@ and ring5 with their loads), with vctrl held at the levels that vc_ref presets: 
 search at k = 0 on 32-cycle counts of VCO/2, then 64-cycle counts at k = 0, -16 and +16
 on the chosen band. The trim code is T/(C_high - C_low) with T = 2157, and the frequency
 preset is k = 32 (32 N - C_c)/(C_high - C_low), rounded and clamped to +-16. Every run
-then starts at power-up from zero, with bias_tc and vc_ref charging both plates of the
-filter to the preset, the ring enabled 7 ns and the dividers 6 ns before release at
-20 ns. No node is set by an initial condition.
+then starts from the operating point of the preset state, which the chip holds for as
+long as its logic keeps it there: bias on, vc_ref holding both plates of the filter at
+k, ring, dividers and pump off. The ring is enabled at 0.5 ns, the dividers at 1.5 ns,
+and the loop is released at 7 ns. No node is set by an initial condition. (Until commit
+603677f every run started at power-up from zero and was released at 20 ns; the bias
+and vc_ref took the first 13 ns of whole-core steps to bring the filter up,
+doc/failures/loop_operating_point.md.)
 
 The whole transistor loop costs about 9.3 s of CPU per simulated ns on the 20 nm cells,
 over 30 minutes a corner for 300 ns, so CI takes the specification's two-run form for the
@@ -434,20 +438,42 @@ and at tt the modulus step and the top-frequency sweep were not run this time.
 7 Ring power and first jitter estimate
 ======================================
 
-The ring's stages carry twice the diode current through 128-fin headers and 1.25 times
-it through 40-fin footers, with 32-fin inverters, about seven times the first cut's stage
-current. At 4.05 GHz (tt) the ring draws 0.249 mW from its supply, 0.15 mW of it in the
-diode and its copy (scratch deck of the oscillator, schematic). A ring sized for 0.58 mW
-moved the tuning node's pole down to 264 MHz and did not start within 2.5 ns on band 0
-(doc/failures/ring5_power_scale.md), so more ring power needs more diode current than
-I_u (2 + band) + I_fine gives, that is a larger I_u with the pump LSB, the preset string
-and R_deg scaled to match.
+The ring's unit of current is four bias units: band_dac's mirrors and switches and
+vco_gm's stack are four times wider than a copy of I_u would need (I_band = 4 I_u (2 +
+code), R_deg four 5 kohm units in parallel), and every device of ring5's diodes, stages,
+tap loads and enable is four times wider with them. All capacitance on the tuning nodes
+and the diodes' transconductance grow together, so the poles and the frequency plan
+stay where they were, while the pump LSB, the preset string and V_c keep I_u. The
+stages carry twice the diode current through 512-fin headers and 1.25 times it through
+160-fin footers. A first try that raised only the stages' mirror ratio slowed the tuning
+node to 264 MHz (doc/failures/ring5_power_scale.md).
+
+The bands bench gives the ring's own supply its own source and prints the ring's power at
+4.0 GHz, interpolated between the two bands that bracket 4.0 GHz at each vctrl end that
+reaches it, the larger of the two. The table gives the range over each corner's four
+points (`signoff sim signoff/wimtoc.toml bands --corner tt`, and ss, ff, schematic,
+commit 962529e and its settle fix; the CI run of section 8 gave the same figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring power at 4.0 GHz
+   * - tt
+     - 0.92 to 1.01 mW
+   * - ss
+     - 0.76 to 0.83 mW
+   * - ff
+     - 1.19 to 1.29 mW
+
+Before the change the ring drew 0.249 mW at 4.05 GHz (tt, scratch deck of the oscillator).
 
 The phase noise below is an estimate by the figure-of-merit formula
-L(df) = FoM - 10 log10(P/1 mW) + 20 log10(f0/df), with P = 0.249 mW and f0 = 4.0 GHz,
-integrated from 10 kHz to 100 MHz through a first-order 8 MHz high-pass (the loop at
-N = 16) as sigma^2 = 2 x integral of L. It is not a simulation of noise. The ISF bench
-will judge it.
+L(df) = FoM - 10 log10(P/1 mW) + 20 log10(f0/df), with f0 = 4.0 GHz and P the least ring
+power at ss, 0.756 mW, since the jitter row is set at ss. It is integrated from 10 kHz to
+100 MHz through a first-order 8 MHz high-pass (the loop at N = 16) as sigma^2 = 2 x
+integral of L (model/noise_budget.py, `python3 model/noise_budget.py 0.756`). It is not a
+simulation of noise; the ISF bench will judge it.
 
 .. list-table::
    :header-rows: 1
@@ -456,14 +482,14 @@ will judge it.
      - L(1 MHz), estimate
      - Ring jitter, estimate
    * - -155 dBc/Hz
-     - -76.9 dBc/Hz
-     - 3.5 ps
+     - -81.7 dBc/Hz
+     - 1.99 ps
    * - -160 dBc/Hz
-     - -81.9 dBc/Hz
-     - 2.0 ps
+     - -86.7 dBc/Hz
+     - 1.12 ps
 
-The plan gives the ring 2.5 ps of the 5 ps budget. At a figure of merit of -155 dBc/Hz
-the estimate is over that share, so the ring's power stays an open item.
+The plan gives the ring 2.5 ps of the 5 ps budget, and the estimate is inside it at both
+figures of merit. At 0.249 mW the same formula gave 2.0 to 3.5 ps.
 
 8 Run cost
 ==========

@@ -11,7 +11,7 @@ import numpy as np
 from . import circuit, measure, run
 
 START           = 2.5e-9     # enable at 100 ps, then the start-up of the ring and its current sinks
-SETTLE          = 0.4e-9     # after a vctrl step of up to SMALL_STEP
+SETTLE          = 1.0e-9     # after a vctrl step of up to SMALL_STEP; 0.4 ns left band 0 unsettled at ss on the four-fold ring
 SMALL_STEP      = 0.1
 BAND_SETTLE     = 1.0e-9     # after a band step or a larger vctrl step
 EDGE            = 20e-12

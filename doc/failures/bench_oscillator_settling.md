@@ -18,6 +18,6 @@ A start with vco_en high in the operating point and a 100 ps low pulse reached t
 
 With the ring's current raised four-fold (band_dac and vco_gm four times wider, ring5's stages with them), the whole-bias deck at tt, rscale 0.85, 100 C failed its own check: band 0 at 0.20 V, 0.4 ns after the 0.30 to 0.20 V step, moved 3300 ppm across its window (1.0836 then 1.0800 GHz). The four-fold DAC loads nbias, the bias core's 4 x 20 nm diode at I_u, with four times the gate capacitance, so the kick that the DAC's drains couple onto nbias at each step decays more slowly. nbias feeds only gates, so the oscillator benches now hold it with a source at the bias core's own operating point at the run's temperature (a separate operating-point deck of bias_tc, failing on its zero-current state). At tt the held deck gave every band within 155 ppm (0.016 %) of the whole-bias deck on the seven tables that the whole-bias deck gave (both vctrl ends at the four points of the bands rows, less bands_high at rscale 0.85, 100 C, which the whole-bias deck did not reach after its failed check), with `signoff sim signoff/wimtoc.toml bands --corner tt`, schematic, both forms on the same cells.
 
-Without nbias to recover, the ring settled faster: the wait after enable came down from 6 to 2.5 ns and after a band step from 2.5 to 1.0 ns. At tt every band of both tables lay within 206 ppm of the held deck with the 6 and 2.5 ns waits, and the largest first-to-last change in a window was 1518 ppm (band 0 at 0.20 V, rscale 1.15, 100 C, after the 0.4 ns wait of a small vctrl step, which is unchanged). The bands bench's CPU at tt went from 314 to 335 s a point (whole bias, 6 and 2.5 ns) to 205 to 222 s (held) and 145 to 171 s (held, shorter waits), on this 8-core machine with four points at once.
+Without nbias to recover, the ring settled faster: the wait after enable came down from 6 to 2.5 ns and after a band step from 2.5 to 1.0 ns. At tt every band of both tables lay within 206 ppm of the held deck with the 6 and 2.5 ns waits, and the largest first-to-last change in a window was 1518 ppm (band 0 at 0.20 V, rscale 1.15, 100 C, after the 0.4 ns wait of a small vctrl step). At ss, rscale 0.85, 100 C that same window still moved 3700 ppm (1.1613 then 1.1570 GHz) with nbias held, so the step from vctrl 0.30 to 0.20 V on band 0, where the ring's current is least, settles slowly through the transconductor and the tuning node themselves; the wait after a small vctrl step is now 1.0 ns too. The bands bench's CPU at tt went from 314 to 335 s a point (whole bias, 6 and 2.5 ns) to 205 to 222 s (held) and 145 to 171 s (held, shorter waits), on this 8-core machine with four points at once.
 
 The loop bench keeps the whole bias core in every run; only the oscillator benches (bands, vco_gain, drift and the loop's calibration runs) hold nbias.
