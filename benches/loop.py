@@ -28,7 +28,9 @@ TRANSISTOR_CYCLES = 10       # reference cycles of the two-run form's transistor
 MODULUS     = {8: 4, 10: 5, 12: 6, 16: 8}
 RSEL        = {8: 0, 10: 1, 12: 2, 16: 3}
 LEVELS      = ("spice/vco.spice", "spice/wimtoc_analog.spice")
-NO_OPERATING_POINT = re.compile(r"(gmin|source) stepping failed|[Ii]teration limit reached|could not be simulated")
+# ngspice's own verdict on a failed operating point. A failed gmin stepping is not one:
+# source stepping may still complete, and a later "Timestep too small" is then a stall.
+NO_OPERATING_POINT = re.compile(r"Transient op failed|operating point could not be simulated|source stepping failed")
 
 
 # ---------------------------------------------------------------- calibration

@@ -216,3 +216,31 @@ def test_mean_error_needs_every_cycle():
         loop.mean_error(reference, np.delete(reference, 4) + 5e-12, loop.RELEASE, 10)
     with pytest.raises(measure.MeasureError):
         loop.mean_error(reference[:8], reference[:8] + 5e-12, loop.RELEASE, 10)
+
+
+# ---------------------------------------------------------------- operating point or stall
+
+OP_FAILED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+"""
+
+STALLED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+doAnalyses: TRAN:  Timestep too small; time = 2.38659e-08, timestep = 3.75e-24: cause unrecorded.
+"""
+
+
+def test_a_failed_operating_point_is_told_from_a_later_stall():
+    assert loop.NO_OPERATING_POINT.search(OP_FAILED)
+    assert not loop.NO_OPERATING_POINT.search(STALLED)
+    assert not loop.NO_OPERATING_POINT.search("")

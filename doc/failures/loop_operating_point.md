@@ -19,3 +19,5 @@ The filter's plates are no longer set by `.ic`, since the chip cannot preset the
 ## 5 Later change: the preset state's operating point
 
 Started from zero, the bias and vc_ref took 13 ns of 2 ps steps on the whole core to bring the filter up before the ring was enabled, about a fifth of the transistor run and half of its open run. The preset state (bias on, vc_ref holding both plates at k, ring, dividers and pump off) is a state that the chip holds for as long as its logic keeps it, so every loop run now starts from that state's operating point, with no `uic` and no node set by hand: the ring is enabled 0.5 ns into the run, the dividers 1 ns later, and release is at 7 ns. At tt the operating point converged by source stepping in 33 s of CPU with the detector at rest (up and dn low, both latches at the rails) and vctrl on the preset level. A run whose operating point fails is repeated with the next aid of circuit.OPERATING_POINT_AIDS, as the preset-level decks already were.
+
+The first form of that retry took ngspice's warning "gmin stepping failed" for a failed operating point. In the clean-clone CI run of commit c9843c5 the ff settling run's operating point had converged by source stepping after that warning, and the run then stalled at its 3 ps step at 24 ns; the stall was taken for a failed operating point and repeated with four aids, about 9 minutes of CPU, before the settling run moved to its 2 ps step as it should. Only ngspice's own verdict on the operating point ("Transient op failed", "could not be simulated", a failed source stepping) now counts, with a test on both logs.
