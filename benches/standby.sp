@@ -59,13 +59,18 @@ xcore  ref_in ref_clk fb_clk d2 ck_out vctrl band3 band2 band1 band0 trim5 trim4
 cload  ck_out 0 {50f*cscale}
 
 * ---------------------------------------------------------------- run
-* The detector's latches have no unique operating point, so the run starts from zero
-* and the bias comes up through its own start-up device. Gear at 2 ps, as in the loop
-* bench, because at 5 ps the pad node stalled the run at 3 ns.
-.option method=gear
+* The run starts from the operating point of standby, the state that the chip holds,
+* with the reference running from the pad. Started from zero with uic, the ring's PMOS
+* diode kept charging itune through its own subthreshold current with no sink to stop
+* it, and its mirrors copied that tail into the supply: on the four-fold ring 181 uA
+* was read at 24 to 40 ns from zero, against 64.5 uA from the operating point. Gear at
+* 2 ps, as in the loop bench, because at 5 ps the pad node stalled the run at 3 ns.
+* Its operating point failed at tt without aid, as the loop's does at ff, so every node
+* has a 10 Gohm shunt (circuit.OPERATING_POINT_AIDS), at most 70 pA a node.
+.option method=gear rshunt=1e10
 .save i(vdd)
 * the average over the last four reference cycles
-.tran 2p 40n 0 2p uic
+.tran 2p 40n 0 2p
 
 .control
 run

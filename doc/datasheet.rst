@@ -84,8 +84,13 @@ drive every input except ref_in.
      - bias, oscillator (ring, band_dac and vco_gm), dividers, pump, output enables
 
 Standby holds vco_en, div_en, cp_en, pre_en and oe low with bias_en high and every code
-kept. The core then draws 90.7 uA at tt with the reference running
-(`make standby`, schematic), most of it in bias_tc (38 uW at tt, bias bench).
+kept. The core then draws 64.5 uA at tt with the reference running (`make standby`,
+schematic, the four-fold ring, the bench started from the standby operating point), most
+of it in bias_tc (38 uW at tt, bias bench). The bench used to start from zero with
+uic: the ring's PMOS diode then kept charging itune through its own subthreshold
+current, with no sink to stop it, and the mirrors copied that tail into the supply, so
+it read 90.7 uA on the ring before the four-fold change and 180.9 uA after it. A chip
+that enters standby from running sees the same tail once, decaying as itune settles.
 
 3 Results
 =========
@@ -103,31 +108,31 @@ without a bench yet stand on signoff/pending.
      - Run
    * - band_low
      - at most 2.0 GHz
-     - 1.153 GHz (ss, rscale 0.85, 100 C)
+     - 1.157 GHz (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - band_high
      - at least 4.0 GHz
-     - 4.221 GHz (ff, rscale 1.15, 0 C)
+     - 4.236 GHz (ff, rscale 1.15, 0 C)
      - bands, tt, ss, ff
    * - band_overlap
      - at least 5 %
-     - 5.80 % (ss, rscale 0.85, 100 C)
+     - 5.85 % (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - band0_reach (own row)
      - at most 2.0 GHz
-     - 1.550 GHz (ss, rscale 0.85, 100 C)
+     - 1.555 GHz (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - drift
      - at most 4 %
-     - 2.35 % (ss); 2.28 % at ff, 1.41 % at tt
+     - 2.52 % (ff); 2.22 % at ss, 1.65 % at tt
      - drift, tt, ss, ff
    * - drift_stretch (stretch)
      - at most 2 %
-     - 2.35 % (missed at ss and ff)
+     - 2.52 % (missed at ss and ff)
      - drift, tt, ss, ff
    * - drift_tc0, drift_tc2000 (stretch)
      - at most 4 %
-     - 14.1 %, 9.19 % (missed)
+     - 14.4 %, 8.90 % (missed)
      - drift, tt, ss, ff
    * - pump_match (own row)
      - at most 2 %
@@ -165,7 +170,8 @@ run's temperature: at tt every band of the seven tables that both decks gave lay
 section 4), at a third less CPU. The
 ring has a supply of its own, and the bench prints the ring's power at 4.0 GHz. The
 table below gives the worst figure of each row over those four points
-(`signoff sim signoff/wimtoc.toml bands --corner tt`, and ss, ff, schematic).
+(`.ci/run` on a clean clone of commit c9843c5, section 8, schematic; the same figures
+came from `signoff sim signoff/wimtoc.toml bands` at each corner before it).
 
 .. list-table::
    :header-rows: 1
@@ -177,24 +183,24 @@ table below gives the worst figure of each row over those four points
      - ff
    * - band 0 at 0.20 V (band_low)
      - at most 2.0 GHz
-     - 1.075 GHz
-     - 1.153 GHz
-     - 0.919 GHz
+     - 1.080 GHz
+     - 1.157 GHz
+     - 0.924 GHz
    * - band 15 at 0.50 V (band_high)
      - at least 4.0 GHz
-     - 4.751 GHz
-     - 4.591 GHz
-     - 4.221 GHz
+     - 4.793 GHz
+     - 4.646 GHz
+     - 4.236 GHz
    * - least overlap of adjacent bands (band_overlap)
      - at least 5 %
-     - 7.23 %
-     - 5.80 %
-     - 9.85 %
+     - 7.29 %
+     - 5.85 %
+     - 9.92 %
    * - band 0 at 0.30 V (band0_reach, own row)
      - at most 2.0 GHz
-     - 1.489 GHz
-     - 1.550 GHz
-     - 1.313 GHz
+     - 1.494 GHz
+     - 1.555 GHz
+     - 1.319 GHz
 
 The overlap is least between bands 14 and 15, where the ring's gain per unit of current
 falls. With R_deg at 7 kohm the fine span was about four units and that pair overlapped
@@ -202,8 +208,9 @@ by only 4.41 % at ss, rscale 0.85, 100 C (doc/failures/vco_gm_span.md).
 
 The vco_gain bench sweeps vctrl from 0.20 to 0.50 V in 50 mV steps on bands 2 and 8
 (`signoff sim signoff/wimtoc.toml vco_gain --corner tt`, schematic). Near V_c the gain
-is 4.98 GHz/V on band 2 and 3.68 GHz/V on band 8, and its least values over the range
-are 2.39 and 1.72 GHz/V. The gain falls toward vctrl = 0.20 V, where the transconductor
+is 5.01 GHz/V on band 2 and 3.73 GHz/V on band 8, and its least values over the range
+are 2.40 and 1.74 GHz/V (commit 962529e, the four-fold ring; the ring before it gave
+4.98, 3.68, 2.39 and 1.72 GHz/V). The gain falls toward vctrl = 0.20 V, where the transconductor
 leaves strong inversion, and on high bands, where the ring compresses. The pump trim
 measures it at the lock region, so the loop gain does not depend on it.
 
@@ -216,8 +223,8 @@ measures it at the lock region, so the loop gain does not depend on it.
 The drift bench picks each N's band at 25 C with vctrl at the V_c that vc_ref holds,
 then runs the oscillator at 0, 25, 50, 75 and 100 C at that band with vctrl at V_c of
 each temperature, and gives the worst spread over the four ratios as a share of the
-25 C frequency (`signoff sim signoff/wimtoc.toml drift --corner tt`, and ss, ff,
-schematic).
+25 C frequency (`.ci/run` on a clean clone of commit c9843c5, section 8, schematic; the
+same figures came from `signoff sim signoff/wimtoc.toml drift` at each corner before it).
 
 .. list-table::
    :header-rows: 1
@@ -228,19 +235,19 @@ schematic).
      - ff
      - Limit
    * - 1000 ppm/C (drift)
-     - 1.41 %
-     - 2.35 %
-     - 2.28 %
+     - 1.65 %
+     - 2.22 %
+     - 2.52 %
      - at most 4 % (stretch 2 %)
    * - 0 ppm/C (drift_tc0, stretch)
-     - 12.1 %
-     - 10.2 %
-     - 14.1 %
+     - 12.4 %
+     - 10.5 %
+     - 14.4 %
      - at most 4 %
    * - 2000 ppm/C (drift_tc2000, stretch)
-     - 8.85 %
-     - 8.86 %
-     - 9.19 %
+     - 8.61 %
+     - 8.80 %
+     - 8.90 %
      - at most 4 %
 
 Without the resistor's TC the drift is five to ten times larger, so the compensation of
@@ -262,23 +269,22 @@ and the loop is released at 7 ns. No node is set by an initial condition. (Until
 and vc_ref took the first 13 ns of whole-core steps to bring the filter up,
 doc/failures/loop_operating_point.md.)
 
-The whole transistor loop costs about 9.3 s of CPU per simulated ns on the 20 nm cells,
-over 30 minutes a corner for 300 ns, so CI takes the specification's two-run form for the
+The whole transistor loop costs about 9.3 s of CPU per simulated ns on the 20 nm cells
+(13 s with other runs on the machine), over an hour a corner for 300 ns, so CI takes the specification's two-run form for the
 lock rows. The settling run has a behavioural oscillator (a quadratic through the
 calibration runs at k = -16, 0 and +16) and behavioural dividers, with every other block
 on transistors. It is released from the preset with the reference 100 ps ahead of the
-divider and runs 200 ns. It is locked when the reference and divider counts agree over
+divider and runs 300 ns. It is locked when the reference and divider counts agree over
 the last two windows of 16 cycles and every phase error of the last window lies inside
 +-50 ps. The transistor run then releases the whole transistor core from the preset
 nearest the settled vctrl with the reference edge on the divider edge, and must show ten
 divider edges in ten reference cycles and a vctrl move against the mean phase error of
 those cycles. The lock rows read locked only when both runs pass. The table below gives
-the figures at each corner. Calibration and the settling run come from `signoff sim
-signoff/wimtoc.toml loop --corner tt` (and ss, ff), and the transistor run from the same
-bench's transistor deck run again after its stop time was corrected to end a quarter
-period after the eleventh reference edge (schematic, the settling run behavioural in the
-oscillator and dividers). The CI run on a clean clone of commit 6ce9b9e
-(section 8) gave every figure of the table again at each corner.
+the figures at each corner from the CI run on a clean clone of commit c9843c5 (section 8;
+schematic, the settling run behavioural in the oscillator and dividers). A 200 ns
+settling run at ss, with the preset 10 MHz off, entered the window 151 ns after release,
+too late for the last 16-cycle window, so the settling run now lasts 300 ns, as the
+full loop does.
 
 .. list-table::
    :header-rows: 1
@@ -288,29 +294,29 @@ oscillator and dividers). The CI run on a clean clone of commit 6ce9b9e
      - ss
      - ff
    * - band, trim code, k, count difference
-     - 2, 28, -5, 78
-     - 2, 32, 0, 67
+     - 2, 27, -5, 79
+     - 2, 32, 0, 68
      - 2, 25, -7, 86
    * - frequency at V_c, at the preset
-     - 2.102, 2.005 GHz
-     - 2.001, 2.001 GHz
-     - 2.161, 2.013 GHz
+     - 2.106, 2.008 GHz
+     - 2.010, 2.010 GHz
+     - 2.162, 2.014 GHz
    * - settling run: initial error, settle time into +-50 ps
-     - 99.0 ps, 90.4 ns
-     - 98.8 ps, 18.4 ns
-     - 98.4 ps, 126.4 ns
-   * - settling run: phase error at the end, locked
-     - -21.9 ps, yes
-     - -9.3 ps, yes
-     - -23.0 ps, yes
+     - 99.0 ps, 122.9 ns
+     - 98.8 ps, 150.9 ns
+     - 100.0 ps, 134.9 ns
+   * - settling run: phase error at 300 ns, locked
+     - -8.6 ps, yes
+     - -20.0 ps, yes
+     - -2.9 ps, yes
    * - transistor run: k, initial error, edges in ten cycles
-     - -5, 12.3 ps, 10
-     - 0, 13.4 ps, 10
-     - -8, 11.5 ps, 10
+     - -6, 13.7 ps, 10
+     - -1, 13.4 ps, 10
+     - -8, 12.6 ps, 10
    * - transistor run: mean phase error, vctrl move
-     - -18.1 ps, -0.31 mV
-     - +7.4 ps, +0.03 mV
-     - +46.2 ps, +0.73 mV
+     - +88.1 ps, +1.39 mV
+     - +39.1 ps, +1.24 mV
+     - +62.9 ps, +0.68 mV
    * - locked (lock_typical, lock_corners)
      - yes
      - yes
@@ -320,15 +326,43 @@ oscillator and dividers). The CI run on a clean clone of commit 6ce9b9e
 
    Phase error and vctrl of the loop bench's settling run at tt (two-run form, the
    oscillator and dividers behavioural, every other block on transistors), released at
-   20 ns. Generated by doc/plots.py from that run.
+   7 ns, from the CI run of commit c9843c5. Generated by doc/plots.py from that run.
 
-The preset leaves 5 to 13 MHz at tt and ff, so the settling run still pulls in through
-R1 C1 for 90 to 126 ns before it enters the window, and its phase error at 200 ns has not
-reached its final value (at tt the first-cut 2 ps deck read -5.9 ps at 200 ns against
--3.3 ps at 300 ns). These end errors are therefore not yet the static phase error, which the full loop
-will give. The full transistor loop
-(`make loop-full`) and the runs at N = 16 and from V_c have not been repeated on the
-20 nm cells.
+The preset leaves 8 to 14 MHz at each corner (half a count of the 64-cycle count and
+up to half a step of k), so the settling run pulls in through R1 C1 for 123 to 151 ns
+before it enters the window, and its phase error at 300 ns is still moving by a few
+picoseconds over the last window, so these end errors are not yet the static phase
+error.
+
+The whole transistor loop, released from the same preset with the reference 100 ps
+ahead and run for 300 ns, locked at all three corners (`make loop-full`, that is
+`signoff sim signoff/wimtoc.toml loop_full --corner tt,ss,ff`, commit c9843c5,
+schematic, run alongside the CI run of section 8). Its figures agree with the two-run
+form's settling run to within 12 ns of settle time and 2 ps of end error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - initial error, settle time into +-50 ps
+     - 113.8 ps, 110.5 ns
+     - 113.4 ps, 158.5 ns
+     - 112.8 ps, 126.4 ns
+   * - phase error at 300 ns, locked
+     - -8.0 ps, yes
+     - -21.7 ps, yes
+     - -2.2 ps, yes
+   * - CPU of the closed run, of the bench, peak memory
+     - 4050 s, 4298 s, 42 MB
+     - 3819 s, 4046 s, 42 MB
+     - 4235 s, 4515 s, 42 MB
+
+The phase error was still moving at 300 ns at tt and ss (only ff stayed within 2 ps of
+its end value from 238 ns), so the static phase error is not read yet. The runs at
+N = 16 and from V_c have not been repeated on the 20 nm cells.
 
 6 Blocks
 ========
@@ -497,7 +531,8 @@ figures of merit. At 0.249 mW the same formula gave 2.0 to 3.5 ps.
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
 benches that rows use, at every point of those rows. The table below gives the CPU of
 each bench, from the benches' own cpu_s figures in one `.ci/run` on a clean clone of
-commit 6ce9b9e with an empty HOME, on this 8-core machine.
+commit c9843c5 with an empty HOME, on this 8-core machine, with three runs of make
+loop-full (section 5) on the same machine at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -508,44 +543,64 @@ commit 6ce9b9e with an empty HOME, on this 8-core machine.
      - CPU in all
    * - bands
      - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
-     - 307 to 382 s
-     - 67 min
+     - 132 to 168 s
+     - 31 min
    * - drift
      - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
-     - 316 to 400 s
-     - 55 min
+     - 131 to 140 s
+     - 21 min
    * - loop, two-run form
      - 3
-     - 2329 s (tt), 2304 s (ss), 3184 s (ff)
-     - 130 min
-   * - cp and preset_leak
+     - 2003 s (tt), 1941 s (ss), 3262 s (ff)
+     - 120 min
+   * - cp and preset_leak, unit tests, netlists
      - 6 each
-     - about 20 s and a few s
-     - about 3 min
+     - a few s to 20 s
+     - about 1 min
 
-The loop's CPU splits at tt into calibration 173 s, the behavioural open and settling
-runs 91 s and 755 s, and the transistor open and ten-cycle runs 284 s and 1026 s. The
-loop at ff is the longest bench (3184 s), and the loop runs' peak memory was 86 MB (tt,
-ss) and 112 MB (ff). The whole `.ci/run` took 65 minutes of wall time and 255
-CPU-minutes (15250 s user, 24 s system), against the 50 CPU-minute aim, so the aim is
-missed by five times. A second `.ci/run` on a clean clone of commit 352aafb gave every
-row figure again in 53.5 minutes and 235 CPU-minutes, with the loop at 1798 s (tt),
-1792 s (ss) and 2384 s (ff), so the same benches vary by about 25 % between runs on this
-machine. A slow 2-core machine would not finish CI in its 120 minutes.
+The loop's CPU splits at tt into calibration 74 s, the behavioural open and settling runs
+53 s and 986 s, and the transistor open and ten-cycle runs 174 s and 707 s. At ff the
+settling run stalled at its 3 ps step and ran at 2 ps (66 s and 1334 s); the stall was
+first taken for a failed operating point and repeated with four aids, which cost about
+830 s more, and commit d036901 tells the two apart (doc/failures/loop_operating_point.md).
+The loop at ff is the longest bench (3262 s), and the loop runs' peak memory was 108 MB
+(tt), 107 MB (ss) and 144 MB (ff). The whole `.ci/run` took 62.4 minutes of wall time
+and 173 CPU-minutes (10379 s user, 18 s system), against the 50 CPU-minute aim, so the
+aim is missed by 3.5 times. A second `.ci/run` on a clean clone of commit d036901, which
+tells the stall from a failed operating point, gave every row figure again in 53.3
+minutes and 168 CPU-minutes (10086 s user, 18 s system), with the three loop-full runs
+still running for its first 13 minutes and one standby bench at a time for about 14
+minutes later on: bands 1897 s, drift 1190 s, and the loop
+2121 s (tt), 2019 s (ss) and 2727 s (ff, the longest bench; its settling run stalled at
+3 ps at 24 ns and ran at 2 ps, 1388 s), with the same peak memory.
 
-The cost comes from the cells. The 20 nm stacks and the kit cells give the core 923
-transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the CPU of a run follows
-the number of time steps times the number of devices: on the oscillator deck (231
-transistors) the Sparse and KLU solvers, gear or trap, and a looser reltol all cost the
-same 1.47 s per simulated ns at a 2 ps step, so the device model dominates. Two attempts
-at a longer step were run on the bands deck at tt. Limits of 6, 8 and 12 ps stalled at
-the ring's first edge ("Timestep too small" on the bias core's nodes apa1, and en_b with gear) with
-trap, gear, a larger itl4, vntol or abstol alike. A 4 ps limit (3.5 ps on the top bands
-by the 64-steps-a-cycle rule) ran, but a 4 ps run of the top bands at ff, rscale 0.85,
-0 C stalled on itune, and at tt it saved only 13 to 33 % of the bands bench (228 to 276 s
-a point) and 31 % of one drift run (227 s) while the single-period settle check read up
-to 2871 ppm against its 3000 ppm bound and the top bands moved 0.1 %. The 2 ps step was
-kept. The run cost stays on signoff/pending (run-cost).
+Three attempts have been made on the cost, each recorded in doc/failures/:
+
+1. Longer steps on the oscillator deck (bench_oscillator_timestep.md, section 4): limits of
+   6, 8 and 12 ps stalled at the ring's first edge on the bias core's nodes; 4 ps saved
+   13 to 33 % of the bands bench at tt but pushed the settle check to 2871 of its
+   3000 ppm and moved the top bands 0.1 %, and stalled at ff. The 2 ps limit stayed.
+2. The bias core held by a source on the oscillator decks and shorter waits
+   (bench_oscillator_settling.md, section 4): the bands bench went from 307 to 382 s a
+   point to 132 to 168 s, and drift from 316 to 400 s a run to 131 to 140 s, with every
+   band within 155 ppm of the whole-bias deck at tt.
+3. The loop started from the operating point of the preset state
+   (loop_operating_point.md, section 5), released at 7 ns instead of 20 ns: the
+   transistor open run at tt went from 266 to 177 s and the ten-cycle run from 756 to
+   708 s (same cells, same machine). The settling run grew from 200 to 300 ns at the
+   same time, which costs more than the start saves.
+
+Together they took the whole run from 235 to 255 CPU-minutes (commits 6ce9b9e and
+352aafb) to 173. What is left is the loop: ten reference cycles on the whole transistor
+core cost 680 to 730 s a corner, about 17 s of CPU per simulated ns on its 923
+transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the settling run 980 to
+1330 s on the blocks outside the oscillator and dividers, all on transistors. The CPU of a run
+follows its time steps times its devices, and the Sparse and KLU solvers, gear or trap
+and a looser reltol all cost the same on the oscillator deck, so the device model
+dominates. The two-run form at three corners therefore cannot fit 50 CPU-minutes on
+these cells; fewer devices in vc_ref's preset tree, div_prog's kit flip-flops and the
+stacks would be the next lever. The run cost stays on signoff/pending (run-cost), and a
+slow 2-core machine would not finish CI in 120 minutes.
 
 9 Open items
 ============
@@ -554,5 +609,5 @@ Everything not yet built or met is on signoff/pending, which CI prints: the
 controller and its logic bench, the real-number model and every model row (relock,
 cold start, bandwidth, peaking, calibration failure, invariants, model match), the
 OpenROAD flow, the jitter, pump, power and mismatch benches, the doubled wire-load
-study, the crossings run and the four planted faults, with the run cost and the ring's
-power.
+study, the crossings run and the four planted faults, with the run cost, the runs not
+yet repeated on the present cells and the static phase error.

@@ -228,9 +228,11 @@ later bench, and that part stands on signoff/pending.
        so relock from V_c would take most of its 0.6 us.
      - serious
      - vc_ref presets the filter to V_c + k I_u R_x/32, k = -16 to +16, with k
-       computed from the calibration counts (P1). The loop bench starts at
-       power-up with uic, the bias and vc_ref charge both plates, and the loop
-       is released from the preset with no node set by an initial condition.
+       computed from the calibration counts (P1). The loop bench starts from
+       the operating point of the preset state (bias on, vc_ref holding both
+       plates at k, ring, dividers and pump off), which the chip holds as long
+       as its logic keeps it, and the loop is released from the preset with no
+       node set by an initial condition.
      - Loop bench released from the preset at tt, ss and ff in the two-run form
        (rows lock_typical and lock_corners locked at tt, ss and ff, datasheet section 5). Model relock row (not
        built yet).
@@ -259,7 +261,7 @@ later bench, and that part stands on signoff/pending.
        corner at 0 and 100 C.
      - preset_leak bench at tt, ss and ff, 0 and 100 C: worst 0.276 nA (ss,
        100 C), row preset_leakage met (schematic). The loop bench prints the
-       phase error at the end of its settling run (-9.3 ps at ss, -21.9 ps at tt, still pulling in at 200 ns). Pump bench spur (not built yet).
+       phase error at the end of its settling run (-8.6 ps at tt, -20.0 ps at ss, -2.9 ps at ff at 300 ns, still pulling in; CI run of commit c9843c5). Pump bench spur (not built yet).
    * - L7
      - The divider's top-frequency test drove M = 5 alone with ideal edges
        through 200 ohm, not the ring's own output at its top band, which reaches
@@ -311,10 +313,11 @@ later bench, and that part stands on signoff/pending.
        mirror ratio slowed the tuning node to 264 MHz
        (doc/failures/ring5_power_scale.md). The first jitter estimate comes
        from the figure-of-merit formula (model/noise_budget.py).
-     - Bands bench at tt (`signoff sim signoff/wimtoc.toml bands --corner tt`,
-       schematic): the ring draws 0.92 to 1.01 mW at 4.0 GHz. The estimate by
-       the figure-of-merit formula at 0.92 mW is 1.0 to 1.8 ps (FoM -160 to
-       -155 dBc/Hz), inside the ring's 2.5 ps share. Jitter row (ISF bench) and power row not built yet.
+     - Bands bench at tt, ss and ff (`signoff sim signoff/wimtoc.toml bands`,
+       schematic): the ring draws 0.76 to 0.83 mW at 4.0 GHz at ss, 0.92 to
+       1.01 mW at tt and 1.19 to 1.29 mW at ff. The estimate by the
+       figure-of-merit formula at the least power at ss, 0.756 mW, is 1.1 to
+       2.0 ps (FoM -160 to -155 dBc/Hz), inside the ring's 2.5 ps share. Jitter row (ISF bench) and power row not built yet.
    * - P1
      - k = 16 (C_target - C_c)/(C_high - C_low) mixed 32-cycle and 64-cycle
        counts. At ss, N = 8, band 1 (2.045 GHz at V_c, difference 73, C_c = 130)
@@ -381,7 +384,9 @@ later bench, and that part stands on signoff/pending.
        rises about 25 %, and the trim code falls with it (37 on band 8 at tt),
        inside 15 to 53.
      - Bands bench at tt, ss and ff: least overlap 5.80 %, band 15 at least
-       4.22 GHz (schematic). Drift stays met (2.35 % worst).
+       4.22 GHz (schematic). Drift stays met (2.35 % worst). With the four-fold
+       ring (L10): 5.85 %, 4.236 GHz, drift 2.52 % worst (CI run of commit
+       c9843c5).
    * - B2
      - Found in the 20 nm rebuild. The core has 923 transistors with the kit
        cells, and the whole transistor loop costs about 9.3 s of CPU per
@@ -389,9 +394,13 @@ later bench, and that part stands on signoff/pending.
        oscillator point about 6 minutes.
      - serious (run cost)
      - CI takes the specification's two-run form for the lock rows, and the
-       full loop is a make target. The whole signoff run still exceeds its
+       full loop is a make target. The oscillator decks hold nbias at the bias
+       core's operating point and every loop run starts from the preset
+       state's operating point. The whole signoff run still exceeds its
        50 CPU-minute aim (datasheet section 8).
-     - Run cost recorded in the datasheet; open on signoff/pending.
+     - Run cost recorded in the datasheet (173 CPU-minutes in the CI run of
+       commit c9843c5, three attempts); open on signoff/pending. make
+       loop-full locked at tt, ss and ff (datasheet section 5).
 
 3 Not adopted
 =============

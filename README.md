@@ -27,20 +27,22 @@ prints.
 
 | Row | Limit | Figure (worst) | Run | Source |
 |---|---|---|---|---|
-| band_low | at most 2.0 GHz | 1.153 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| band_high | at least 4.0 GHz | 4.221 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
-| band_overlap | at least 5 % | 5.80 % (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| band0_reach (own row) | at most 2.0 GHz | 1.550 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| drift | at most 4 % | 2.35 % at ss (2.28 % ff, 1.41 % tt) | drift at tt, ss, ff | schematic |
-| drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.35 %, 14.1 %, 9.19 % (missed) | drift at tt, ss, ff | schematic |
+| band_low | at most 2.0 GHz | 1.157 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| band_high | at least 4.0 GHz | 4.236 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
+| band_overlap | at least 5 % | 5.85 % (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| band0_reach (own row) | at most 2.0 GHz | 1.555 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| drift | at most 4 % | 2.52 % at ff (2.22 % ss, 1.65 % tt) | drift at tt, ss, ff | schematic |
+| drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.52 %, 14.4 %, 8.90 % (missed) | drift at tt, ss, ff | schematic |
 | pump_match (own row) | at most 2 % | 0.162 % (ss, 100 C) | cp at tt, ss, ff, 0 and 100 C | schematic |
 | preset_leakage (own row) | at most 1 nA | 0.276 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
-| dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 | make div-top | schematic |
-| lock_typical | locked | locked, settling run entered +-50 ps 90.4 ns after release | loop (two-run form) at tt | schematic and behavioural settling run |
+| dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (the four-fold ring at tt, 0 C only, 6.02 GHz) | make div-top | schematic |
+| lock_typical | locked | locked, settling run entered +-50 ps 122.9 ns after release | loop (two-run form) at tt | schematic and behavioural settling run |
 | lock_corners | locked | locked at tt, ss and ff | loop (two-run form) at tt, ss, ff | schematic and behavioural settling run |
-| standby current | | 90.7 uA at tt | make standby | schematic |
-| ring jitter, first estimate | | 2.0 to 3.5 ps at 0.249 mW (FoM -160 to -155 dBc/Hz) | figure-of-merit formula | estimate |
-| whole signoff run | aim of 50 CPU-minutes | 255 CPU-minutes (65 min on 8 cores), missed | `.ci/run` on a clean clone of commit 6ce9b9e (datasheet, section 8) | |
+| whole transistor loop, 300 ns | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full | schematic |
+| standby current | | 64.5 uA at tt, from the standby operating point | make standby | schematic |
+| ring power at 4.0 GHz | | 0.76 to 0.83 mW at ss, 0.92 to 1.01 mW at tt, 1.19 to 1.29 mW at ff | bands at tt, ss, ff | schematic |
+| ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.756 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
+| whole signoff run | aim of 50 CPU-minutes | 168 CPU-minutes (53 min on 8 cores), missed after three recorded attempts | `.ci/run` on a clean clone of commit d036901 (datasheet, section 8) | |
 | relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model yet) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | logic_cases, reset_unknowns, setup_slack, hold_slack, timing_derate, route_violations | | not built (no logic yet) | | |
