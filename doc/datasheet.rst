@@ -591,10 +591,10 @@ Three attempts have been made on the cost, each recorded in doc/failures/:
    same time, which costs more than the start saves.
 
 Together they took the whole run from 235 to 255 CPU-minutes (commits 6ce9b9e and
-352aafb) to 173. What is left is the loop: ten reference cycles on the whole transistor
+352aafb) to 168 to 173 (c9843c5, d036901). What is left is the loop: ten reference cycles on the whole transistor
 core cost 680 to 830 s a corner, about 17 s of CPU per simulated ns on its 923
-transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the settling run 980 to
-1330 s on the blocks outside the oscillator and dividers, all on transistors. The CPU of a run
+transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the settling run 970 to
+1390 s on the blocks outside the oscillator and dividers, all on transistors. The CPU of a run
 follows its time steps times its devices, and the Sparse and KLU solvers, gear or trap
 and a looser reltol all cost the same on the oscillator deck, so the device model
 dominates. The two-run form at three corners therefore cannot fit 50 CPU-minutes on
