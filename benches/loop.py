@@ -28,9 +28,6 @@ TRANSISTOR_CYCLES = 10       # reference cycles of the two-run form's transistor
 MODULUS     = {8: 4, 10: 5, 12: 6, 16: 8}
 RSEL        = {8: 0, 10: 1, 12: 2, 16: 3}
 LEVELS      = ("spice/vco.spice", "spice/wimtoc_analog.spice")
-# ngspice's own verdict on a failed operating point. A failed gmin stepping is not one:
-# source stepping may still complete, and a later "Timestep too small" is then a stall.
-NO_OPERATING_POINT = re.compile(r"Transient op failed|operating point could not be simulated|source stepping failed")
 
 
 # ---------------------------------------------------------------- calibration
@@ -107,22 +104,10 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
     # vc_ref's amplifier converges or fails by chance (circuit.OPERATING_POINT_AIDS), so
     # a failed one is run once more with the next aid. Gear integration, because trap
     # rings on the kit cells' extracted input nets and stalled the ff run at a 2 ps step.
-    seconds = 0.0
-    for attempt, aid in enumerate(circuit.OPERATING_POINT_AIDS):
-        body = (f"{aid}\n" + loop_body(cal, ratio, delay, closed) + ".option method=gear\n"
-                + circuit.transient(stop, step, ["ref_clk", "fb_clk", "vctrl"], f"{name}.txt"))
-        try:
-            _, spent = run.ngspice(corner, name, run.deck(corner, name, body, levels), stop)
-            seconds += spent
-            break
-        except measure.MeasureError:
-            seconds += run.CPU_SECONDS[-1]
-            log = corner.folder / f"{name}.log"
-            if not NO_OPERATING_POINT.search(log.read_text()):
-                raise
-            log.rename(corner.folder / f"{name}_no_operating_point_{attempt}.log")
-    else:
-        raise measure.MeasureError(f"{name}: no operating point of the preset state with any aid")
+    body = (loop_body(cal, ratio, delay, closed) + ".option method=gear\n"
+            + circuit.transient(stop, step, ["ref_clk", "fb_clk", "vctrl"], f"{name}.txt"))
+    _, seconds = run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", levels),
+                                       circuit.OPERATING_POINT_AIDS, stop)
     time, (reference, feedback, vctrl) = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
     level = corner.vdd / 2
     return measure.crossings(time, reference, level), measure.crossings(time, feedback, level), time, vctrl, seconds

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import loop
-from wimtoc import measure
+from wimtoc import measure, run
 
 PERIOD = 4e-9
 CAL = {"v_c": 0.38, "v_low": 0.32, "v_high": 0.44, "f_vc": 2.0e9, "f_low": 1.7e9, "f_high": 2.24e9, "v_preset": 0.41,
@@ -241,6 +241,6 @@ doAnalyses: TRAN:  Timestep too small; time = 2.38659e-08, timestep = 3.75e-24: 
 
 
 def test_a_failed_operating_point_is_told_from_a_later_stall():
-    assert loop.NO_OPERATING_POINT.search(OP_FAILED)
-    assert not loop.NO_OPERATING_POINT.search(STALLED)
-    assert not loop.NO_OPERATING_POINT.search("")
+    assert run.NO_OPERATING_POINT.search(OP_FAILED)
+    assert not run.NO_OPERATING_POINT.search(STALLED)
+    assert not run.NO_OPERATING_POINT.search("")

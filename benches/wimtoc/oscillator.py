@@ -78,12 +78,7 @@ def bias_level(corner, temp=None):
     failing on the core's zero-current state."""
     temp = corner.temp if temp is None else temp
     if (corner.folder, temp) not in _NBIAS:
-        body = f"""
-vdd      vdd 0 {{vdd}}
-vbias    bias_en 0 {{vdd}}
-xbias    bias_en nbias pbias vdd 0 bias_tc
-{circuit.bias_nodeset()}
-"""
+        body = _bias_core()
         analysis = f"option temp={temp:g}\nop\nlet level = v(nbias)\necho NBIAS {temp:g} $&level"
         found = _levels(corner, f"nbias_t{temp:g}", body, analysis, "NBIAS")
         level = found.get(float(temp))
@@ -219,28 +214,24 @@ def frequency_at(corner, name, band, vctrl, expected, temp=None):
 
 def _levels(corner, name, body, analysis, tag):
     """vctrl at the operating points of a deck of the bias, vc_ref and the filter."""
-    for attempt, aid in enumerate(circuit.OPERATING_POINT_AIDS):
-        text = run.deck(corner, name, f"{aid}\n{body}\n.control\n{analysis}\n.endc", levels=())
-        try:
-            log, _ = run.ngspice(corner, name, text)
-        except measure.MeasureError:
-            if "could not be simulated" not in (corner.folder / f"{name}.log").read_text():
-                raise
-            (corner.folder / f"{name}.log").rename(corner.folder / f"{name}_no_operating_point_{attempt}.log")
-            continue
-        found = re.findall(rf"^{tag}\s+(\S+)\s+(\S+)\s*$", log, re.M)
-        return {float(key): float(value) for key, value in found}
-    raise measure.MeasureError(f"{name}: no operating point with any aid")
+    log, _ = run.ngspice_with_aids(
+        corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}\n.control\n{analysis}\n.endc", levels=()),
+        circuit.OPERATING_POINT_AIDS)
+    found = re.findall(rf"^{tag}\s+(\S+)\s+(\S+)\s*$", log, re.M)
+    return {float(key): float(value) for key, value in found}
 
 
-def _bias_and_hold(k, rsel):
+def _bias_core():
     return f"""
 vdd      vdd 0 {{vdd}}
 vbias    bias_en 0 {{vdd}}
 xbias    bias_en nbias pbias vdd 0 bias_tc
-{circuit.preset_hold(k, rsel)}
 {circuit.bias_nodeset()}
 """
+
+
+def _bias_and_hold(k, rsel):
+    return _bias_core() + circuit.preset_hold(k, rsel)
 
 
 def preset_levels(corner, name, ks, rsel=0):

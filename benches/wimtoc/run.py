@@ -17,6 +17,10 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
 
 CPU_SECONDS = []          # every ngspice run of this process, for the benches' own CPU figures
 
+# ngspice's own verdict on a failed operating point. A failed gmin stepping is not one:
+# source stepping may still complete, and a later "Timestep too small" is then a stall.
+NO_OPERATING_POINT = re.compile(r"Transient op failed|operating point could not be simulated|source stepping failed")
+
 
 class Corner:
     """The corner that the sign-off tool sets in the environment."""
@@ -65,3 +69,22 @@ def ngspice(corner, name, text, stop=None):
         if not ends or ends[-1] < stop * 0.999:
             raise MeasureError(f"{name} stopped before {stop:g} s; see {corner.folder / name}.log")
     return log, seconds
+
+
+def ngspice_with_aids(corner, name, text_of, aids, stop=None):
+    """ngspice on the deck text_of(aid) for each aid in turn until its operating point
+    converges; returns (log text, CPU seconds of every attempt). The log of a failed
+    operating point is kept as NAME_no_operating_point_K.log, and any other failure
+    ends the runs."""
+    seconds = 0.0
+    for attempt, aid in enumerate(aids):
+        try:
+            log, spent = ngspice(corner, name, text_of(aid), stop)
+            return log, seconds + spent
+        except MeasureError:
+            seconds += CPU_SECONDS[-1]
+            path = corner.folder / f"{name}.log"
+            if not NO_OPERATING_POINT.search(path.read_text()):
+                raise
+            path.rename(corner.folder / f"{name}_no_operating_point_{attempt}.log")
+    raise MeasureError(f"{name}: no operating point with any aid")
