@@ -19,31 +19,38 @@ def main():
     corner = run.Corner()
 
     # band search at 25 C, vctrl at the V_c that vc_ref holds at each temperature
+    # The chip presets vctrl to V_c before every release, so the row holds vctrl there.
+    # The frozen figure keeps 25 C's V_c at every temperature, for comparison only.
     centre = centre_over_temperature(corner, "drift_centre", TEMPERATURES)
     table = band_frequencies(corner, f"drift_t{SET_AT:g}", [(band, centre[SET_AT]) for band in BANDS], SET_AT)
     chosen = {ratio: calibration.band_search(lambda band: calibration.vco2_count(table[band], calibration.SEARCH_CYCLES), ratio)[0]
               for ratio in RATIOS}
 
-    # the chosen codes over temperature
+    # the chosen codes over temperature, vctrl at each temperature's V_c, then frozen at 25 C's
     bands = sorted(set(chosen.values()))
     spread = {band: {SET_AT: table[band]} for band in bands}
+    frozen = {band: {SET_AT: table[band]} for band in bands}
     for temp in TEMPERATURES:
         if temp != SET_AT:
-            found = band_frequencies(corner, f"drift_t{temp:g}", [(band, centre[temp]) for band in bands], temp,
-                                     expected=[table[band] for band in bands])
-            for band, frequency in zip(bands, found):
+            settings = [(band, level) for band in bands for level in (centre[temp], centre[SET_AT])]
+            found = band_frequencies(corner, f"drift_t{temp:g}", settings, temp, expected=[table[band] for band, _ in settings])
+            for band, frequency, held in zip(bands, found[0::2], found[1::2]):
                 spread[band][temp] = frequency
+                frozen[band][temp] = held
 
-    rows, worst = [], 0.0
+    rows, worst, worst_frozen = [], 0.0, 0.0
     for ratio, band in chosen.items():
         drift = measure.drift_pct(spread[band].values(), spread[band][SET_AT])
-        worst = max(worst, drift)
-        rows += [[ratio, band, f"{temp:g}", f"{centre[temp]:.4f}", f"{spread[band][temp] / 1e9:.4f}", f"{drift:.2f}"] for temp in TEMPERATURES]
+        drift_frozen = measure.drift_pct(frozen[band].values(), frozen[band][SET_AT])
+        worst, worst_frozen = max(worst, drift), max(worst_frozen, drift_frozen)
+        rows += [[ratio, band, f"{temp:g}", f"{centre[temp]:.4f}", f"{spread[band][temp] / 1e9:.4f}", f"{drift:.2f}",
+                  f"{frozen[band][temp] / 1e9:.4f}", f"{drift_frozen:.2f}"] for temp in TEMPERATURES]
     with open(corner.folder / "drift.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["ratio", "band", "temp_c", "v_c", "f_ghz", "drift_pct"])
+        writer.writerow(["ratio", "band", "temp_c", "v_c", "f_ghz", "drift_pct", "f_frozen_ghz", "drift_frozen_pct"])
         writer.writerows(rows)
     print(f"drift_pct = {worst:.3f}")
+    print(f"drift_frozen_vctrl_pct = {worst_frozen:.3f}")
     print(f"cpu_s = {sum(run.CPU_SECONDS):.1f}")
 
 

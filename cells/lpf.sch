@@ -231,3 +231,6 @@ C {lab_pin.sym} 1300 1930 0 0 {name=l152 lab=vss}
 C {cap.sym} 1400 1900 0 0 {name=CW15 value="\{cwire\}"}
 C {lab_pin.sym} 1400 1870 0 0 {name=l153 lab=c1top}
 C {lab_pin.sym} 1400 1930 0 0 {name=l154 lab=vss}
+C {cap.sym} 1500 1900 0 0 {name=CW16 value="\{cwire\}"}
+C {lab_pin.sym} 1500 1870 0 0 {name=l155 lab=vctrl}
+C {lab_pin.sym} 1500 1930 0 0 {name=l156 lab=vss}

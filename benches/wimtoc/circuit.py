@@ -45,25 +45,20 @@ OPERATING_POINT_AIDS = ("", ".option rshunt=1e10", ".option rshunt=1e9",
                         ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9\n.nodeset v(vctrl)=0.3 v(c1top)=0.3")
 
 
-def vco_stage(band, hold, nbias):
-    """The oscillator, loaded by its next stages, with the band code as a number or as
-    lines driving band3 to band0, vctrl held by the lines hold, and nbias held by a
-    source at the bias core's operating point. The ring has a supply of its own, vring,
-    whose current gives the ring's power.
-
-    nbias feeds only gates, so the bias core's DC level is the level that the DAC
-    copies; the core's 89 devices would cost a third of each time step, and their
-    level does not move while the ring runs (the held and the whole deck are compared
-    in the datasheet).
-    """
+def vco_stage(band, hold):
+    """The oscillator with its bias core, loaded by its next stages, with the band code
+    as a number or as lines driving band3 to band0 and vctrl held by the lines hold.
+    The ring has a supply of its own, vring, whose current gives the ring's power."""
     code = bits("band", band, 4) if isinstance(band, int) else band.strip()
     return f"""
 vdd      vdd 0 {{vdd}}
 vring    vdd_ring 0 {{vdd}}
-vnbias   nbias 0 {nbias:.6f}
+vbias    bias_en 0 {{vdd}}
 ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
 {code}
 {hold.strip()}
+xbias    bias_en nbias pbias vdd 0 bias_tc
+{bias_nodeset()}
 xdac     band0 band1 band2 band3 vco_en nbias itune vdd 0 band_dac
 xgm      vctrl vco_en itune vdd 0 vco_gm
 xring    itune vco_en vco_out vdd_ring 0 ring5

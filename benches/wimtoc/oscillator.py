@@ -13,7 +13,7 @@ from . import circuit, measure, run
 START           = 2.5e-9     # enable at 100 ps, then the start-up of the ring and its current sinks
 SETTLE          = 1.0e-9     # after a vctrl step of up to SMALL_STEP; 0.4 ns left band 0 unsettled at ss on the four-fold ring
 SMALL_STEP      = 0.1
-BAND_SETTLE     = 1.0e-9     # after a band step or a larger vctrl step
+BAND_SETTLE     = 2.5e-9     # after a band step or a larger vctrl step; the DAC's drains kick bias_tc's nbias
 EDGE            = 20e-12
 STEPS_PER_CYCLE = 64         # at 50 the periods of one window scattered by 0.3 %
 PERIODS         = 4          # least whole periods in a measured window, an even number
@@ -31,7 +31,7 @@ PROBE_SLOW      = 5.0e-9     # band 0 at vctrl 0.20 V runs near 0.5 GHz at ff, r
 # 5 ps maximum steps, and a 2 ps limit ran faster than 3 ps on the rebuilt cells because
 # fewer steps were rejected, so the step never exceeds 2 ps whatever the period.
 STEP_LIMIT      = 2e-12
-NBIAS_LEAST     = 0.25       # nbias of the working bias core is 0.4 to 0.5 V; its zero-current state sits near 0
+NBIAS_LEAST     = 0.25       # the working bias core holds nbias at 0.4 to 0.5 V, its zero-current state near 0
 
 
 # ---------------------------------------------------------------- schedule
@@ -66,26 +66,9 @@ def _band_bits(bands, spans):
                             lambda level: "{vdd}" if level else "0") for bit in range(4))
 
 
-def _body(settings, spans, nbias):
+def _body(settings, spans):
     return circuit.vco_stage(_band_bits([band for band, _ in settings], spans),
-                             _steps("vctrl", [vctrl for _, vctrl in settings], spans), nbias)
-
-
-_NBIAS = {}
-
-def bias_level(corner, temp=None):
-    """nbias at the bias core's operating point at temp (the corner's where None),
-    failing on the core's zero-current state."""
-    temp = corner.temp if temp is None else temp
-    if (corner.folder, temp) not in _NBIAS:
-        body = _bias_core()
-        analysis = f"option temp={temp:g}\nop\nlet level = v(nbias)\necho NBIAS {temp:g} $&level"
-        found = _levels(corner, f"nbias_t{temp:g}", body, analysis, "NBIAS")
-        level = found.get(float(temp))
-        if level is None or not NBIAS_LEAST < level < corner.vdd:
-            raise measure.MeasureError(f"nbias at {temp:g} C is {level}, not the bias core's working state")
-        _NBIAS[corner.folder, temp] = level
-    return _NBIAS[corner.folder, temp]
+                             _steps("vctrl", [vctrl for _, vctrl in settings], spans))
 
 
 # ---------------------------------------------------------------- runs
@@ -94,9 +77,12 @@ def _run(corner, name, settings, temp, windows, step, least):
     """(frequency, edges, ring power) of each setting's window."""
     spans = _segments(settings, windows)
     stop = spans[-1][2]
-    body = _body(settings, spans, bias_level(corner, temp)) + circuit.transient(stop, step, ["vco_out", "i(vring)"], f"{name}.txt")
+    body = _body(settings, spans) + circuit.transient(stop, step, ["vco_out", "i(vring)", "nbias"], f"{name}.txt")
     run.ngspice(corner, name, run.deck(corner, name, body, temp=temp), stop)
-    time, (wave, current) = measure.read_wrdata(corner.folder / f"{name}.txt", 2)
+    time, (wave, current, nbias) = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
+    lowest = float(nbias[time >= START].min()) if np.any(time >= START) else math.nan
+    if not NBIAS_LEAST < lowest < corner.vdd:
+        raise measure.MeasureError(f"{name}: nbias falls to {lowest:.3f} V, not the bias core's working state")
     edges = measure.crossings(time, wave, corner.vdd / 2)
     inside = [edges[(edges >= first) & (edges <= last)] for _, first, last in spans]
     # vring's current flows into its positive node, so the ring draws -i(vring)

@@ -21,3 +21,7 @@ With the ring's current raised four-fold (band_dac and vco_gm four times wider, 
 Without nbias to recover, the ring settled faster: the wait after enable came down from 6 to 2.5 ns and after a band step from 2.5 to 1.0 ns. At tt every band of both tables lay within 206 ppm of the held deck with the 6 and 2.5 ns waits, and the largest first-to-last change in a window was 1518 ppm (band 0 at 0.20 V, rscale 1.15, 100 C, after the 0.4 ns wait of a small vctrl step). At ss, rscale 0.85, 100 C that same window still moved 3700 ppm (1.1613 then 1.1570 GHz) with nbias held, so the step from vctrl 0.30 to 0.20 V on band 0, where the ring's current is least, settles slowly through the transconductor and the tuning node themselves; the wait after a small vctrl step is now 1.0 ns too. The bands bench's CPU at tt went from 314 to 335 s a point (whole bias, 6 and 2.5 ns) to 205 to 222 s (held) and 145 to 171 s (held, shorter waits), on this 8-core machine with four points at once.
 
 The loop bench keeps the whole bias core in every run; only the oscillator benches (bands, vco_gain, drift and the loop's calibration runs) hold nbias.
+
+## 5 Later change: bias core back in the decks
+
+No source may stand in for a block in a deck whose figure is a row, so bias_tc is in every oscillator deck again, with a check that nbias stays in the working state through each run. With the 1.0 ns wait after a band step, the drift bench at ff then failed its own check at 0 C: band 3 moved 3366 ppm across its window (2.4785 then 2.4702 GHz) and band 9 5507 ppm, after steps of two and four codes, which kick nbias through the four-fold DAC's drains (`signoff sim signoff/wimtoc.toml drift --corner ff`, schematic). The bands bench at ss, whose steps are one code, passed with up to 1819 ppm. The wait after a band step is 2.5 ns again, as it was with the whole bias core before the change, and the drift bench steps each band through its two vctrl levels before moving to the next band. The drift bench at ff then passed at 2.517 %, against 2.52 % with nbias held, at 446 to 490 s of CPU a point against 131 to 140 s, which also carries the runs at the frozen 25 C V_c.
