@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist test loop loop-full loop-n16 loop-from-vc swap plots out-buf vco-gain standby div-top divider clean
+.PHONY: all netlist test loop loop-full loop-n16 plots out-buf vco-gain standby div-top divider clean
 
 all: netlist
 
@@ -46,12 +46,6 @@ loop-full: netlist
 
 loop-n16: netlist
 	signoff sim $(CONFIG) loop_n16 --corner tt | tee $(BUILD)/loop_n16.log
-
-loop-from-vc: netlist
-	signoff sim $(CONFIG) loop_from_vc --corner tt | tee $(BUILD)/loop_from_vc.log
-
-swap: netlist
-	signoff sim $(CONFIG) swap --corner tt | tee $(BUILD)/swap.log
 
 plots:
 	$(PYTHON) doc/plots.py

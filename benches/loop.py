@@ -13,28 +13,32 @@ import sys
 import numpy as np
 
 from wimtoc import calibration, circuit, measure, run
-from wimtoc.oscillator import expected_at, frequency_at, preset_levels
+from wimtoc.oscillator import START, expected_at, frequency_at, preset_levels
 
-F_REF       = 250e6
-RELEASE     = 7e-9           # preset held from the preset state's operating point, pump off, until here
-RING_ON     = 6.5e-9         # the ring starts this long before release, dividers 1 ns later
-STEP_ERROR  = 100e-12        # the reference edge leads the divider edge by this at release
-LOCK_WINDOW = 50e-12         # phase error window of lock, a tenth of the 2.0 GHz period
-STEP        = 2e-12
-SETTLE_STEP = 3e-12          # behavioural oscillator and dividers, no transistor ring
-PRESET_LEFT = 2e-3           # largest vctrl error at release against the held preset
-START_ERROR = 20e-12         # largest phase error at release of a run started in lock
+F_REF        = 250e6
+RELEASE      = 7e-9          # preset held from the preset state's operating point, pump off, until here
+RING_ON      = 6.5e-9        # the ring starts this long before release, dividers 1 ns later
+STEP_ERROR   = 100e-12       # the reference edge leads the divider edge by this at release
+LOCK_WINDOW  = 50e-12        # phase error window of lock, a tenth of the 2.0 GHz period
+STEP         = 2e-12
+SETTLE_STEP  = 3e-12         # behavioural oscillator and dividers, no transistor ring
+HOLD_LEFT    = 2e-3          # largest vctrl error at release against the level held
+DISPLACEMENT = 40e-12        # reference edge moved from the settled phase in the transistor run
+LEAST_DISPLACEMENT = 30e-12  # least displacement that the transistor run may start with
 TRANSISTOR_CYCLES = 10       # reference cycles of the two-run form's transistor run
-MODULUS     = {8: 4, 10: 5, 12: 6, 16: 8}
-RSEL        = {8: 0, 10: 1, 12: 2, 16: 3}
-LEVELS      = ("spice/vco.spice", "spice/wimtoc_analog.spice")
+PUMP_IDLE    = 20e-12        # plates read this long before a reference edge
+MODULUS      = {8: 4, 10: 5, 12: 6, 16: 8}
+RSEL         = {8: 0, 10: 1, 12: 2, 16: 3}
+LEVELS       = ("spice/vco.spice", "spice/wimtoc_analog.spice")
+TWINS        = "benches/settling_twins.spice"
+C1, C2       = 20e-12, 0.4e-12   # lpf's capacitors before cscale, each with one cwire beside it
 
 
 # ---------------------------------------------------------------- calibration
 
-def calibrate(corner, ratio, start="preset"):
+def calibrate(corner, ratio):
     """Band, trim and k from counts of the simulated ring at the levels that vc_ref
-    holds. With start "vc" the loop is released from k = 0."""
+    holds."""
     span = circuit.PRESET_SPAN
     levels = preset_levels(corner, "cal_levels", [0, -span, span], RSEL[ratio])
     found, known = {}, {}
@@ -52,25 +56,59 @@ def calibrate(corner, ratio, start="preset"):
     result = calibration.calibrate(lambda band, k, cycles: calibration.vco2_count(at(band, k)[0], cycles), ratio)
     if result.failed:
         raise measure.MeasureError(f"calibration failed at N = {ratio}: {result}")
-    k = result.k if start == "preset" else 0
-    band = result.band
-    return {"band": band, "trim": result.trim, "k": k, "k_calibrated": result.k,
+    band, k = result.band, result.k
+    return {"band": band, "trim": result.trim, "k": k,
             "difference": result.count_high - result.count_low,
             "counts": [result.count_vc, result.count_low, result.count_high], "search": result.search,
             "f_vc": at(band, 0)[0], "v_c": at(band, 0)[1], "f_low": at(band, -span)[0], "v_low": at(band, -span)[1],
-            "f_high": at(band, span)[0], "v_high": at(band, span)[1], "f_preset": at(band, k)[0], "v_preset": at(band, k)[1],
-            "start": start}
+            "f_high": at(band, span)[0], "v_high": at(band, span)[1], "f_preset": at(band, k)[0], "v_preset": at(band, k)[1]}
+
+
+def latency(source, target, after=0.0):
+    """Median time from each target edge after after back to the latest source edge
+    before it."""
+    source, target = np.asarray(source, float), np.asarray(target, float)
+    target = target[target > after]
+    index = np.searchsorted(source, target) - 1
+    found = index >= 0
+    if np.count_nonzero(found) < 2:
+        raise measure.MeasureError(f"{np.count_nonzero(found)} edges with an edge before them, 2 needed")
+    return float(np.median(target[found] - source[index[found]]))
+
+
+def divider_latencies(corner, cal, ratio):
+    """(div2_tspc, div_prog) latencies of the transistor dividers at the calibrated band
+    and preset, each from its rising input crossing to its rising output crossing."""
+    stop = START + 3 * ratio / cal["f_preset"]
+    body = (circuit.vco_stage(cal["band"], f"vctrl    vctrl 0 {cal['v_preset']:.6f}") + f"""
+{circuit.bits("mod", MODULUS[ratio] - 1, 3)}
+xdivp    d2 mod2 mod1 mod0 vco_en fb_clk vdd 0 div_prog
+xfb      0 vdd fb_clk fb_b INVx1_ASAP7_75t_L
+""" + circuit.transient(stop, STEP, ["vco_out", "d2", "fb_clk"], "latency.txt"))
+    run.ngspice_with_aids(corner, "latency", lambda aid: run.deck(corner, "latency", f"{aid}\n{body}"),
+                          circuit.OPERATING_POINT_AIDS, stop)
+    time, waves = measure.read_wrdata(corner.folder / "latency.txt", 3)
+    ring, d2, feedback = (measure.crossings(time, wave, corner.vdd / 2) for wave in waves)
+    return latency(ring, d2, START), latency(d2, feedback, START)
 
 
 # ---------------------------------------------------------------- loop runs
 
-def loop_body(cal, ratio, delay, closed):
+def loop_body(cal, ratio, delay, closed, held=None):
     """The core in its preset state at the calibrated codes (bias on, vc_ref holding
     the filter at k, ring, dividers and pump off), the ring and dividers started, and
-    at release the pump on."""
+    at release the pump on. With held, both filter plates start at held's levels, vc_ref
+    stays off, the dividers start at release, and a closed run has the pump on from the
+    start and its first reference edge at delay."""
     ring = RELEASE - RING_ON
-    preset = f"pwl(0 {{vdd}} {RELEASE - 50e-12:.6e} {{vdd}} {RELEASE:.6e} 0)" if closed else "{vdd}"
-    pump = f"pwl(0 0 {RELEASE - 50e-12:.6e} 0 {RELEASE:.6e} {{vdd}})" if closed else "0"
+    dividers = RELEASE if held else ring + 1e-9
+    if held:
+        preset = "0"
+        pump = "{vdd}" if closed else "0"
+    else:
+        preset = f"pwl(0 {{vdd}} {RELEASE - 50e-12:.6e} {{vdd}} {RELEASE:.6e} 0)" if closed else "{vdd}"
+        pump = f"pwl(0 0 {RELEASE - 50e-12:.6e} 0 {RELEASE:.6e} {{vdd}})" if closed else "0"
+    plates = f".ic v(vctrl)={held['vctrl']:.6f} v(xcore.c1top)={held['c1top']:.6f}" if held else ""
     return f"""
 vdd      vdd 0 {{vdd}}
 vsrc     src 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {0.5 / F_REF - 50e-12:.6e} {1 / F_REF:.6e})
@@ -80,7 +118,7 @@ xpad1    0 vdd pad pad_b INVx1_ASAP7_75t_L
 xpad2    0 vdd pad_b ref_in INVx1_ASAP7_75t_L
 vbias    bias_en 0 {{vdd}}
 ven      vco_en 0 pwl(0 0 {ring:.6e} 0 {ring + 20e-12:.6e} {{vdd}})
-vdiv     div_en 0 pwl(0 0 {ring + 1e-9:.6e} 0 {ring + 1.02e-9:.6e} {{vdd}})
+vdiv     div_en 0 pwl(0 0 {dividers:.6e} 0 {dividers + 20e-12:.6e} {{vdd}})
 voe      oe 0 {{vdd}}
 vpre_en  pre_en 0 {preset}
 vcp_en   cp_en 0 {pump}
@@ -92,11 +130,13 @@ vcp_en   cp_en 0 {pump}
 xcore    ref_in ref_clk fb_clk d2 ck_out vctrl band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 +        mod2 mod1 mod0 rsel1 rsel0 pre_en {circuit.preset_word()} bias_en vco_en div_en cp_en oe vdd 0 wimtoc_analog
 cload    ck_out 0 {{50f*cscale}}
+{plates}
 """
 
 
-def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=STEP):
-    """(reference edges, divider edges, time, vctrl, CPU seconds) of one run from the preset state."""
+def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=STEP, held=None, extra=()):
+    """(reference edges, divider edges, time, {signal: wave}, CPU seconds) of one run
+    from the preset state, vctrl and extra among the waves."""
     # The run starts from the operating point of the preset state, which the chip holds
     # for as long as its logic keeps it there: every node is a DC solution of the
     # circuit, none is set by hand. Started from zero, the bias and vc_ref took 13 ns
@@ -104,88 +144,152 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
     # vc_ref's amplifier converges or fails by chance (circuit.OPERATING_POINT_AIDS), so
     # a failed one is run once more with the next aid. Gear integration, because trap
     # rings on the kit cells' extracted input nets and stalled the ff run at a 2 ps step.
-    body = (loop_body(cal, ratio, delay, closed) + ".option method=gear\n"
-            + circuit.transient(stop, step, ["ref_clk", "fb_clk", "vctrl"], f"{name}.txt"))
+    signals = ["ref_clk", "fb_clk", "vctrl", *extra]
+    body = (loop_body(cal, ratio, delay, closed, held) + ".option method=gear\n"
+            + circuit.transient(stop, step, signals, f"{name}.txt"))
     _, seconds = run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", levels),
                                        circuit.OPERATING_POINT_AIDS, stop)
-    time, (reference, feedback, vctrl) = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
+    time, waves = measure.read_wrdata(corner.folder / f"{name}.txt", len(signals))
     level = corner.vdd / 2
-    return measure.crossings(time, reference, level), measure.crossings(time, feedback, level), time, vctrl, seconds
+    return (measure.crossings(time, waves[0], level), measure.crossings(time, waves[1], level), time,
+            dict(zip(signals[2:], waves[2:])), seconds)
 
 
-def reference_delay(corner, cal, ratio, levels=LEVELS, step=STEP, name="open", lead=STEP_ERROR):
-    """Source delay that puts the reference edge lead ahead of the first divider edge
-    after release."""
-    return open_run(corner, cal, ratio, levels, step, name, lead)[0]
-
-
-def open_run(corner, cal, ratio, levels=LEVELS, step=STEP, name="open", lead=STEP_ERROR):
-    """(source delay, CPU seconds) of reference_delay, from a run with the preset held on."""
+def open_run(corner, cal, ratio, levels=LEVELS, step=STEP, name="open", lead=STEP_ERROR, held=None):
+    """(source delay that puts the reference edge lead ahead of the first divider edge
+    after release, CPU seconds, ring frequency from d2), from a run with the pump held
+    off. With held the delay is that of the first reference edge itself."""
     # The run stops a tenth of a divider period after the first divider edge after
-    # release. Up to release it is the closed run's own deck, and no later edge is used.
+    # release. Up to that edge it is the closed run's own deck, but for the pump and,
+    # with held, the reference edges before it, and no later edge is used.
     trial = 1e-9
     stop = RELEASE + 0.1e-9 + 1.1 * ratio / cal["f_preset"]
-    reference, feedback, _, _, seconds = loop_run(corner, name, cal, ratio, trial, False, stop, levels, step)
-    first = feedback[feedback > RELEASE + 0.1e-9]
+    reference, feedback, time, waves, seconds = loop_run(corner, name, cal, ratio, trial, False, stop, levels, step,
+                                                         held, ("d2",))
+    first = feedback[feedback > (RELEASE if held else RELEASE + 0.1e-9)]
     if first.size == 0 or reference[reference > trial].size == 0:
         raise measure.MeasureError("no divider or reference edge after release in the open run")
     # Edges within the first picoseconds are the nodes leaving zero, not clock edges.
     lag = reference[reference > trial][0] - trial
     wanted = first[0] - lead - lag
-    return wanted - 1 / F_REF * int(wanted * F_REF), seconds
+    counted = measure.crossings(time, waves["d2"], corner.vdd / 2)
+    ring = 2 * measure.frequency(counted, RELEASE + 0.3e-9 if held else RELEASE - 3e-9)
+    return (wanted if held else wanted - 1 / F_REF * int(wanted * F_REF)), seconds, ring
 
 
-def preset_left(time, vctrl, cal):
-    """vctrl just before release less the level that vc_ref held in the calibration run,
-    failing where the preset phase was too short."""
+def held_left(time, vctrl, level):
+    """vctrl just before release less the level held, failing where the hold was too
+    short or did not take."""
     before = (time >= RELEASE - 1e-9) & (time <= RELEASE - 0.1e-9)
     if not before.any():
-        raise measure.MeasureError("no vctrl sample in the last nanosecond of the preset")
-    left = float(vctrl[before].mean()) - cal["v_preset"]
-    if not abs(left) <= PRESET_LEFT:
-        raise measure.MeasureError(f"vctrl is {left * 1e3:.1f} mV from the preset at release, so the preset phase is too short")
+        raise measure.MeasureError("no vctrl sample in the last nanosecond before release")
+    left = float(vctrl[before].mean()) - level
+    if not abs(left) <= HOLD_LEFT:
+        raise measure.MeasureError(f"vctrl is {left * 1e3:.1f} mV from the level held at release")
     return left
 
 
-def initial_error(reference, feedback, limit=None):
-    """Phase error at the first reference edge after release, failing outside limit."""
+def initial_error(reference, feedback):
+    """Phase error at the first reference edge after release."""
     errors = measure.phase_errors(reference, feedback)[np.asarray(reference, float) >= RELEASE]
     if errors.size == 0 or np.isnan(errors[0]):
         raise measure.MeasureError("no phase error at the first reference edge after release")
-    if limit is not None and abs(errors[0]) > limit:
-        raise measure.MeasureError(f"the run was not started in lock: {errors[0] * 1e12:.1f} ps at release")
     return float(errors[0])
+
+
+def starting_displacement(initial, settled):
+    """Displacement of the transistor run's first phase error from the settled phase,
+    failing where it is under LEAST_DISPLACEMENT, so that the run has an error to
+    correct."""
+    # The open run has the pump off, so the first edge lands a few picoseconds from
+    # where it was placed, and the run is judged on the displacement that it had.
+    displacement = initial - settled
+    if not abs(displacement) >= LEAST_DISPLACEMENT:
+        raise measure.MeasureError(f"the run starts {displacement * 1e12:.1f} ps from the settled phase, "
+                                   f"under {LEAST_DISPLACEMENT * 1e12:.0f} ps")
+    return displacement
 
 
 # ---------------------------------------------------------------- two-run form
 
-def behavioural_top(cal, ratio, folder):
-    """The analog top with the oscillator and both dividers behavioural, the oscillator
-    a quadratic through the calibration runs at k = -16, 0 and +16."""
-    low, high = cal["v_low"] - cal["v_c"], cal["v_high"] - cal["v_c"]
-    matrix = np.array([[low, low * low], [high, high * high]])
-    gain, curve = np.linalg.solve(matrix, [cal["f_low"] - cal["f_vc"], cal["f_high"] - cal["f_vc"]])
-    models = {"vco": f"vco_model fc={cal['f_vc']:.6e} kv={gain:.6e} kq={curve:.6e} vc={cal['v_c']:.5f}",
-              "div2_tspc": "div2_tspc_model", "div_prog": f"div_prog_model m={MODULUS[ratio]}"}
+def oscillator_fit(cal, anchor=None):
+    """(centre, frequency, kv, kq) of f = frequency + kv (v - centre) + kq (v - centre)^2
+    through the three calibration runs nearest the preset (k = -16, 0, +16 and the
+    preset k), centred on the preset and, where anchor is given, shifted to pass
+    through anchor there."""
+    points = {cal["v_low"]: cal["f_low"], cal["v_c"]: cal["f_vc"], cal["v_high"]: cal["f_high"],
+              cal["v_preset"]: cal["f_preset"]}
+    nearest = sorted(points, key=lambda level: abs(level - cal["v_preset"]))[:3]
+    if len(nearest) < 3:
+        raise measure.MeasureError(f"the oscillator fit needs three distinct vctrl levels, not {sorted(points)}")
+    offsets = np.array(nearest) - cal["v_preset"]
+    curve, gain, level = np.polyfit(offsets, [points[value] for value in nearest], 2)
+    if anchor is not None:
+        level = anchor
+    return cal["v_preset"], float(level), float(gain), float(curve)
+
+
+def fitted_frequency(fit, vctrl):
+    centre, level, gain, curve = fit
+    return level + gain * (vctrl - centre) + curve * (vctrl - centre) ** 2
+
+
+def behavioural_top(fit, ratio, latencies, folder):
+    """Deck levels with the oscillator and both dividers as the settling run's twins,
+    the oscillator on fit and the dividers at their measured latencies."""
+    centre, level, gain, curve = fit
+    div2, prog = latencies
+    twins = {"vco": f"vco_twin fc={level:.6e} kv={gain:.6e} kq={curve:.6e} vc={centre:.6f}",
+             "div2_tspc": f"div2_twin latency={div2:.4e}",
+             "div_prog": f"div_prog_twin modulus={MODULUS[ratio]} latency={prog:.4e}"}
     text = (run.ROOT / "spice/wimtoc_analog.spice").read_text()
-    for block, model in models.items():
-        text, count = re.subn(rf"(?m)^(x\w+\s.*\s){block}\s*$", lambda match: match[1] + model, text)
+    for block, twin in twins.items():
+        text, count = re.subn(rf"(?m)^(x\w+\s.*\s){block}\s*$", lambda match: match[1] + twin, text)
         if count != 1:
             raise measure.MeasureError(f"the analog top has {count} instances of {block}")
     path = folder / "wimtoc_analog_behavioural.spice"
     path.write_text(text)
-    offset = cal["v_preset"] - cal["v_c"]
-    fitted = cal["f_vc"] + gain * offset + curve * offset * offset
-    return ("spice/vco.spice", "benches/design/behavioural.spice", str(path)), fitted
+    return ("spice/vco.spice", TWINS, str(path))
 
 
-def nearest_preset(vctrl, cal):
-    """The preset code whose level lies nearest vctrl, the levels V_c + k (v_high - v_low)/32."""
-    step = (cal["v_high"] - cal["v_low"]) / (2 * circuit.PRESET_SPAN)
-    if not step > 0:
-        raise measure.MeasureError(f"the trim levels do not rise with k ({cal['v_low']:.4f}, {cal['v_high']:.4f})")
-    k = math.floor((vctrl - cal["v_c"]) / step + 0.5)
-    return max(-circuit.PRESET_SPAN, min(circuit.PRESET_SPAN, k))
+def settle(corner, cal, ratio, levels, stop, step):
+    """The behavioural settling run and its open run, at step or, where the solver
+    stalls there, at the transistor runs' step."""
+    # The settling deck stalled ("Timestep too small") at a 4 ps limit at tt and at
+    # 3 ps at ff, so a stall is run once more at STEP rather than failing.
+    for limit in dict.fromkeys((step, STEP)):
+        try:
+            delay, open_seconds, _ = open_run(corner, cal, ratio, levels, limit, "settle_open")
+            found = loop_run(corner, "settle", cal, ratio, delay, True, stop, levels, limit, extra=("xcore.c1top",))
+            return (*found, open_seconds, limit)
+        except measure.MeasureError as error:
+            if "Timestep too small" not in str(error) or limit == STEP:
+                raise
+            for name in ("settle_open", "settle"):
+                log = corner.folder / f"{name}.log"
+                if log.exists() and "Timestep too small" in log.read_text():
+                    log.rename(corner.folder / f"{name}_stalled.log")
+
+
+def settled_state(reference, feedback, time, waves):
+    """Both filter plates and the phase error at the last reference edge that has a
+    phase error, the plates read PUMP_IDLE before it."""
+    reference = np.asarray(reference, float)
+    errors = measure.phase_errors(reference, feedback)
+    known = np.nonzero(~np.isnan(errors))[0]
+    if known.size == 0:
+        raise measure.MeasureError("no reference edge of the settling run has a phase error")
+    at = reference[known[-1]] - PUMP_IDLE
+    if not time[0] <= at <= time[-1]:
+        raise measure.MeasureError("the last reference edge lies outside the saved waves")
+    plates = {name: float(np.interp(at, time, waves[wave])) for name, wave in (("vctrl", "vctrl"), ("c1top", "xcore.c1top"))}
+    return plates, float(errors[known[-1]])
+
+
+def displaced(settled):
+    """Phase error to start the transistor run at: DISPLACEMENT from settled, towards
+    the other side of zero so that the start stays inside the lock window."""
+    return settled + (DISPLACEMENT if settled <= 0 else -DISPLACEMENT)
 
 
 def count_after(reference, feedback, release, cycles):
@@ -199,43 +303,40 @@ def count_after(reference, feedback, release, cycles):
     return int(np.count_nonzero((feedback > after[0] - half) & (feedback <= after[cycles] - half)))
 
 
-def vctrl_move(reference, time, vctrl, release, cycles):
-    """vctrl change over cycles reference periods from release, each read just before a
-    reference edge, with the pump idle."""
+def plate_move(reference, time, wave, release, cycles):
+    """Change of a filter plate over cycles reference periods from release, each end
+    read PUMP_IDLE before a reference edge, with the pump idle."""
     after = np.asarray(reference, float)
     after = after[after >= release][:cycles + 1]
     if after.size < cycles + 1:
         raise measure.MeasureError(f"{after.size} reference edges after release, {cycles + 1} needed")
-    before = [float(np.interp(edge - 20e-12, time, vctrl)) for edge in (after[0], after[-1])]
-    return before[1] - before[0]
+    ends = [float(np.interp(edge - PUMP_IDLE, time, wave)) for edge in (after[0], after[-1])]
+    return ends[1] - ends[0]
 
 
-def settle(corner, cal, ratio, levels, stop, step):
-    """The behavioural settling run and its open run, at step or, where the solver
-    stalls there, at the transistor runs' step."""
-    # The settling deck stalled ("Timestep too small") at a 4 ps limit at tt and at
-    # 3 ps at ff, so a stall is run once more at STEP rather than failing.
-    for limit in dict.fromkeys((step, STEP)):
-        try:
-            delay, open_seconds = open_run(corner, cal, ratio, levels, limit, "settle_open")
-            return (*loop_run(corner, "settle", cal, ratio, delay, True, stop, levels, limit), open_seconds, limit)
-        except measure.MeasureError as error:
-            if "Timestep too small" not in str(error) or limit == STEP:
-                raise
-            for name in ("settle_open", "settle"):
-                log = corner.folder / f"{name}.log"
-                if log.exists() and "Timestep too small" in log.read_text():
-                    log.rename(corner.folder / f"{name}_stalled.log")
+def filter_charge(reference, time, waves, release, cycles, cscale, cwire):
+    """Net charge into the filter over cycles reference periods from release, from
+    the moves of both plates."""
+    moves = {wave: plate_move(reference, time, waves[wave], release, cycles) for wave in ("vctrl", "xcore.c1top")}
+    return (C1 * cscale + cwire) * moves["xcore.c1top"] + (C2 * cscale + cwire) * moves["vctrl"]
 
 
-def mean_error(reference, feedback, release, cycles):
-    """Mean phase error at the cycles reference edges from release, which the pump
-    integrates into the vctrl move over those cycles."""
+def transistor_verdict(reference, feedback, charge, displacement, release=RELEASE, cycles=TRANSISTOR_CYCLES,
+                       window=LOCK_WINDOW):
+    """Figures and verdict of the transistor run: cycles divider edges in cycles
+    reference periods, every phase error of those cycles inside +-window, and a net
+    filter charge of the sign that removes the displacement (positive where the
+    divider was moved late)."""
+    edges = count_after(reference, feedback, release, cycles)
     reference = np.asarray(reference, float)
     errors = measure.phase_errors(reference, feedback)[reference >= release][:cycles]
-    if errors.size < cycles or np.any(np.isnan(errors)):
-        raise measure.MeasureError(f"no phase error at each of the {cycles} reference edges after release")
-    return float(errors.mean())
+    complete = errors.size == cycles and not np.any(np.isnan(errors))
+    worst = float(errors[np.nanargmax(np.abs(errors))]) if complete else math.nan
+    inside = complete and abs(worst) <= window
+    sign_ok = charge * displacement > 0
+    locked = edges == cycles and inside and sign_ok
+    return {"edges": edges, "worst_error_ps": worst * 1e12, "inside": int(inside), "sign_ok": int(sign_ok),
+            "locked": int(locked)}
 
 
 def transistor_stop(delay):
@@ -246,49 +347,54 @@ def transistor_stop(delay):
 
 
 def two_run(corner, args, cal, step):
-    """Settling on the behavioural oscillator and dividers, then ten reference cycles on
-    transistors from the preset nearest the settled vctrl, started in lock.
-
-    The correction is of the right sign when vctrl moves against the mean phase error
-    of the ten cycles. The ring's own frequency error at the preset, from a
-    calibration run, is printed beside it but does not set the sign, because the
-    release step of vctrl leaves some 13 ps at the first edge, and against a
-    frequency error of 1.4 MHz (ss) that phase error leads the pump for the ten cycles.
-    """
-    levels, fitted = behavioural_top(cal, args.ratio, corner.folder)
+    """Settling on the behavioural oscillator and dividers from the preset, then ten
+    reference cycles on transistors started in its settled state, the reference
+    displaced from the settled phase."""
+    # The oscillator twin takes the shape of its tuning curve from the calibration runs
+    # and its frequency at the preset from the whole transistor core with vc_ref holding
+    # the preset. The oscillator deck alone ran 1 to 2 MHz faster than the core (its
+    # quadratic through k = -16, 0, +16 another 2 MHz off at the preset), and at that
+    # error the ten transistor cycles drifted out of the lock window. The transistor run
+    # has its pump on from the operating point and no clock edge before the first pair,
+    # because with the pump enabled at release the filter lost some 2 fC over the first
+    # four cycles, where it should have gained as much, and the error grew to 56 ps at tt.
+    latencies = divider_latencies(corner, cal, args.ratio)
+    _, anchor_seconds, anchor = open_run(corner, cal, args.ratio, step=step, name="anchor_open")
+    fit = oscillator_fit(cal, anchor)
+    levels = behavioural_top(fit, args.ratio, latencies, corner.folder)
     stop = RELEASE + args.ns * 1e-9
-    reference, feedback, time, vctrl, settle_seconds, settle_open_seconds, settle_step = settle(
+    reference, feedback, time, waves, settle_seconds, settle_open_seconds, settle_step = settle(
         corner, cal, args.ratio, levels, stop, args.settle_step_ps * 1e-12)
     verdict = measure.lock_verdict(reference, feedback, RELEASE, LOCK_WINDOW)
-    settled = float(vctrl[time >= stop - 16 / F_REF].mean())
+    plates, settled = settled_state(reference, feedback, time, waves)
     settle_initial = initial_error(reference, feedback)
 
-    near = cal | {"k": nearest_preset(settled, cal)}
-    if near["k"] != cal["k"]:
-        level = preset_levels(corner, f"cal_levels_k{near['k']:+d}", [near["k"]], RSEL[args.ratio])[near["k"]]
-        near["f_preset"] = frequency_at(corner, f"cal_band{cal['band']:02d}_k{near['k']:+d}", cal["band"], level, cal["f_preset"])
-        near["v_preset"] = level
-    error = near["f_preset"] - args.ratio * F_REF
-    delay, open_seconds = open_run(corner, near, args.ratio, step=step, name="transistor_open", lead=0.0)
+    aim = displaced(settled)
+    delay, open_seconds, ring = open_run(corner, cal, args.ratio, step=step, name="transistor_open", lead=aim, held=plates)
     stop = transistor_stop(delay)
-    reference, feedback, time, vctrl, seconds = loop_run(corner, "transistor", near, args.ratio, delay, True, stop, step=step)
-    left = preset_left(time, vctrl, near)
-    start = initial_error(reference, feedback, START_ERROR)
-    edges = count_after(reference, feedback, RELEASE, TRANSISTOR_CYCLES)
-    moved = vctrl_move(reference, time, vctrl, RELEASE, TRANSISTOR_CYCLES)
-    seen = mean_error(reference, feedback, RELEASE, TRANSISTOR_CYCLES)
-    sign_ok = seen * moved > 0
-    count_ok = edges == TRANSISTOR_CYCLES
-    figures = {"settle_fit_error_mhz": (fitted - cal["f_preset"]) / 1e6, "settle_initial_error_ps": settle_initial * 1e12,
+    reference, feedback, time, waves, seconds = loop_run(corner, "transistor", cal, args.ratio, delay, True, stop,
+                                                         step=step, held=plates, extra=("xcore.c1top",))
+    left = held_left(time, waves["vctrl"], plates["vctrl"])
+    initial = initial_error(reference, feedback)
+    displacement = starting_displacement(initial, settled)
+    charge = filter_charge(reference, time, waves, RELEASE, TRANSISTOR_CYCLES, corner.cscale, corner.cwire)
+    checks = transistor_verdict(reference, feedback, charge, displacement)
+    fitted = fitted_frequency(fit, plates["vctrl"])
+    figures = {"div2_latency_ps": latencies[0] * 1e12, "div_prog_latency_ps": latencies[1] * 1e12,
+               "twin_anchor_offset_mhz": (anchor - cal["f_preset"]) / 1e6, "anchor_open_cpu_s": anchor_seconds,
+               "settle_initial_error_ps": settle_initial * 1e12,
                "settle_phase_error_ps": verdict["final_ps"], "settle_ns": verdict["settle_ns"],
-               "settle_vctrl": settled, "settle_locked": verdict["locked"], "settle_step_ps": settle_step * 1e12,
+               "settle_vctrl": plates["vctrl"], "settle_c1top": plates["c1top"], "settle_end_error_ps": settled * 1e12,
+               "settle_locked": verdict["locked"], "settle_step_ps": settle_step * 1e12,
                "settle_open_cpu_s": settle_open_seconds, "settle_cpu_s": settle_seconds,
-               "transistor_k": near["k"], "transistor_preset_left_mv": left * 1e3,
-               "transistor_initial_error_ps": start * 1e12, "transistor_edges": edges, "transistor_count_ok": int(count_ok),
-               "transistor_error_mhz": error / 1e6, "transistor_mean_error_ps": seen * 1e12,
-               "transistor_vctrl_move_mv": moved * 1e3,
-               "transistor_sign_ok": int(sign_ok), "transistor_open_cpu_s": open_seconds, "transistor_cpu_s": seconds}
-    figures["locked"] = int(verdict["locked"] and count_ok and sign_ok)
+               "transistor_held_left_mv": left * 1e3, "transistor_start_error_mhz": (ring - fitted) / 1e6,
+               "transistor_start_ghz": ring / 1e9, "transistor_aim_ps": aim * 1e12,
+               "transistor_initial_error_ps": initial * 1e12, "transistor_displacement_ps": displacement * 1e12,
+               "transistor_edges": checks["edges"],
+               "transistor_worst_error_ps": checks["worst_error_ps"], "transistor_inside": checks["inside"],
+               "transistor_charge_fc": charge * 1e15, "transistor_sign_ok": checks["sign_ok"],
+               "transistor_open_cpu_s": open_seconds, "transistor_cpu_s": seconds}
+    figures["locked"] = int(verdict["locked"] and checks["locked"])
     return figures
 
 
@@ -296,10 +402,10 @@ def two_run(corner, args, cal, step):
 
 def full(corner, args, cal, step):
     """The whole transistor loop released from the preset."""
-    delay, open_seconds = open_run(corner, cal, args.ratio, step=step)
+    delay, open_seconds, _ = open_run(corner, cal, args.ratio, step=step)
     stop = RELEASE + args.ns * 1e-9
-    reference, feedback, time, vctrl, seconds = loop_run(corner, "loop", cal, args.ratio, delay, True, stop, step=step)
-    left = preset_left(time, vctrl, cal)
+    reference, feedback, time, waves, seconds = loop_run(corner, "loop", cal, args.ratio, delay, True, stop, step=step)
+    left = held_left(time, waves["vctrl"], cal["v_preset"])
     verdict = measure.lock_verdict(reference, feedback, RELEASE, LOCK_WINDOW)
     start = initial_error(reference, feedback)
     return {"preset_left_mv": left * 1e3, "initial_error_ps": start * 1e12, "phase_error_ps": verdict["final_ps"],
@@ -311,7 +417,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratio", type=int, default=8, choices=sorted(MODULUS))
     parser.add_argument("--ns", type=float, default=300.0, help="closed run after release")
-    parser.add_argument("--start", choices=("preset", "vc"), default="preset")
     parser.add_argument("--form", choices=("full", "two-run"), default="full")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     parser.add_argument("--settle-step-ps", type=float, default=SETTLE_STEP * 1e12)
@@ -324,7 +429,7 @@ def main():
     corner = run.Corner()
     step = args.step_ps * 1e-12
 
-    cal = calibrate(corner, args.ratio, args.start)
+    cal = calibrate(corner, args.ratio)
     calibration_seconds = sum(run.CPU_SECONDS)
     figures = (full if args.form == "full" else two_run)(corner, args, cal, step)
     figures["calibration_cpu_s"] = calibration_seconds

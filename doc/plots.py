@@ -56,7 +56,9 @@ def tuning(bands, gain):
 def lock(folder):
     # the two-run form's settling run, or the whole transistor loop
     record = folder / "settle.txt" if (folder / "settle.txt").is_file() else folder / "loop.txt"
-    time, (reference, feedback, vctrl) = measure.read_wrdata(record, 3)
+    # the settling run also saves c1top
+    time, waves = measure.read_wrdata(record, 4 if record.name == "settle.txt" else 3)
+    reference, feedback, vctrl = waves[:3]
     ref_edges, fb_edges = measure.crossings(time, reference, 0.35), measure.crossings(time, feedback, 0.35)
     errors = measure.phase_errors(ref_edges, fb_edges)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=90, sharex=True)

@@ -15,23 +15,6 @@ CAL = {"v_c": 0.38, "v_low": 0.32, "v_high": 0.44, "f_vc": 2.0e9, "f_low": 1.7e9
        "f_preset": 2.13e9}
 
 
-# ---------------------------------------------------------------- nearest preset
-
-@pytest.mark.parametrize("vctrl, k", [(0.38, 0), (0.38 + 3 * 0.00375, 3), (0.38 - 5 * 0.00375, -5), (0.3813, 0), (0.3820, 1)])
-def test_nearest_preset_steps_a_32nd_of_the_trim_span(vctrl, k):
-    assert loop.nearest_preset(vctrl, CAL) == k
-
-
-@pytest.mark.parametrize("vctrl, k", [(0.60, 16), (0.10, -16)])
-def test_nearest_preset_clamps(vctrl, k):
-    assert loop.nearest_preset(vctrl, CAL) == k
-
-
-def test_nearest_preset_needs_rising_levels():
-    with pytest.raises(measure.MeasureError):
-        loop.nearest_preset(0.38, CAL | {"v_low": 0.44, "v_high": 0.32})
-
-
 # ---------------------------------------------------------------- count
 
 def edges(count, offset=5e-12, start=40e-9, period=PERIOD):
@@ -57,48 +40,106 @@ def test_count_after_release_needs_the_cycles():
         loop.count_after(edges(8, 0.0), edges(8), 40e-9, 10)
 
 
-# ---------------------------------------------------------------- correction
+# ---------------------------------------------------------------- plates and charge
 
-def vctrl_run(rise, cycles=10):
-    """Reference edges and a vctrl that rises by rise over cycles periods, with a pump
+def plate_run(rise, cycles=10):
+    """Reference edges and a plate that rises by rise over cycles periods, with a pump
     pulse of 30 mV just after each reference edge."""
     reference = edges(cycles + 2, 0.0)
     time = np.linspace(39e-9, reference[-1] + 1e-9, 20000)
-    vctrl = 0.40 + rise * np.clip((time - 40e-9) / (cycles * PERIOD), 0, 1)
+    wave = 0.40 + rise * np.clip((time - 40e-9) / (cycles * PERIOD), 0, 1)
     since = (time - 40e-9) % PERIOD
-    vctrl = vctrl + 0.03 * ((since > 0) & (since < 50e-12) & (time > 40e-9))
-    return reference, time, vctrl
+    wave = wave + 0.03 * ((since > 0) & (since < 50e-12) & (time > 40e-9))
+    return reference, time, wave
 
 
 @pytest.mark.parametrize("rise", [0.004, -0.002])
-def test_vctrl_move_reads_between_pump_pulses(rise):
-    reference, time, vctrl = vctrl_run(rise)
-    assert loop.vctrl_move(reference, time, vctrl, 40e-9, 10) == pytest.approx(rise, rel=0.01)
+def test_plate_move_reads_between_pump_pulses(rise):
+    reference, time, wave = plate_run(rise)
+    assert loop.plate_move(reference, time, wave, 40e-9, 10) == pytest.approx(rise, rel=0.01)
 
 
-def test_vctrl_move_needs_the_cycles():
-    reference, time, vctrl = vctrl_run(0.001)
+def test_plate_move_needs_the_cycles():
+    reference, time, wave = plate_run(0.001)
     with pytest.raises(measure.MeasureError):
-        loop.vctrl_move(reference[:6], time, vctrl, 40e-9, 10)
+        loop.plate_move(reference[:6], time, wave, 40e-9, 10)
+
+
+def test_filter_charge_weighs_each_plate_by_its_capacitor():
+    reference, time, top = plate_run(0.5e-3)
+    _, _, vctrl = plate_run(-2e-3)
+    waves = {"xcore.c1top": top, "vctrl": vctrl}
+    charge = loop.filter_charge(reference, time, waves, 40e-9, 10, 1.1, 0.15e-15)
+    expected = (22e-12 + 0.15e-15) * 0.5e-3 + (0.44e-12 + 0.15e-15) * -2e-3
+    assert charge == pytest.approx(expected, rel=0.01)
+    swapped = loop.filter_charge(reference, time, {"xcore.c1top": vctrl, "vctrl": top}, 40e-9, 10, 1.1, 0.15e-15)
+    assert swapped < 0 < charge
 
 
 # ---------------------------------------------------------------- behavioural top
 
-def test_behavioural_top_fits_the_three_calibration_points(tmp_path):
-    levels, fitted = loop.behavioural_top(CAL, 8, tmp_path)
+def test_oscillator_fit_passes_through_the_three_runs_nearest_the_preset():
+    # k = -5 of a 0.12 V trim span sits 0.01875 V below V_c, so the fit takes k = -16, -5, 0
+    cal = CAL | {"v_preset": 0.36125, "f_preset": 1.9e9}
+    fit = loop.oscillator_fit(cal)
+    assert fit[0] == cal["v_preset"]
+    for v, f in ((cal["v_low"], cal["f_low"]), (cal["v_preset"], cal["f_preset"]), (cal["v_c"], cal["f_vc"])):
+        assert loop.fitted_frequency(fit, v) == pytest.approx(f, rel=1e-9)
+    assert loop.fitted_frequency(fit, cal["v_high"]) != pytest.approx(cal["f_high"], rel=1e-3)
+    above = CAL | {"v_preset": 0.41, "f_preset": 2.13e9}
+    fit = loop.oscillator_fit(above)
+    for v, f in ((above["v_c"], above["f_vc"]), (above["v_preset"], above["f_preset"]), (above["v_high"], above["f_high"])):
+        assert loop.fitted_frequency(fit, v) == pytest.approx(f, rel=1e-9)
+
+
+def test_oscillator_fit_moves_to_the_anchor_at_the_preset():
+    fit, anchored = loop.oscillator_fit(CAL), loop.oscillator_fit(CAL, 2.125e9)
+    assert loop.fitted_frequency(anchored, CAL["v_preset"]) == pytest.approx(2.125e9, rel=1e-12)
+    for v in (0.33, 0.39, 0.43):
+        shift = loop.fitted_frequency(anchored, v) - loop.fitted_frequency(fit, v)
+        assert shift == pytest.approx(2.125e9 - CAL["f_preset"], rel=1e-6)
+
+
+def test_oscillator_fit_needs_three_levels():
+    with pytest.raises(measure.MeasureError):
+        loop.oscillator_fit(CAL | {"v_high": CAL["v_c"], "v_preset": CAL["v_c"]})
+
+
+def test_behavioural_top_writes_the_fit_and_the_latencies(tmp_path):
+    fit = loop.oscillator_fit(CAL)
+    levels = loop.behavioural_top(fit, 10, (31e-12, 64e-12), tmp_path)
     text = (tmp_path / "wimtoc_analog_behavioural.spice").read_text()
-    values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"vco_model (.*)$", text, re.M)[1]))
+    values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"vco_twin (.*)$", text, re.M)[1]))
     fc, kv, kq, vc = (float(values[key]) for key in ("fc", "kv", "kq", "vc"))
+    for v in (CAL["v_c"], CAL["v_preset"], CAL["v_high"]):
+        assert fc + kv * (v - vc) + kq * (v - vc) ** 2 == pytest.approx(loop.fitted_frequency(fit, v), rel=1e-6)
+    assert re.search(r"div_prog_twin modulus=5 latency=6.4000e-11\s*$", text, re.M)
+    assert re.search(r"div2_twin latency=3.1000e-11\s*$", text, re.M)
+    assert re.search(r"^xcp .* cp\s*$", text, re.M) and not re.search(r"\bm=", text)
+    assert levels == ("spice/vco.spice", loop.TWINS, str(tmp_path / "wimtoc_analog_behavioural.spice"))
 
-    def model(v):
-        return fc + kv * (v - vc) + kq * (v - vc) ** 2
 
-    for v, f in ((CAL["v_low"], CAL["f_low"]), (CAL["v_c"], CAL["f_vc"]), (CAL["v_high"], CAL["f_high"])):
-        assert model(v) == pytest.approx(f, rel=1e-5)
-    assert fitted == pytest.approx(model(CAL["v_preset"]), rel=1e-6)
-    assert re.search(r"div_prog_model m=4\s*$", text, re.M) and "div2_tspc_model" in text
-    assert re.search(r"^xcp .* cp\s*$", text, re.M)
-    assert levels[-1] == str(tmp_path / "wimtoc_analog_behavioural.spice")
+def test_twins_take_no_multiplier_and_no_global_tolerance():
+    text = (run.ROOT / loop.TWINS).read_text()
+    assert not re.search(r"\bm=", text)
+    assert not re.search(r"(?im)^\s*\.options?\b", text)
+
+
+# ---------------------------------------------------------------- divider latency
+
+def test_latency_reads_each_output_edge_from_the_input_edge_before_it():
+    ring = 1e-9 + 0.5e-9 * np.arange(40)
+    d2 = ring[1::2] + 31e-12
+    assert loop.latency(ring, d2) == pytest.approx(31e-12, abs=1e-15)
+    assert loop.latency(ring, ring[::2] + 420e-12) == pytest.approx(420e-12, abs=1e-15)
+
+
+def test_latency_skips_edges_before_the_start_and_needs_two():
+    ring = 1e-9 + 0.5e-9 * np.arange(40)
+    early = np.concatenate(([0.2e-9, 0.4e-9], ring[6::2] + 20e-12))
+    assert loop.latency(ring, early, 0.9e-9) == pytest.approx(20e-12, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        loop.latency(ring, np.array([0.5e-9, ring[5] + 5e-12]))
 
 
 # ---------------------------------------------------------------- start of a run
@@ -106,16 +147,19 @@ def test_behavioural_top_fits_the_three_calibration_points(tmp_path):
 def test_initial_error_reads_the_first_edge_after_release():
     reference = edges(14, 0.0, start=loop.RELEASE - 2 * PERIOD + 1e-9)
     feedback = reference + np.where(reference > loop.RELEASE, 7e-12, -300e-12)
-    assert loop.initial_error(reference, feedback, 20e-12) == pytest.approx(7e-12, abs=1e-15)
-    assert loop.initial_error(reference, reference - 12e-12, 20e-12) == pytest.approx(-12e-12, abs=1e-15)
+    assert loop.initial_error(reference, feedback) == pytest.approx(7e-12, abs=1e-15)
+    assert loop.initial_error(reference, reference - 12e-12) == pytest.approx(-12e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("offset", [30e-12, -30e-12])
-def test_initial_error_fails_a_run_not_started_in_lock(offset):
-    reference = edges(14, 0.0, start=loop.RELEASE + 1e-9)
+@pytest.mark.parametrize("initial, settled", [(29e-12, -6e-12), (-31e-12, 4e-12)])
+def test_starting_displacement_is_the_first_error_less_the_settled_phase(initial, settled):
+    assert loop.starting_displacement(initial, settled) == pytest.approx(initial - settled, abs=1e-16)
+
+
+@pytest.mark.parametrize("initial, settled", [(20e-12, -6e-12), (-10e-12, 15e-12), (5e-12, 5e-12)])
+def test_starting_displacement_fails_a_run_with_too_little_to_correct(initial, settled):
     with pytest.raises(measure.MeasureError):
-        loop.initial_error(reference, reference + offset, 20e-12)
-    assert loop.initial_error(reference, reference + offset) == pytest.approx(offset, abs=1e-15)
+        loop.starting_displacement(initial, settled)
 
 
 def test_initial_error_needs_a_divider_edge_at_release():
@@ -130,20 +174,20 @@ def held(left):
 
 
 @pytest.mark.parametrize("left", [1.5e-3, -0.7e-3])
-def test_preset_left_reads_the_last_nanosecond(left):
-    assert loop.preset_left(*held(left), CAL) == pytest.approx(left, abs=1e-9)
+def test_held_left_reads_the_last_nanosecond(left):
+    assert loop.held_left(*held(left), CAL["v_preset"]) == pytest.approx(left, abs=1e-9)
 
 
 @pytest.mark.parametrize("left", [3e-3, -3e-3])
-def test_preset_left_fails_a_short_preset(left):
+def test_held_left_fails_a_hold_that_did_not_take(left):
     with pytest.raises(measure.MeasureError):
-        loop.preset_left(*held(left), CAL)
+        loop.held_left(*held(left), CAL["v_preset"])
 
 
-def test_preset_left_needs_samples_before_release():
+def test_held_left_needs_samples_before_release():
     time = np.linspace(loop.RELEASE, loop.RELEASE + 1e-9, 11)
     with pytest.raises(measure.MeasureError):
-        loop.preset_left(time, np.full(time.size, CAL["v_preset"]), CAL)
+        loop.held_left(time, np.full(time.size, CAL["v_preset"]), CAL["v_preset"])
 
 
 # ---------------------------------------------------------------- settling step
@@ -152,15 +196,18 @@ def stalling(monkeypatch, tmp_path, stalls):
     """settle() with runs that stall ("Timestep too small") at each step in stalls."""
     steps = []
 
-    def run(corner, name, cal, ratio, delay, closed, stop, levels, step):
+    def run(corner, name, cal, ratio, delay, closed, stop, levels, step, held=None, extra=()):
         steps.append((name, step))
         if step in stalls:
             (tmp_path / f"{name}.log").write_text("Timestep too small")
             raise measure.MeasureError(f"ngspice failed on {name}: Timestep too small")
-        return edges(12, 30e-12, start=1e-9), edges(12, 0.0, start=loop.RELEASE - 2e-9), np.zeros(2), np.zeros(2), 10.0
+        time = np.linspace(0, 20e-9, 2001)
+        d2 = 0.35 * (np.sin(2 * np.pi * 1e9 * time) > 0)
+        waves = {"vctrl": np.zeros(time.size), "d2": d2, "xcore.c1top": np.zeros(time.size)}
+        return edges(12, 30e-12, start=1e-9), edges(12, 0.0, start=loop.RELEASE - 2e-9), time, waves, 10.0
 
     monkeypatch.setattr(loop, "loop_run", run)
-    corner = type("Corner", (), {"folder": tmp_path})()
+    corner = type("Corner", (), {"folder": tmp_path, "vdd": 0.7})()
     return steps, lambda: loop.settle(corner, CAL, 8, (), 1e-7, 3e-12)
 
 
@@ -183,6 +230,43 @@ def test_settle_fails_a_stall_at_the_transistor_step(monkeypatch, tmp_path):
         settle()
 
 
+# ---------------------------------------------------------------- settled state
+
+def settling_end(error=-8e-12):
+    reference = edges(20, 0.0, start=250e-9)
+    feedback = reference + error
+    time = np.linspace(249e-9, 335e-9, 8601)
+    waves = {"vctrl": 0.41 + 1e-4 * (time - 249e-9) / 86e-9, "xcore.c1top": np.full(time.size, 0.405)}
+    return reference, feedback, time, waves
+
+
+def test_settled_state_reads_both_plates_before_the_last_edge():
+    reference, feedback, time, waves = settling_end()
+    plates, settled = loop.settled_state(reference, feedback, time, waves)
+    at = reference[-1] - loop.PUMP_IDLE
+    assert plates["vctrl"] == pytest.approx(0.41 + 1e-4 * (at - 249e-9) / 86e-9, abs=1e-9)
+    assert plates["c1top"] == pytest.approx(0.405, abs=1e-9)
+    assert settled == pytest.approx(-8e-12, abs=1e-15)
+
+
+def test_settled_state_skips_an_edge_left_without_its_divider_edge():
+    reference, feedback, time, waves = settling_end(12e-12)
+    _, settled = loop.settled_state(reference, feedback[:-1], time, waves)
+    assert settled == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_settled_state_fails_without_a_phase_error():
+    reference, _, time, waves = settling_end()
+    with pytest.raises(measure.MeasureError):
+        loop.settled_state(reference, reference[:1] + 2e-9, time, waves)
+
+
+@pytest.mark.parametrize("settled, start", [(-20e-12, 20e-12), (-2e-12, 38e-12), (0.0, 40e-12), (9e-12, -31e-12)])
+def test_displacement_crosses_zero_by_the_stated_step(settled, start):
+    assert loop.displaced(settled) == pytest.approx(start, abs=1e-15)
+    assert abs(loop.displaced(settled) - settled) == pytest.approx(loop.DISPLACEMENT)
+
+
 # ---------------------------------------------------------------- transistor run length
 
 @pytest.mark.parametrize("delay", [0.3e-9, 2.1e-9, 3.95e-9])
@@ -194,28 +278,49 @@ def test_transistor_stop_holds_the_cycles_after_release(delay):
     assert stop - after[-1] == pytest.approx(PERIOD / 4)
 
 
-# ---------------------------------------------------------------- sign of the correction
+# ---------------------------------------------------------------- verdict of the transistor run
 
-@pytest.mark.parametrize("offset", [10e-12, -25e-12])
-def test_mean_error_reads_the_cycles_after_release(offset):
-    reference = edges(16, 0.0, start=loop.RELEASE - 2 * PERIOD + 1e-9)
-    feedback = reference + np.where(reference > loop.RELEASE, offset, 400e-12)
-    feedback[-3:] += 300e-12
-    assert loop.mean_error(reference, feedback, loop.RELEASE, 10) == pytest.approx(offset, abs=1e-15)
-
-
-def test_mean_error_weighs_each_cycle():
-    reference = edges(14, 0.0, start=loop.RELEASE + 1e-9)
-    feedback = reference + 1e-12 * np.arange(14)
-    assert loop.mean_error(reference, feedback, loop.RELEASE, 10) == pytest.approx(4.5e-12, abs=1e-15)
+def corrected(start=32e-12, settled=-8e-12, cycles=14):
+    """Reference edges from before release and divider edges whose error decays from
+    start towards settled."""
+    reference = edges(cycles, 0.0, start=loop.RELEASE + 1e-9)
+    decay = np.exp(-np.arange(cycles) / 4)
+    return reference, reference + settled + (start - settled) * decay
 
 
-def test_mean_error_needs_every_cycle():
-    reference = edges(14, 0.0, start=loop.RELEASE + 1e-9)
+def test_verdict_passes_a_corrected_displacement():
+    reference, feedback = corrected()
+    checks = loop.transistor_verdict(reference, feedback, 3e-15, 40e-12)
+    assert checks == {"edges": 10, "worst_error_ps": pytest.approx(32.0), "inside": 1, "sign_ok": 1, "locked": 1}
+    reference, feedback = corrected(-28e-12, 12e-12)
+    assert loop.transistor_verdict(reference, feedback, -2e-15, -40e-12)["locked"] == 1
+
+
+@pytest.mark.parametrize("charge, displacement", [(-3e-15, 40e-12), (2e-15, -40e-12), (0.0, 40e-12)])
+def test_verdict_fails_a_charge_of_the_wrong_sign(charge, displacement):
+    reference, feedback = corrected()
+    checks = loop.transistor_verdict(reference, feedback, charge, displacement)
+    assert checks["sign_ok"] == 0 and checks["locked"] == 0 and checks["inside"] == 1
+
+
+def test_verdict_fails_a_run_that_leaves_the_window():
+    reference, feedback = corrected()
+    feedback[5] += 70e-12
+    checks = loop.transistor_verdict(reference, feedback, 3e-15, 40e-12)
+    assert checks["inside"] == 0 and checks["locked"] == 0
+    assert checks["worst_error_ps"] == pytest.approx((feedback[5] - reference[5]) * 1e12)
+
+
+def test_verdict_fails_a_missing_divider_edge():
+    reference, feedback = corrected()
+    checks = loop.transistor_verdict(reference, np.delete(feedback, 4), 3e-15, 40e-12)
+    assert checks["edges"] == 9 and checks["inside"] == 0 and checks["locked"] == 0
+
+
+def test_verdict_needs_the_cycles():
+    reference, feedback = corrected(cycles=8)
     with pytest.raises(measure.MeasureError):
-        loop.mean_error(reference, np.delete(reference, 4) + 5e-12, loop.RELEASE, 10)
-    with pytest.raises(measure.MeasureError):
-        loop.mean_error(reference[:8], reference[:8] + 5e-12, loop.RELEASE, 10)
+        loop.transistor_verdict(reference, feedback, 3e-15, 40e-12)
 
 
 # ---------------------------------------------------------------- operating point or stall

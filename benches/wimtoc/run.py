@@ -33,6 +33,8 @@ class Corner:
             self.header = Path(environ["SIGNOFF_HEADER"])
             self.netlist = Path(environ["SIGNOFF_NETLIST"])
             self.folder = Path(environ["SIGNOFF_DIR"])
+            self.cscale = float(environ["SIGNOFF_CSCALE"])
+            self.cwire = float(environ["SIGNOFF_CWIRE"])
         except (KeyError, ValueError) as error:
             raise MeasureError(f"the bench runs under signoff, which sets SIGNOFF_*: {error}") from None
 
