@@ -98,6 +98,7 @@ def main():
     print(f"f_ring_ghz = {measure.frequency(ring, SETTLE) / 1e9:.4f}")
     print(f"periods = {judged}")
     print(f"errors = {errors}")
+    print(f"cpu_s = {sum(run.CPU_SECONDS):.1f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ vmod2 m2_unit 0  dc 0
 vmod1 m1_unit 0  dc 1
 vmod0 m0_unit 0  dc 1
 vstep step_on 0  dc 0
-vramp m2_step 0  pwl(0 0 7.13n 0 7.145n 1)
+vramp m2_step 0  pwl(0 0 5.13n 0 5.145n 1)
 bmod2 mod2    0  v = {vdd} * (v(m2_unit) + v(step_on) * v(m2_step))
 emod1 mod1    0  m1_unit 0 {vdd}
 emod0 mod0    0  m0_unit 0 {vdd}
@@ -33,40 +33,28 @@ cfb   fb_clk  0  {1f*cscale + cwire}
 * Every transient starts from zero (uic), because at ss and 0 C the operating point of the kit
 * flip-flops has no solution. div_en is low at the start, so both dividers begin in reset.
 .control
-* ---------------------------------------------------------------- vco_out at 2.0 GHz
+save v(fb_clk) v(d2)
+
+* ---------------------------------------------------------------- vco_out at 2.0 GHz, M = 4
+* M = 4 alone, the product's lowest setting. Every modulus runs at 4.0 and 7.5 GHz, and the one
+* dynamic stage, div2_tspc, sees the same input at every modulus, so 1.0 GHz covers its leakage.
 let per = 1e-9/2.0
 let pw  = per/2 - 15p
 alter @vclk[pulse] = [ 0 1 0 15p 15p $&pw $&per ]
-foreach m 4 5 6 8
-  alter vmod2 = 1
-  if $m = 4
-    alter vmod2 = 0
-  end
-  alter vmod1 = 0
-  alter vmod0 = 0
-  if $m = 4
-    alter vmod1 = 1
-    alter vmod0 = 1
-  end
-  if $m = 6
-    alter vmod0 = 1
-  end
-  if $m = 8
-    alter vmod1 = 1
-    alter vmod0 = 1
-  end
-  let tstop = 500p + (4*$m + 4)*per
-  tran 1p $&tstop uic
-  let fb_rise2 = -1
-  let fb_rise3 = -1
-  meas tran fb_rise2 when v(fb_clk)=$&vhalf rise=2
-  meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
-  let period_ns = (fb_rise3 - fb_rise2)*1e9
-  let ratio = (fb_rise3 - fb_rise2)/per
-  echo "fb_period_m{$m}_2g_ns = $&period_ns"
-  echo "ratio_m{$m}_2g = $&ratio"
-  destroy all
-end
+alter vmod2 = 0
+alter vmod1 = 1
+alter vmod0 = 1
+let tstop = 500p + 18*per
+tran 1p $&tstop uic
+let fb_rise2 = -1
+let fb_rise3 = -1
+meas tran fb_rise2 when v(fb_clk)=$&vhalf rise=2
+meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
+let period_ns = (fb_rise3 - fb_rise2)*1e9
+let ratio = (fb_rise3 - fb_rise2)/per
+echo "fb_period_m4_2g_ns = $&period_ns"
+echo "ratio_m4_2g = $&ratio"
+destroy all
 
 * ---------------------------------------------------------------- vco_out at 4.0 GHz
 let per = 1e-9/4.0
@@ -90,7 +78,7 @@ foreach m 4 5 6 8
     alter vmod1 = 1
     alter vmod0 = 1
   end
-  let tstop = 500p + (4*$m + 4)*per
+  let tstop = 500p + (4*$m + 2)*per
   tran 1p $&tstop uic
   let fb_rise2 = -1
   let fb_rise3 = -1
@@ -125,7 +113,7 @@ foreach m 4 5 6 8
     alter vmod1 = 1
     alter vmod0 = 1
   end
-  let tstop = 500p + (4*$m + 4)*per
+  let tstop = 500p + (4*$m + 2)*per
   tran 1p $&tstop uic
   let fb_rise2 = -1
   let fb_rise3 = -1
@@ -145,7 +133,7 @@ alter @vclk[pulse] = [ 0 1 0 15p 15p $&pw $&per ]
 alter vmod2 = 0
 alter vmod1 = 1
 alter vmod0 = 1
-let tstop = 500p + 20*per
+let tstop = 500p + 18*per
 tran 1p $&tstop uic
 let fb_rise2 = -1
 let fb_rise3 = -1
@@ -184,16 +172,16 @@ alter @ven[pwl] = [ 0 0 300p 0 315p 1 ]
 destroy all
 
 * ---------------------------------------------------------------- modulus step 4 to 8 at 4 GHz
-* The step lands at 7.13 ns, in the middle of a count, and every period must stay 2 ns or 4 ns.
+* The step lands at 5.13 ns, in the middle of a count, and every period must stay 2 ns or 4 ns.
 alter vmod2 = 0
 alter vmod1 = 1
 alter vmod0 = 1
 alter vstep = 1
-tran 1p 22n uic
+tran 1p 17.5n uic
 let bad_periods = 0
 let long_periods = 0
 let last = -1
-foreach k 2 3 4 5 6 7 8
+foreach k 2 3 4 5 6
   let edge = -1
   meas tran edge when v(fb_clk)=$&vhalf rise=$k
   if last > 0
@@ -218,13 +206,12 @@ alter vmod2 = 1
 alter vmod1 = 0
 alter vmod0 = 0
 let fmax = 0
-let dividing = 1
 foreach f 7.5 8.5 10 12 14
   let per = 1e-9/$f
   let pw  = 0.4*per
   let edge_time = 0.1*per
   alter @vclk[pulse] = [ 0 1 0 $&edge_time $&edge_time $&pw $&per ]
-  let tstop = 500p + 24*per
+  let tstop = 500p + 22*per
   tran 0.5p $&tstop uic
   let fb_rise2 = -1
   let fb_rise3 = -1
@@ -232,11 +219,10 @@ foreach f 7.5 8.5 10 12 14
   meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
   let ratio = (fb_rise3 - fb_rise2)/per
   if abs(ratio - 10) > 0.01
-    let dividing = 0
+    destroy all
+    break
   end
-  if dividing = 1
-    let fmax = $f
-  end
+  let fmax = $f
   destroy all
 end
 echo "fmax_ghz = $&fmax"

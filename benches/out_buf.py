@@ -4,11 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import subprocess
+import re
 import sys
 
-FREQUENCY      = 4.0e9
+from wimtoc import measure, run
+
+# 6.5 GHz lies above band 15's top, 6.02 GHz measured at tt, rscale 0.85 and 0 C and
+# 6.45 GHz in the frequency plan.
+FREQUENCIES    = {"4g": 4.0e9, "6p5g": 6.5e9}
 PHASES         = 48
 COPIES_PER_RUN = 12
 SOURCE_OHMS    = 200
@@ -17,7 +20,10 @@ LOAD           = "50f"
 SETTLE_S       = 0.5e-9
 OE_RISE_S      = 1.0e-9
 OE_FALL_S      = 2.6e-9
+SUPPLY_FROM_S  = 1.5e-9
+SUPPLY_SPAN_S  = 1.0e-9
 STOP_S         = 4.0e-9
+STEP_S         = 0.5e-12
 RUNT_FRACTION  = 0.8
 
 
@@ -54,134 +60,104 @@ def pulse_widths(times, values, threshold):
 
 # ---------------------------------------------------------------- deck
 
-def write_deck(path, first_phase, count):
-    period = 1.0 / FREQUENCY
+def write_deck(corner, name, frequency, first_phase, count):
+    period = 1.0 / frequency
     width = period / 2 - EDGE_S
-    lines = [
-        "* out_buf phases %d to %d" % (first_phase, first_phase + count - 1),
-        ".include %s" % os.environ["SIGNOFF_HEADER"],
-        ".include %s" % os.environ["SIGNOFF_NETLIST"],
-        "",
-        "vclk clk 0 pulse(0 {vdd} 0 %g %g %g %g)" % (EDGE_S, EDGE_S, width, period),
-    ]
+    # supply window of whole clock periods
+    supply_to = SUPPLY_FROM_S + round(SUPPLY_SPAN_S * frequency) * period
+    lines = [f"vclk clk 0 pulse(0 {{vdd}} 0 {EDGE_S:g} {EDGE_S:g} {width:g} {period:g})"]
     for k in range(count):
         phase = (first_phase + k) * period / PHASES
         rise, fall = OE_RISE_S + phase, OE_FALL_S + phase
         lines += [
             "",
-            "vdd%d vdd%d 0 {vdd}" % (k, k),
-            "rclk%d clk vco%d %d" % (k, k, SOURCE_OHMS),
-            "voe%d oe_src%d 0 pwl(0 0 %g 0 %g {vdd} %g {vdd} %g 0)"
-            % (k, k, rise, rise + EDGE_S, fall, fall + EDGE_S),
-            "roe%d oe_src%d oe%d %d" % (k, k, k, SOURCE_OHMS),
-            "xbuf%d vco%d oe%d ck%d vdd%d 0 out_buf" % (k, k, k, k, k),
-            "cload%d ck%d 0 %s" % (k, k, LOAD),
+            f"vdd{k} vdd{k} 0 {{vdd}}",
+            f"rclk{k} clk vco{k} {SOURCE_OHMS}",
+            f"voe{k} oe_src{k} 0 pwl(0 0 {rise:g} 0 {rise + EDGE_S:g} {{vdd}} {fall:g} {{vdd}} {fall + EDGE_S:g} 0)",
+            f"roe{k} oe_src{k} oe{k} {SOURCE_OHMS}",
+            f"xbuf{k} vco{k} oe{k} ck{k} vdd{k} 0 out_buf",
+            f"cload{k} ck{k} 0 {LOAD}",
         ]
-    probes = " ".join(["v(vco0)"] + ["v(ck%d)" % k for k in range(count)])
+    probes = " ".join(["v(vco0)"] + [f"v(ck{k})" for k in range(count)])
     lines += [
         "",
         ".control",
-        "set wr_singlescale",
-        "save %s i(vdd0)" % probes,
+        f"save {probes} i(vdd0)",
         # The flops have no DC path while vco_out is held, so the run starts from zero without an operating point.
-        "tran 0.5p %g uic" % STOP_S,
-        "meas tran supply_avg avg i(vdd0) from=%g to=%g" % (OE_RISE_S + 0.5e-9, OE_RISE_S + 1.5e-9),
+        f"tran {STEP_S:g} {STOP_S:g} uic",
+        f"meas tran supply_avg avg i(vdd0) from={SUPPLY_FROM_S:g} to={supply_to:g}",
         "print supply_avg",
-        "wrdata waves.txt %s" % probes,
+        f"wrdata {name}.txt {probes}",
+        "let endtime = time[length(time)-1]",
+        "echo ENDTIME = $&endtime",
         ".endc",
-        ".end",
     ]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    title = f"out_buf at {frequency / 1e9:g} GHz, phases {first_phase} to {first_phase + count - 1}"
+    return run.deck(corner, title, "\n".join(lines), levels=())
 
 
-def read_waves(path, columns):
-    times, traces = [], [[] for _ in range(columns)]
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != columns + 1:
-                continue
-            try:
-                numbers = [float(f) for f in fields]
-            except ValueError:
-                continue
-            if times and numbers[0] <= times[-1]:
-                continue
-            times.append(numbers[0])
-            for trace, number in zip(traces, numbers[1:]):
-                trace.append(number)
-    return times, traces
+# ---------------------------------------------------------------- waveforms
+
+def read_run(path, copies):
+    """Time, the clock and each copy's ck_out from one run's wrdata file, from SETTLE_S on.
+
+    The flops power up in any state, so ck_out is judged only after oe has been low for
+    two cycles or more.
+    """
+    time, waves = measure.read_wrdata(path, copies + 1)
+    if time[-1] < 0.999 * STOP_S:
+        raise measure.MeasureError(f"{path} ends at {time[-1]:g} s, before {STOP_S:g} s")
+    keep = time >= SETTLE_S
+    return time[keep], [wave[keep] for wave in waves]
+
+
+def supply_current(log, name):
+    found = re.findall(r"^supply_avg\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise measure.MeasureError(f"the supply measure failed in {name}")
+    return float(found[-1])
 
 
 # ---------------------------------------------------------------- run
 
-def simulate(directory, first_phase, count):
-    deck = os.path.join(directory, "out_buf_%02d.sp" % first_phase)
-    log = deck[:-3] + ".log"
-    write_deck(deck, first_phase, count)
-    waves = os.path.join(directory, "waves.txt")
-    if os.path.exists(waves):
-        os.remove(waves)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    # ngspice can abort a transient and still exit 0, so the log and the last time point are checked too.
-    lowered = text.lower()
-    if result.returncode != 0 or "timestep too small" in lowered or "solution failed" in lowered:
-        raise RuntimeError("ngspice failed on %s, see %s" % (deck, log))
-    times, traces = read_waves(waves, count + 1)
-    if not times or times[-1] < 0.999 * STOP_S:
-        raise RuntimeError("transient in %s stopped early" % deck)
-    supply = None
-    for line in text.splitlines():
-        fields = line.replace("=", " = ").split()
-        if len(fields) >= 3 and fields[0] == "supply_avg" and fields[1] == "=":
-            supply = float(fields[2])
-    if supply is None:
-        raise RuntimeError("supply measure failed in %s" % deck)
-    os.rename(waves, deck[:-3] + ".txt")
-    return times, traces, supply
-
-
-def main():
-    directory = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    threshold = vdd / 2
-
+def sweep(corner, label, frequency):
+    threshold = corner.vdd / 2
     widths, half_periods, supplies = [], [], []
     for first in range(0, PHASES, COPIES_PER_RUN):
         count = min(COPIES_PER_RUN, PHASES - first)
-        times, traces, supply = simulate(directory, first, count)
-        supplies.append(supply)
+        name = f"out_buf_{label}_{first:02d}"
+        log, _ = run.ngspice(corner, name, write_deck(corner, name, frequency, first, count), STOP_S)
+        supplies.append(supply_current(log, name))
+        time, waves = read_run(corner.folder / f"{name}.txt", count)
 
-        # The flops power up in any state, so ck_out is judged only after oe has been low for two cycles.
-        start = next(i for i, t in enumerate(times) if t >= SETTLE_S)
-        times = times[start:]
-        traces = [trace[start:] for trace in traces]
-        clock = pulse_widths(times, traces[0], threshold)
-        half_periods += [w for _, w in clock[2:]]
-        for trace in traces[1:]:
-            pulses = pulse_widths(times, trace, threshold)
+        clock = pulse_widths(time, waves[0], threshold)
+        half_periods += [width for _, width in clock[2:]]
+        for copy, wave in enumerate(waves[1:]):
+            pulses = pulse_widths(time, wave, threshold)
             if not pulses:
-                raise RuntimeError("ck_out never toggled in run %d" % first)
-            widths += [w for _, w in pulses]
+                raise measure.MeasureError(f"ck_out of copy {copy} never toggled in {name}")
+            widths += [width for _, width in pulses]
 
     half_period = sum(half_periods) / len(half_periods)
-    runts = [w for w in widths if w < RUNT_FRACTION * half_period]
-    print("phases = %d" % PHASES)
-    print("pulses = %d" % len(widths))
-    print("half_period_ps = %.2f" % (half_period * 1e12))
-    print("min_pulse_ps = %.2f" % (min(widths) * 1e12))
-    print("max_pulse_ps = %.2f" % (max(widths) * 1e12))
-    print("runt_pulses = %d" % len(runts))
-    print("power_mw = %.4f" % (-sum(supplies) / len(supplies) * vdd * 1e3))
+    runts = [width for width in widths if width < RUNT_FRACTION * half_period]
+    print(f"pulses_{label} = {len(widths)}")
+    print(f"half_period_{label}_ps = {half_period * 1e12:.2f}")
+    print(f"min_pulse_{label}_ps = {min(widths) * 1e12:.2f}")
+    print(f"max_pulse_{label}_ps = {max(widths) * 1e12:.2f}")
+    print(f"runt_pulses_{label} = {len(runts)}")
+    print(f"power_{label}_mw = {-sum(supplies) / len(supplies) * corner.vdd * 1e3:.4f}")
+
+
+def main():
+    corner = run.Corner()
+    print(f"phases = {PHASES}")
+    for label, frequency in FREQUENCIES.items():
+        sweep(corner, label, frequency)
+    print(f"cpu_s = {sum(run.CPU_SECONDS):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print("out_buf: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    except (measure.MeasureError, ValueError) as error:
+        sys.exit(f"out_buf: {error}")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_pulse.py: known-answer tests of the out_buf pulse widths
+# test_pulse.py: known answers for the out_buf pulse widths and reader
 # ----------------------------------------------------------------------------
 
 import math
@@ -10,7 +10,13 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
-from out_buf import RUNT_FRACTION, pulse_widths  # noqa: E402
+from out_buf import RUNT_FRACTION, SETTLE_S, STOP_S, pulse_widths, read_run  # noqa: E402
+from wimtoc.measure import MeasureError  # noqa: E402
+
+HALF_PERIOD = 125e-12
+CLOCK_EDGES = [k * HALF_PERIOD for k in range(1, 32)]
+RUNT_EDGES  = [1.2e-9, 1.325e-9, 1.45e-9, 1.49e-9, 1.615e-9, 1.74e-9]
+CLEAN_EDGES = [1.3e-9 + k * HALF_PERIOD for k in range(6)]
 
 
 def square(edges, stop, high=0.7, edge=10e-12, step=1e-12):
@@ -68,3 +74,63 @@ def test_garbled_input_raises():
         pulse_widths([0.0, 1e-12], [0.0], 0.35)
     with pytest.raises(ValueError):
         pulse_widths([0.0, 1e-12, 2e-12], [0.0, math.nan, 0.7], 0.35)
+
+
+# ---------------------------------------------------------------- waveform reader
+
+def wrdata_rows(stop=STOP_S):
+    """Rows as ngspice wrdata writes them for the clock and two copies, a time column
+    before each signal."""
+    traces = [square(edges, stop) for edges in (CLOCK_EDGES, RUNT_EDGES, CLEAN_EDGES)]
+    times = traces[0][0]
+    return [" ".join(f"{times[i]:.9e} {values[i]:.6e}" for _, values in traces) for i in range(len(times))]
+
+
+def write(path, rows):
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_reader_gives_each_copy_its_pulses(tmp_path):
+    time, waves = read_run(write(tmp_path / "run.txt", wrdata_rows()), 2)
+    assert len(waves) == 3
+    assert time[0] >= SETTLE_S and time[0] < SETTLE_S + 2e-12
+    assert time[-1] == pytest.approx(STOP_S)
+
+    clock = pulse_widths(time, waves[0], 0.35)
+    assert all(width == pytest.approx(HALF_PERIOD, abs=0.5e-12) for _, width in clock)
+    runts = [[width for _, width in pulse_widths(time, wave, 0.35) if width < RUNT_FRACTION * HALF_PERIOD]
+             for wave in waves[1:]]
+    assert len(runts[0]) == 1 and runts[0][0] == pytest.approx(40e-12, abs=0.5e-12)
+    assert runts[1] == []
+
+
+def test_reader_fails_on_a_garbled_line(tmp_path):
+    rows = wrdata_rows()
+    rows[1500] = rows[1500].replace("e-", "x-", 1)
+    with pytest.raises(MeasureError):
+        read_run(write(tmp_path / "run.txt", rows), 2)
+
+
+def test_reader_fails_on_a_short_row(tmp_path):
+    rows = wrdata_rows()
+    rows[2500] = rows[2500].rsplit(" ", 1)[0]
+    with pytest.raises(MeasureError):
+        read_run(write(tmp_path / "run.txt", rows), 2)
+
+
+def test_reader_fails_on_the_wrong_copy_count(tmp_path):
+    with pytest.raises(MeasureError):
+        read_run(write(tmp_path / "run.txt", wrdata_rows()), 3)
+
+
+def test_reader_fails_on_an_empty_or_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_run(write(tmp_path / "run.txt", []), 2)
+    with pytest.raises(MeasureError):
+        read_run(tmp_path / "absent.txt", 2)
+
+
+def test_reader_fails_on_a_run_that_stopped_early(tmp_path):
+    with pytest.raises(MeasureError):
+        read_run(write(tmp_path / "run.txt", wrdata_rows(stop=3e-9)), 2)
