@@ -6,6 +6,8 @@
 import csv
 import sys
 
+import numpy as np
+
 from wimtoc import measure, run
 from wimtoc.oscillator import band_frequencies
 
@@ -16,13 +18,22 @@ RING_POWER_AT = 4.0e9    # the top output frequency, where the jitter row is set
 
 
 def ring_power(tables, target):
-    """The larger power at target over the (frequencies, powers) tables whose bands reach
-    it; at the slow crossings band 15 at vctrl 0.20 V stays below 4.0 GHz."""
-    found = [measure.value_at_frequency(frequencies, powers, target) for frequencies, powers in tables
-             if min(frequencies) <= target <= max(frequencies)]
+    """The least power at target over the (frequencies, powers) tables whose bands reach
+    it, because the least ring power bounds the jitter. At the slow crossings band 15 at
+    vctrl 0.20 V stays below 4.0 GHz, so that table is left out."""
+    found = []
+    for frequencies, powers in tables:
+        try:
+            frequencies = np.asarray(frequencies, float)
+        except (TypeError, ValueError) as error:
+            raise measure.MeasureError("a band table's frequencies are not numbers") from error
+        if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+            raise measure.MeasureError("a band table has no frequencies or one that is not a number")
+        if frequencies.min() <= target <= frequencies.max():
+            found.append(measure.value_at_frequency(frequencies, powers, target))
     if not found:
         raise measure.MeasureError(f"no vctrl end reaches {target / 1e9:g} GHz, so the ring's power there is unknown")
-    return max(found)
+    return min(found)
 
 
 def main():
@@ -32,8 +43,8 @@ def main():
     low, low_mw = band_frequencies(corner, "bands_low", [(0, VCTRL_REACH)] + [(band, VCTRL_ENDS[0]) for band in BANDS], power=True)
     reach, low, low_mw = low[0], low[1:], low_mw[1:]
     high, high_mw = band_frequencies(corner, "bands_high", [(band, VCTRL_ENDS[1]) for band in BANDS], power=True)
-    # the ring's power at 4.0 GHz, the larger of the two vctrl ends that reach it, each
-    # interpolated between the bands that bracket 4.0 GHz there
+    # Take the least ring power of the vctrl ends that reach 4.0 GHz, because the least
+    # power bounds the jitter estimate.
     ring_mw = ring_power(((low, low_mw), (high, high_mw)), RING_POWER_AT)
     shared = measure.band_overlaps(low, high)
 

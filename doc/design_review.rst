@@ -15,15 +15,20 @@ sequences and the CPU time of the longest run. A second reading of the plan adde
 five cases (R1 to R5), and the first closed loop on transistors one more (R6). The
 netlists, benches and waveforms of that loop were then read as a design review,
 which added L1 to L10, and a reading of the revised plan against the specification
-added P1 to P5. The rebuild on 20 nm stacks added B1 and B2. Each fault below was shown with a failing case, and no limit was
-eased to remove it.
+added P1 to P5. The rebuild on 20 nm stacks added B1 and B2. The core on 20 nm stacks,
+its preset, the two-run lock form, its records and a clean-clone CI run were then read
+as a design review, which added C1 to C10. A reading of the revised release and
+standby plan against the specification, with cases worked through on the measured
+loop figures, added A1 to A5. Each fault below was shown with a failing case, and no
+limit was eased to remove it.
 
 2 Faults and fixes
 ==================
 
 The table below gives each fault, its severity, the fix and the run or test that
-covers it. "Not built yet" marks a part that comes with the logic, the model or a
-later bench, and that part stands on signoff/pending.
+covers it. "Not built yet" marks a part that comes with a later step of the build
+(the phase-aligned release and standby entry, the logic, the model or a later bench).
+The logic, the model and the later benches stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -107,16 +112,16 @@ later bench, and that part stands on signoff/pending.
        each failure a runt pulse.
      - moderate
      - Two falling-edge TSPC flops ahead of the gate in out_buf.
-     - out_buf bench (make out-buf): 48 oe phases at 4 GHz, no runt pulse at tt,
-       ss or ff (schematic).
+     - out_buf bench (make out-buf): 48 oe phases at 4.0 and 6.5 GHz, no runt
+       pulse at tt, ss or ff (present cells, schematic).
    * - 12
      - A 300 ns transistor loop at N = 16 had not settled at ss and had no CPU
        margin.
      - moderate
      - The loop bench runs N = 8, N = 16 at typical is a make target, and the CPU
        time of each corner is recorded.
-     - Loop bench (loop.cpu_s, 633 to 662 s a corner, schematic); make loop-n16
-       locked at tt in 805 s.
+     - Loop bench (loop.cpu_s, 633 to 662 s a corner, first-cut cells,
+       schematic). make loop-n16 locked at tt in 805 s (first-cut cells).
    * - R1
      - A Gray code on a ripple counter does not make it safe to sample. Near the
        127 to 128 carry a reference edge can read a false word such as 0, and the
@@ -174,8 +179,8 @@ later bench, and that part stands on signoff/pending.
        pull-in from V_c in the cold-start and relock rows, and a short
        high-current pump gear is the lever if relock misses. The frequency
        preset of L4 replaces the bench's start at the lock voltage.
-     - Loop bench and make loop-from-vc (schematic); model relock and cold-start
-       rows (not built yet).
+     - Loop bench and make loop-from-vc (first-cut cells, schematic). Model
+       relock and cold-start rows (not built yet).
    * - L1
      - 71 transistors were drawn at 40, 100, 200 or 400 nm, but the kit fixes the
        gate at 20 nm (each of the 3,813 transistors of its cell netlist is 20 nm).
@@ -200,10 +205,12 @@ later bench, and that part stands on signoff/pending.
      - The uncompensated slope is made to follow process less, through the
        inversion level of the bias pair and how hard the ring is starved. The
        beta multiplier is kept.
-     - Drift bench at tt, ss and ff: 1.41 %, 2.35 % and 2.28 % (schematic). The
-       fix taken is a bias of two beta-multiplier cores whose slopes bracket
-       the ring's, weighted so that I_u rises about 6 % over 0 to 100 C at
-       every corner. The stretch row (2 %) is met at tt only.
+     - Drift bench at tt, ss and ff: 1.41 %, 2.35 % and 2.28 % on the 20 nm
+       cells before the four-fold ring, and 1.65 %, 2.22 % and 2.52 % with it
+       (CI run of commit c9843c5, schematic). The fix taken is a bias of two
+       beta-multiplier cores whose slopes bracket the ring's, weighted so that
+       I_u rises about 6 % over 0 to 100 C at every corner. The stretch row
+       (2 %) is met at tt only.
    * - L3
      - The band ends are taken at vctrl 0.20 and 0.50 V, but the pump was shown
        matched only at 0.30, 0.375 and 0.45 V, and at 0.50 V and ss only 0.165 V
@@ -232,10 +239,11 @@ later bench, and that part stands on signoff/pending.
        the operating point of the preset state (bias on, vc_ref holding both
        plates at k, ring, dividers and pump off), which the chip holds as long
        as its logic keeps it, and the loop is released from the preset with no
-       node set by an initial condition.
+       node set by an initial condition. In the two-run form this holds for the
+       settling run, and the transistor run starts in its settled state (C1).
      - Loop bench released from the preset at tt, ss and ff in the two-run form
-       (rows lock_typical and lock_corners locked at tt, ss and ff, datasheet section 5). Model relock row (not
-       built yet).
+       (rows lock_typical and lock_corners locked at tt, ss and ff in the form
+       before C1, datasheet section 5). Model relock row (not built yet).
    * - L5
      - The search's failure test assumed 2 units of fine reach at every band, but
        band 15 spans 0.47 GHz against 1.57 GHz on band 0 (tt, rscale 0.85,
@@ -261,7 +269,9 @@ later bench, and that part stands on signoff/pending.
        corner at 0 and 100 C.
      - preset_leak bench at tt, ss and ff, 0 and 100 C: worst 0.276 nA (ss,
        100 C), row preset_leakage met (schematic). The loop bench prints the
-       phase error at the end of its settling run (-8.6 ps at tt, -20.0 ps at ss, -2.9 ps at ff at 300 ns, still pulling in; CI run of commit c9843c5). Pump bench spur (not built yet).
+       phase error at the end of its settling run (-8.6 ps at tt, -20.0 ps at
+       ss, -2.9 ps at ff at 300 ns, still pulling in, CI run of commit
+       c9843c5). Pump bench spur (not built yet).
    * - L7
      - The divider's top-frequency test drove M = 5 alone with ideal edges
        through 200 ohm, not the ring's own output at its top band, which reaches
@@ -272,16 +282,19 @@ later bench, and that part stands on signoff/pending.
      - The dividers are driven by the ring at band 15 and vctrl 0.50 V at every
        modulus, and no fb_clk period may differ from 2M ring periods.
      - div_top bench at tt, ss and ff, 0 and 100 C, rscale 0.85: no wrong
-       period (make div-top, schematic). One point costs over 10 CPU-minutes,
-       so it is a recorded make target and not a CI row.
+       period (make div-top, schematic, on the 20 nm cells before the four-fold
+       ring). On the four-fold ring only tt, 0 C has run again (no wrong period,
+       ring at 6.02 GHz). One point costs over 10 CPU-minutes, so it is a
+       recorded make target and not a CI row.
    * - L8
      - band_dac had no enable, so in standby the ring's diode and mirror carried
        up to about 0.3 mA.
      - minor
      - band_dac and vco_gm are off in standby with the codes kept, and the
        standby current is printed.
-     - Standby current of the analog core at tt: 90.7 uA with the reference
-       running (make standby, schematic).
+     - Standby current of the analog core at tt: 64.5 uA with the reference
+       running, from the standby operating point (make standby, present cells,
+       schematic).
    * - L9
      - The lock verdict counted divider edges between reference edges, so a
        phase error that changes sign inside a window adds one edge without a
@@ -310,14 +323,18 @@ later bench, and that part stands on signoff/pending.
        four times wider with them, so the tuning node's poles and the
        frequency plan stay where they were. The pump LSB, the preset string
        and V_c keep their values. A first try that raised only the stages'
-       mirror ratio slowed the tuning node to 264 MHz
-       (doc/failures/ring5_power_scale.md). The first jitter estimate comes
-       from the figure-of-merit formula (model/noise_budget.py).
+       mirror ratio slowed the tuning node to 264 MHz (failure note "ring5: a
+       ring sized for 0.5 mW slowed its tuning node"). The first jitter
+       estimate comes from the figure-of-merit formula (model/noise_budget.py).
      - Bands bench at tt, ss and ff (`signoff sim signoff/wimtoc.toml bands`,
        schematic): the ring draws 0.76 to 0.83 mW at 4.0 GHz at ss, 0.92 to
-       1.01 mW at tt and 1.19 to 1.29 mW at ff. The estimate by the
-       figure-of-merit formula at the least power at ss, 0.756 mW, is 1.1 to
-       2.0 ps (FoM -160 to -155 dBc/Hz), inside the ring's 2.5 ps share. Jitter row (ISF bench) and power row not built yet.
+       1.01 mW at tt and 1.19 to 1.29 mW at ff, each the larger of the two
+       vctrl ends at its point. The estimate by the figure-of-merit formula at
+       the lowest of these at ss, 0.756 mW, is 1.1 to 2.0 ps (FoM -160 to
+       -155 dBc/Hz), inside the ring's 2.5 ps share. The bench now takes the
+       least of the two ends (C7), and neither the bands bench nor the estimate
+       has been run again with it. Jitter row (ISF bench) and power row not
+       built yet.
    * - P1
      - k = 16 (C_target - C_c)/(C_high - C_low) mixed 32-cycle and 64-cycle
        counts. At ss, N = 8, band 1 (2.045 GHz at V_c, difference 73, C_c = 130)
@@ -329,7 +346,9 @@ later bench, and that part stands on signoff/pending.
        (C_high - C_low) over 32 preset steps, rounded and clamped to +-16,
        leaves under 17 MHz. The case above (C_c = 261) gives k = -2.
      - The same case in tests/test_calibration.py (pass), and lock_corners at
-       ss from the preset (locked; band 2 at V_c runs 1.4 MHz from the target there, so k = 0).
+       ss from the preset (locked). There band 2 runs at 2.010 GHz at V_c, k is
+       0 and the loop is released 10 MHz above the target. The preset leaves 8
+       to 14 MHz at tt, ss and ff (datasheet section 5).
    * - P2
      - "Within one of 16 N over 32 cycles" passes a true error under 2 counts,
        1.56 % at N = 8. A ring 1.2 % low with vctrl railed reads 127 in about
@@ -360,7 +379,8 @@ later bench, and that part stands on signoff/pending.
      - The pump is proven over 0.20 to 0.50 V at ss (L3), so the band ends stay
        at 0.20 and 0.50 V.
      - Row pump_match met (0.162 % worst), then band_overlap met at tt, ss and
-       ff (5.80 % worst, schematic).
+       ff (5.80 % worst on the 20 nm cells before the four-fold ring, 5.85 %
+       with it, schematic).
    * - P5
      - A straight line through the trim levels overstates reach below 0.30 V.
        Band 2 at tt extrapolates to 1.60 GHz at 0.20 V but reaches only
@@ -383,8 +403,9 @@ later bench, and that part stands on signoff/pending.
        about five units and adjacent bands share four. The fine gain at V_c
        rises about 25 %, and the trim code falls with it (37 on band 8 at tt),
        inside 15 to 53.
-     - Bands bench at tt, ss and ff: least overlap 5.80 %, band 15 at least
-       4.22 GHz (schematic). Drift stays met (2.35 % worst). With the four-fold
+     - Bands bench at tt, ss and ff on the 20 nm cells before the four-fold
+       ring: least overlap 5.80 %, band 15 at least 4.22 GHz (schematic). Drift
+       stays met (2.35 % worst). With the four-fold
        ring (L10): 5.85 %, 4.236 GHz, drift 2.52 % worst (CI run of commit
        c9843c5).
    * - B2
@@ -394,13 +415,200 @@ later bench, and that part stands on signoff/pending.
        oscillator point about 6 minutes.
      - serious (run cost)
      - CI takes the specification's two-run form for the lock rows, and the
-       full loop is a make target. The oscillator decks hold nbias at the bias
-       core's operating point and every loop run starts from the preset
-       state's operating point. The whole signoff run still exceeds its
-       50 CPU-minute aim (datasheet section 8).
+       full loop is a make target. Every loop run starts from the preset
+       state's operating point. The oscillator decks held nbias at the bias
+       core's operating point until C3 put bias_tc back in them. The whole
+       signoff run still exceeds the specification's aim of 30 minutes of CI
+       (datasheet section 8).
      - Run cost recorded in the datasheet (173 CPU-minutes in the CI run of
        commit c9843c5, three attempts); open on signoff/pending. make
        loop-full locked at tt, ss and ff (datasheet section 5).
+   * - C1
+     - The transistor run of the two-run form was not started in lock. It
+       started from the preset step nearest the settled vctrl, one k below the
+       calibrated code at every corner, so the ring began several MHz off
+       (11.6 MHz at tt, 7.3 MHz at ss) and the mean phase error of its ten
+       cycles was +88.1, +39.1 and +62.9 ps at tt, ss and ff, two of them
+       outside +-50 ps. Its count check cannot fail below about 5 % of
+       frequency error, so the lock rows rested on the sign check alone.
+     - serious
+     - The transistor run starts in the settling run's settled state, both
+       filter plates set by an initial condition from the settling run's final
+       values, with the reference edge displaced 40 ps from the settled phase.
+       It must show ten divider edges in ten reference cycles, every phase error
+       inside +-50 ps and a net filter charge of the sign that removes the
+       displacement. It prints the transistor ring's frequency error at its
+       start against the behavioural fit.
+     - Loop bench in the two-run form at tt, ss and ff. Known-answer tests of
+       the combined verdict in tests/test_loop_bench.py.
+   * - C2
+     - The settling run used the swap study's behavioural twins, whose header
+       said that they never enter a sign-off row. They set a global abstol of
+       1 nA, which loosened the transistor pump and preset in the same deck
+       (preset_leakage allows 1 nA). The divider twins had fixed 5 ps delays,
+       and the divider twin took its modulus as m=, which ngspice can read as a
+       multiplier.
+     - moderate
+     - The settling run has a twins file of its own with a true header and runs
+       at the simulator's default tolerances. The divider twins' latencies are
+       fitted from the transistor calibration run at the corner, and the
+       divider twin's modulus parameter is renamed.
+     - Loop bench.
+   * - C3
+     - The bands, drift and calibration decks held nbias with an ideal source at
+       bias_tc's operating point, so an ideal source stood in for a block in
+       the decks of binding rows. It was compared with the whole deck at tt
+       alone, while the tightest margins are band_overlap at ss (5.85 %) and
+       drift at ff (2.52 %). With bias_tc in place at ss, rscale 0.85, 100 C the
+       overlap was 5.846 % against 5.849 % held, for 239 s of CPU.
+     - serious (rule)
+     - bias_tc is in place in every oscillator deck (bands, drift, vco_gain and
+       the loop's calibration), and no source holds nbias.
+     - Bands and drift benches at tt, ss and ff.
+   * - C4
+     - Nothing on the chip sets the phase at release. The PFD runs while cp_en
+       is low and can hold a stale UP or DN, and div_prog is released
+       asynchronously, so with up to 17 MHz of residual the phase at release
+       lies anywhere in the reference period, while the benches impose a 100 ps
+       lead. The relock budget assumed the small error.
+     - serious
+     - The release is phase-aligned. div_en and the pump are released on one
+       ref_clk edge with the PFD held in reset until then, and benches add
+       their step by delaying the reference. A1 to A3 refine it.
+     - Loop bench, and model relock and cold-start rows over release phases,
+       with the phase-aligned release (not built yet).
+   * - C5
+     - out_buf's enable flops have no clear. At standby entry the ring stops
+       while the enable is still high, so a short or slow last pulse can leave.
+       At wake with oe low the stale enable passes start-up cycles, and in
+       standby the dynamic flop nodes float.
+     - serious
+     - Both flops are cleared while vco_en is low, and the controller lowers oe
+       some VCO cycles before vco_en.
+     - out_buf bench case of standby entry and exit with oe high and low, pulse
+       widths checked, with the standby entry (not built yet).
+   * - C6
+     - vc_ref's pre and preb inverters (4 and 2 fins) drive 146 and 194 gate
+       fins, and pre is made from preb, so at release the output stage
+       reconfigures before the switches open. The estimated one-sided pulse is
+       about 72 I_u for 0.1 to 0.2 ns into the filter, a few mV on c1top (of
+       the order of 10 MHz). The schematic's comment gave 56 switch fins.
+     - moderate
+     - Drivers sized for their load and non-overlapping pre and preb, so that
+       the switches open first. The size comments now match the devices.
+     - vc_ref bench printing the step of vctrl and c1top at release at every
+       corner, with vc_ref's release order (not built yet).
+   * - C7
+     - Records were out of date. The stretch figures on signoff/pending
+       predated the four-fold ring, this table cited first-cut runs, P1's
+       residual was quoted as 1.4 MHz where the run shows 10 MHz at ss, the CI
+       aim was quoted as 50 CPU-minutes, the first jitter estimate took the
+       larger of two ring powers, and out_buf's waveform reader skipped garbled
+       lines instead of failing.
+     - moderate
+     - Every figure is brought to its latest run or labelled with the cells it
+       ran on. The bands bench takes the least ring power of the two vctrl
+       ends, and the out_buf reader fails on a garbled line.
+     - The datasheet and the out_buf reader test (tests/test_pulse.py).
+       tests/test_bands.py for the least power (unequal ends in both orders, an
+       end short of 4.0 GHz, no end reaching).
+   * - C8
+     - vctrl carried no wire load, while c1top has one in lpf.
+     - minor
+     - cwire on vctrl in lpf.
+     - lpf netlist.
+   * - C9
+     - The pump trim has little range left at the top bands. At N = 16 on ss
+       the search picks band 12, whose 64-cycle count difference is 35, so the
+       trim code is 2157/35 = 62 of 63. A difference under 34 (a higher band,
+       the hot or cold end after a swing, the resistor's far end) saturates the
+       trim, and the loop gain then falls as 34 over the difference.
+     - moderate
+     - The trim's range, or the pump LSB, is to be sized for the least count
+       difference that the band table gives at any corner and temperature, with
+       margin, keeping the clamp's rule.
+     - Model rows bandwidth and peaking at N = 16 at every corner, with the
+       trim code printed (not built yet).
+   * - C10
+     - The drift row holds vctrl at the V_c that vc_ref gives at each
+       temperature, whose replica of vco_gm keeps the fine current at 2 I_u, so
+       that tracking carries part of the compensation, and the datasheet did
+       not say so. With vctrl frozen at the 25 C V_c the drift at ff is 5.83 %
+       against 2.52 % (15.7 % with a resistor TC of 0, 5.76 % at 2000 ppm/C).
+       The chip always presets vctrl before a release, so the row stands.
+     - moderate (records)
+     - The drift bench also prints the drift with vctrl frozen at the 25 C V_c
+       as a figure of the project's own (drift_frozen_vctrl_pct), and the
+       datasheet states what holds vctrl.
+     - Drift bench at tt, ss and ff.
+   * - A1
+     - Releasing the divider clear on a reference edge does not align the
+       phase, because the ring runs free. The first VCO edge after the clear
+       lifts falls anywhere within one VCO period, so F1 - E1 spans +0.1 to
+       +0.65 ns at N = 8 and +0.1 to +0.4 ns at N = 16, and up to a whole d2
+       period if only div_prog is cleared. A counter cleared into its terminal
+       state gives its first edge 3.4 to 3.9 ns early, and a clear that lifts
+       within the flops' recovery time of a d2 edge garbles the first count in
+       some 3 to 6 % of releases at N = 8.
+     - serious
+     - The ring itself restarts on E0 (vco_en low in the last preset cycle, with
+       bias, DAC and transconductor on), and both dividers are cleared into
+       states whose first fb_clk edge comes exactly N VCO cycles after the
+       first ring edge.
+     - Divider release bench at eight phases across one VCO period at every
+       corner, first count exactly N, and F1 - E1 printed by the loop bench
+       (not built yet).
+   * - A2
+     - The PFD's hold lifts a clock-to-q after E0, while the reference is high.
+       With gated inputs a new rising edge appears and UP runs about 3.9 ns, a
+       kick of some 1.6 VCO cycles and a lasting 15 MHz step through C1. With a
+       clear on the latch the outcome turns on tens of picoseconds of clock
+       skew.
+     - serious
+     - The PFD has a clear port, released with the pump on the falling ref_clk
+       edge after E0, so the first pair compared is E1 and F1.
+     - PFD release bench sweeping the release over +-300 ps around E0 at every
+       corner (not built yet).
+   * - A3
+     - A phase step made by delaying the whole reference also delays E0, so the
+       restart follows it and the PFD sees no step. A model started at +100 ps
+       would then differ from the run by about 100 ps, over 100 % against the
+       20 % of model_match.
+     - serious
+     - Reference edges up to E0 stay on the nominal grid and every edge from E1
+       on is displaced by the step. The model starts from the measured
+       first-pair error, as it starts from the measured frequency.
+     - Loop bench printing the first-pair error, and row model_match (not built
+       yet).
+   * - A4
+     - Relock did not close. The 140-cycle budget left out the read of the wake
+       count (3 cycles) and the secant division (about 6), which left 31 cycles
+       for acquisition against the 31 to 38 that the transistor loop took from
+       100 ps and 8 to 14 MHz (0.60 to 0.63 us). Count windows synchronised on
+       the rising d2 edge, just ahead of the reference, had only 80 to 200 ps
+       of margin, so they could not overlap acquisition, and a band move at
+       wake had no cycles.
+     - serious
+     - Every step is counted, a stored reciprocal replaces the division, and the
+       windows are synchronised on the falling d2 edge (half a d2 period of
+       margin) with qualification from the release, which gives 115 cycles
+       (0.46 us). The band search keeps the stored band clear of its ends.
+     - Model relock row at N = 8 and 16 over both swings, and a logic case of a
+       window straddling the release (not built yet).
+   * - A5
+     - Started in exact lock, the transistor run of the two-run form has nothing
+       to correct. The pump's net charge over ten cycles moves C1 by about
+       60 uV, below the simulator's tolerance, so the sign that it reads is
+       noise. Neither run releases the transistor dividers or PFD, so a divider
+       cleared into the wrong state passes both lock rows.
+     - serious
+     - As in C1, the run starts in the settled state with the reference edge
+       displaced 40 ps and must show a net filter charge of the sign that
+       removes the displacement. The release benches of A1 and A2 run beside
+       the loop bench in CI.
+     - Loop bench in the two-run form at tt, ss and ff, and the known-answer
+       tests of the combined verdict in tests/test_loop_bench.py. Divider and
+       PFD release benches (not built yet).
 
 3 Not adopted
 =============
