@@ -161,17 +161,17 @@ schematic). Because I_u follows 1/(K'n R^2), the slow transistor corner with the
 resistor runs the ring fastest, and ff with the resistor at +15 % is the slowest
 crossing.
 
-The bands bench runs the oscillator with band_dac, vco_gm and ring5, loaded by
+The bands bench runs the oscillator with bias_tc, band_dac, vco_gm and ring5, loaded by
 div2_tspc and out_buf, at all 16 codes and both vctrl ends, at 0 and 100 C and at
-rscale 0.85 and 1.15 at each corner, stepping the settings through one transient. nbias,
-which feeds only gates, is held by a source at bias_tc's own operating point at the
-run's temperature: at tt every band of the seven tables that both decks gave lay within
-155 ppm of the deck with the whole bias core (doc/failures/bench_oscillator_settling.md,
-section 4), at a third less CPU. The
-ring has a supply of its own, and the bench prints the ring's power at 4.0 GHz. The
-table below gives the worst figure of each row over those four points
-(`.ci/run` on a clean clone of commit c9843c5, section 8, schematic; the same figures
-came from `signoff sim signoff/wimtoc.toml bands` at each corner before it).
+rscale 0.85 and 1.15 at each corner, stepping the settings through one transient from
+the operating point. The ring has a supply of its own, and the bench prints the ring's
+power at 4.0 GHz. A band step kicks nbias through the DAC's drains, so each window
+follows 2.5 ns after a band step, and every window must show its first and last period
+within 0.3 % (failure note "Oscillator benches: frequency taken before a step had
+settled", section 5). Until this change nbias was held by a source at bias_tc's
+operating point. With bias_tc in place the least overlap at ss, rscale 0.85, 100 C was
+5.846 %, as it was with nbias held. The table below gives the worst figure of each row
+over the four points (`.ci/run` on a clean clone, section 8, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -204,13 +204,30 @@ came from `signoff sim signoff/wimtoc.toml bands` at each corner before it).
 
 The overlap is least between bands 14 and 15, where the ring's gain per unit of current
 falls. With R_deg at 7 kohm the fine span was about four units and that pair overlapped
-by only 4.41 % at ss, rscale 0.85, 100 C (doc/failures/vco_gm_span.md).
+by only 4.41 % at ss, rscale 0.85, 100 C (failure note "vco_gm: fine span too narrow for the top bands' overlap").
 
-The vco_gain bench sweeps vctrl from 0.20 to 0.50 V in 50 mV steps on bands 2 and 8
-(`signoff sim signoff/wimtoc.toml vco_gain --corner tt`, schematic). Near V_c the gain
-is 5.01 GHz/V on band 2 and 3.73 GHz/V on band 8, and its least values over the range
-are 2.40 and 1.74 GHz/V (commit 962529e, the four-fold ring; the ring before it gave
-4.98, 3.68, 2.39 and 1.72 GHz/V). The gain falls toward vctrl = 0.20 V, where the transconductor
+The vco_gain bench sweeps vctrl from 0.20 to 0.50 V in 50 mV steps on bands 2 and 8,
+with bias_tc in place (`make vco-gain`, that is `signoff sim signoff/wimtoc.toml vco_gain
+--corner tt,ss,ff`, schematic, 143 to 159 s of CPU a corner). The gains below are those
+near V_c and the least over the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 2, near V_c / least
+     - 5.01 / 2.39 GHz/V
+     - 4.24 / 2.58 GHz/V
+     - 5.33 / 2.40 GHz/V
+   * - 8, near V_c / least
+     - 3.73 / 1.72 GHz/V
+     - 2.84 / 1.69 GHz/V
+     - 4.12 / 1.81 GHz/V
+
+The gain falls toward vctrl = 0.20 V, where the transconductor
 leaves strong inversion, and on high bands, where the ring compresses. The pump trim
 measures it at the lock region, so the loop gain does not depend on it.
 
@@ -223,8 +240,13 @@ measures it at the lock region, so the loop gain does not depend on it.
 The drift bench picks each N's band at 25 C with vctrl at the V_c that vc_ref holds,
 then runs the oscillator at 0, 25, 50, 75 and 100 C at that band with vctrl at V_c of
 each temperature, and gives the worst spread over the four ratios as a share of the
-25 C frequency (`.ci/run` on a clean clone of commit c9843c5, section 8, schematic; the
-same figures came from `signoff sim signoff/wimtoc.toml drift` at each corner before it).
+25 C frequency. vctrl is held at each temperature's own V_c because that is what the
+chip does: every release, cold start or relock, is made from vc_ref's preset, and
+vc_ref's replica of vco_gm sets V_c where the transconductor carries 2 I_u at that
+temperature. That tracking carries part of the compensation. The bench therefore also
+prints the drift with vctrl frozen at the 25 C V_c at every temperature, as
+drift_frozen_vctrl_pct, a figure of the project's own that no row judges. The table
+below gives both (`.ci/run` on a clean clone, section 8, schematic, bias_tc in place).
 
 .. list-table::
    :header-rows: 1
@@ -261,30 +283,49 @@ and ring5 with their loads), with vctrl held at the levels that vc_ref presets: 
 search at k = 0 on 32-cycle counts of VCO/2, then 64-cycle counts at k = 0, -16 and +16
 on the chosen band. The trim code is T/(C_high - C_low) with T = 2157, and the frequency
 preset is k = 32 (32 N - C_c)/(C_high - C_low), rounded and clamped to +-16. Every run
-then starts from the operating point of the preset state, which the chip holds for as
+but the two-run form's transistor run then starts from the operating point of the preset state, which the chip holds for as
 long as its logic keeps it there: bias on, vc_ref holding both plates of the filter at
 k, ring, dividers and pump off. The ring is enabled at 0.5 ns, the dividers at 1.5 ns,
-and the loop is released at 7 ns. No node is set by an initial condition. (Until commit
+and the loop is released at 7 ns. No node of these runs is set by an initial condition. (Until commit
 603677f every run started at power-up from zero and was released at 20 ns; the bias
 and vc_ref took the first 13 ns of whole-core steps to bring the filter up,
-doc/failures/loop_operating_point.md.)
+failure note "Closed loop: no operating point for the whole core".)
 
 The whole transistor loop costs about 9.3 s of CPU per simulated ns on the 20 nm cells
-(13 s with other runs on the machine), over an hour a corner for 300 ns, so CI takes the specification's two-run form for the
-lock rows. The settling run has a behavioural oscillator (a quadratic through the
-calibration runs at k = -16, 0 and +16) and behavioural dividers, with every other block
-on transistors. It is released from the preset with the reference 100 ps ahead of the
-divider and runs 300 ns. It is locked when the reference and divider counts agree over
-the last two windows of 16 cycles and every phase error of the last window lies inside
-+-50 ps. The transistor run then releases the whole transistor core from the preset
-nearest the settled vctrl with the reference edge on the divider edge, and must show ten
-divider edges in ten reference cycles and a vctrl move against the mean phase error of
-those cycles. The lock rows read locked only when both runs pass. The table below gives
-the figures at each corner from the CI run on a clean clone of commit c9843c5 (section 8;
-schematic, the settling run behavioural in the oscillator and dividers). A 200 ns
-settling run at ss, with the preset 10 MHz off, entered the window 151 ns after release,
-too late for the last 16-cycle window, so the settling run now lasts 300 ns, as the
-full loop does.
+(13 s with other runs on the machine), over an hour a corner for 300 ns, so CI takes the
+specification's two-run form for the lock rows.
+
+The settling run has a behavioural oscillator and behavioural dividers, the twins of
+benches/settling_twins.spice, and every other block on transistors at the simulator's
+default tolerances. The oscillator twin is a quadratic in vctrl through the three
+calibration runs nearest the preset, moved to the frequency that the whole transistor
+core gives at the preset with vc_ref holding it (a short run of the core with the pump
+off, anchor_open). The divider twins carry the latencies of div2_tspc and div_prog,
+measured from the rising input crossing to the rising output crossing on the transistor
+oscillator at the calibrated band and preset, with div_prog loading d2. The settling run
+is released from the preset with the reference 100 ps ahead of the divider and runs
+300 ns. It is locked when the reference and divider counts agree over the last two
+windows of 16 cycles and every phase error of the last window lies inside +-50 ps.
+
+The transistor run then starts the whole transistor core in the settling run's settled
+state. Both filter plates are set by an initial condition to the settling run's last
+values, read 20 ps before its last reference edge, and vc_ref stays off. This is the one
+run of the project in which a node is set by an initial condition, because the
+specification defines it as started in lock. The pump is on from the operating point, as
+it is in a locked loop, the ring starts at 0.5 ns and the dividers at 7 ns, and neither
+clock has an edge before the first pair, so the PFD compares nothing until then. A run
+of the same deck with the pump off places the first reference edge 40 ps from the
+settled phase, towards the other side of zero so that the start stays inside the
+window. The run is judged on the displacement that it starts with, which must be at
+least 30 ps. It must then show ten divider edges in ten reference cycles, every phase
+error of those cycles inside +-50 ps, and a net charge into the filter over the ten
+cycles of the sign that removes the displacement. The charge is
+C1 dV(c1top) + C2 dV(vctrl), each plate read 20 ps before the first and the eleventh
+reference edge, with the pump idle. In the settled state the pump's mean charge
+balances what leaks from the filter, so what is left is the correction. The bench
+prints the transistor ring's frequency at the start, from d2 in the pump-off run,
+against the twin at the settled vctrl. The lock rows read locked only when both runs
+pass.
 
 .. list-table::
    :header-rows: 1
@@ -361,8 +402,13 @@ form's settling run to within 12 ns of settle time and 2 ps of end error:
      - 4235 s, 4515 s, 42 MB
 
 The phase error was still moving at 300 ns at tt and ss (only ff stayed within 2 ps of
-its end value from 238 ns), so the static phase error is not read yet. The runs at
-N = 16 and from V_c have not been repeated on the 20 nm cells.
+its end value from 238 ns), so the static phase error is not read yet. These runs were
+calibrated on oscillator decks that held nbias by a source, before bias_tc went back in
+them.
+
+The start from V_c (`make loop-from-vc`) and the behavioural-first swap study
+(`make swap`) served the first-cut cells and are retired. The frequency preset replaced
+the start from V_c, and the settling run's own twins replaced the swap study's.
 
 6 Blocks
 ========
@@ -435,39 +481,68 @@ present decks with the same result.
 
 The dividers were driven by the ring itself at band 15 and vctrl 0.50 V, one
 div2_tspc feeding four div_prog copies at M = 4, 5, 6 and 8, so that d2 carries more
-load than in the product (`make div-top`, schematic). Every fb_clk period was exactly
-2M ring periods at each point below. The ss and ff points ran before R_deg moved from 7
-to 5 kohm, which raises band 15's top by a few percent. One point costs about 11 minutes
-of CPU, so the bench is a make target and not a CI row.
+load than in the product (`make div-top`, schematic, the four-fold ring, run at
+rscale 0.85 and at 0 and 100 C of each corner). Every fb_clk period was exactly 2M ring
+periods at each point below. One point costs 10 to 12 minutes of CPU, so the bench is a
+make target and not a CI row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Point (rscale 0.85)
-     - Ring at band 15, 0.50 V
-     - Periods judged
-     - Errors
-   * - tt, 0 C
-     - 5.96 GHz
-     - 18
-     - 0
-   * - tt, 100 C
-     - 5.60 GHz
-     - 18
-     - 0
-   * - ss, 0 C and 100 C
-     - 5.47 and 4.96 GHz
-     - 18 each
-     - 0
-   * - ff, 0 C and 100 C
-     - 5.58 and 5.48 GHz
-     - 18 each
-     - 0
+   * - Corner
+     - Ring at band 15, 0.50 V, 0 / 100 C
+     - Periods judged, errors
+     - CPU a point, 0 / 100 C
+   * - tt
+     - 6.021 / 5.659 GHz
+     - 18, 0 at each
+     - 655 / 632 s
+   * - ss
+     - 5.624 / 5.091 GHz
+     - 18, 0 at each
+     - 611 / 621 s
+   * - ff
+     - 5.790 / 5.669 GHz
+     - 18, 0 at each
+     - 724 / 722 s
 
-The divider deck (benches/divider.sp, ideal edges through 200 ohm) divided exactly at
-every modulus at 1, 2, 4 and 7.5 GHz at tt, ss and ff. At ff it also divided up to
-14 GHz at M = 5. At ss the 14 GHz step did not finish inside the bench's time limit,
-and at tt the modulus step and the top-frequency sweep were not run this time.
+The divider deck (benches/divider.sp, ideal edges through 200 ohm, `make divider`,
+present cells) divided exactly at every modulus at 4.0 and 7.5 GHz, at M = 4 at
+2.0 GHz, and with div2_tspc alone at 1.0 GHz, at tt, ss and ff. Its step of the
+modulus gave no wrong period at any corner. The top of its frequency sweep, the highest
+frequency at which M = 5 still divided, was 14 GHz at tt and ff and 12 GHz at ss. The
+deck takes 20 to 21 minutes of CPU a corner. It had run past its time limit at ss
+before its sweeps were cut to what they judge (fewer saved vectors, 2.0 GHz at M = 4
+alone, the sweep stopped at its first failure).
+
+The output buffer bench toggles oe at 48 phases of a 4.0 GHz and of a 6.5 GHz clock,
+above band 15's highest measured frequency (6.02 GHz), each through 200 ohm into
+50 fF (`make out-buf`, present cells). No pulse shorter than 0.8 of the half period
+left ck_out at either frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shortest pulse, 4.0 / 6.5 GHz
+     - Runt pulses
+     - Power, 4.0 / 6.5 GHz
+     - CPU
+   * - tt
+     - 122.2 / 73.3 ps
+     - 0
+     - 0.100 / 0.181 mW
+     - 338 s
+   * - ss
+     - 118.6 / 65.4 ps
+     - 0
+     - 0.089 / 0.146 mW
+     - 344 s
+   * - ff
+     - 123.7 / 75.5 ps
+     - 0
+     - 0.113 / 0.208 mW
+     - 359 s
 
 7 Ring power and first jitter estimate
 ======================================
@@ -480,7 +555,7 @@ and the diodes' transconductance grow together, so the poles and the frequency p
 stay where they were, while the pump LSB, the preset string and V_c keep I_u. The
 stages carry twice the diode current through 512-fin headers and 1.25 times it through
 160-fin footers. A first try that raised only the stages' mirror ratio slowed the tuning
-node to 264 MHz (doc/failures/ring5_power_scale.md).
+node to 264 MHz (failure note "ring5: a ring sized for 0.5 mW slowed its tuning node").
 
 The bands bench gives the ring's own supply its own source and prints the ring's power at
 4.0 GHz, interpolated between the two bands that bracket 4.0 GHz at each vctrl end that

@@ -51,8 +51,10 @@ The figures come from `signoff sim signoff/wimtoc.toml BENCH --corner ...` runs 
 schematic netlists and the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
-corner, and ten reference cycles on the whole transistor core started in lock. The full
-loop is `make loop-full`.
+corner, then ten reference cycles on the whole transistor core started in the settling
+run's settled state with the reference displaced 40 ps, which must show ten divider edges,
+every phase error inside +-50 ps and a correction of the right sign. The full loop is
+`make loop-full`.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, the frequency plan,
 the loop figures and the run cost. [doc/design_review.rst](doc/design_review.rst) keeps the
@@ -70,7 +72,7 @@ Two commands cover the project:
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Longer runs outside CI are make
 targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole transistor loop at
-every corner), `make loop-n16`, `make loop-from-vc`, `make swap`, `make out-buf`, `make vco-gain`,
+every corner), `make loop-n16` (the two-run form at N = 16, tt), `make out-buf`, `make vco-gain`,
 `make standby`, `make div-top` and `make divider`.
 
 ## Tools
