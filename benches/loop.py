@@ -17,7 +17,7 @@ from wimtoc.oscillator import START, expected_at, frequency_at, preset_levels
 
 F_REF        = 250e6
 RELEASE      = 7e-9          # preset held from the preset state's operating point, pump off, until here
-RING_ON      = 6.5e-9        # the ring starts this long before release, dividers 1 ns later
+RING_ON      = 6.5e-9        # the ring starts this long before release, dividers 1 ns later or, held, at release
 STEP_ERROR   = 100e-12       # the reference edge leads the divider edge by this at release
 LOCK_WINDOW  = 50e-12        # phase error window of lock, a tenth of the 2.0 GHz period
 STEP         = 2e-12

@@ -327,14 +327,12 @@ The logic, the model and the later benches stand on signoff/pending.
        ring sized for 0.5 mW slowed its tuning node"). The first jitter
        estimate comes from the figure-of-merit formula (model/noise_budget.py).
      - Bands bench at tt, ss and ff (`signoff sim signoff/wimtoc.toml bands`,
-       schematic): the ring draws 0.76 to 0.83 mW at 4.0 GHz at ss, 0.92 to
-       1.01 mW at tt and 1.19 to 1.29 mW at ff, each the larger of the two
-       vctrl ends at its point. The estimate by the figure-of-merit formula at
-       the lowest of these at ss, 0.756 mW, is 1.1 to 2.0 ps (FoM -160 to
-       -155 dBc/Hz), inside the ring's 2.5 ps share. The bench now takes the
-       least of the two ends (C7), and neither the bands bench nor the estimate
-       has been run again with it. Jitter row (ISF bench) and power row not
-       built yet.
+       schematic, bias_tc in place): the ring draws 0.755 to 0.831 mW at
+       4.0 GHz at ss, 0.924 to 1.007 mW at tt and 1.190 to 1.289 mW at ff,
+       each the less of the two vctrl ends at its point (C7). The estimate by
+       the figure-of-merit formula at the least of these, 0.755 mW at ss, is
+       1.1 to 2.0 ps (FoM -160 to -155 dBc/Hz), inside the ring's 2.5 ps
+       share. Jitter row (ISF bench) and power row not built yet.
    * - P1
      - k = 16 (C_target - C_c)/(C_high - C_low) mixed 32-cycle and 64-cycle
        counts. At ss, N = 8, band 1 (2.045 GHz at V_c, difference 73, C_c = 130)
@@ -438,9 +436,15 @@ The logic, the model and the later benches stand on signoff/pending.
        It must show ten divider edges in ten reference cycles, every phase error
        inside +-50 ps and a net filter charge of the sign that removes the
        displacement. It prints the transistor ring's frequency error at its
-       start against the behavioural fit.
-     - Loop bench in the two-run form at tt, ss and ff. Known-answer tests of
-       the combined verdict in tests/test_loop_bench.py.
+       start against the behavioural fit. The pump is on from the operating
+       point and neither clock has an edge before the first pair, and the run
+       is judged on the displacement that it starts with, at least 30 ps
+       (failure note "Two-run form: transistor run left the lock window from
+       the settled state").
+     - Loop bench in the two-run form at tt, ss and ff (schematic): started
+       37.6, 40.7 and 37.1 ps from the settled phase, largest errors +33.2,
+       +26.5 and +35.5 ps, net charge +1.22, +0.69 and +1.81 fC, locked.
+       Known-answer tests of the combined verdict in tests/test_loop_bench.py.
    * - C2
      - The settling run used the swap study's behavioural twins, whose header
        said that they never enter a sign-off row. They set a global abstol of
@@ -452,8 +456,12 @@ The logic, the model and the later benches stand on signoff/pending.
      - The settling run has a twins file of its own with a true header and runs
        at the simulator's default tolerances. The divider twins' latencies are
        fitted from the transistor calibration run at the corner, and the
-       divider twin's modulus parameter is renamed.
-     - Loop bench.
+       divider twin's modulus parameter is renamed. The oscillator twin passes
+       through the three calibration runs nearest the preset and is moved to
+       the whole core's own frequency there.
+     - Loop bench (settling runs locked at tt, ss and ff at default
+       tolerances, no stall but the known one at 3 ps at ff);
+       tests/test_loop_bench.py for the fit and the twins file.
    * - C3
      - The bands, drift and calibration decks held nbias with an ideal source at
        bias_tc's operating point, so an ideal source stood in for a block in

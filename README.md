@@ -31,24 +31,28 @@ prints.
 | band_high | at least 4.0 GHz | 4.236 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
 | band_overlap | at least 5 % | 5.85 % (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
 | band0_reach (own row) | at most 2.0 GHz | 1.555 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| drift | at most 4 % | 2.52 % at ff (2.22 % ss, 1.65 % tt) | drift at tt, ss, ff | schematic |
+| drift | at most 4 % | 2.52 % at ff (2.21 % ss, 1.66 % tt) | drift at tt, ss, ff | schematic |
 | drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.52 %, 14.4 %, 8.90 % (missed) | drift at tt, ss, ff | schematic |
+| drift with vctrl frozen at the 25 C V_c (own figure) | | 5.83 % at ff (4.91 % ss, 5.03 % tt) | drift at tt, ss, ff | schematic |
 | pump_match (own row) | at most 2 % | 0.162 % (ss, 100 C) | cp at tt, ss, ff, 0 and 100 C | schematic |
 | preset_leakage (own row) | at most 1 nA | 0.276 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
-| dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (the four-fold ring at tt, 0 C only, 6.02 GHz) | make div-top | schematic |
-| lock_typical | locked | locked, settling run entered +-50 ps 122.9 ns after release | loop (two-run form) at tt | schematic and behavioural settling run |
-| lock_corners | locked | locked at tt, ss and ff | loop (two-run form) at tt, ss, ff | schematic and behavioural settling run |
-| whole transistor loop, 300 ns | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full | schematic |
+| lock_typical | locked | locked: settling run inside +-50 ps 99.0 ns after release; transistor run started 37.6 ps from the settled phase, largest error +33.2 ps, net charge +1.22 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
+| lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +33.2, +26.5, +35.5 ps | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
+| two-run form at N = 16 | locked | locked at tt: settling run inside +-50 ps 74.5 ns after release, transistor run started -41.0 ps from the settled phase, net charge -5.19 fC | make loop-n16 | schematic, settling run with behavioural oscillator and dividers |
+| whole transistor loop, 300 ns | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full (commit c9843c5, calibrated with nbias held) | schematic |
+| dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
+| divider deck, ideal edges | exact division | exact at every modulus at 4.0 and 7.5 GHz at tt, ss, ff; M = 5 divides up to 14, 12, 14 GHz | make divider | schematic |
+| out_buf, oe at 48 phases | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf | schematic |
 | standby current | | 64.5 uA at tt, from the standby operating point | make standby | schematic |
-| ring power at 4.0 GHz | | 0.76 to 0.83 mW at ss, 0.92 to 1.01 mW at tt, 1.19 to 1.29 mW at ff | bands at tt, ss, ff | schematic |
-| ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.756 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
-| whole signoff run | aim of 50 CPU-minutes | 168 CPU-minutes (53 min on 8 cores), missed after three recorded attempts | `.ci/run` on a clean clone of commit d036901 (datasheet, section 8) | |
+| ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
+| ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
+| whole signoff run | aim of 30 minutes of CI | 229 CPU-minutes, 62.3 minutes on 8 cores, missed after three recorded attempts | `.ci/run` on a clean clone of commit 988a428 (datasheet, section 8) | |
 | relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model yet) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | logic_cases, reset_unknowns, setup_slack, hold_slack, timing_derate, route_violations | | not built (no logic yet) | | |
 
-The figures come from `signoff sim signoff/wimtoc.toml BENCH --corner ...` runs on the
-schematic netlists and the make targets named. The whole transistor loop takes over
+The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet, which
+runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
 corner, then ten reference cycles on the whole transistor core started in the settling
