@@ -53,12 +53,10 @@ def vco_stage(band, hold):
     return f"""
 vdd      vdd 0 {{vdd}}
 vring    vdd_ring 0 {{vdd}}
-vbias    bias_en 0 {{vdd}}
 ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
 {code}
 {hold.strip()}
-xbias    bias_en nbias pbias vdd 0 bias_tc
-{bias_nodeset()}
+{bias_core()}
 xdac     band0 band1 band2 band3 vco_en nbias itune vdd 0 band_dac
 xgm      vctrl vco_en itune vdd 0 vco_gm
 xring    itune vco_en vco_out vdd_ring 0 ring5
@@ -82,6 +80,13 @@ let endtime = time[length(time)-1]
 echo ENDTIME = $&endtime
 .endc
 """
+
+
+def bias_core():
+    """bias_tc enabled, its outputs on nbias and pbias, started near its working state."""
+    return f"""vbias    bias_en 0 {{vdd}}
+xbias    bias_en nbias pbias vdd 0 bias_tc
+{bias_nodeset()}"""
 
 
 def bias_nodeset(prefix=""):

@@ -210,9 +210,7 @@ def _levels(corner, name, body, analysis, tag):
 def _bias_core():
     return f"""
 vdd      vdd 0 {{vdd}}
-vbias    bias_en 0 {{vdd}}
-xbias    bias_en nbias pbias vdd 0 bias_tc
-{circuit.bias_nodeset()}
+{circuit.bias_core()}
 """
 
 
