@@ -23,6 +23,7 @@ LOCK_WINDOW  = 50e-12        # phase error window of lock, a tenth of the 2.0 GH
 STEP         = 2e-12
 SETTLE_STEP  = 3e-12         # behavioural oscillator and dividers, no transistor ring
 HOLD_LEFT    = 2e-3          # largest vctrl error at release against the level held
+HELD_START   = 1e-3          # largest plate error at the start of a held run
 DISPLACEMENT = 40e-12        # reference edge moved from the settled phase in the transistor run
 LEAST_DISPLACEMENT = 30e-12  # least displacement that the transistor run may start with
 TRANSISTOR_CYCLES = 10       # reference cycles of the two-run form's transistor run
@@ -144,11 +145,22 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
     # vc_ref's amplifier converges or fails by chance (circuit.OPERATING_POINT_AIDS), so
     # a failed one is run once more with the next aid. Gear integration, because trap
     # rings on the kit cells' extracted input nets and stalled the ff run at a 2 ps step.
+    # A held run's plates are set by .ic, which the simulator's last operating point
+    # fallback (transient op, after gmin and source stepping fail) does not keep: one
+    # such run at tt started 17 mV low and 80 MHz slow. Its plates are read at the
+    # start, and a run that lost them counts as a failed operating point.
     signals = ["ref_clk", "fb_clk", "vctrl", *extra]
+    if held and "xcore.c1top" not in signals:
+        signals.append("xcore.c1top")
     body = (loop_body(cal, ratio, delay, closed, held) + ".option method=gear\n"
             + circuit.transient(stop, step, signals, f"{name}.txt"))
+
+    def start_held():
+        time, waves = measure.read_wrdata(corner.folder / f"{name}.txt", len(signals))
+        return plates_lost(dict(zip(signals, waves)), held)
+
     _, seconds = run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", levels),
-                                       circuit.OPERATING_POINT_AIDS, stop)
+                                       circuit.OPERATING_POINT_AIDS, stop, start_held if held else None)
     time, waves = measure.read_wrdata(corner.folder / f"{name}.txt", len(signals))
     level = corner.vdd / 2
     return (measure.crossings(time, waves[0], level), measure.crossings(time, waves[1], level), time,
@@ -175,6 +187,19 @@ def open_run(corner, cal, ratio, levels=LEVELS, step=STEP, name="open", lead=STE
     counted = measure.crossings(time, waves["d2"], corner.vdd / 2)
     ring = 2 * measure.frequency(counted, RELEASE + 0.3e-9 if held else RELEASE - 3e-9)
     return (wanted if held else wanted - 1 / F_REF * int(wanted * F_REF)), seconds, ring
+
+
+def plates_lost(waves, held, tolerance=HELD_START):
+    """Why the first sample of the filter plates is not the level that held sets, or
+    None where both plates start within tolerance of it."""
+    wrong = []
+    for plate, wave in (("vctrl", "vctrl"), ("c1top", "xcore.c1top")):
+        if wave not in waves or len(waves[wave]) == 0:
+            return f"no {plate} sample"
+        start = float(waves[wave][0])
+        if not abs(start - held[plate]) <= tolerance:
+            wrong.append(f"{plate} starts at {start:.4f} V against {held[plate]:.4f} V")
+    return "; ".join(wrong) or None
 
 
 def held_left(time, vctrl, level):

@@ -349,3 +349,56 @@ def test_a_failed_operating_point_is_told_from_a_later_stall():
     assert run.NO_OPERATING_POINT.search(OP_FAILED)
     assert not run.NO_OPERATING_POINT.search(STALLED)
     assert not run.NO_OPERATING_POINT.search("")
+
+
+# ---------------------------------------------------------------- held plates at the start
+
+HELD = {"vctrl": 0.3307, "c1top": 0.3307}
+
+
+def test_plates_lost_passes_plates_that_start_where_held():
+    waves = {"vctrl": np.array([0.3309, 0.32]), "xcore.c1top": np.array([0.3302, 0.34])}
+    assert loop.plates_lost(waves, HELD) is None
+
+
+@pytest.mark.parametrize("vctrl, c1top, lost", [(0.3139, 0.3307, "vctrl"), (0.3307, 0.3139, "c1top"),
+                                                (0.3337, 0.3307, "vctrl")])
+def test_plates_lost_names_a_plate_that_left_its_level(vctrl, c1top, lost):
+    waves = {"vctrl": np.array([vctrl]), "xcore.c1top": np.array([c1top])}
+    assert loop.plates_lost(waves, HELD).startswith(lost)
+
+
+@pytest.mark.parametrize("waves", [{"vctrl": np.array([0.3307])}, {"vctrl": np.array([0.3307]), "xcore.c1top": np.array([])}])
+def test_plates_lost_fails_a_missing_plate(waves):
+    assert "no c1top" in loop.plates_lost(waves, HELD)
+
+
+def test_a_run_that_lost_its_held_start_is_run_with_the_next_aid(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"folder": tmp_path})()
+    aids = []
+
+    def ngspice(corner, name, text, stop=None):
+        aids.append(text)
+        (tmp_path / f"{name}.log").write_text("Note: Transient op finished successfully\n")
+        run.CPU_SECONDS.append(2.0)
+        return "log", 2.0
+
+    monkeypatch.setattr(run, "ngspice", ngspice)
+    starts = iter(["vctrl starts at 0.3139 V against 0.3307 V", None])
+    log, seconds = run.ngspice_with_aids(corner, "held", lambda aid: aid, ("first", "second", "third"),
+                                         start_held=lambda: next(starts))
+    assert aids == ["first", "second"] and seconds == 4.0
+    assert "not held" in (tmp_path / "held_no_operating_point_0.log").read_text()
+
+
+def test_a_run_that_never_holds_its_start_fails(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"folder": tmp_path})()
+
+    def ngspice(corner, name, text, stop=None):
+        (tmp_path / f"{name}.log").write_text("")
+        run.CPU_SECONDS.append(1.0)
+        return "log", 1.0
+
+    monkeypatch.setattr(run, "ngspice", ngspice)
+    with pytest.raises(measure.MeasureError):
+        run.ngspice_with_aids(corner, "held", lambda aid: aid, ("first", "second"), start_held=lambda: "lost")

@@ -73,20 +73,27 @@ def ngspice(corner, name, text, stop=None):
     return log, seconds
 
 
-def ngspice_with_aids(corner, name, text_of, aids, stop=None):
+def ngspice_with_aids(corner, name, text_of, aids, stop=None, start_held=None):
     """ngspice on the deck text_of(aid) for each aid in turn until its operating point
     converges; returns (log text, CPU seconds of every attempt). The log of a failed
     operating point is kept as NAME_no_operating_point_K.log, and any other failure
-    ends the runs."""
+    ends the runs. start_held, where given, reads the finished run and returns why its
+    starting state is not the one the deck sets, or None; such a run counts as a failed
+    operating point."""
     seconds = 0.0
     for attempt, aid in enumerate(aids):
+        path = corner.folder / f"{name}.log"
         try:
             log, spent = ngspice(corner, name, text_of(aid), stop)
-            return log, seconds + spent
         except MeasureError:
             seconds += CPU_SECONDS[-1]
-            path = corner.folder / f"{name}.log"
             if not NO_OPERATING_POINT.search(path.read_text()):
                 raise
-            path.rename(corner.folder / f"{name}_no_operating_point_{attempt}.log")
+        else:
+            seconds += spent
+            wrong = start_held() if start_held else None
+            if wrong is None:
+                return log, seconds
+            path.write_text(f"{log}\nstarting state not held: {wrong}\n")
+        path.rename(corner.folder / f"{name}_no_operating_point_{attempt}.log")
     raise MeasureError(f"{name}: no operating point with any aid")
