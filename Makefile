@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist test loop loop-full loop-n16 plots out-buf vco-gain standby div-top divider clean
+.PHONY: all netlist test loop loop-full loop-n16 release plots out-buf vco-gain standby div-top divider clean
 
 all: netlist
 
@@ -46,6 +46,10 @@ loop-full: netlist
 
 loop-n16: netlist
 	signoff sim $(CONFIG) loop_n16 --corner tt | tee $(BUILD)/loop_n16.log
+
+release: netlist
+	for ratio in 8 10 12 16; do signoff sim $(CONFIG) release_n$$ratio --corner tt,ss,ff -j 3 \
+	    --out $(BUILD)/release_n$$ratio || exit 1; done | tee $(BUILD)/release.log
 
 plots:
 	$(PYTHON) doc/plots.py

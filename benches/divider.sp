@@ -31,7 +31,9 @@ xpfd  0 vdd fb_clk 0 pfd_qn DFFHQNx1_ASAP7_75t_L
 cfb   fb_clk  0  {1f*cscale + cwire}
 
 * Every transient starts from zero (uic), because at ss and 0 C the operating point of the kit
-* flip-flops has no solution. div_en is low at the start, so both dividers begin in reset.
+* flip-flops has no solution. div_en is low at the start, so both dividers begin in their clear
+* states, and the first fb_clk edge comes on the 2 M-th vco_out edge. The period from the first
+* to the second fb_clk edge is therefore a whole count.
 .control
 save v(fb_clk) v(d2)
 
@@ -46,12 +48,12 @@ alter vmod1 = 1
 alter vmod0 = 1
 let tstop = 500p + 18*per
 tran 1p $&tstop uic
+let fb_rise1 = -1
 let fb_rise2 = -1
-let fb_rise3 = -1
+meas tran fb_rise1 when v(fb_clk)=$&vhalf rise=1
 meas tran fb_rise2 when v(fb_clk)=$&vhalf rise=2
-meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
-let period_ns = (fb_rise3 - fb_rise2)*1e9
-let ratio = (fb_rise3 - fb_rise2)/per
+let period_ns = (fb_rise2 - fb_rise1)*1e9
+let ratio = (fb_rise2 - fb_rise1)/per
 echo "fb_period_m4_2g_ns = $&period_ns"
 echo "ratio_m4_2g = $&ratio"
 destroy all
@@ -80,12 +82,12 @@ foreach m 4 5 6 8
   end
   let tstop = 500p + (4*$m + 2)*per
   tran 1p $&tstop uic
+  let fb_rise1 = -1
   let fb_rise2 = -1
-  let fb_rise3 = -1
+  meas tran fb_rise1 when v(fb_clk)=$&vhalf rise=1
   meas tran fb_rise2 when v(fb_clk)=$&vhalf rise=2
-  meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
-  let period_ns = (fb_rise3 - fb_rise2)*1e9
-  let ratio = (fb_rise3 - fb_rise2)/per
+  let period_ns = (fb_rise2 - fb_rise1)*1e9
+  let ratio = (fb_rise2 - fb_rise1)/per
   echo "fb_period_m{$m}_4g_ns = $&period_ns"
   echo "ratio_m{$m}_4g = $&ratio"
   destroy all
@@ -115,12 +117,12 @@ foreach m 4 5 6 8
   end
   let tstop = 500p + (4*$m + 2)*per
   tran 1p $&tstop uic
+  let fb_rise1 = -1
   let fb_rise2 = -1
-  let fb_rise3 = -1
+  meas tran fb_rise1 when v(fb_clk)=$&vhalf rise=1
   meas tran fb_rise2 when v(fb_clk)=$&vhalf rise=2
-  meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
-  let period_ns = (fb_rise3 - fb_rise2)*1e9
-  let ratio = (fb_rise3 - fb_rise2)/per
+  let period_ns = (fb_rise2 - fb_rise1)*1e9
+  let ratio = (fb_rise2 - fb_rise1)/per
   echo "fb_period_m{$m}_7p5g_ns = $&period_ns"
   echo "ratio_m{$m}_7p5g = $&ratio"
   destroy all
@@ -135,44 +137,45 @@ alter vmod1 = 1
 alter vmod0 = 1
 let tstop = 500p + 18*per
 tran 1p $&tstop uic
+let fb_rise1 = -1
 let fb_rise2 = -1
-let fb_rise3 = -1
+meas tran fb_rise1 when v(fb_clk)=$&vhalf rise=1
 meas tran fb_rise2 when v(fb_clk)=$&vhalf rise=2
-meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
-let ratio = (fb_rise3 - fb_rise2)/per
+let ratio = (fb_rise2 - fb_rise1)/per
 echo "ratio_m4_1g = $&ratio"
 destroy all
 
 * ---------------------------------------------------------------- hold and start at 4 GHz
-* div_en rises once in the high phase of vco_out and once 30 ps before a rising edge.
+* div_en rises once in the high phase of vco_out and once 30 ps before a rising edge. d2 rises
+* once as the deck starts from zero, so the first low pulse is looked for after 250 ps.
 let per = 1e-9/4.0
 let pw  = per/2 - 15p
 alter @vclk[pulse] = [ 0 1 0 15p 15p $&pw $&per ]
 tran 1p 1.2n uic
-let d2_held_max = -1
+let d2_held_min = -1
 let fb_held_max = -1
-meas tran d2_held_max max v(d2) from=100p to=300p
+meas tran d2_held_min min v(d2) from=100p to=300p
 meas tran fb_held_max max v(fb_clk) from=100p to=300p
-let d2_held_max_mv = d2_held_max*1e3
+let d2_held_min_mv = d2_held_min*1e3
 let fb_held_max_mv = fb_held_max*1e3
-echo "d2_held_max_mv = $&d2_held_max_mv"
+echo "d2_held_min_mv = $&d2_held_min_mv"
 echo "fb_clk_held_max_mv = $&fb_held_max_mv"
-let d2_first_high = -1
-meas tran d2_first_high trig v(d2) val=$&vhalf rise=1 targ v(d2) val=$&vhalf fall=1
-let d2_first_high_ps = d2_first_high*1e12
-echo "d2_first_high_in_phase_ps = $&d2_first_high_ps"
+let d2_first_low = -1
+meas tran d2_first_low trig v(d2) val=$&vhalf td=250p fall=1 targ v(d2) val=$&vhalf td=250p rise=1
+let d2_first_low_ps = d2_first_low*1e12
+echo "d2_first_low_in_phase_ps = $&d2_first_low_ps"
 destroy all
 alter @ven[pwl] = [ 0 0 455p 0 470p 1 ]
 tran 1p 1.2n uic
-let d2_first_high = -1
-meas tran d2_first_high trig v(d2) val=$&vhalf rise=1 targ v(d2) val=$&vhalf fall=1
-let d2_first_high_ps = d2_first_high*1e12
-echo "d2_first_high_late_ps = $&d2_first_high_ps"
+let d2_first_low = -1
+meas tran d2_first_low trig v(d2) val=$&vhalf td=400p fall=1 targ v(d2) val=$&vhalf td=400p rise=1
+let d2_first_low_ps = d2_first_low*1e12
+echo "d2_first_low_late_ps = $&d2_first_low_ps"
 alter @ven[pwl] = [ 0 0 300p 0 315p 1 ]
 destroy all
 
 * ---------------------------------------------------------------- modulus step 4 to 8 at 4 GHz
-* The step lands at 5.13 ns, in the middle of a count, and every period must stay 2 ns or 4 ns.
+* The step lands at 5.13 ns, in the middle of the third count, and every period must stay 2 ns or 4 ns.
 alter vmod2 = 0
 alter vmod1 = 1
 alter vmod0 = 1
@@ -181,7 +184,7 @@ tran 1p 17.5n uic
 let bad_periods = 0
 let long_periods = 0
 let last = -1
-foreach k 2 3 4 5 6
+foreach k 1 2 3 4 5
   let edge = -1
   meas tran edge when v(fb_clk)=$&vhalf rise=$k
   if last > 0
@@ -211,13 +214,13 @@ foreach f 7.5 8.5 10 12 14
   let pw  = 0.4*per
   let edge_time = 0.1*per
   alter @vclk[pulse] = [ 0 1 0 $&edge_time $&edge_time $&pw $&per ]
-  let tstop = 500p + 22*per
+  let tstop = 500p + 24*per
   tran 0.5p $&tstop uic
+  let fb_rise1 = -1
   let fb_rise2 = -1
-  let fb_rise3 = -1
+  meas tran fb_rise1 when v(fb_clk)=$&vhalf rise=1
   meas tran fb_rise2 when v(fb_clk)=$&vhalf rise=2
-  meas tran fb_rise3 when v(fb_clk)=$&vhalf rise=3
-  let ratio = (fb_rise3 - fb_rise2)/per
+  let ratio = (fb_rise2 - fb_rise1)/per
   if abs(ratio - 10) > 0.01
     destroy all
     break

@@ -16,9 +16,13 @@ from wimtoc import calibration, circuit, measure, run
 from wimtoc.oscillator import START, expected_at, frequency_at, preset_levels
 
 F_REF        = 250e6
-RELEASE      = 7e-9          # preset held from the preset state's operating point, pump off, until here
-RING_ON      = 6.5e-9        # the ring starts this long before release, dividers 1 ns later or, held, at release
-STEP_ERROR   = 100e-12       # the reference edge leads the divider edge by this at release
+RELEASE      = 7e-9          # pump on and vc_ref off: the falling reference edge after E0, or a held run's release
+RESTART      = RELEASE - 0.5 / F_REF   # source edge of E0, on which the ring restarts and the dividers run
+FIRST_EDGE   = RESTART - 1 / F_REF     # first reference edge of a released run
+RESET_END    = 0.5e-9        # the release flops leave reset
+REQUEST      = RESTART - 1.5e-9        # the controller's release request, between E(-1) and E0
+RING_ON      = 6.5e-9        # a held run's ring starts this long before its release
+STEP_ERROR   = 100e-12       # every reference edge from E1 on is delayed by this
 LOCK_WINDOW  = 50e-12        # phase error window of lock, a tenth of the 2.0 GHz period
 STEP         = 2e-12
 SETTLE_STEP  = 3e-12         # behavioural oscillator and dividers, no transistor ring
@@ -95,41 +99,80 @@ xfb      0 vdd fb_clk fb_b INVx1_ASAP7_75t_L
 
 # ---------------------------------------------------------------- loop runs
 
-def loop_body(cal, ratio, delay, closed, held=None):
-    """The core in its preset state at the calibrated codes (bias on, vc_ref holding
-    the filter at k, ring, dividers and pump off), the ring and dividers started, and
-    at release the pump on. With held, both filter plates start at held's levels, vc_ref
-    stays off, the dividers start at release, and a closed run has the pump on from the
-    start and its first reference edge at delay."""
-    ring = RELEASE - RING_ON
-    dividers = RELEASE if held else ring + 1e-9
+def reference_source(stop, delay=STEP_ERROR):
+    """The reference source: edges on the 250 MHz grid from FIRST_EDGE up to E0, every
+    later edge delayed by delay, each with 50 ps edges and high for half a period."""
+    points = ["0 0"]
+    for index in range(int((stop - FIRST_EDGE) * F_REF) + 2):
+        edge = FIRST_EDGE + index / F_REF + (delay if index >= 2 else 0.0)
+        points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {{vdd}}", f"{edge + 0.5 / F_REF:.6e} {{vdd}}",
+                   f"{edge + 0.5 / F_REF + 50e-12:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def release_lines(closed):
+    """The release as the controller drives it, from kit flip-flops clocked by ref_clk:
+    the request is taken on E0, which restarts the ring and runs the dividers, and
+    again on the falling edge after it, which lifts the PFD's clear, turns the pump on
+    and releases vc_ref. An open run keeps the second flop in reset, pump off."""
+    second = "rst_n" if closed else "0"
+    return f"""
+vrst     rst_src 0 pwl(0 0 {RESET_END:.6e} 0 {RESET_END + 20e-12:.6e} {{vdd}})
+vreq     req_src 0 pwl(0 0 {REQUEST:.6e} 0 {REQUEST + 20e-12:.6e} {{vdd}})
+xrst1    0 vdd rst_src rst_b INVx1_ASAP7_75t_L
+xrst2    0 vdd rst_b rst_n INVx1_ASAP7_75t_L
+xreq1    0 vdd req_src req_b INVx1_ASAP7_75t_L
+xreq2    0 vdd req_b req INVx1_ASAP7_75t_L
+xrun     0 vdd ref_clk req rst_n vdd run_b DFFASRHQNx1_ASAP7_75t_L
+xrunbuf  0 vdd run_b vco_en INVx2_ASAP7_75t_L
+xrefinv  0 vdd ref_clk ref_clk_b INVx1_ASAP7_75t_L
+xpump    0 vdd ref_clk_b vco_en {second} vdd pre_en DFFASRHQNx1_ASAP7_75t_L
+xpumpbuf 0 vdd pre_en pump INVx2_ASAP7_75t_L
+"""
+
+
+def loop_body(cal, ratio, delay, closed, held=None, stop=None):
+    """The core in its preset state at the calibrated codes: bias, band DAC and
+    transconductor on, vc_ref holding the filter at k, the ring stopped, dividers and
+    PFD in clear, pump off. Released, it runs as the chip does (release_lines), with
+    the reference of reference_source up to stop. With held, both filter plates start
+    at held's levels, vc_ref stays off, the ring runs from the start and the dividers
+    from release, and a closed run has the pump on from the start and its first
+    reference edge at delay."""
     if held:
-        preset = "0"
+        ring = RELEASE - RING_ON
         pump = "{vdd}" if closed else "0"
+        controls = f"""
+vsrc     src 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {0.5 / F_REF - 50e-12:.6e} {1 / F_REF:.6e})
+ven      vco_en 0 pwl(0 0 {ring:.6e} 0 {ring + 20e-12:.6e} {{vdd}})
+vdiv     div_en 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {{vdd}})
+vpre_en  pre_en 0 0
+vpump    pump 0 {pump}
+"""
+        dividers = "div_en"
+        plates = f".ic v(vctrl)={held['vctrl']:.6f} v(xcore.c1top)={held['c1top']:.6f}"
     else:
-        preset = f"pwl(0 {{vdd}} {RELEASE - 50e-12:.6e} {{vdd}} {RELEASE:.6e} 0)" if closed else "{vdd}"
-        pump = f"pwl(0 0 {RELEASE - 50e-12:.6e} 0 {RELEASE:.6e} {{vdd}})" if closed else "0"
-    plates = f".ic v(vctrl)={held['vctrl']:.6f} v(xcore.c1top)={held['c1top']:.6f}" if held else ""
+        controls = f"vsrc     src 0 {reference_source(stop)}\n" + release_lines(closed)
+        dividers = "vco_en"
+        plates = ""
     return f"""
 vdd      vdd 0 {{vdd}}
-vsrc     src 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {0.5 / F_REF - 50e-12:.6e} {1 / F_REF:.6e})
+{controls.strip()}
 rsrc     src pad 1k
 cpad     pad 0 {{20f*cscale}}
 xpad1    0 vdd pad pad_b INVx1_ASAP7_75t_L
 xpad2    0 vdd pad_b ref_in INVx1_ASAP7_75t_L
 vbias    bias_en 0 {{vdd}}
-ven      vco_en 0 pwl(0 0 {ring:.6e} 0 {ring + 20e-12:.6e} {{vdd}})
-vdiv     div_en 0 pwl(0 0 {dividers:.6e} 0 {dividers + 20e-12:.6e} {{vdd}})
+vtune    tune_en 0 {{vdd}}
 voe      oe 0 {{vdd}}
-vpre_en  pre_en 0 {preset}
-vcp_en   cp_en 0 {pump}
 {circuit.bits("preset", circuit.preset_code(cal["k"]), circuit.PRESET_BITS)}
 {circuit.bits("band", cal["band"], 4)}
 {circuit.bits("trim", cal["trim"], 6)}
 {circuit.bits("mod", MODULUS[ratio] - 1, 3)}
 {circuit.bits("rsel", RSEL[ratio], 2)}
 xcore    ref_in ref_clk fb_clk d2 ck_out vctrl band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+        mod2 mod1 mod0 rsel1 rsel0 pre_en {circuit.preset_word()} bias_en vco_en div_en cp_en oe vdd 0 wimtoc_analog
++        mod2 mod1 mod0 rsel1 rsel0 pre_en {circuit.preset_word()}
++        bias_en tune_en vco_en {dividers} pump pump oe vdd 0 wimtoc_analog
 cload    ck_out 0 {{50f*cscale}}
 {plates}
 """
@@ -152,7 +195,7 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
     signals = ["ref_clk", "fb_clk", "vctrl", *extra]
     if held and "xcore.c1top" not in signals:
         signals.append("xcore.c1top")
-    body = (loop_body(cal, ratio, delay, closed, held) + ".option method=gear\n"
+    body = (loop_body(cal, ratio, delay, closed, held, stop) + ".option method=gear\n"
             + circuit.transient(stop, step, signals, f"{name}.txt"))
 
     def start_held():
@@ -167,26 +210,59 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
             dict(zip(signals[2:], waves[2:])), seconds)
 
 
-def open_run(corner, cal, ratio, levels=LEVELS, step=STEP, name="open", lead=STEP_ERROR, held=None):
-    """(source delay that puts the reference edge lead ahead of the first divider edge
-    after release, CPU seconds, ring frequency from d2), from a run with the pump held
-    off. With held the delay is that of the first reference edge itself."""
+def open_run(corner, cal, ratio, lead, held, step=STEP, name="transistor_open"):
+    """(source delay that puts the first reference edge after release lead ahead of the
+    first divider edge, CPU seconds, ring frequency from d2), from a held run with the
+    pump off."""
     # The run stops a tenth of a divider period after the first divider edge after
-    # release. Up to that edge it is the closed run's own deck, but for the pump and,
-    # with held, the reference edges before it, and no later edge is used.
+    # release. Up to that edge it is the closed run's own deck, but for the pump and
+    # the reference edges before it, and no later edge is used.
     trial = 1e-9
     stop = RELEASE + 0.1e-9 + 1.1 * ratio / cal["f_preset"]
-    reference, feedback, time, waves, seconds = loop_run(corner, name, cal, ratio, trial, False, stop, levels, step,
+    reference, feedback, time, waves, seconds = loop_run(corner, name, cal, ratio, trial, False, stop, LEVELS, step,
                                                          held, ("d2",))
-    first = feedback[feedback > (RELEASE if held else RELEASE + 0.1e-9)]
+    first = feedback[feedback > RELEASE]
     if first.size == 0 or reference[reference > trial].size == 0:
         raise measure.MeasureError("no divider or reference edge after release in the open run")
     # Edges within the first picoseconds are the nodes leaving zero, not clock edges.
     lag = reference[reference > trial][0] - trial
-    wanted = first[0] - lead - lag
     counted = measure.crossings(time, waves["d2"], corner.vdd / 2)
-    ring = 2 * measure.frequency(counted, RELEASE + 0.3e-9 if held else RELEASE - 3e-9)
-    return (wanted if held else wanted - 1 / F_REF * int(wanted * F_REF)), seconds, ring
+    return first[0] - lead - lag, seconds, 2 * measure.frequency(counted, RELEASE + 0.3e-9)
+
+
+def restart_figures(reference, feedback, time, run, ring, level):
+    """Figures of a release: the ring's restart latency from the vco_en crossing after
+    E0 to the first rising ring crossing, the ring's frequency from its later edges,
+    and the first-pair error F1 - E1, E1 the first reference edge after RELEASE and
+    F1 the first divider edge after E0."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    restarts = measure.crossings(time, run, level)
+    edges = measure.crossings(time, ring, level)
+    e0 = reference[(reference > RESTART - 0.5e-9) & (reference < RELEASE)]
+    if e0.size != 1:
+        raise measure.MeasureError(f"{e0.size} reference edges near E0, 1 needed")
+    enable = restarts[restarts > e0[0]]
+    if enable.size == 0:
+        raise measure.MeasureError("vco_en does not rise after E0")
+    ring_edges = edges[edges > enable[0]]
+    if ring_edges.size < 4:
+        raise measure.MeasureError(f"{ring_edges.size} ring edges after the restart, 4 needed")
+    e1 = reference[reference >= RELEASE]
+    f1 = feedback[feedback > e0[0]]
+    if e1.size == 0 or f1.size == 0:
+        raise measure.MeasureError("no reference edge after release or no divider edge after E0")
+    return {"restart_ps": (ring_edges[0] - enable[0]) * 1e12,
+            "ring_ghz": measure.frequency(ring_edges, enable[0] + 1e-9) / 1e9,
+            "first_pair_error_ps": (f1[0] - e1[0]) * 1e12}
+
+
+def release_open(corner, cal, ratio, levels=LEVELS, step=STEP, name="release_open"):
+    """(restart_figures, CPU seconds) of the released core with the pump kept off, up to
+    a tenth of a divider period after F1."""
+    stop = RELEASE + 2.5e-9 + 1.1 * ratio / cal["f_preset"]
+    reference, feedback, time, waves, seconds = loop_run(corner, name, cal, ratio, None, False, stop, levels, step,
+                                                         extra=("vco_en", "xcore.vco_out"))
+    return restart_figures(reference, feedback, time, waves["vco_en"], waves["xcore.vco_out"], corner.vdd / 2), seconds
 
 
 def plates_lost(waves, held, tolerance=HELD_START):
@@ -259,12 +335,13 @@ def fitted_frequency(fit, vctrl):
     return level + gain * (vctrl - centre) + curve * (vctrl - centre) ** 2
 
 
-def behavioural_top(fit, ratio, latencies, folder):
+def behavioural_top(fit, ratio, latencies, restart, folder):
     """Deck levels with the oscillator and both dividers as the settling run's twins,
-    the oscillator on fit and the dividers at their measured latencies."""
+    the oscillator on fit with the measured restart latency and the dividers at their
+    measured latencies."""
     centre, level, gain, curve = fit
     div2, prog = latencies
-    twins = {"vco": f"vco_twin fc={level:.6e} kv={gain:.6e} kq={curve:.6e} vc={centre:.6f}",
+    twins = {"vco": f"vco_twin fc={level:.6e} kv={gain:.6e} kq={curve:.6e} vc={centre:.6f} restart={restart:.4e}",
              "div2_tspc": f"div2_twin latency={div2:.4e}",
              "div_prog": f"div_prog_twin modulus={MODULUS[ratio]} latency={prog:.4e}"}
     text = (run.ROOT / "spice/wimtoc_analog.spice").read_text()
@@ -278,22 +355,21 @@ def behavioural_top(fit, ratio, latencies, folder):
 
 
 def settle(corner, cal, ratio, levels, stop, step):
-    """The behavioural settling run and its open run, at step or, where the solver
-    stalls there, at the transistor runs' step."""
+    """The behavioural settling run released as the chip releases, at step or, where
+    the solver stalls there, at the transistor runs' step."""
     # The settling deck stalled ("Timestep too small") at a 4 ps limit at tt and at
     # 3 ps at ff, so a stall is run once more at STEP rather than failing.
     for limit in dict.fromkeys((step, STEP)):
         try:
-            delay, open_seconds, _ = open_run(corner, cal, ratio, levels, limit, "settle_open")
-            found = loop_run(corner, "settle", cal, ratio, delay, True, stop, levels, limit, extra=("xcore.c1top",))
-            return (*found, open_seconds, limit)
+            found = loop_run(corner, "settle", cal, ratio, None, True, stop, levels, limit,
+                             extra=("xcore.c1top",))
+            return (*found, limit)
         except measure.MeasureError as error:
             if "Timestep too small" not in str(error) or limit == STEP:
                 raise
-            for name in ("settle_open", "settle"):
-                log = corner.folder / f"{name}.log"
-                if log.exists() and "Timestep too small" in log.read_text():
-                    log.rename(corner.folder / f"{name}_stalled.log")
+            log = corner.folder / "settle.log"
+            if log.exists() and "Timestep too small" in log.read_text():
+                log.rename(corner.folder / "settle_stalled.log")
 
 
 def settled_state(reference, feedback, time, waves):
@@ -372,30 +448,31 @@ def transistor_stop(delay):
 
 
 def two_run(corner, args, cal, step):
-    """Settling on the behavioural oscillator and dividers from the preset, then ten
-    reference cycles on transistors started in its settled state, the reference
-    displaced from the settled phase."""
-    # The oscillator twin takes the shape of its tuning curve from the calibration runs
-    # and its frequency at the preset from the whole transistor core with vc_ref holding
-    # the preset. The oscillator deck alone ran 1 to 2 MHz faster than the core (its
-    # quadratic through k = -16, 0, +16 another 2 MHz off at the preset), and at that
-    # error the ten transistor cycles drifted out of the lock window. The transistor run
-    # has its pump on from the operating point and no clock edge before the first pair,
-    # because with the pump enabled at release the filter lost some 2 fC over the first
-    # four cycles, where it should have gained as much, and the error grew to 56 ps at tt.
+    """Settling on the behavioural oscillator and dividers, released from the preset as
+    the chip releases, then ten reference cycles on transistors started in its settled
+    state, the reference displaced from the settled phase."""
+    # The oscillator twin takes the shape of its tuning curve from the calibration runs,
+    # and its frequency at the preset and its restart latency from the whole transistor
+    # core released with the pump off. The oscillator deck alone ran 1 to 2 MHz faster
+    # than the core (its quadratic through k = -16, 0, +16 another 2 MHz off at the
+    # preset), and at that error the ten transistor cycles drifted out of the lock
+    # window. The transistor run has its pump on from the operating point and no clock
+    # edge before the first pair, because with the pump enabled at release the filter
+    # lost some 2 fC over the first four cycles, where it should have gained as much,
+    # and the error grew to 56 ps at tt.
     latencies = divider_latencies(corner, cal, args.ratio)
-    _, anchor_seconds, anchor = open_run(corner, cal, args.ratio, step=step, name="anchor_open")
-    fit = oscillator_fit(cal, anchor)
-    levels = behavioural_top(fit, args.ratio, latencies, corner.folder)
+    anchor, anchor_seconds = release_open(corner, cal, args.ratio, step=step)
+    fit = oscillator_fit(cal, anchor["ring_ghz"] * 1e9)
+    levels = behavioural_top(fit, args.ratio, latencies, anchor["restart_ps"] * 1e-12, corner.folder)
     stop = RELEASE + args.ns * 1e-9
-    reference, feedback, time, waves, settle_seconds, settle_open_seconds, settle_step = settle(
+    reference, feedback, time, waves, settle_seconds, settle_step = settle(
         corner, cal, args.ratio, levels, stop, args.settle_step_ps * 1e-12)
     verdict = measure.lock_verdict(reference, feedback, RELEASE, LOCK_WINDOW)
     plates, settled = settled_state(reference, feedback, time, waves)
     settle_initial = initial_error(reference, feedback)
 
     aim = displaced(settled)
-    delay, open_seconds, ring = open_run(corner, cal, args.ratio, step=step, name="transistor_open", lead=aim, held=plates)
+    delay, open_seconds, ring = open_run(corner, cal, args.ratio, aim, plates, step)
     stop = transistor_stop(delay)
     reference, feedback, time, waves, seconds = loop_run(corner, "transistor", cal, args.ratio, delay, True, stop,
                                                          step=step, held=plates, extra=("xcore.c1top",))
@@ -406,12 +483,15 @@ def two_run(corner, args, cal, step):
     checks = transistor_verdict(reference, feedback, charge, displacement)
     fitted = fitted_frequency(fit, plates["vctrl"])
     figures = {"div2_latency_ps": latencies[0] * 1e12, "div_prog_latency_ps": latencies[1] * 1e12,
-               "twin_anchor_offset_mhz": (anchor - cal["f_preset"]) / 1e6, "anchor_open_cpu_s": anchor_seconds,
+               "restart_ps": anchor["restart_ps"], "first_pair_error_ps": anchor["first_pair_error_ps"],
+               "release_offset_ps": anchor["first_pair_error_ps"] + STEP_ERROR * 1e12,
+               "twin_anchor_offset_mhz": (anchor["ring_ghz"] * 1e9 - cal["f_preset"]) / 1e6,
+               "anchor_open_cpu_s": anchor_seconds,
                "settle_initial_error_ps": settle_initial * 1e12,
                "settle_phase_error_ps": verdict["final_ps"], "settle_ns": verdict["settle_ns"],
                "settle_vctrl": plates["vctrl"], "settle_c1top": plates["c1top"], "settle_end_error_ps": settled * 1e12,
                "settle_locked": verdict["locked"], "settle_step_ps": settle_step * 1e12,
-               "settle_open_cpu_s": settle_open_seconds, "settle_cpu_s": settle_seconds,
+               "settle_cpu_s": settle_seconds,
                "transistor_held_left_mv": left * 1e3, "transistor_start_error_mhz": (ring - fitted) / 1e6,
                "transistor_start_ghz": ring / 1e9, "transistor_aim_ps": aim * 1e12,
                "transistor_initial_error_ps": initial * 1e12, "transistor_displacement_ps": displacement * 1e12,
@@ -426,23 +506,33 @@ def two_run(corner, args, cal, step):
 # ---------------------------------------------------------------- full loop
 
 def full(corner, args, cal, step):
-    """The whole transistor loop released from the preset."""
-    delay, open_seconds, _ = open_run(corner, cal, args.ratio, step=step)
+    """The whole transistor loop released from the preset as the chip releases."""
     stop = RELEASE + args.ns * 1e-9
-    reference, feedback, time, waves, seconds = loop_run(corner, "loop", cal, args.ratio, delay, True, stop, step=step)
+    reference, feedback, time, waves, seconds = loop_run(corner, "loop", cal, args.ratio, None, True, stop, step=step,
+                                                         extra=("vco_en", "xcore.vco_out"))
     left = held_left(time, waves["vctrl"], cal["v_preset"])
+    release = restart_figures(reference, feedback, time, waves["vco_en"], waves["xcore.vco_out"], corner.vdd / 2)
     verdict = measure.lock_verdict(reference, feedback, RELEASE, LOCK_WINDOW)
-    start = initial_error(reference, feedback)
-    return {"preset_left_mv": left * 1e3, "initial_error_ps": start * 1e12, "phase_error_ps": verdict["final_ps"],
-            "settle_ns": verdict["settle_ns"], "settle_fine_ns": verdict["settle_fine_ns"], "open_cpu_s": open_seconds,
-            "cpu_s": seconds, "locked": verdict["locked"]}
+    return {"preset_left_mv": left * 1e3, **release, "phase_error_ps": verdict["final_ps"],
+            "settle_ns": verdict["settle_ns"], "settle_fine_ns": verdict["settle_fine_ns"], "cpu_s": seconds,
+            "locked": verdict["locked"]}
+
+
+# ---------------------------------------------------------------- release alone
+
+def release_only(corner, args, cal, step):
+    """The core released from the preset with the pump off, for the restart latency and
+    the first-pair error at any ratio."""
+    figures, seconds = release_open(corner, cal, args.ratio, step=step)
+    return {**figures, "release_offset_ps": figures["first_pair_error_ps"] + STEP_ERROR * 1e12,
+            "release_cpu_s": seconds}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratio", type=int, default=8, choices=sorted(MODULUS))
     parser.add_argument("--ns", type=float, default=300.0, help="closed run after release")
-    parser.add_argument("--form", choices=("full", "two-run"), default="full")
+    parser.add_argument("--form", choices=("full", "two-run", "release"), default="full")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     parser.add_argument("--settle-step-ps", type=float, default=SETTLE_STEP * 1e12)
     args = parser.parse_args()
@@ -456,7 +546,7 @@ def main():
 
     cal = calibrate(corner, args.ratio)
     calibration_seconds = sum(run.CPU_SECONDS)
-    figures = (full if args.form == "full" else two_run)(corner, args, cal, step)
+    figures = {"full": full, "two-run": two_run, "release": release_only}[args.form](corner, args, cal, step)
     figures["calibration_cpu_s"] = calibration_seconds
     figures["cpu_bench_s"] = sum(run.CPU_SECONDS)
     figures["peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024

@@ -14,7 +14,7 @@ vref_p100 sref_p100 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
 vfb_p100  sfb_p100  0 pulse(0 {vdd} {1n+100p} 15p 15p 1.985n 4n)
 rref_p100 sref_p100 ref_p100 200
 rfb_p100  sfb_p100  fb_p100  200
-xpfd_p100 ref_p100 fb_p100 up_p100 upb_p100 dn_p100 dnb_p100 vdd 0 pfd
+xpfd_p100 ref_p100 fb_p100 vdd up_p100 upb_p100 dn_p100 dnb_p100 vdd 0 pfd
 cup_p100  up_p100  0 1f
 cupb_p100 upb_p100 0 1f
 cdn_p100  dn_p100  0 1f
@@ -24,7 +24,7 @@ vref_p10 sref_p10 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
 vfb_p10  sfb_p10  0 pulse(0 {vdd} {1n+10p} 15p 15p 1.985n 4n)
 rref_p10 sref_p10 ref_p10 200
 rfb_p10  sfb_p10  fb_p10  200
-xpfd_p10 ref_p10 fb_p10 up_p10 upb_p10 dn_p10 dnb_p10 vdd 0 pfd
+xpfd_p10 ref_p10 fb_p10 vdd up_p10 upb_p10 dn_p10 dnb_p10 vdd 0 pfd
 cup_p10  up_p10  0 1f
 cupb_p10 upb_p10 0 1f
 cdn_p10  dn_p10  0 1f
@@ -34,7 +34,7 @@ vref_0 sref_0 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
 vfb_0  sfb_0  0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
 rref_0 sref_0 ref_0 200
 rfb_0  sfb_0  fb_0  200
-xpfd_0 ref_0 fb_0 up_0 upb_0 dn_0 dnb_0 vdd0 0 pfd
+xpfd_0 ref_0 fb_0 vdd up_0 upb_0 dn_0 dnb_0 vdd0 0 pfd
 cup_0  up_0  0 1f
 cupb_0 upb_0 0 1f
 cdn_0  dn_0  0 1f
@@ -44,7 +44,7 @@ vref_m10 sref_m10 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
 vfb_m10  sfb_m10  0 pulse(0 {vdd} {1n+-10p} 15p 15p 1.985n 4n)
 rref_m10 sref_m10 ref_m10 200
 rfb_m10  sfb_m10  fb_m10  200
-xpfd_m10 ref_m10 fb_m10 up_m10 upb_m10 dn_m10 dnb_m10 vdd 0 pfd
+xpfd_m10 ref_m10 fb_m10 vdd up_m10 upb_m10 dn_m10 dnb_m10 vdd 0 pfd
 cup_m10  up_m10  0 1f
 cupb_m10 upb_m10 0 1f
 cdn_m10  dn_m10  0 1f
@@ -54,7 +54,7 @@ vref_m100 sref_m100 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
 vfb_m100  sfb_m100  0 pulse(0 {vdd} {1n+-100p} 15p 15p 1.985n 4n)
 rref_m100 sref_m100 ref_m100 200
 rfb_m100  sfb_m100  fb_m100  200
-xpfd_m100 ref_m100 fb_m100 up_m100 upb_m100 dn_m100 dnb_m100 vdd 0 pfd
+xpfd_m100 ref_m100 fb_m100 vdd up_m100 upb_m100 dn_m100 dnb_m100 vdd 0 pfd
 cup_m100  up_m100  0 1f
 cupb_m100 upb_m100 0 1f
 cdn_m100  dn_m100  0 1f

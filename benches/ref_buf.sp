@@ -12,7 +12,7 @@ vsrca srca 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rsrca srca ina 1k
 cpina ina  0   20f
 xbufa ina clka vdda 0 ref_buf
-xpfda clka 0 up_a upb_a dn_a dnb_a vdd 0 pfd
+xpfda clka 0 vdd up_a upb_a dn_a dnb_a vdd 0 pfd
 xffa  0 vdd clka 0 qa DFFHQNx1_ASAP7_75t_L
 
 * ---------------------------------------------------------------- 200 ps edges
@@ -20,7 +20,7 @@ vsrcb srcb 0 pulse(0 {vdd} 1n 200p 200p 1.8n 4n)
 rsrcb srcb inb 1k
 cpinb inb  0   20f
 xbufb inb clkb vdd 0 ref_buf
-xpfdb clkb 0 up_b upb_b dn_b dnb_b vdd 0 pfd
+xpfdb clkb 0 vdd up_b upb_b dn_b dnb_b vdd 0 pfd
 xffb  0 vdd clkb 0 qb DFFHQNx1_ASAP7_75t_L
 
 * ---------------------------------------------------------------- threshold ramp
@@ -28,7 +28,7 @@ xffb  0 vdd clkb 0 qb DFFHQNx1_ASAP7_75t_L
 * each threshold, so the ramp reads about 10 mV more hysteresis than a converged DC sweep (tt).
 vramp inh 0 pwl(0 0 20n {vdd} 40n 0)
 xbufh inh clkh vdd 0 ref_buf
-xpfdh clkh 0 up_h upb_h dn_h dnb_h vdd 0 pfd
+xpfdh clkh 0 vdd up_h upb_h dn_h dnb_h vdd 0 pfd
 
 * ---------------------------------------------------------------- measured vectors
 .save v(mid) v(vdd) i(vdda)

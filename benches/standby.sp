@@ -23,8 +23,10 @@ xpad2  0 vddio pad_b ref_in INVx1_ASAP7_75t_L
 
 * ---------------------------------------------------------------- standby controls
 vbias  bias_en 0 {vdd}
+vtune  tune_en 0 0
 vvco   vco_en  0 0
 vdiv   div_en  0 0
+vpfd   pfd_en  0 0
 vcp    cp_en   0 0
 vpre   pre_en  0 0
 voe    oe      0 0
@@ -55,7 +57,7 @@ vp0    preset0 0 0
 * ---------------------------------------------------------------- core
 xcore  ref_in ref_clk fb_clk d2 ck_out vctrl band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 +      mod2 mod1 mod0 rsel1 rsel0 pre_en preset5 preset4 preset3 preset2 preset1 preset0
-+      bias_en vco_en div_en cp_en oe vdd 0 wimtoc_analog
++      bias_en tune_en vco_en div_en pfd_en cp_en oe vdd 0 wimtoc_analog
 cload  ck_out 0 {50f*cscale}
 
 * ---------------------------------------------------------------- run

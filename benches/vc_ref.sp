@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* vc_ref.sp: preset levels, settling of both plates and power
+* vc_ref.sp: preset levels, settling, power and release step
 * ----------------------------------------------------------------------------
 
 * With the default charge tolerance the time step collapses at the fast input
@@ -49,7 +49,23 @@ vr1  rsel1 0 {vdd}
 vr0  rsel0 0 {vdd}
 .ic v(vctrl)=0 v(c1top)=0
 
+* ---------------------------------------------------------------- idle pump on vctrl, trim 28
+* The pump is enabled with the release, as in the loop, and its steering inputs
+* stay low as the cleared PFD holds them.
+xcp   up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 cp_en vctrl nbias pbias vdd 0 cp
+rup   up   0   200
+rupb  upb  vdd 200
+rdn   dn   0   200
+rdnb  dnb  vdd 200
+rt5   trim5 0   200
+rt4   trim4 vdd 200
+rt3   trim3 vdd 200
+rt2   trim2 vdd 200
+rt1   trim1 0   200
+rt0   trim0 0   200
+
 .save v(vctrl) v(c1top) v(vddr) v(xref.vc) v(xref.tap0) v(xref.tap32) v(step_ref) i(viu) i(vddr)
+.save v(xref.close) v(xref.close_b) v(xref.pre) v(xref.preb)
 
 .control
 tran 10p 131n
@@ -108,5 +124,23 @@ let drive_power_uw  = -idrive*v(vddr)[0]*1e6
 let idle_power_uw   = -iidle*v(vddr)[0]*1e6
 let release_step_mv = max(abs(top_released - top_back), abs(ctrl_released - top_back))*1e3
 print drive_power_uw idle_power_uw release_step_mv
+
+* ---------------------------------------------------------------- signed step of each plate at release
+meas tran top_held  find v(c1top) at=120.9n
+meas tran ctrl_held find v(vctrl) at=120.9n
+let release_step_vctrl_mv = (ctrl_released - ctrl_held)*1e3
+let release_step_c1top_mv = (top_released - top_held)*1e3
+print release_step_vctrl_mv release_step_c1top_mv
+
+* ---------------------------------------------------------------- release order
+* The gap runs from the later switch gate edge to the earlier edge of pre and
+* preb, each at half the supply; it is positive when the switches open first.
+let half = v(vddr)[0]/2
+meas tran close_off   when v(xref.close)=$&half   fall=1 from=120n
+meas tran close_b_off when v(xref.close_b)=$&half rise=1 from=120n
+meas tran pre_off     when v(xref.pre)=$&half     fall=1 from=120n
+meas tran preb_off    when v(xref.preb)=$&half    rise=1 from=120n
+let release_gap_ps = (min(pre_off, preb_off) - max(close_off, close_b_off))*1e12
+print release_gap_ps
 .endc
 .end

@@ -100,12 +100,12 @@ C {lab_pin.sym} 580 340 0 0 {name=l54 lab=b}
 C {lab_pin.sym} 620 370 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 340 0 0 {name=l56 lab=vss}
 C {nfet.sym} 900 340 0 0 {name=MNQ model=nmos_lvt l=20n nfin=1}
-T {holds q low while disabled} 960 310 0 0 0.15 0.15 {}
+T {holds q low while disabled, so d2 is high} 960 310 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 310 0 0 {name=l57 lab=q}
 C {lab_pin.sym} 880 340 0 0 {name=l58 lab=en_b}
 C {lab_pin.sym} 920 370 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 920 340 0 0 {name=l60 lab=vss}
-T {Output buffer} 0 460 0 0 0.3 0.3 {}
+T {Output buffer, inverting so that d2 is high in clear} 0 460 0 0 0.3 0.3 {}
 C {pfet.sym} 0 540 0 0 {name=MP6 model=pmos_lvt l=20n nfin=1}
 T {light load on the dynamic node q} 60 510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=qb}
@@ -118,18 +118,30 @@ C {lab_pin.sym} 320 510 0 0 {name=l65 lab=qb}
 C {lab_pin.sym} 280 540 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 320 570 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 320 540 0 0 {name=l68 lab=vss}
-C {pfet.sym} 600 540 0 0 {name=MP7 model=pmos_lvt l=20n nfin=4}
-T {drives four divider clock pins and a counter} 660 510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 570 0 0 {name=l69 lab=d2}
-C {lab_pin.sym} 580 540 0 0 {name=l70 lab=qb}
-C {lab_pin.sym} 620 510 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 620 540 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 900 540 0 0 {name=MN7 model=nmos_lvt l=20n nfin=4}
-T {drives four divider clock pins and a counter} 960 510 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 510 0 0 {name=l73 lab=d2}
-C {lab_pin.sym} 880 540 0 0 {name=l74 lab=qb}
-C {lab_pin.sym} 920 570 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 920 540 0 0 {name=l76 lab=vss}
+C {pfet.sym} 600 540 0 0 {name=MP8 model=pmos_lvt l=20n nfin=2}
+T {taper between 1 and 4 fins} 660 510 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 570 0 0 {name=l97 lab=qd}
+C {lab_pin.sym} 580 540 0 0 {name=l98 lab=qb}
+C {lab_pin.sym} 620 510 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 620 540 0 0 {name=l100 lab=vdd}
+C {nfet.sym} 900 540 0 0 {name=MN8 model=nmos_lvt l=20n nfin=2}
+T {taper between 1 and 4 fins} 960 510 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 510 0 0 {name=l101 lab=qd}
+C {lab_pin.sym} 880 540 0 0 {name=l102 lab=qb}
+C {lab_pin.sym} 920 570 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 920 540 0 0 {name=l104 lab=vss}
+C {pfet.sym} 1200 540 0 0 {name=MP7 model=pmos_lvt l=20n nfin=4}
+T {drives four divider clock pins and a counter} 1260 510 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 570 0 0 {name=l69 lab=d2}
+C {lab_pin.sym} 1180 540 0 0 {name=l70 lab=qd}
+C {lab_pin.sym} 1220 510 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 1220 540 0 0 {name=l72 lab=vdd}
+C {nfet.sym} 1500 540 0 0 {name=MN7 model=nmos_lvt l=20n nfin=4}
+T {drives four divider clock pins and a counter} 1560 510 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 510 0 0 {name=l73 lab=d2}
+C {lab_pin.sym} 1480 540 0 0 {name=l74 lab=qd}
+C {lab_pin.sym} 1520 570 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 1520 540 0 0 {name=l76 lab=vss}
 T {Wire loads} 0 660 0 0 0.3 0.3 {}
 C {cap.sym} 0 740 0 0 {name=CW1 value="\{cwire\}"}
 C {lab_pin.sym} 0 710 0 0 {name=l77 lab=en_b}
@@ -161,3 +173,6 @@ C {lab_pin.sym} 800 770 0 0 {name=l94 lab=vss}
 C {cap.sym} 900 740 0 0 {name=CW10 value="\{cwire\}"}
 C {lab_pin.sym} 900 710 0 0 {name=l95 lab=d2}
 C {lab_pin.sym} 900 770 0 0 {name=l96 lab=vss}
+C {cap.sym} 1000 740 0 0 {name=CW11 value="\{cwire\}"}
+C {lab_pin.sym} 1000 710 0 0 {name=l105 lab=qd}
+C {lab_pin.sym} 1000 770 0 0 {name=l106 lab=vss}

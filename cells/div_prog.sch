@@ -35,33 +35,33 @@ C {lab_pin.sym} 700 -210 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 700 -190 0 0 {name=l12 lab=mod2_b}
 C {lab_pin.sym} 700 -170 0 0 {name=l13 lab=mod1}
 C {lab_pin.sym} 900 -230 0 0 {name=l14 lab=clr1}
-T {Down counter, reset to zero while div_en is low} 0 80 0 0 0.3 0.3 {}
+T {Down counter, held at the load value while div_en is low} 0 80 0 0 0.3 0.3 {}
 C {DFFASRHQNx1_ASAP7_75t_L.sym} 0 160 0 0 {name=U4}
-T {x1, QN gives cnt_b for the decode} -80 250 0 0 0.15 0.15 {}
+T {x1, QN gives cnt_b, set or reset per bit} -80 250 0 0 0.15 0.15 {}
 C {lab_pin.sym} -100 110 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -100 130 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} -100 150 0 0 {name=l17 lab=d2}
 C {lab_pin.sym} -100 170 0 0 {name=l18 lab=next0}
-C {lab_pin.sym} -100 190 0 0 {name=l19 lab=div_en}
-C {lab_pin.sym} -100 210 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} -100 190 0 0 {name=l19 lab=rst0_n}
+C {lab_pin.sym} -100 210 0 0 {name=l20 lab=set0_n}
 C {lab_pin.sym} 100 110 0 0 {name=l21 lab=cnt0_b}
 C {DFFASRHQNx1_ASAP7_75t_L.sym} 400 160 0 0 {name=U5}
-T {x1, async reset, d2 stops while disabled} 320 250 0 0 0.15 0.15 {}
+T {x1, set or reset per bit} 320 250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 110 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 300 130 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 300 150 0 0 {name=l24 lab=d2}
 C {lab_pin.sym} 300 170 0 0 {name=l25 lab=next1}
-C {lab_pin.sym} 300 190 0 0 {name=l26 lab=div_en}
-C {lab_pin.sym} 300 210 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 300 190 0 0 {name=l26 lab=rst1_n}
+C {lab_pin.sym} 300 210 0 0 {name=l27 lab=set1_n}
 C {lab_pin.sym} 500 110 0 0 {name=l28 lab=cnt1_b}
 C {DFFASRHQNx1_ASAP7_75t_L.sym} 800 160 0 0 {name=U6}
-T {x1, async reset, d2 stops while disabled} 720 250 0 0 0.15 0.15 {}
+T {x1, set or reset per bit} 720 250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 700 110 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 700 130 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 700 150 0 0 {name=l31 lab=d2}
 C {lab_pin.sym} 700 170 0 0 {name=l32 lab=next2}
-C {lab_pin.sym} 700 190 0 0 {name=l33 lab=div_en}
-C {lab_pin.sym} 700 210 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 700 190 0 0 {name=l33 lab=rst2_n}
+C {lab_pin.sym} 700 210 0 0 {name=l34 lab=set2_n}
 C {lab_pin.sym} 900 110 0 0 {name=l35 lab=cnt2_b}
 T {Next state, load at zero, else count down} 0 440 0 0 0.3 0.3 {}
 C {NAND2xp5_ASAP7_75t_L.sym} 0 520 0 0 {name=U7}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 300 1240 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 300 1260 0 0 {name=l89 lab=zero_b}
 C {lab_pin.sym} 500 1220 0 0 {name=l90 lab=zero}
 C {DFFASRHQNx1_ASAP7_75t_L.sym} 800 1240 0 0 {name=U17}
-T {x1, retimes the terminal count against glitches} 720 1330 0 0 0.15 0.15 {}
+T {x1, retimes the terminal count, reset while disabled} 720 1330 0 0 0.15 0.15 {}
 C {lab_pin.sym} 700 1190 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 700 1210 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 700 1230 0 0 {name=l93 lab=d2}
@@ -158,6 +158,67 @@ C {lab_pin.sym} 1100 1220 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 1100 1240 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 1100 1260 0 0 {name=l100 lab=fb_b}
 C {lab_pin.sym} 1300 1220 0 0 {name=l101 lab=fb_clk}
+T {Clear value, M - 1 so that the first fb_clk comes on the M-th d2 edge} 0 1760 0 0 0.3 0.3 {}
+C {INVx1_ASAP7_75t_L.sym} 0 1840 0 0 {name=U20}
+T {x1, release path, six gate loads} -80 1930 0 0 0.15 0.15 {}
+C {lab_pin.sym} -100 1820 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} -100 1840 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} -100 1860 0 0 {name=l142 lab=div_en}
+C {lab_pin.sym} 100 1820 0 0 {name=l143 lab=clear}
+C {INVx1_ASAP7_75t_L.sym} 400 1840 0 0 {name=U21}
+T {x1, static, load bit 0} 320 1930 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 1820 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 300 1840 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 300 1860 0 0 {name=l146 lab=clr0}
+C {lab_pin.sym} 500 1820 0 0 {name=l147 lab=keep0}
+C {INVx1_ASAP7_75t_L.sym} 800 1840 0 0 {name=U22}
+T {x1, static, load bit 1} 720 1930 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 1820 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 700 1840 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 700 1860 0 0 {name=l150 lab=clr1}
+C {lab_pin.sym} 900 1820 0 0 {name=l151 lab=keep1}
+C {NAND2xp5_ASAP7_75t_L.sym} 0 2080 0 0 {name=U23}
+T {xp5, sets bit 0 in clear} -80 2170 0 0 0.15 0.15 {}
+C {lab_pin.sym} -100 2050 0 0 {name=l152 lab=vss}
+C {lab_pin.sym} -100 2070 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} -100 2090 0 0 {name=l154 lab=clear}
+C {lab_pin.sym} -100 2110 0 0 {name=l155 lab=keep0}
+C {lab_pin.sym} 100 2050 0 0 {name=l156 lab=set0_n}
+C {NAND2xp5_ASAP7_75t_L.sym} 400 2080 0 0 {name=U24}
+T {xp5, resets bit 0 in clear} 320 2170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 2050 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 300 2070 0 0 {name=l158 lab=vdd}
+C {lab_pin.sym} 300 2090 0 0 {name=l159 lab=clear}
+C {lab_pin.sym} 300 2110 0 0 {name=l160 lab=clr0}
+C {lab_pin.sym} 500 2050 0 0 {name=l161 lab=rst0_n}
+C {NAND2xp5_ASAP7_75t_L.sym} 800 2080 0 0 {name=U25}
+T {xp5, sets bit 1 in clear} 720 2170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 2050 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 700 2070 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 700 2090 0 0 {name=l164 lab=clear}
+C {lab_pin.sym} 700 2110 0 0 {name=l165 lab=keep1}
+C {lab_pin.sym} 900 2050 0 0 {name=l166 lab=set1_n}
+C {NAND2xp5_ASAP7_75t_L.sym} 1200 2080 0 0 {name=U26}
+T {xp5, resets bit 1 in clear} 1120 2170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 2050 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 1100 2070 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} 1100 2090 0 0 {name=l169 lab=clear}
+C {lab_pin.sym} 1100 2110 0 0 {name=l170 lab=clr1}
+C {lab_pin.sym} 1300 2050 0 0 {name=l171 lab=rst1_n}
+C {NAND2xp5_ASAP7_75t_L.sym} 1600 2080 0 0 {name=U27}
+T {xp5, sets bit 2 in clear} 1520 2170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 2050 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1500 2070 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 1500 2090 0 0 {name=l174 lab=clear}
+C {lab_pin.sym} 1500 2110 0 0 {name=l175 lab=mod2}
+C {lab_pin.sym} 1700 2050 0 0 {name=l176 lab=set2_n}
+C {NAND2xp5_ASAP7_75t_L.sym} 2000 2080 0 0 {name=U28}
+T {xp5, resets bit 2 in clear} 1920 2170 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1900 2050 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 1900 2070 0 0 {name=l178 lab=vdd}
+C {lab_pin.sym} 1900 2090 0 0 {name=l179 lab=clear}
+C {lab_pin.sym} 1900 2110 0 0 {name=l180 lab=mod2_b}
+C {lab_pin.sym} 2100 2050 0 0 {name=l181 lab=rst2_n}
 T {Wire loads} 0 1460 0 0 0.3 0.3 {}
 C {cap.sym} 0 1540 0 0 {name=CW1 value="\{cwire\}"}
 C {lab_pin.sym} 0 1510 0 0 {name=l102 lab=mod2_b}
@@ -216,3 +277,30 @@ C {lab_pin.sym} 1700 1570 0 0 {name=l137 lab=vss}
 C {cap.sym} 1800 1540 0 0 {name=CW19 value="\{cwire\}"}
 C {lab_pin.sym} 1800 1510 0 0 {name=l138 lab=fb_clk}
 C {lab_pin.sym} 1800 1570 0 0 {name=l139 lab=vss}
+C {cap.sym} 1900 1540 0 0 {name=CW20 value="\{cwire\}"}
+C {lab_pin.sym} 1900 1510 0 0 {name=l182 lab=clear}
+C {lab_pin.sym} 1900 1570 0 0 {name=l183 lab=vss}
+C {cap.sym} 2000 1540 0 0 {name=CW21 value="\{cwire\}"}
+C {lab_pin.sym} 2000 1510 0 0 {name=l184 lab=keep0}
+C {lab_pin.sym} 2000 1570 0 0 {name=l185 lab=vss}
+C {cap.sym} 2100 1540 0 0 {name=CW22 value="\{cwire\}"}
+C {lab_pin.sym} 2100 1510 0 0 {name=l186 lab=keep1}
+C {lab_pin.sym} 2100 1570 0 0 {name=l187 lab=vss}
+C {cap.sym} 2200 1540 0 0 {name=CW23 value="\{cwire\}"}
+C {lab_pin.sym} 2200 1510 0 0 {name=l188 lab=set0_n}
+C {lab_pin.sym} 2200 1570 0 0 {name=l189 lab=vss}
+C {cap.sym} 2300 1540 0 0 {name=CW24 value="\{cwire\}"}
+C {lab_pin.sym} 2300 1510 0 0 {name=l190 lab=rst0_n}
+C {lab_pin.sym} 2300 1570 0 0 {name=l191 lab=vss}
+C {cap.sym} 2400 1540 0 0 {name=CW25 value="\{cwire\}"}
+C {lab_pin.sym} 2400 1510 0 0 {name=l192 lab=set1_n}
+C {lab_pin.sym} 2400 1570 0 0 {name=l193 lab=vss}
+C {cap.sym} 2500 1540 0 0 {name=CW26 value="\{cwire\}"}
+C {lab_pin.sym} 2500 1510 0 0 {name=l194 lab=rst1_n}
+C {lab_pin.sym} 2500 1570 0 0 {name=l195 lab=vss}
+C {cap.sym} 2600 1540 0 0 {name=CW27 value="\{cwire\}"}
+C {lab_pin.sym} 2600 1510 0 0 {name=l196 lab=set2_n}
+C {lab_pin.sym} 2600 1570 0 0 {name=l197 lab=vss}
+C {cap.sym} 2700 1540 0 0 {name=CW28 value="\{cwire\}"}
+C {lab_pin.sym} 2700 1510 0 0 {name=l198 lab=rst2_n}
+C {lab_pin.sym} 2700 1570 0 0 {name=l199 lab=vss}

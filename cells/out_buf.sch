@@ -8,9 +8,59 @@ T {out_buf.sch - output driver with retimed enable} -400 -420 0 0 0.4 0.4 {}
 T {Ports} -400 -360 0 0 0.3 0.3 {}
 C {ipin.sym} -380 -300 0 0 {name=p1 lab=vco_out}
 C {ipin.sym} -380 -260 0 0 {name=p2 lab=oe}
-C {opin.sym} -380 -220 0 0 {name=p3 lab=ck_out}
-C {iopin.sym} -380 -180 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -380 -140 0 0 {name=p5 lab=vss}
+C {ipin.sym} -380 -220 0 0 {name=p3 lab=vco_en}
+C {opin.sym} -380 -180 0 0 {name=p4 lab=ck_out}
+C {iopin.sym} -380 -140 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -380 -100 0 0 {name=p6 lab=vss}
+T {Clear while vco_en is low} 0 -740 0 0 0.3 0.3 {}
+C {pfet.sym} 0 -660 0 0 {name=MP6 model=pmos_lvt l=20n nfin=1}
+T {static inverter, not timing critical} 60 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -630 0 0 {name=l167 lab=vco_en_b}
+C {lab_pin.sym} -20 -660 0 0 {name=l168 lab=vco_en}
+C {lab_pin.sym} 20 -690 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} 20 -660 0 0 {name=l170 lab=vdd}
+C {nfet.sym} 300 -660 0 0 {name=MN6 model=nmos_lvt l=20n nfin=1}
+T {static inverter, not timing critical} 360 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -690 0 0 {name=l171 lab=vco_en_b}
+C {lab_pin.sym} 280 -660 0 0 {name=l172 lab=vco_en}
+C {lab_pin.sym} 320 -630 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 320 -660 0 0 {name=l174 lab=vss}
+C {pfet.sym} 600 -660 0 0 {name=MPF12 model=pmos_lvt l=20n nfin=1}
+T {minimum, holds a1 high with its pull-down cut} 660 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 -630 0 0 {name=l175 lab=a1}
+C {lab_pin.sym} 580 -660 0 0 {name=l176 lab=vco_en}
+C {lab_pin.sym} 620 -690 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 620 -660 0 0 {name=l178 lab=vdd}
+C {nfet.sym} 900 -660 0 0 {name=MNF14 model=nmos_lvt l=20n nfin=2}
+T {third in the a1 stack, same width} 960 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 -690 0 0 {name=l179 lab=s10}
+C {lab_pin.sym} 880 -660 0 0 {name=l180 lab=vco_en}
+C {lab_pin.sym} 920 -630 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 920 -660 0 0 {name=l182 lab=vss}
+C {nfet.sym} 1200 -660 0 0 {name=MNF16 model=nmos_lvt l=20n nfin=1}
+T {minimum, holds b1 low without contention} 1260 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -690 0 0 {name=l183 lab=b1}
+C {lab_pin.sym} 1180 -660 0 0 {name=l184 lab=vco_en_b}
+C {lab_pin.sym} 1220 -630 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 1220 -660 0 0 {name=l186 lab=vss}
+C {pfet.sym} 1500 -660 0 0 {name=MPF17 model=pmos_lvt l=20n nfin=1}
+T {minimum, holds q1 high without contention} 1560 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 -630 0 0 {name=l187 lab=q1}
+C {lab_pin.sym} 1480 -660 0 0 {name=l188 lab=vco_en}
+C {lab_pin.sym} 1520 -690 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1520 -660 0 0 {name=l190 lab=vdd}
+C {nfet.sym} 1800 -660 0 0 {name=MNF24 model=nmos_lvt l=20n nfin=1}
+T {minimum, holds a2 low without contention} 1860 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 -690 0 0 {name=l191 lab=a2}
+C {lab_pin.sym} 1780 -660 0 0 {name=l192 lab=vco_en_b}
+C {lab_pin.sym} 1820 -630 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 1820 -660 0 0 {name=l194 lab=vss}
+C {nfet.sym} 2100 -660 0 0 {name=MNF26 model=nmos_lvt l=20n nfin=1}
+T {minimum, holds q2 low without contention} 2160 -690 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2120 -690 0 0 {name=l195 lab=q2}
+C {lab_pin.sym} 2080 -660 0 0 {name=l196 lab=vco_en_b}
+C {lab_pin.sym} 2120 -630 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 2120 -660 0 0 {name=l198 lab=vss}
 T {Falling-edge TSPC flop 1} 0 -340 0 0 0.3 0.3 {}
 C {pfet.sym} 0 -260 0 0 {name=MPF11 model=pmos_lvt l=20n nfin=1}
 T {input stage, transparent while vco_out is high} 60 -290 0 0 0.15 0.15 {}
@@ -25,10 +75,10 @@ C {lab_pin.sym} 280 -260 0 0 {name=l6 lab=vco_out}
 C {lab_pin.sym} 320 -230 0 0 {name=l7 lab=s11}
 C {lab_pin.sym} 320 -260 0 0 {name=l8 lab=vss}
 C {nfet.sym} 600 -260 0 0 {name=MNF11 model=nmos_lvt l=20n nfin=2}
-T {data pull-down} 660 -290 0 0 0.15 0.15 {}
+T {data pull-down, vco_en below} 660 -290 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -290 0 0 {name=l9 lab=s11}
 C {lab_pin.sym} 580 -260 0 0 {name=l10 lab=oe}
-C {lab_pin.sym} 620 -230 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 620 -230 0 0 {name=l11 lab=s10}
 C {lab_pin.sym} 620 -260 0 0 {name=l12 lab=vss}
 C {nfet.sym} 900 -260 0 0 {name=MNF13 model=nmos_lvt l=20n nfin=1}
 T {discharges b while vco_out is high} 960 -290 0 0 0.15 0.15 {}
@@ -268,3 +318,9 @@ C {lab_pin.sym} 1700 1170 0 0 {name=l164 lab=vss}
 C {cap.sym} 1800 1140 0 0 {name=CW19 value="\{cwire\}"}
 C {lab_pin.sym} 1800 1110 0 0 {name=l165 lab=ck_out}
 C {lab_pin.sym} 1800 1170 0 0 {name=l166 lab=vss}
+C {cap.sym} 1900 1140 0 0 {name=CW20 value="\{cwire\}"}
+C {lab_pin.sym} 1900 1110 0 0 {name=l199 lab=s10}
+C {lab_pin.sym} 1900 1170 0 0 {name=l200 lab=vss}
+C {cap.sym} 2000 1140 0 0 {name=CW21 value="\{cwire\}"}
+C {lab_pin.sym} 2000 1110 0 0 {name=l201 lab=vco_en_b}
+C {lab_pin.sym} 2000 1170 0 0 {name=l202 lab=vss}

@@ -8,12 +8,13 @@ T {pfd.sch - tri-state NAND phase-frequency detector} -400 -620 0 0 0.4 0.4 {}
 T {Ports} -400 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -380 -500 0 0 {name=p1 lab=ref}
 C {ipin.sym} -380 -460 0 0 {name=p2 lab=fb}
-C {opin.sym} -380 -420 0 0 {name=p3 lab=up}
-C {opin.sym} -380 -380 0 0 {name=p4 lab=upb}
-C {opin.sym} -380 -340 0 0 {name=p5 lab=dn}
-C {opin.sym} -380 -300 0 0 {name=p6 lab=dnb}
-C {iopin.sym} -380 -260 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -380 -220 0 0 {name=p8 lab=vss}
+C {ipin.sym} -380 -420 0 0 {name=p3 lab=en}
+C {opin.sym} -380 -380 0 0 {name=p4 lab=up}
+C {opin.sym} -380 -340 0 0 {name=p5 lab=upb}
+C {opin.sym} -380 -300 0 0 {name=p6 lab=dn}
+C {opin.sym} -380 -260 0 0 {name=p7 lab=dnb}
+C {iopin.sym} -380 -220 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -380 -180 0 0 {name=p9 lab=vss}
 T {Input inverters} 0 -560 0 0 0.3 0.3 {}
 C {INVx1_ASAP7_75t_L.sym} 0 -460 0 0 {name=UREFI}
 T {inverted, so the latches act on rising edges} -80 -370 0 0 0.15 0.15 {}
@@ -109,14 +110,15 @@ C {lab_pin.sym} 500 380 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 500 400 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 500 420 0 0 {name=l64 lab=rst_dly1}
 C {lab_pin.sym} 700 380 0 0 {name=l65 lab=rst_dly2}
-C {INVx1_ASAP7_75t_L.sym} 900 400 0 0 {name=UDLY3}
-T {reset delay} 820 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 380 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 800 400 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 800 420 0 0 {name=l68 lab=rst_dly2}
-C {lab_pin.sym} 1000 380 0 0 {name=l69 lab=rst_dly3}
-C {INVx1_ASAP7_75t_L.sym} 1200 400 0 0 {name=UDLY4}
-T {reset delay} 1120 490 0 0 0.15 0.15 {}
+C {NAND2xp5_ASAP7_75t_L.sym} 900 400 0 0 {name=UDLY3}
+T {reset delay, and clear while en is low} 820 490 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 370 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 800 390 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 800 410 0 0 {name=l68 lab=rst_dly2}
+C {lab_pin.sym} 800 430 0 0 {name=l184 lab=en}
+C {lab_pin.sym} 1000 370 0 0 {name=l69 lab=rst_dly3}
+C {INVx2_ASAP7_75t_L.sym} 1200 400 0 0 {name=UDLY4}
+T {x2, drives four gates and wins back the NAND's slower pull-up} 1120 490 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1100 380 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1100 400 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1100 420 0 0 {name=l72 lab=rst_dly3}

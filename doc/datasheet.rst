@@ -79,14 +79,43 @@ drive every input except ref_in.
    * - preset[5:0]
      - in
      - frequency preset k + 16 (0 to 32), level V_c + k I_u R_x/32
-   * - bias_en, vco_en, div_en, cp_en, oe
+   * - bias_en, tune_en, vco_en
      - in
-     - bias, oscillator (ring, band_dac and vco_gm), dividers, pump, output enables
+     - bias, band_dac and vco_gm, ring enables; vco_en low holds the ring stopped with
+       vco_out low and clears out_buf's enable flops
+   * - div_en
+     - in
+     - dividers run while high; low clears div2_tspc with d2 high and div_prog into
+       count M - 1
+   * - pfd_en, cp_en
+     - in
+     - PFD runs while high (low clears both latches, UP and DN low); pump enable
+   * - oe
+     - in
+     - output enable, retimed by out_buf's two falling-edge flops
 
-Standby holds vco_en, div_en, cp_en, pre_en and oe low with bias_en high and every code
-kept. The core then draws 64.5 uA at tt with the reference running (`make standby`,
-schematic, the four-fold ring, the bench started from the standby operating point), most
-of it in bias_tc (38 uW at tt, bias bench). The bench used to start from zero with
+The controller releases the loop phase-aligned. In the last preset cycle vco_en is low,
+so the ring is stopped while bias_tc, band_dac and vco_gm stay on and its diode keeps the
+tuning current, div_en is low and pfd_en and cp_en are low with vc_ref holding the filter.
+On one ref_clk edge E0 a flip-flop raises vco_en and div_en together, and the ring
+restarts. The dividers' clear states put the first fb_clk edge F1 on the N-th rising ring
+edge after the restart. On the falling ref_clk edge after E0 a second flip-flop raises
+pfd_en and cp_en and lowers pre_en, so the first pair that the PFD compares is E1, the next
+rising ref_clk edge, with F1. F1 - E1 is then the ring's restart latency plus the
+dividers' delay less one VCO period, plus N periods' worth of the preset's residual.
+
+Standby is entered in the VCO's own domain, so it works with the reference stopped. The
+standby pin lowers out_buf's oe at once, out_buf's flops close its gate on the next two
+falling ring edges, and vco_en falls only after a count of d2 edges (three in the out_buf
+bench's logic), then tune_en, div_en, pfd_en, cp_en and pre_en. out_buf's flops are
+cleared while vco_en is low, so at wake the gate opens only after two falling ring edges
+with oe high, and never with oe low. The same order (gate closed before vco_en falls)
+applies to the ring's stop in the last preset cycle whenever oe is high.
+
+Standby holds tune_en, vco_en, div_en, pfd_en, cp_en, pre_en and oe low with bias_en high
+and every code kept. The core then draws 56.5 uA at tt with the reference running (`make standby`,
+schematic, the present cells, the bench started from the standby operating point), most
+of it in bias_tc (38 uW at tt, bias bench). Before the release cells it read 64.5 uA. The bench used to start from zero with
 uic: the ring's PMOS diode then kept charging itune through its own subthreshold
 current, with no sink to stop it, and the mirrors copied that tail into the supply, so
 it read 90.7 uA on the ring before the four-fold change and 180.9 uA after it. A chip
@@ -306,12 +335,18 @@ search at k = 0 on 32-cycle counts of VCO/2, then 64-cycle counts at k = 0, -16 
 on the chosen band. The trim code is T/(C_high - C_low) with T = 2157, and the frequency
 preset is k = 32 (32 N - C_c)/(C_high - C_low), rounded and clamped to +-16. Every run
 but the two-run form's transistor run then starts from the operating point of the preset state, which the chip holds for as
-long as its logic keeps it there: bias on, vc_ref holding both plates of the filter at
-k, ring, dividers and pump off. The ring is enabled at 0.5 ns, the dividers at 1.5 ns,
-and the loop is released at 7 ns. No node of these runs is set by an initial condition. (Until commit
-603677f every run started at power-up from zero and was released at 20 ns; the bias
-and vc_ref took the first 13 ns of whole-core steps to bring the filter up,
-failure note "Closed loop: no operating point for the whole core".)
+long as its logic keeps it there: bias, band_dac and vco_gm on, vc_ref holding both plates
+of the filter at k, the ring stopped, dividers and PFD in clear and the pump off. The run
+is then released as the chip releases it (section 2), by two kit flip-flops on ref_clk:
+E0 at 5 ns restarts the ring and runs the dividers, and the falling edge at 7 ns releases
+the PFD, the pump and vc_ref. The reference edges up to E0 lie on the nominal 4 ns grid
+and every edge from E1 on is delayed by 100 ps, so the PFD sees the step. No node of
+these runs is set by an initial condition. (Until commit 603677f every run started at
+power-up from zero and was released at 20 ns; the bias and vc_ref took the first 13 ns
+of whole-core steps to bring the filter up, failure note "Closed loop: no operating
+point for the whole core". Until the phase-aligned release, the ring ran free from
+0.5 ns, the dividers were enabled at 1.5 ns and the reference was placed 100 ps ahead
+of the first divider edge by a run with the pump off.)
 
 The whole transistor loop costs about 9.3 s of CPU per simulated ns on the 20 nm cells
 (13 s with other runs on the machine), over an hour a corner for 300 ns, so CI takes the
@@ -321,11 +356,12 @@ The settling run has a behavioural oscillator and behavioural dividers, the twin
 benches/settling_twins.spice, and every other block on transistors at the simulator's
 default tolerances. The oscillator twin is a quadratic in vctrl through the three
 calibration runs nearest the preset, moved to the frequency that the whole transistor
-core gives at the preset with vc_ref holding it (a short run of the core with the pump
-off, anchor_open). The divider twins carry the latencies of div2_tspc and div_prog,
+core gives after its restart with vc_ref holding the preset, and it restarts with the
+latency that the same run measures (a short run of the released core with the pump
+off, release_open). The divider twins carry the latencies of div2_tspc and div_prog,
 measured from the rising input crossing to the rising output crossing on the transistor
-oscillator at the calibrated band and preset, with div_prog loading d2. The settling run
-is released from the preset with the reference 100 ps ahead of the divider and runs
+oscillator at the calibrated band and preset, with div_prog loading d2, and start from
+the transistor dividers' clear states. The settling run is released as above and runs
 300 ns. It is locked when the reference and divider counts agree over the last two
 windows of 16 cycles and every phase error of the last window lies inside +-50 ps.
 
@@ -569,7 +605,10 @@ present cells) divided exactly at every modulus at 4.0 and 7.5 GHz, at M = 4 at
 2.0 GHz, and with div2_tspc alone at 1.0 GHz, at tt, ss and ff. Its step of the
 modulus gave no wrong period at any corner. The top of its frequency sweep, the highest
 frequency at which M = 5 still divided, was 14 GHz at tt and ff and 12 GHz at ss. The
-deck takes 20 to 21 minutes of CPU a corner. It had run past its time limit at ss
+deck takes 20 to 21 minutes of CPU a corner. With the release's clear states (d2 held
+high, div_prog at count M - 1) it was rerun at tt alone: every ratio exact, no wrong
+period at the modulus step, M = 5 up to 14 GHz, 1538 s of CPU with other runs on the
+machine. The ss and ff figures above are from the cells before that change. It had run past its time limit at ss
 before its sweeps were cut to what they judge (fewer saved vectors, 2.0 GHz at M = 4
 alone, the sweep stopped at its first failure).
 
@@ -601,6 +640,83 @@ left ck_out at either frequency.
      - 0
      - 0.113 / 0.208 mW
      - 359 s
+
+The release and standby benches below are rows of the project's own in CI. Each runs
+its blocks alone on transistors, with real sources through their impedance, and was run
+through `signoff sim` at tt, ss and ff on the cells of this release (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - div_release: releases with a first count other than N, of 32 (divider_release)
+     - 0
+     - 0
+     - 0
+   * - div_release: F1 after its ring edge, shortest and longest
+     - 82.1, 82.2 ps
+     - 110.2, 110.3 ps
+     - 64.8, 64.8 ps
+   * - pfd_release: cases failing, of 14 (pfd_release); worst width error
+     - 0; 3.05 ps
+     - 0; 4.70 ps
+     - 0; 2.21 ps
+   * - pfd_release: reset pulse; largest UP or DN while cleared
+     - 46.5 ps; 1.11 mV
+     - 60.9 ps; 0.92 mV
+     - 35.8 ps; 1.38 mV
+   * - out_buf standby: runts, edges with oe low, stops with the gate open
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - out_buf standby: ring cycles to the stop; restart to the first ring edge
+     - 6; 222 ps
+     - 5; 227 ps
+     - 6; 215 ps
+   * - vc_ref: step of c1top (release_step) and vctrl at release
+     - +0.091, +0.075 mV
+     - +0.081, +0.047 mV
+     - +0.113, +0.101 mV
+   * - vc_ref: switches open ahead of the driver (release_order)
+     - 5.5 ps
+     - 7.5 ps
+     - 4.4 ps
+   * - CPU: div_release (wall time, one run a core), pfd_release, out_buf (its standby case), vc_ref
+     - about 700, 515, 706 (283), 74 s
+     - about 850, 467, 700 (273), 76 s
+     - about 780, 541, 756 (333), 73 s
+
+The divider release bench drives vco_out through 200 ohm with 15 ps edges, low while the
+ring is stopped, and starts it at eight phases, 100 ps + i T/8 after div_en rises through
+a kit buffer, at N = 8, 10, 12 and 16 (VCO at N x 250 MHz). Each release is its own
+transient from the operating point of the clear state, and counts the rising vco_out
+edges up to the one that makes F1. With the fault div_prog_terminal_clear planted (div_prog
+cleared into its terminal state) all 32 releases at tt gave F1 on the second ring edge.
+The first ring edge came 94 to 538 ps after div_en crossed. The PFD release bench takes the reference through
+ref_buf and the release request through a kit flip-flop on the falling ref_clk edge,
+with the real pump as the load. Its 14 cases place the request from -300 to +300 ps
+around E0, set F1 - E1 to -100, 0 and +100 ps and add stale divider edges before E0,
+between E0 and the release and across the release. A case passes when no UP or DN pulse
+comes while the PFD is cleared and the first pulses start at E1 and F1 with widths
+within 10 ps of the lead plus the reset pulse. With the clear disconnected, all 14 cases
+failed at tt. The out_buf standby case runs the oscillator on transistors (band 4,
+vctrl 0.35 V through 1 kohm, 2.57 to 2.74 GHz), two out_buf copies (oe pin high and low)
+into 50 fF each, and the standby entry of kit cells in the VCO's domain: oe low at once,
+vco_en low on the third d2 edge, and at wake oe back on the second d2 edge with the oe pin
+high. It runs with the reference running (standby sampled on ref_clk) and stopped. In a
+trial deck outside the tree whose entry did not lower oe first, the case read one open
+stop and one runt of 125 ps at tt. vc_ref's figures come from its bench with the real
+pump on vctrl, enabled with the release and idle. A sense source at tt put the old
+driver's pulse into c1top at about 7 I_u for 60 ps (1.9 fC), and the old cell's steps were
++0.108 mV on c1top and +0.095 mV on vctrl at tt; what is left is the switches' gate
+feedthrough, about 0.4 MHz at 3.9 GHz/V.
+
+With the larger release driver, vc_ref's standby current at 100 C rose from 468 to 617 nA
+at tt (330 to 430 nA at ss, 633 to 847 nA at ff). The core's standby current at tt is
+56.5 uA with the present cells (`make standby`).
 
 7 Ring power and first jitter estimate
 ======================================

@@ -27,7 +27,7 @@ limit was eased to remove it.
 
 The table below gives each fault, its severity, the fix and the run or test that
 covers it. "Not built yet" marks a part that comes with a later step of the build
-(the phase-aligned release and standby entry, the logic, the model or a later bench).
+(the logic, the model or a later bench).
 The logic, the model and the later benches stand on signoff/pending.
 
 .. list-table::
@@ -483,18 +483,23 @@ The logic, the model and the later benches stand on signoff/pending.
      - The release is phase-aligned. div_en and the pump are released on one
        ref_clk edge with the PFD held in reset until then, and benches add
        their step by delaying the reference. A1 to A3 refine it.
-     - Loop bench, and model relock and cold-start rows over release phases,
-       with the phase-aligned release (not built yet).
+     - Loop bench released through the product's release (two-run form's
+       settling run and release_open run, tt, ss, ff) and the PFD release bench
+       (row pfd_release). Model relock and cold-start rows over release phases
+       (not built yet).
    * - C5
      - out_buf's enable flops have no clear. At standby entry the ring stops
        while the enable is still high, so a short or slow last pulse can leave.
        At wake with oe low the stale enable passes start-up cycles, and in
        standby the dynamic flop nodes float.
      - serious
-     - Both flops are cleared while vco_en is low, and the controller lowers oe
-       some VCO cycles before vco_en.
-     - out_buf bench case of standby entry and exit with oe high and low, pulse
-       widths checked, with the standby entry (not built yet).
+     - Both flops are cleared while vco_en is low by a static clear, defined at
+       the operating point. Standby is entered in the VCO's domain: oe low at
+       once, vco_en low three d2 edges later.
+     - out_buf bench's standby case, entry and wake with the oe pin high and low
+       and the reference running and stopped, at tt, ss and ff: rows
+       standby_runts, standby_edges_oe_low and standby_open_stops. The
+       controller's own standby entry comes with the logic (not built yet).
    * - C6
      - vc_ref's pre and preb inverters (4 and 2 fins) drive 146 and 194 gate
        fins, and pre is made from preb, so at release the output stage
@@ -502,10 +507,14 @@ The logic, the model and the later benches stand on signoff/pending.
        about 72 I_u for 0.1 to 0.2 ns into the filter, a few mV on c1top (of
        the order of 10 MHz). The schematic's comment gave 56 switch fins.
      - moderate
-     - Drivers sized for their load and non-overlapping pre and preb, so that
-       the switches open first. The size comments now match the devices.
-     - vc_ref bench printing the step of vctrl and c1top at release at every
-       corner, with vc_ref's release order (not built yet).
+     - Drivers sized for their load (a tapered chain of fan-out 3.4 to 4.1) and
+       the switch gates driven first, with preb made from the switches' own
+       gate and pre from preb, so that the switches open first. A sense source
+       at tt showed the pulse to be about 7 I_u for 60 ps (1.9 fC, mostly gate
+       feedthrough), not 72 I_u, so the step was about 0.1 mV before the fix.
+     - vc_ref bench at tt, ss and ff: rows release_step (c1top) and
+       release_order (switches open before the driver reconfigures), with the
+       step of vctrl printed.
    * - C7
      - Records were out of date. The stretch figures on signoff/pending
        predated the four-fold ring, this table cited first-cut runs, P1's
@@ -563,9 +572,10 @@ The logic, the model and the later benches stand on signoff/pending.
        bias, DAC and transconductor on), and both dividers are cleared into
        states whose first fb_clk edge comes exactly N VCO cycles after the
        first ring edge.
-     - Divider release bench at eight phases across one VCO period at every
-       corner, first count exactly N, and F1 - E1 printed by the loop bench
-       (not built yet).
+     - Divider release bench at eight phases across one VCO period, every N, at
+       tt, ss and ff (row divider_release), the fault div_prog_terminal_clear
+       on it, and the restart latency and F1 - E1 printed by the loop bench and,
+       at every N, by make release.
    * - A2
      - The PFD's hold lifts a clock-to-q after E0, while the reference is high.
        With gated inputs a new rising edge appears and UP runs about 3.9 ns, a
@@ -575,8 +585,9 @@ The logic, the model and the later benches stand on signoff/pending.
      - serious
      - The PFD has a clear port, released with the pump on the falling ref_clk
        edge after E0, so the first pair compared is E1 and F1.
-     - PFD release bench sweeping the release over +-300 ps around E0 at every
-       corner (not built yet).
+     - PFD release bench, requests across +-300 ps around E0, F1 - E1 of -100,
+       0 and +100 ps and stale divider edges, at tt, ss and ff (row
+       pfd_release).
    * - A3
      - A phase step made by delaying the whole reference also delays E0, so the
        restart follows it and the PFD sees no step. A model started at +100 ps
@@ -586,8 +597,8 @@ The logic, the model and the later benches stand on signoff/pending.
      - Reference edges up to E0 stay on the nominal grid and every edge from E1
        on is displaced by the step. The model starts from the measured
        first-pair error, as it starts from the measured frequency.
-     - Loop bench printing the first-pair error, and row model_match (not built
-       yet).
+     - Loop bench printing the first-pair error at tt, ss and ff. Row
+       model_match (not built yet).
    * - A4
      - Relock did not close. The 140-cycle budget left out the read of the wake
        count (3 cycles) and the secant division (about 6), which left 31 cycles
@@ -616,7 +627,7 @@ The logic, the model and the later benches stand on signoff/pending.
        the loop bench in CI.
      - Loop bench in the two-run form at tt, ss and ff, and the known-answer
        tests of the combined verdict in tests/test_loop_bench.py. Divider and
-       PFD release benches (not built yet).
+       PFD release benches in CI (rows divider_release and pfd_release).
 
 3 Not adopted
 =============

@@ -3,12 +3,14 @@
 * ----------------------------------------------------------------------------
 * The band current and the fine current both sink from the ring's PMOS diode
 * (node itune), so f = K_f (4 I_u (2 + band) + I_fine): four bias units make one
-* ring unit, for the ring's jitter. vco_en low stops the ring
-* and both sinks, and bias_tc stays on for the pump and vc_ref.
+* ring unit, for the ring's jitter. tune_en switches both sinks and vco_en the
+* ring alone: the release stops the ring with its diode still carrying the tuning
+* current, so that it restarts at speed on one reference edge. bias_tc stays on in
+* standby for the pump and vc_ref.
 
-.subckt vco vctrl band3 band2 band1 band0 bias_en vco_en vco_out nbias pbias vdd vss
+.subckt vco vctrl band3 band2 band1 band0 bias_en tune_en vco_en vco_out nbias pbias vdd vss
 xbias  bias_en nbias pbias vdd vss                          bias_tc
-xdac   band0 band1 band2 band3 vco_en nbias itune vdd vss   band_dac
-xgm    vctrl vco_en itune vdd vss                           vco_gm
+xdac   band0 band1 band2 band3 tune_en nbias itune vdd vss  band_dac
+xgm    vctrl tune_en itune vdd vss                          vco_gm
 xring  itune vco_en vco_out vdd vss                         ring5
 .ends vco

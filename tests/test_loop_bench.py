@@ -107,12 +107,13 @@ def test_oscillator_fit_needs_three_levels():
 
 def test_behavioural_top_writes_the_fit_and_the_latencies(tmp_path):
     fit = loop.oscillator_fit(CAL)
-    levels = loop.behavioural_top(fit, 10, (31e-12, 64e-12), tmp_path)
+    levels = loop.behavioural_top(fit, 10, (31e-12, 64e-12), 372e-12, tmp_path)
     text = (tmp_path / "wimtoc_analog_behavioural.spice").read_text()
     values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"vco_twin (.*)$", text, re.M)[1]))
     fc, kv, kq, vc = (float(values[key]) for key in ("fc", "kv", "kq", "vc"))
     for v in (CAL["v_c"], CAL["v_preset"], CAL["v_high"]):
         assert fc + kv * (v - vc) + kq * (v - vc) ** 2 == pytest.approx(loop.fitted_frequency(fit, v), rel=1e-6)
+    assert float(values["restart"]) == pytest.approx(372e-12, rel=1e-4)
     assert re.search(r"div_prog_twin modulus=5 latency=6.4000e-11\s*$", text, re.M)
     assert re.search(r"div2_twin latency=3.1000e-11\s*$", text, re.M)
     assert re.search(r"^xcp .* cp\s*$", text, re.M) and not re.search(r"\bm=", text)
@@ -214,20 +215,75 @@ def stalling(monkeypatch, tmp_path, stalls):
 def test_settle_keeps_the_longer_step(monkeypatch, tmp_path):
     steps, settle = stalling(monkeypatch, tmp_path, ())
     assert settle()[-1] == 3e-12
-    assert steps == [("settle_open", 3e-12), ("settle", 3e-12)]
+    assert steps == [("settle", 3e-12)]
 
 
 def test_settle_reruns_a_stall_at_the_transistor_step(monkeypatch, tmp_path):
     steps, settle = stalling(monkeypatch, tmp_path, (3e-12,))
     assert settle()[-1] == loop.STEP
-    assert steps == [("settle_open", 3e-12), ("settle_open", loop.STEP), ("settle", loop.STEP)]
-    assert (tmp_path / "settle_open_stalled.log").exists()
+    assert steps == [("settle", 3e-12), ("settle", loop.STEP)]
+    assert (tmp_path / "settle_stalled.log").exists()
 
 
 def test_settle_fails_a_stall_at_the_transistor_step(monkeypatch, tmp_path):
     _, settle = stalling(monkeypatch, tmp_path, (3e-12, loop.STEP))
     with pytest.raises(measure.MeasureError):
         settle()
+
+
+# ---------------------------------------------------------------- release
+
+def source_edges(text):
+    """Rising edge times of a reference_source pwl, from its points at 0 V followed
+    by a point at the supply."""
+    points = re.findall(r"(\S+) (0|\{vdd\})", text[text.index("(") + 1:-1])
+    return np.array([float(time) for (time, level), (_, after) in zip(points, points[1:])
+                     if level == "0" and after == "{vdd}"])
+
+
+def test_reference_source_delays_every_edge_from_e1_on():
+    rising = source_edges(loop.reference_source(40e-9))
+    nominal = loop.FIRST_EDGE + PERIOD * np.arange(rising.size)
+    assert rising[:2] == pytest.approx(nominal[:2], abs=1e-15)
+    assert rising[1] == pytest.approx(loop.RESTART, abs=1e-15)
+    assert rising[2:] - nominal[2:] == pytest.approx(np.full(rising.size - 2, loop.STEP_ERROR), abs=1e-15)
+    assert rising[-1] > 40e-9
+
+
+def release_waves(restart=0.37e-9, vco_period=0.5e-9, first_pair=-60e-12, skew=30e-12):
+    """Reference, divider and waves of a release at E0 with the ring restarting
+    restart after vco_en rises and F1 first_pair from E1."""
+    time = np.linspace(0, 14e-9, 140001)
+    e0 = loop.RESTART + skew
+    reference = np.concatenate((e0 - PERIOD * np.arange(1, 0, -1), e0 + np.array([0.0]),
+                                e0 + loop.STEP_ERROR + PERIOD * np.arange(1, 3)))
+    enable = e0 + 40e-12
+    run = 0.7 * (time > enable)
+    phase = np.clip(time - enable - restart, 0, None) / vco_period
+    ring = np.where(time > enable + restart - vco_period / 2, 0.7 * (np.sin(2 * np.pi * phase) > 0), 0.0)
+    ring[(time > enable + restart - 0.01e-9) & (time < enable + restart)] = 0.0
+    ring[(time >= enable + restart) & (time < enable + restart + vco_period / 2)] = 0.7
+    feedback = np.array([reference[2] + first_pair, reference[3] + first_pair])
+    return reference, feedback, time, run, ring
+
+
+@pytest.mark.parametrize("restart, first_pair", [(0.37e-9, -60e-12), (0.21e-9, 45e-12)])
+def test_restart_figures_read_latency_frequency_and_first_pair(restart, first_pair):
+    reference, feedback, time, run, ring = release_waves(restart, first_pair=first_pair)
+    figures = loop.restart_figures(reference, feedback, time, run, ring, 0.35)
+    assert figures["restart_ps"] == pytest.approx(restart * 1e12, abs=0.5)
+    assert figures["ring_ghz"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["first_pair_error_ps"] == pytest.approx(first_pair * 1e12, abs=0.01)
+
+
+def test_restart_figures_fail_without_a_restart_or_an_e0():
+    reference, feedback, time, run, ring = release_waves()
+    with pytest.raises(measure.MeasureError):
+        loop.restart_figures(reference, feedback, time, np.zeros(time.size), ring, 0.35)
+    with pytest.raises(measure.MeasureError):
+        loop.restart_figures(reference[3:], feedback, time, run, ring, 0.35)
+    with pytest.raises(measure.MeasureError):
+        loop.restart_figures(reference, feedback, time, run, np.zeros(time.size), 0.35)
 
 
 # ---------------------------------------------------------------- settled state

@@ -61,7 +61,7 @@ xdac     band0 band1 band2 band3 vco_en nbias itune vdd 0 band_dac
 xgm      vctrl vco_en itune vdd 0 vco_gm
 xring    itune vco_en vco_out vdd_ring 0 ring5
 xdiv2    vco_out vco_en d2 vdd 0 div2_tspc
-xout     vco_out vdd ck_out vdd 0 out_buf
+xout     vco_out vdd vco_en ck_out vdd 0 out_buf
 cload    ck_out 0 {{50f*cscale}}
 """
 

@@ -43,7 +43,7 @@ prints.
 | dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
 | divider deck, ideal edges | exact division | exact at every modulus at 4.0 and 7.5 GHz at tt, ss, ff; M = 5 divides up to 14, 12, 14 GHz | make divider | schematic |
 | out_buf, oe at 48 phases | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf | schematic |
-| standby current | | 64.5 uA at tt, from the standby operating point | make standby | schematic |
+| standby current | | 56.5 uA at tt, from the standby operating point | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
 | whole signoff run | aim of 30 minutes of CI | 229 CPU-minutes, 62.3 minutes on 8 cores, missed after three recorded attempts | `.ci/run` on a clean clone of commit 988a428 (datasheet, section 8) | |
