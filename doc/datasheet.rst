@@ -171,13 +171,33 @@ without a bench yet stand on signoff/pending.
      - at most 1 nA
      - 0.276 nA (ss, 100 C)
      - preset_leak, tt, ss, ff at 0 and 100 C
+   * - divider_release (own row)
+     - no wrong first count
+     - 0 of 32 releases at each corner
+     - div_release, tt, ss, ff
+   * - pfd_release (own row)
+     - no failing case
+     - 0 of 14 cases at each corner
+     - pfd_release, tt, ss, ff
+   * - standby_runts, standby_edges_oe_low, standby_open_stops (own rows)
+     - none
+     - 0, 0, 0 at each corner
+     - out_buf, tt, ss, ff
+   * - release_step (own row)
+     - within +-0.5 mV
+     - +0.113 mV (ff)
+     - vc_ref, tt, ss, ff
+   * - release_order (own row)
+     - at least 0 ps
+     - 4.4 ps (ff)
+     - vc_ref, tt, ss, ff
    * - lock_typical
      - locked
-     - locked (two-run form, transistor run started 37.6 ps from the settled phase)
+     - locked (two-run form released as the chip releases, transistor run started 40.1 ps from the settled phase)
      - loop (two-run form), tt
    * - lock_corners
      - locked
-     - locked at tt, ss and ff (two-run form)
+     - locked at tt, ss and ff (two-run form, CI run of commit 7e1007a)
      - loop (two-run form), tt, ss, ff
 
 4 Frequency plan
@@ -323,7 +343,9 @@ Without the resistor's TC the drift is five to ten times larger, so the compensa
 the bias holds the drift row. At 2000 ppm/C it overcompensates. With vctrl frozen the
 drift at the specification's resistor TC is two to three times larger (the replica's
 V_c falls by about 3 mV from 0 to 25 C at ff), so a design that let vctrl stay where a
-25 C release left it would miss the 4 % row at every corner. The drift bench took 343 to 352 s of CPU a point, against 131 to
+25 C release left it would miss the 4 % row at every corner. The drift bench took 343 to 352 s of CPU a point (CI run of commit 988a428; at ff on the
+present cells a stalled 25 C run was repeated at 1.5 ps and the figures were unchanged,
+652 to 663 s a point), against 131 to
 140 s with nbias held and without the frozen runs.
 
 5 Loop
@@ -385,10 +407,10 @@ prints the transistor ring's frequency at the start, from d2 in the pump-off run
 against the twin at the settled vctrl. The lock rows read locked only when both runs
 pass.
 
-The table below gives the figures at each corner from the clean-clone CI run of section 8
-(schematic, the settling run behavioural in the oscillator and dividers). Runs of
-`signoff sim signoff/wimtoc.toml loop` at each corner on the same commit gave the same
-figures, at other CPU times.
+The table below gives the figures at each corner from the clean-clone CI run of commit
+7e1007a (section 8; schematic, the settling run behavioural in the oscillator and
+dividers). A run of `signoff sim signoff/wimtoc.toml loop --corner tt` on an earlier snapshot
+of the release cells gave the same lock and its figures within 1.5 ps and 0.7 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -405,75 +427,128 @@ figures, at other CPU times.
      - 2.106, 2.008 GHz
      - 2.010, 2.010 GHz
      - 2.162, 2.014 GHz
-   * - whole core at the preset, against the oscillator deck
-     - -1.52 MHz
-     - -1.17 MHz
-     - -1.22 MHz
+   * - whole core after its restart, against the oscillator deck
+     - -0.82 MHz
+     - -0.85 MHz
+     - -1.25 MHz
+   * - ring restart latency (vco_en to the first rising ring edge)
+     - 287.2 ps
+     - 280.5 ps
+     - 283.7 ps
+   * - first-pair error F1 - E1 with the 100 ps step; without it
+     - -173.8; -73.8 ps
+     - -130.7; -30.7 ps
+     - -220.6; -120.6 ps
    * - div2_tspc, div_prog latency
-     - 26.1, 53.3 ps
-     - 34.3, 73.3 ps
-     - 21.2, 40.9 ps
-   * - settling run: initial error, settle time into +-50 ps
-     - 97.8 ps, 99.0 ns
-     - 100.2 ps, 143.0 ns
-     - 100.2 ps, 122.9 ns
+     - 24.6, 53.1 ps
+     - 32.3, 73.1 ps
+     - 20.1, 40.8 ps
+   * - settling run: first-pair error, settle time into +-50 ps
+     - -184.6 ps, 46.2 ns
+     - -149.5 ps, 82.2 ns
+     - -228.7 ps, 70.2 ns
    * - settling run: mean error of the last 16 cycles, locked
-     - -6.9 ps, yes
-     - -18.3 ps, yes
-     - -2.3 ps, yes
+     - -1.8 ps, yes
+     - -10.9 ps, yes
+     - +0.0 ps, yes
+   * - settling run: step
+     - 3 ps
+     - 3 ps
+     - 2 ps
    * - transistor run: settled phase, first error, displacement
-     - -4.4, +33.2, +37.6 ps
-     - -14.2, +26.5, +40.7 ps
-     - -1.7, +35.5, +37.1 ps
+     - -2.9, +37.2, +40.1 ps
+     - -10.0, +31.2, +41.2 ps
+     - +1.9, -38.0, -40.0 ps
    * - transistor run: ring at the start against the twin
-     - +0.01 MHz
-     - +1.92 MHz
-     - -0.69 MHz
+     - -0.02 MHz
+     - +0.60 MHz
+     - +0.52 MHz
    * - transistor run: edges in ten cycles, largest error
-     - 10, +33.2 ps
-     - 10, +26.5 ps
-     - 10, +35.5 ps
+     - 10, +37.2 ps
+     - 10, +31.2 ps
+     - 10, -38.0 ps
    * - transistor run: net charge into the filter
-     - +1.22 fC
-     - +0.69 fC
-     - +1.81 fC
+     - +2.40 fC
+     - +1.72 fC
+     - -3.10 fC
    * - locked (lock_typical, lock_corners)
      - yes
      - yes
      - yes
-   * - CPU: calibration, anchor run, settling runs, transistor runs, the rest
-     - 106, 150, 954, 763, 109 s
-     - 81, 145, 929, 660, 88 s
-     - 115, 164, 1354, 799, 547 s
+   * - CPU: calibration, release_open run, settling runs, transistor runs, the rest
+     - 113, 315, 2151, 1171, 173 s
+     - 97, 312, 2095, 1079, 147 s
+     - 119, 433, 2815, 1178, 534 s
    * - CPU of the bench, peak memory
-     - 2082 s, 129 MB
-     - 1903 s, 128 MB
-     - 2978 s, 174 MB
+     - 3923 s, 130 MB
+     - 3729 s, 129 MB
+     - 5080 s, 174 MB
 
 In every transistor run the phase error fell from its first value towards the settled
 phase without overshoot in the ten cycles, and the charge had the sign that removes the
-displacement. At ss the ring started 1.9 MHz fast against the twin, which opposes the
-correction, and the net charge was smallest there. At ff the settling run stalled at its
-3 ps step and ran at 2 ps. The rest of each bench's CPU is the divider latency run and
-the runs that were repeated, at ff the stalled attempt of the settling run.
+displacement. The settling run starts from a first-pair error of -150 to -229 ps, the
+release's own offset plus the 100 ps step, and enters the window 46 to 82 ns after
+release. At ff the settling run stalled at its 3 ps step and ran at 2 ps. The rest of
+each bench's CPU is the divider latency run and the runs that were repeated: the
+release_open run's first operating point failed without aid at every corner, and at ff
+the stalled attempt of the settling run. The settling run costs about twice its CPU
+before the release (2094 to 2151 s at tt and ss against 954 s), with the bench's runs
+sharing the machine's eight cores with the rest of CI.
+
+The release itself was run with the pump off at every ratio and corner (`make release`,
+that is `signoff sim signoff/wimtoc.toml release_nN --corner tt,ss,ff` for N = 10, 12 and
+16 on commit 7e1007a, schematic, each calibrating as the loop bench does), and at N = 8
+in the loop bench's release_open run of section 8. The table below gives the band, the
+ring's restart latency from the vco_en crossing to its first rising edge, and F1 - E1
+without the 100 ps step. The offset moves with the band's period and the preset's
+residual (4 ns at up to 10 MHz is up to 20 ps), from -121 to +108 ps, and the loop
+corrects it with the step. Each of these benches took 367 to 541 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss
+     - ff
+   * - 8
+     - 2, 287 ps, -74 ps
+     - 2, 281 ps, -31 ps
+     - 2, 284 ps, -121 ps
+   * - 10
+     - 3, 232 ps, -25 ps
+     - 4, 227 ps, +40 ps
+     - 3, 229 ps, -64 ps
+   * - 12
+     - 5, 195 ps, +18 ps
+     - 6, 190 ps, +63 ps
+     - 5, 193 ps, -24 ps
+   * - 16
+     - 10, 147 ps, +57 ps
+     - 12, 143 ps, +108 ps
+     - 9, 146 ps, +17 ps
 
 .. figure:: lock_tt.png
 
    Phase error and vctrl of the loop bench's settling run at tt (two-run form, the
    oscillator and dividers behavioural, every other block on transistors), released at
-   7 ns, from the CI run of section 8. Generated by doc/plots.py from that run.
+   7 ns, from the CI run of commit 988a428, before the phase-aligned release (the
+   reference then led by 100 ps at release). Generated by doc/plots.py from that run;
+   it has not been made again from the present release.
 
 The preset leaves 8 to 14 MHz at each corner (half a count of the 64-cycle count and
-up to half a step of k), so the settling run pulls in through R1 C1 for 123 to 151 ns
-before it enters the window, and its phase error at 300 ns is still moving by a few
-picoseconds over the last window, so these end errors are not yet the static phase
+up to half a step of k). The settling run's phase error at 300 ns is still moving by a
+few picoseconds over the last window, so these end errors are not yet the static phase
 error.
 
-The whole transistor loop, released from the same preset with the reference 100 ps
-ahead and run for 300 ns, locked at all three corners (`make loop-full`, that is
+The whole transistor loop, released from the preset the old way (the ring running
+free, the reference placed 100 ps ahead of the first divider edge) and run for 300 ns,
+locked at all three corners (`make loop-full`, that is
 `signoff sim signoff/wimtoc.toml loop_full --corner tt,ss,ff`, commit c9843c5,
-schematic, run alongside the CI run of section 8). Its figures agree with the two-run
-form's settling run to within 12 ns of settle time and 2 ps of end error:
+schematic, run alongside the CI run of commit 988a428). Its figures agreed with that
+run's settling run to within 12 ns of settle time and 2 ps of end error. `make loop-full`
+now releases as the chip does, and has not been run so since, at over an hour of CPU a
+corner:
 
 .. list-table::
    :header-rows: 1
@@ -778,52 +853,68 @@ figures of merit. At 0.249 mW the same formula gave 2.0 to 3.5 ps.
 ==========
 
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
-benches that rows use, at every point of those rows. The table below gives the CPU of
-each bench from the benches' own cpu_s figures in one `.ci/run` on a clean clone of
-commit 988a428 with an empty HOME, on this 8-core machine, beside the earlier CI run of
-commit c9843c5. Two loop benches of the same commit (ff and make loop-n16) ran beside it
-for its first 17 minutes.
+benches that rows use, at every point of those rows, and then the planted fault. The
+table below gives the CPU of each bench in one `.ci/run` on a clean clone of commit
+7e1007a with an empty HOME, on this 8-core machine, beside the CI run of commit 988a428.
+The command benches give their own cpu_s figures; for the decks the wall time of each
+run is given, one run a core. The release benches of `make release` (five runs at a time)
+ran beside it from its 50th to its 85th minute, and other runs at low priority from its
+5th to its 35th.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
+     - CPU a point, 7e1007a
      - CPU a point, 988a428
-     - CPU a point, c9843c5
-     - CPU in all, 988a428
    * - bands
      - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
+     - 325 to 372 s
      - 279 to 327 s
-     - 132 to 168 s
-     - 59 min
    * - drift
      - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
+     - 396 to 476 s (ff stalled, see below)
      - 343 to 352 s
-     - 131 to 140 s
-     - 52 min
    * - loop, two-run form
      - 3
+     - 3923 s (tt), 3729 s (ss), 5080 s (ff)
      - 2082 s (tt), 1903 s (ss), 2978 s (ff)
-     - 2003 s (tt), 1941 s (ss), 3262 s (ff)
-     - 116 min
+   * - out_buf, with its standby case
+     - 3
+     - 731 to 777 s (standby case 272 to 315 s)
+     - not in CI
+   * - div_release (wall time)
+     - 3
+     - 1060 to 1172 s
+     - new
+   * - pfd_release (wall time)
+     - 3
+     - 507 to 518 s
+     - new
+   * - vc_ref (wall time)
+     - 3
+     - 72 to 81 s
+     - 39 s (tt)
+   * - fault div_prog_terminal_clear (div_release at 3 corners)
+     - 3
+     - 828 s in all, wall time
+     - new
    * - cp and preset_leak, unit tests, netlists
      - 6 each
      - a few s to 20 s
      - a few s to 20 s
-     - about 2 min
 
-The whole `.ci/run` took 62.3 minutes of wall time and 229 CPU-minutes (13748 s user,
-20 s system), against the specification's aim of 30 minutes of CI, with a peak resident
-set of 178 MB. The earlier runs took 53 to 62 minutes and 168 to 173 CPU-minutes
-(commits c9843c5 and d036901). The bands and drift benches cost about twice and two and
-a half times what they did, because bias_tc is back in every oscillator deck with the
-2.5 ns wait after a band step that its nbias needs, and the drift bench also runs each
-band at the frozen 25 C V_c. The loop bench gained the anchor run of the core (145 to
-164 s) and the divider latency run, while its ten-cycle transistor runs took 520 to
-600 s against 680 to 830 s before. The loop at
-ff is the longest bench, 2978 s, and the loop, which the sign-off starts after the
-oscillator benches, sets the wall time.
+The whole `.ci/run` took 111.1 minutes of wall time and 489 CPU-minutes (29362 s user,
+41 s system), against the specification's aim of 30 minutes of CI and CI's limit of
+120 minutes. The earlier runs took 53 to 65 minutes (commits 988a428 to 99a54e2). The
+loop bench sets the wall time: it starts after the oscillator benches, its settling run
+at ff stalled at 3 ps and ran again at 2 ps, and its settling runs cost about twice
+what they did before the release, and the fault's runs follow it. The run failed one
+row, drift at ff, where one oscillator run stalled ("Timestep too small" at 17.6 ns,
+failure note "Oscillator benches: a drift run stalled at a band step"); the oscillator
+runs now repeat a stalled run at a shorter step, then with gear, and the drift bench
+at ff was run again on the fix (section 4).
 
 Outside CI the make targets cost the following, each on this machine and the present
 cells: `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a corner,
@@ -848,16 +939,17 @@ Three attempts have been made on the cost, each recorded in the failure notes:
    708 s (same cells, same machine).
 
 What is left is the loop: ten reference cycles on the whole transistor core cost 520 to
-600 s a corner for some 48 ns, about 11 to 12.5 s of CPU per simulated ns on its 923 transistors (vc_ref
+600 s a corner in the CI run of commit 988a428 (1079 to 1171 s in that of 7e1007a, with
+other runs on the machine) for some 48 ns, about 11 to 12.5 s of CPU per simulated ns on its 923 transistors (vc_ref
 221, div_prog 218, cp 141, bias_tc 89), and the settling run 890 to 1300 s on the blocks
 outside the oscillator and dividers, all on transistors. The CPU of a run follows its
 time steps times its devices, and the Sparse and KLU solvers, gear or trap and a looser
 reltol all cost the same on the oscillator deck, so the device model dominates. The
 two-run form at three corners therefore cannot fit 30 minutes of CI on these cells;
 fewer devices in vc_ref's preset tree, div_prog's kit flip-flops and the stacks would be
-the next lever. The run cost stays on signoff/pending (run-cost). At 229 CPU-minutes a
-2-core machine would need about 115 minutes at full use, so CI would likely not finish
-in 120 minutes there.
+the next lever. The run cost stays on signoff/pending (run-cost). At 489 CPU-minutes a
+2-core machine would need over 4 hours at full use, so CI would not finish in
+120 minutes there.
 
 9 Open items
 ============
@@ -866,5 +958,7 @@ Everything not yet built or met is on signoff/pending, which CI prints: the
 controller and its logic bench, the real-number model and every model row (relock,
 cold start, bandwidth, peaking, calibration failure, invariants, model match), the
 OpenROAD flow, the jitter, pump, power and mismatch benches, the doubled wire-load
-study, the crossings run and the four planted faults, the phase-aligned release with
-clean standby entry, the run cost and the static phase error.
+study, the crossings run and three of the four planted faults (the circuit fault
+div_prog_terminal_clear is in CI), the run cost and the static phase error. The
+controller's own release and standby entry come with the logic; the benches drive them
+from kit cells as the controller will.

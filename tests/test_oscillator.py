@@ -98,3 +98,42 @@ def test_preset_hold_drives_the_word_and_keeps_the_pump_off():
     assert re.search(r"^vpre_en\s+pre_en 0 \{vdd\}$", text, re.M)
     assert "xvcref   pre_en preset5 preset4 preset3 preset2 preset1 preset0 cp_en vctrl" in text
     assert "vrsel1 rsel1 0 {vdd}" in text and "vrsel0 rsel0 0 {0}" in text
+
+
+# ---------------------------------------------------------------- stalled runs
+
+def stalling_runs(monkeypatch, tmp_path, stalls):
+    """oscillator._run with ngspice stalling on its first stalls attempts; returns the
+    (step, gear) of every attempt."""
+    attempts = []
+
+    def ngspice(corner, name, text, stop=None):
+        step = float(re.search(r"^\.tran (\S+)", text, re.M)[1])
+        attempts.append((step, ".option method=gear" in text))
+        (tmp_path / f"{name}.log").write_text("log")
+        if len(attempts) <= stalls:
+            raise measure.MeasureError(f"ngspice failed on {name}: Timestep too small")
+        time = np.linspace(0, stop, 20001)
+        wave = 0.7 * (np.sin(2 * np.pi * 2e9 * time) > 0)
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack([time, wave, time, -1e-3 + 0 * time, time, 0.47 + 0 * time]))
+        return "", 1.0
+
+    monkeypatch.setattr(oscillator.run, "ngspice", ngspice)
+    monkeypatch.setattr(oscillator.run, "deck", lambda corner, name, body, temp=None: body)
+    corner = type("Corner", (), {"folder": tmp_path, "vdd": 0.7})()
+    return attempts, lambda: oscillator._run(corner, "osc", [(2, 0.35)], None, [5e-9], 2e-12, 4)
+
+
+def test_a_stalled_run_is_repeated_at_a_shorter_step_then_with_gear(monkeypatch, tmp_path):
+    attempts, run = stalling_runs(monkeypatch, tmp_path, 2)
+    frequencies, _, _ = run()
+    assert attempts == [(2e-12, False), (1.5e-12, False), (2e-12, True)]
+    assert frequencies[0] == pytest.approx(2e9, rel=1e-3)
+    assert (tmp_path / "osc_stalled_0.log").exists() and (tmp_path / "osc_stalled_1.log").exists()
+
+
+def test_a_run_that_stalls_every_time_fails(monkeypatch, tmp_path):
+    attempts, run = stalling_runs(monkeypatch, tmp_path, 3)
+    with pytest.raises(measure.MeasureError):
+        run()
+    assert len(attempts) == 3

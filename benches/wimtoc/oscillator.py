@@ -77,8 +77,20 @@ def _run(corner, name, settings, temp, windows, step, least):
     """(frequency, edges, ring power) of each setting's window."""
     spans = _segments(settings, windows)
     stop = spans[-1][2]
-    body = _body(settings, spans) + circuit.transient(stop, step, ["vco_out", "i(vring)", "nbias"], f"{name}.txt")
-    run.ngspice(corner, name, run.deck(corner, name, body, temp=temp), stop)
+    # Trap integration can stall ("Timestep too small") on the kit cells' nets at a band
+    # step: a drift run at ff did so at 17.6 ns. A stalled run is repeated at a shorter
+    # step, then with gear, and its log is kept as NAME_stalled_K.log.
+    for attempt, (limit, method) in enumerate(((step, ""), (0.75 * step, ""), (step, ".option method=gear\n"))):
+        body = method + _body(settings, spans) + circuit.transient(stop, limit, ["vco_out", "i(vring)", "nbias"],
+                                                                  f"{name}.txt")
+        try:
+            run.ngspice(corner, name, run.deck(corner, name, body, temp=temp), stop)
+            break
+        except measure.MeasureError as error:
+            log = corner.folder / f"{name}.log"
+            if "Timestep too small" not in str(error) or attempt == 2:
+                raise
+            log.rename(corner.folder / f"{name}_stalled_{attempt}.log")
     time, (wave, current, nbias) = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
     lowest = float(nbias[time >= START].min()) if np.any(time >= START) else math.nan
     if not NBIAS_LEAST < lowest < corner.vdd:

@@ -36,8 +36,12 @@ prints.
 | drift with vctrl frozen at the 25 C V_c (own figure) | | 5.83 % at ff (4.91 % ss, 5.03 % tt) | drift at tt, ss, ff | schematic |
 | pump_match (own row) | at most 2 % | 0.162 % (ss, 100 C) | cp at tt, ss, ff, 0 and 100 C | schematic |
 | preset_leakage (own row) | at most 1 nA | 0.276 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
-| lock_typical | locked | locked: settling run inside +-50 ps 99.0 ns after release; transistor run started 37.6 ps from the settled phase, largest error +33.2 ps, net charge +1.22 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
-| lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +33.2, +26.5, +35.5 ps | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
+| divider_release (own row) | no wrong first count | 0 of 32 releases (N = 8 to 16, eight phases) at each corner | div_release at tt, ss, ff | schematic |
+| pfd_release (own row) | no failing case | 0 of 14 cases at each corner | pfd_release at tt, ss, ff | schematic |
+| standby_runts, standby_edges_oe_low, standby_open_stops (own rows) | none | 0, 0, 0 at each corner | out_buf at tt, ss, ff | schematic |
+| release_step, release_order (own rows) | within +-0.5 mV, at least 0 ps | +0.113 mV, 4.4 ps (ff) | vc_ref at tt, ss, ff | schematic |
+| lock_typical | locked | locked: settling run released as the chip releases (first-pair error -184.6 ps with the 100 ps step), inside +-50 ps 46.2 ns after release; transistor run started 40.1 ps from the settled phase, largest error +37.2 ps, net charge +2.40 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
+| lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +37.2, +31.2, -38.0 ps | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
 | two-run form at N = 16 | locked | locked at tt: settling run inside +-50 ps 74.5 ns after release, transistor run started -41.0 ps from the settled phase, net charge -5.19 fC | make loop-n16 | schematic, settling run with behavioural oscillator and dividers |
 | whole transistor loop, 300 ns | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full (commit c9843c5, calibrated with nbias held) | schematic |
 | dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
@@ -46,16 +50,18 @@ prints.
 | standby current | | 56.5 uA at tt, from the standby operating point | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
-| whole signoff run | aim of 30 minutes of CI | 229 CPU-minutes, 62.3 minutes on 8 cores, missed after three recorded attempts | `.ci/run` on a clean clone of commit 988a428 (datasheet, section 8) | |
+| whole signoff run | aim of 30 minutes of CI | 489 CPU-minutes, 111.1 minutes on 8 cores, missed after three recorded attempts | `.ci/run` on a clean clone of commit 7e1007a, drift at ff failed on a stalled run since repeated (datasheet, section 8) | |
 | relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model yet) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | logic_cases, reset_unknowns, setup_slack, hold_slack, timing_derate, route_violations | | not built (no logic yet) | | |
 
-The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet, which
+The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 7e1007a, drift at ff from its rerun on the stall fix), which
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
-corner, then ten reference cycles on the whole transistor core started in the settling
+corner, released as the chip releases (the ring restarted on one reference edge, the
+dividers from their clear states, the PFD's clear lifted on the falling edge after it)
+with every reference edge after the restart delayed 100 ps, then ten reference cycles on the whole transistor core started in the settling
 run's settled state with the reference displaced 40 ps, which must show ten divider edges,
 every phase error inside +-50 ps and a correction of the right sign. The full loop is
 `make loop-full`.
@@ -76,7 +82,8 @@ Two commands cover the project:
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Longer runs outside CI are make
 targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole transistor loop at
-every corner), `make loop-n16` (the two-run form at N = 16, tt), `make out-buf`, `make vco-gain`,
+every corner), `make loop-n16` (the two-run form at N = 16, tt), `make release` (the release
+with the pump off at every N and corner), `make out-buf`, `make vco-gain`,
 `make standby`, `make div-top` and `make divider`.
 
 ## Tools
