@@ -234,7 +234,7 @@ def restart_figures(reference, feedback, time, run, ring, level):
     """Figures of a release: the ring's restart latency from the vco_en crossing after
     E0 to the first rising ring crossing, the ring's frequency from its later edges,
     and the first-pair error F1 - E1, E1 the first reference edge after RELEASE and
-    F1 the first divider edge after E0."""
+    F1 the first divider edge after E0, also without the reference step."""
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
     restarts = measure.crossings(time, run, level)
     edges = measure.crossings(time, ring, level)
@@ -253,7 +253,8 @@ def restart_figures(reference, feedback, time, run, ring, level):
         raise measure.MeasureError("no reference edge after release or no divider edge after E0")
     return {"restart_ps": (ring_edges[0] - enable[0]) * 1e12,
             "ring_ghz": measure.frequency(ring_edges, enable[0] + 1e-9) / 1e9,
-            "first_pair_error_ps": (f1[0] - e1[0]) * 1e12}
+            "first_pair_error_ps": (f1[0] - e1[0]) * 1e12,
+            "release_offset_ps": (f1[0] - e1[0] + STEP_ERROR) * 1e12}
 
 
 def release_open(corner, cal, ratio, levels=LEVELS, step=STEP, name="release_open"):
@@ -484,7 +485,7 @@ def two_run(corner, args, cal, step):
     fitted = fitted_frequency(fit, plates["vctrl"])
     figures = {"div2_latency_ps": latencies[0] * 1e12, "div_prog_latency_ps": latencies[1] * 1e12,
                "restart_ps": anchor["restart_ps"], "first_pair_error_ps": anchor["first_pair_error_ps"],
-               "release_offset_ps": anchor["first_pair_error_ps"] + STEP_ERROR * 1e12,
+               "release_offset_ps": anchor["release_offset_ps"],
                "twin_anchor_offset_mhz": (anchor["ring_ghz"] * 1e9 - cal["f_preset"]) / 1e6,
                "anchor_open_cpu_s": anchor_seconds,
                "settle_initial_error_ps": settle_initial * 1e12,
@@ -524,8 +525,7 @@ def release_only(corner, args, cal, step):
     """The core released from the preset with the pump off, for the restart latency and
     the first-pair error at any ratio."""
     figures, seconds = release_open(corner, cal, args.ratio, step=step)
-    return {**figures, "release_offset_ps": figures["first_pair_error_ps"] + STEP_ERROR * 1e12,
-            "release_cpu_s": seconds}
+    return {**figures, "release_cpu_s": seconds}
 
 
 def main():

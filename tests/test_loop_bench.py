@@ -274,6 +274,7 @@ def test_restart_figures_read_latency_frequency_and_first_pair(restart, first_pa
     assert figures["restart_ps"] == pytest.approx(restart * 1e12, abs=0.5)
     assert figures["ring_ghz"] == pytest.approx(2.0, rel=1e-3)
     assert figures["first_pair_error_ps"] == pytest.approx(first_pair * 1e12, abs=0.01)
+    assert figures["release_offset_ps"] == pytest.approx((first_pair + loop.STEP_ERROR) * 1e12, abs=0.01)
 
 
 def test_restart_figures_fail_without_a_restart_or_an_e0():

@@ -80,9 +80,9 @@ def _run(corner, name, settings, temp, windows, step, least):
     # Trap integration can stall ("Timestep too small") on the kit cells' nets at a band
     # step: a drift run at ff did so at 17.6 ns. A stalled run is repeated at a shorter
     # step, then with gear, and its log is kept as NAME_stalled_K.log.
+    circuit_lines = _body(settings, spans)
     for attempt, (limit, method) in enumerate(((step, ""), (0.75 * step, ""), (step, ".option method=gear\n"))):
-        body = method + _body(settings, spans) + circuit.transient(stop, limit, ["vco_out", "i(vring)", "nbias"],
-                                                                  f"{name}.txt")
+        body = method + circuit_lines + circuit.transient(stop, limit, ["vco_out", "i(vring)", "nbias"], f"{name}.txt")
         try:
             run.ngspice(corner, name, run.deck(corner, name, body, temp=temp), stop)
             break
