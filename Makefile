@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist test loop loop-full loop-n16 release plots out-buf vco-gain standby div-top divider clean
+.PHONY: all netlist synth test logic model-table loop loop-full loop-n16 release plots out-buf vco-gain standby div-top divider clean
 
 all: netlist
 
@@ -27,6 +27,17 @@ $(NETLISTS)/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/devices/*.sym) 
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(NETLISTS)/$*.log; exit 1; }
 	@! grep -q '^\*\*\.subckt $* *$$' $@ || { echo "$* has no ports"; exit 1; }
 
+# ---------------------------------------------------------------- controller
+RTL := $(wildcard rtl/*.sv)
+
+synth: $(BUILD)/synth/wimtoc_ctrl.json
+
+$(BUILD)/synth/wimtoc_ctrl.json: $(RTL)
+	@mkdir -p $(BUILD)/synth
+	TMPDIR=/tmp yosys -l $(BUILD)/synth/yosys.log -p "read_slang $(RTL) --top wimtoc_ctrl; \
+	    synth -top wimtoc_ctrl -flatten; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
+	    stat; write_json $@" > /dev/null
+
 # ---------------------------------------------------------------- tests and sign-off
 JOBS ?= $(shell nproc)
 
@@ -38,6 +49,12 @@ test: netlist
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "sign-off ended: $$last"; exit 1 ;; esac
 
 # ---------------------------------------------------------------- recorded runs outside CI
+logic:
+	signoff sim $(CONFIG) logic | tee $(BUILD)/logic.log
+
+model-table: netlist
+	signoff sim $(CONFIG) model_table --corner tt,ss,ff | tee $(BUILD)/model_table.log
+
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt | tee $(BUILD)/loop.log
 

@@ -6,13 +6,14 @@
 import argparse
 import json
 import math
+import os
 import re
 import resource
 import sys
 
 import numpy as np
 
-from wimtoc import calibration, circuit, measure, run
+from wimtoc import calibration, circuit, controller, measure, run
 from wimtoc.oscillator import START, expected_at, frequency_at, preset_levels
 
 F_REF        = 250e6
@@ -61,8 +62,18 @@ def calibrate(corner, ratio):
     result = calibration.calibrate(lambda band, k, cycles: calibration.vco2_count(at(band, k)[0], cycles), ratio)
     if result.failed:
         raise measure.MeasureError(f"calibration failed at N = {ratio}: {result}")
-    band, k = result.band, result.k
-    return {"band": band, "trim": result.trim, "k": k,
+
+    # the codes are the RTL sequencer's own, on the same counts
+    counts = controller.Counts(
+        ratio=ratio,
+        search={band: calibration.vco2_count(f, calibration.SEARCH_CYCLES) for (band, k), f in found.items() if k == 0},
+        levels={result.band: tuple(calibration.vco2_count(at(result.band, k)[0], calibration.TRIM_CYCLES)
+                                   for k in (0, -span, span))})
+    codes, = controller.run([counts], workdir=os.environ.get("SIGNOFF_DIR"))
+    if (codes.band, codes.failed, codes.applied, codes.k) != (result.band, False, result.trim, result.k):
+        raise measure.MeasureError(f"the RTL gives {codes} where the Python arithmetic gives {result}")
+    band, k = codes.band, codes.k
+    return {"band": band, "trim": codes.applied, "k": k,
             "difference": result.count_high - result.count_low,
             "counts": [result.count_vc, result.count_low, result.count_high], "search": result.search,
             "f_vc": at(band, 0)[0], "v_c": at(band, 0)[1], "f_low": at(band, -span)[0], "v_low": at(band, -span)[1],
@@ -170,10 +181,11 @@ voe      oe 0 {{vdd}}
 {circuit.bits("trim", cal["trim"], 6)}
 {circuit.bits("mod", MODULUS[ratio] - 1, 3)}
 {circuit.bits("rsel", RSEL[ratio], 2)}
-xcore    ref_in ref_clk fb_clk d2 ck_out vctrl band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
+xcore    ref_in ref_clk fb_clk d2 dn ck_out vctrl band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 +        mod2 mod1 mod0 rsel1 rsel0 pre_en {circuit.preset_word()}
 +        bias_en tune_en vco_en {dividers} pump pump oe vdd 0 wimtoc_analog
 cload    ck_out 0 {{50f*cscale}}
+xdnload  0 vdd fb_clk dn vdd vdd dn_held DFFASRHQNx1_ASAP7_75t_L
 {plates}
 """
 

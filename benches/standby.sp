@@ -55,10 +55,11 @@ vp1    preset1 0 0
 vp0    preset0 0 0
 
 * ---------------------------------------------------------------- core
-xcore  ref_in ref_clk fb_clk d2 ck_out vctrl band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
+xcore  ref_in ref_clk fb_clk d2 dn ck_out vctrl band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 +      mod2 mod1 mod0 rsel1 rsel0 pre_en preset5 preset4 preset3 preset2 preset1 preset0
 +      bias_en tune_en vco_en div_en pfd_en cp_en oe vdd 0 wimtoc_analog
 cload  ck_out 0 {50f*cscale}
+xdnload 0 vdd fb_clk dn vdd vdd dn_held DFFASRHQNx1_ASAP7_75t_L
 
 * ---------------------------------------------------------------- run
 * The run starts from the operating point of standby, the state that the chip holds,

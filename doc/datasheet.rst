@@ -39,15 +39,15 @@ a divide-by-4 to 8 (div_prog). vc_ref presets both plates of the filter to
 V_c + k I_u R_x/32, k = -16 to +16, from a 32-segment string around V_c, the output of
 a replica of vco_gm fed with 2 I_u. k = -16 and +16 are the two trim levels and k = 0
 is V_c. Released, its amplifier follows the filter, so its switches see no voltage and
-leak under 0.3 nA. The SystemVerilog controller is not built yet. Its band search,
-trim, preset and reach arithmetic exist as the Python code of the benches
-(benches/wimtoc/calibration.py).
+leak under 0.3 nA. The SystemVerilog controller (section 9) searches the band, trims
+the pump, computes the preset, releases the loop phase-aligned, detects lock and loss of
+reference and keeps the codes through standby.
 
 2 Ports of the analog core
 ==========================
 
-The analog core (spice/wimtoc_analog.spice) has the ports below. The controller will
-drive every input except ref_in.
+The analog core (spice/wimtoc_analog.spice) has the ports below. The controller
+(section 9) drives every input except ref_in.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +61,9 @@ drive every input except ref_in.
    * - ref_clk, fb_clk, d2
      - out
      - buffered reference, divider output, VCO/2 for the calibration counter
+   * - dn
+     - out
+     - the PFD's DN, sampled on fb_clk by the controller's pump hold
    * - ck_out
      - out
      - output clock, 50 fF load
@@ -199,6 +202,14 @@ without a bench yet stand on signoff/pending.
      - locked
      - locked at tt, ss and ff (two-run form, CI run of commit 7e1007a)
      - loop (two-run form), tt, ss, ff
+   * - logic_cases
+     - at least 8
+     - 26 of 26 cases pass (model at tt)
+     - logic
+   * - reset_unknowns
+     - at most 0
+     - 0 unknown output bits
+     - logic (Icarus reset test)
 
 4 Frequency plan
 ================
@@ -605,7 +616,7 @@ Each block has a short bench, run through `signoff sim signoff/wimtoc.toml BENCH
      - 29.4 ps / 148 mV
    * - pfd, reset overlap / up-dn width at +100 ps offset
      - pfd
-     - 44.7 ps / 100.8 ps
+     - 46.8 ps / 100.8 ps
      - 60.8 ps / 101.0 ps
      - 34.7 ps / 100.7 ps
    * - cp, Icp at code 26 and 0.375 V (up / dn), 0 and 100 C
@@ -644,9 +655,12 @@ each corner run at 0 and 100 C). The pulse pairs of 40 ps into a held vctrl leav
 charge of 0.013 fC or less at 0.20, 0.375 and 0.50 V at every corner. The vc_ref figures
 at ss are from the cell with R_deg at 5 kohm (V_c 0.339 V, trim levels 0.273 and
 0.402 V), those at tt and ff from the same cell with R_deg at 7 kohm, before the fine
-span was widened; only the replica's level moved with that change. The ref_buf, pfd and
+span was widened; only the replica's level moved with that change. The ref_buf and
 lpf cells are unchanged from the first cut, and their figures at tt were repeated on the
-present decks with the same result.
+present decks with the same result. The pfd's reset overlap at tt is from the cell with
+its clear gate (failure note "pfd: the clear gate lengthened the reset pulse"); its
+width at tt and its figures at ss and ff are from the cell before the clear gate, and
+pfd.sp has not been run at ss and ff since.
 
 The dividers were driven by the ring itself at band 15 and vctrl 0.50 V, one
 div2_tspc feeding four div_prog copies at M = 4, 5, 6 and 8, so that d2 carries more
@@ -900,6 +914,10 @@ ran beside it from its 50th to its 85th minute, and other runs at low priority f
      - 3
      - 828 s in all, wall time
      - new
+   * - logic (Icarus, no corners)
+     - 1
+     - not in that run; 41.8 s by signoff sim
+     - new
    * - cp and preset_leak, unit tests, netlists
      - 6 each
      - a few s to 20 s
@@ -951,14 +969,229 @@ the next lever. The run cost stays on signoff/pending (run-cost). At 489 CPU-min
 2-core machine would need over 4 hours at full use, so CI would not finish in
 120 minutes there.
 
-9 Open items
+9 Controller
 ============
 
+The controller is synthesisable SystemVerilog under rtl/, one module a file, with
+wimtoc_ctrl.sv on top. The sequencer, the register block and the lock flag run on
+ref_clk. The reference watchdog and the pump hold run on fb_clk, which leaves reset on
+its own clock, so both work with no reference. Two gated ripple counters on d2 take
+every count, and a small block clocked by d2 stops the ring and opens the output gate.
+Yosys (read_slang, `make synth`) maps it to 2895 generic cells, 301 of them flip-flops,
+with no latch. tests/test_rtl.py compiles it in Icarus and fails on a latch or an
+asynchronous-load flip-flop. It has not been through the OpenROAD flow yet.
+
+The IP's pins are the controller's pins below, with ref_in and ck_out on the analog
+core. Every other controller output drives the analog core input of the same name
+(section 2), and ck_oe drives its oe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rst_n
+     - in
+     - asynchronous reset, released synchronously on ref_clk and on fb_clk
+   * - nsel[1:0]
+     - in
+     - N = 8, 10, 12, 16; a change clears lock and starts a cold calibration
+   * - standby
+     - in
+     - stops the ring, dividers and pump and keeps every code; bias and logic stay on
+   * - oe
+     - in
+     - output enable
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]
+     - in, out
+     - register port, written on rising ref_clk, read combinationally
+   * - lock
+     - out
+     - lock flag (lock_q), cleared at once by lor and by standby
+   * - lor
+     - out
+     - loss of reference
+   * - ref_clk, fb_clk, d2, dn
+     - in
+     - from the analog core
+
+The registers are listed below. Band and target changes take effect at the next cold
+calibration. A trim override takes effect at once, through the clamp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0
+     - CONTROL
+     - rw
+     - bit 0 recalibrate (reads 0), bit 1 band override, bit 2 trim override, bit 3
+       ck_oe held low until lock (reset 1)
+   * - 1, 2
+     - BAND_OVR, TRIM_OVR
+     - rw
+     - band[3:0] and trim[5:0] overrides
+   * - 3, 4
+     - TARGET_LO, TARGET_HI
+     - rw
+     - trim target T[12:0], reset 2157
+   * - 8
+     - STATUS
+     - ro
+     - bit 0 lock, bit 1 lor, bit 2 calibration failure, bit 3 codes calibrated
+   * - 9, 10, 11
+     - BAND, TRIM, PRESET
+     - ro
+     - applied band, applied trim after the clamp, preset word k + 16
+   * - 12, 13
+     - COUNT_LO, COUNT_HI
+     - ro
+     - the last count read, 10 bits
+   * - 14, 15
+     - STATE, DIFF
+     - ro
+     - sequencer state, C_high - C_low saturated at 255
+
+Every count is taken on d2. The sequencer raises a window request on ref_clk, two
+flip-flops on the falling d2 edge carry it to the counter's gate, and the count is read
+three reference cycles after the window closes, once the ripple has settled. The counter
+is cleared while its gate is shut. The cold-start sequence is given below in reference
+cycles, as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - reset release and bias settling
+     - 2 + 25
+   * - band search at V_c: four binary steps and, where needed, the neighbour above,
+       each 4 settle + 32 count + 3 read
+     - 156 or 195
+   * - 64-cycle counts at k = 0, -16 and +16, each 4 + 64 + 3
+     - 213
+   * - reach test, then four divisions on one restoring divider: the default code
+       T_0/(C_high - C_low), the target's code, k = 32 (32 N - C_c)/(C_high - C_low)
+       and the reciprocal 2^14/(C_high - C_low), each rounded half up
+     - 36
+   * - release: ring stop requested, restart low, stop lifted, E0
+     - 4
+   * - lock qualification: two 32-cycle windows from the release, and the read
+     - 67
+
+The reach test fails the calibration where the target 32 N lies outside
+[C_low, C_high], with no extrapolation past a trim level. The trim clamp is
+floor(1.5 times the default code) and applies to every code sent to the pump,
+overridden or calibrated. The release follows section 2. The stop request lowers ck_oe
+at once, the ring stops on the third d2 edge after it, and E0 raises vco_en and div_en
+from the restart flip-flop; the falling ref_clk edge after E0 raises pfd_en and cp_en
+and lowers pre_en.
+
+Lock is set on the second of two consecutive 32-cycle windows that each read exactly
+16 N. The windows alternate between the two counters, so that one closes on the d2 edge
+that opens the other, and they start at the release. Any other window clears lock, and
+16 wrong windows after a cold release end in calibration failure, parked at V_c with the
+pump off. The watchdog compares a Gray count of reference edges, carried to fb_clk by
+two flip-flops, and raises lor on the eighth fb_clk edge after the last reference edge.
+lor holds the pump, and while locked a DN still high at the next fb_clk edge holds it
+at once. Standby lowers ck_oe at once, the ring stops three d2 edges later, and a flag
+set by the pin carries a standby that came with the reference stopped. Relock from
+standby, or after the reference returns, keeps band, trim and k and takes 10 cycles of
+wake, a 32-cycle count at the stored preset and its read, a 2-cycle secant step on k
+from the stored reciprocal, the 4-cycle release and two windows. A step past k = +-16
+moves to the neighbour band once and counts again.
+
+The real-number core under model/ closes the loop for the logic bench: the ring from a
+band table and its tuning through the three preset levels and the ends of the fine range
+(vco.sv), the dividers with their clear states and latencies, the PFD with its reset
+pulse, the pump as trim times its step, vc_ref's levels, and the filter with R1 by rsel,
+C1 and C2, solved exactly between events. Its parameters at tt are in
+tests/cases/logic_table_tt.txt, typed from `make model-table` at tt (schematic, 1026 s
+of CPU) and the recorded runs that its header names. The simulator is Icarus Verilog,
+because the same four-state simulator runs the reset test, where an unknown must stay
+unknown, and its event timing takes the core's real-valued delays directly.
+
+The logic bench (`signoff sim signoff/wimtoc.toml logic`, 41.8 s of CPU, model figures
+at tt) gave the results below. Every case also runs standing checks: lock never high
+while the ring's true VCO/2 count over the last 32 reference cycles differs from 16 N,
+lock only after two whole windows from the last release, the codes unchanged across
+standby, the applied trim never above the clamp, and a single-pole bandwidth of at most
+fref/10 for the applied trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Figures (model, tt)
+   * - cold start at N = 8, 10, 12, 16
+     - pass
+     - lock 2.164 us after rst_n; bands 2, 3, 5, 10; trims 27, 29, 32, 40; k -6, 6, 4,
+       -5; bandwidth 8.6, 7.8, 7.1, 6.1 MHz (single-pole estimate)
+   * - reference outside every band, target just below band 0 and just above band 15
+     - pass
+     - calibration failure flagged, lock never set, vctrl inside 0.15 to 0.55 V
+   * - reference lost while locked and returning
+     - pass
+     - lor on the eighth fb_clk edge, lock low at once, relock 0.496 us after return
+   * - reset released with no reference
+     - pass
+     - lor 38 ns after the first fb_clk edge (eight edges), d2 and fb_clk running
+   * - standby with the reference stopped on the same edge
+     - pass
+     - lock low throughout, codes kept, relock 0.496 us after wake
+   * - standby and wake while locked at N = 8 and 16, and with a lock window open
+     - pass
+     - relock 0.496 us after wake
+   * - band override 1 % and 3 % short of the target at N = 16
+     - pass
+     - calibration failure, lock never set
+   * - ring 1.0 % and 1.5 % low at N = 8, from the start and from the release
+     - pass
+     - lock never set
+   * - doubled trim target, trim override of 63
+     - pass
+     - applied trim 40 against a clamp of 40.5, bandwidth 12.7 MHz
+   * - nsel changed while locked
+     - pass
+     - lock low within 3 cycles, relock at N = 16 2.07 us later
+   * - reset and standby during calibration
+     - pass
+     - lock 2.164 and 2.084 us after the restart
+   * - ripple counter read across the 127 to 128 and 255 to 256 carries
+     - pass
+     - 16 reads at each, at many reference phases, no mismatch
+   * - Icarus reset test (row reset_unknowns)
+     - pass
+     - 0 unknown output bits
+
+All 26 cases pass, against the row logic_cases (at least 8). The planted fault
+logic_hold_bit_reset leaves the CONTROL register's hold bit without its reset; with it
+the reset test counts 3019 unknown bits and no case passes, so it fails the row
+reset_unknowns. A variant that qualifies lock on one window instead of two was also
+applied by hand: 15 of the 26 cases failed on the standing check of two windows, and
+the 11 that never lock passed, which the row logic_cases (at least 8) does not catch, so
+it is not the planted fault.
+
+The loop bench takes its band, trim and k from this RTL. After the Python search on the
+transistor counts, it runs the sequencer alone in Icarus (benches/logic/arith_tb.sv) on
+the same counts and stops if the two disagree. `signoff sim signoff/wimtoc.toml
+release_n8 --corner tt` gave band 2, trim 27 and k = -5 from it, as before. tests/test_controller.py compares the two on 300
+random band tables and on known answers.
+
+10 Open items
+=============
+
 Everything not yet built or met is on signoff/pending, which CI prints: the
-controller and its logic bench, the real-number model and every model row (relock,
-cold start, bandwidth, peaking, calibration failure, invariants, model match), the
-OpenROAD flow, the jitter, pump, power and mismatch benches, the doubled wire-load
-study, the crossings run and three of the four planted faults (the circuit fault
-div_prog_terminal_clear is in CI), the run cost and the static phase error. The
-controller's own release and standby entry come with the logic; the benches drive them
-from kit cells as the controller will.
+real-number model at every corner and every model row (relock, cold start, bandwidth,
+peaking, calibration failure, invariants, model match), the OpenROAD flow of the
+controller, the jitter, pump, power and mismatch benches, the doubled wire-load study,
+the crossings run, the model-row and layout faults, the run cost and the static phase
+error. The transistor benches drive the release and the standby entry from kit cells in
+the order that the controller gives them; no bench runs the RTL beside the transistors.
+The logic bench's cold-start and relock figures are model figures at tt from a typed
+table, not the model rows, which need the model bench at every corner.

@@ -93,20 +93,25 @@ The logic, the model and the later benches stand on signoff/pending.
      - serious
      - Lock pin is lock_q and not lor with an asynchronous clear, the pump is held
        on a late DN while locked, and lor holds the pump.
-     - Logic case of reference loss (not built yet).
+     - Logic bench cases ref_lost_return and reset_without_ref (lor within 8
+       fb_clk cycles, lock low at once, relock after the reference returns). The
+       model case printing the vctrl pull is not built yet.
    * - 9
      - lor was blind with no reference at power-up or after standby, since the
        ring was enabled from the reference domain.
      - serious
      - Ring and dividers are enabled from the pins, and the fb_clk domain leaves
        reset on its own clock.
-     - Logic case (not built yet).
+     - Logic bench case reset_without_ref (lor on the eighth fb_clk edge, d2 and
+       fb_clk running) and standby_ref_stopped.
    * - 10
      - A trim override of 31 at N = 8 gave 26 MHz of bandwidth.
      - moderate
      - The applied trim is clamped to 1.5 times the code of the default target
        (R5).
-     - tests/test_calibration.py; logic register case (not built yet).
+     - tests/test_calibration.py and tests/test_controller.py; logic bench case
+       trim_override_63 (applied code 40 against a clamp of 40.5, single-pole
+       bandwidth 12.7 MHz).
    * - 11
      - oe retimed through one stage had a metastability MTBF of minutes to days,
        each failure a runt pulse.
@@ -130,7 +135,9 @@ The logic, the model and the later benches stand on signoff/pending.
      - d2 is gated into the counter by a window enable synchronised to d2, and the
        stopped count is read after the ripple has settled and cleared before the
        next window.
-     - Logic (not built yet).
+     - rtl/window_counter.sv; logic bench cases count_carry_128 and
+       count_carry_256 (16 reads across each carry at many reference phases, no
+       mismatch).
    * - R2
      - With I_band = I_u (4 + code), band 0 at the fast extreme sits far above
        2.0 GHz at V_c, so vctrl locks near the bottom of the transconductor, where
@@ -150,21 +157,26 @@ The logic, the model and the later benches stand on signoff/pending.
      - Lock also needs the VCO/2 count over each 32-cycle window to be within one
        of 16 N, to set and to keep it, and the model asserts on its true
        frequency. P2 tightens the count to exactly 16 N.
-     - Logic and model (not built yet).
+     - Logic bench cases ring_low_1p0, ring_low_1p5 (and both with the ring
+       held low only from the release), band_short_1pct and band_short_3pct, lock
+       never set, and the bench's standing check of lock against the ring's true
+       count. The model's assertion is not built yet.
    * - R4
      - Lock stays high through standby when the reference stops at the same
        time, because fb_clk stops before the watchdog counts 8 cycles.
      - serious
      - standby clears lock_q asynchronously, released synchronously, and a logic
        case stops the reference on the standby edge.
-     - Logic (not built yet).
+     - Logic bench case standby_ref_stopped (lock low throughout, codes kept,
+       relock on wake).
    * - R5
      - Doubling the trim target register doubled the loop gain past the clamp,
        because the clamp followed the calibrated code.
      - moderate
      - The clamp is 1.5 times the code that the fixed default target gives, and
        it applies to every code sent to the pump.
-     - tests/test_calibration.py; logic register case (not built yet).
+     - tests/test_calibration.py and tests/test_controller.py; logic bench case
+       trim_target_double (trim held at the clamp).
    * - R6
      - The frequency budget took one count of VCO/2 (16 MHz) as the residual at
        V_c, but the band step leaves up to half a unit, 149 MHz on band 1 at tt.
@@ -485,8 +497,9 @@ The logic, the model and the later benches stand on signoff/pending.
        their step by delaying the reference. A1 to A3 refine it.
      - Loop bench released through the product's release (two-run form's
        settling run and release_open run, tt, ss, ff) and the PFD release bench
-       (row pfd_release). Model relock and cold-start rows over release phases
-       (not built yet).
+       (row pfd_release). The controller's release (rtl/sequencer.sv) in every
+       locking case of the logic bench. Model relock and cold-start rows over
+       release phases (not built yet).
    * - C5
      - out_buf's enable flops have no clear. At standby entry the ring stops
        while the enable is still high, so a short or slow last pulse can leave.
@@ -499,7 +512,8 @@ The logic, the model and the later benches stand on signoff/pending.
      - out_buf bench's standby case, entry and wake with the oe pin high and low
        and the reference running and stopped, at tt, ss and ff: rows
        standby_runts, standby_edges_oe_low and standby_open_stops. The
-       controller's own standby entry comes with the logic (not built yet).
+       controller's standby entry (rtl/vco_domain.sv) in the logic bench's
+       standby cases.
    * - C6
      - vc_ref's pre and preb inverters (4 and 2 fins) drive 146 and 194 gate
        fins, and pre is made from preb, so at release the output stage
@@ -612,8 +626,10 @@ The logic, the model and the later benches stand on signoff/pending.
        windows are synchronised on the falling d2 edge (half a d2 period of
        margin) with qualification from the release, which gives 115 cycles
        (0.46 us). The band search keeps the stored band clear of its ends.
-     - Model relock row at N = 8 and 16 over both swings, and a logic case of a
-       window straddling the release (not built yet).
+     - Logic bench case standby_open_window (standby while a lock window is
+       open, relock 0.496 us after wake with the real-number core at tt) and the
+       wake cases. The model relock row at N = 8 and 16 over both swings is not
+       built yet.
    * - A5
      - Started in exact lock, the transistor run of the two-run form has nothing
        to correct. The pump's net charge over ten cycles moves C1 by about

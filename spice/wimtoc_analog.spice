@@ -2,11 +2,12 @@
 * wimtoc_analog.spice: analog core of the Wimtoc clock multiplier
 * ----------------------------------------------------------------------------
 * Digital controls come from the logic in the reference domain. The calibration
-* counter clocks on d2; fb_clk clocks the reference watchdog. At release vco_en and
+* counter clocks on d2; fb_clk clocks the reference watchdog and samples dn for the
+* pump hold. At release vco_en and
 * div_en rise together on one ref_clk edge, and pfd_en and cp_en on the falling edge
 * after it.
 
-.subckt wimtoc_analog ref_in ref_clk fb_clk d2 ck_out vctrl
+.subckt wimtoc_analog ref_in ref_clk fb_clk d2 dn ck_out vctrl
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 + mod2 mod1 mod0 rsel1 rsel0 pre_en preset5 preset4 preset3 preset2 preset1 preset0
 + bias_en tune_en vco_en div_en pfd_en cp_en oe vdd vss

@@ -81,12 +81,17 @@ def band_search(count, ratio):
 
 # ---------------------------------------------------------------- trim and preset
 
+def rounded_code(target, difference):
+    """target / difference rounded half up, as the sequential divider gives it, within 1..63."""
+    return min(TRIM_MAX, max(1, (2 * target + difference) // (2 * difference)))
+
+
 def trim_code(count_low, count_high, target=T_DEFAULT):
     """Pump trim code from the VCO/2 counts at V_c - I_u R_x/2 and V_c + I_u R_x/2."""
     difference = count_high - count_low
     if difference <= 0:
         raise CalibrationError(f"the fine gain count difference is {difference}, so the gain has the wrong sign or none")
-    return min(TRIM_MAX, max(1, round(target / difference)))
+    return rounded_code(target, difference)
 
 
 def applied_trim(difference, target=T_DEFAULT, override=None):
@@ -94,8 +99,8 @@ def applied_trim(difference, target=T_DEFAULT, override=None):
     the code that the default target gives on the same measured difference."""
     if difference <= 0:
         raise CalibrationError(f"the fine gain count difference is {difference}")
-    ceiling = math.floor(1.5 * min(TRIM_MAX, max(1, round(T_DEFAULT / difference))))
-    code = override if override is not None else min(TRIM_MAX, max(1, round(target / difference)))
+    ceiling = math.floor(1.5 * rounded_code(T_DEFAULT, difference))
+    code = override if override is not None else rounded_code(target, difference)
     return min(code, ceiling, TRIM_MAX)
 
 

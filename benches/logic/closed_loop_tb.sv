@@ -1,0 +1,841 @@
+// ----------------------------------------------------------------------------
+// closed_loop_tb.sv: controller closed around the real-number core
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module closed_loop_tb;
+
+  import wimtoc_table::*;
+
+  // ---------------------------------------------------------------- constants
+
+  localparam real REF_PERIOD_S   = 4.0e-9;
+  localparam real REF_DELAY_S    = 0.37e-9;
+  localparam real RESET_LOW_S    = 20e-9;
+  localparam real COLD_LIMIT_S   = 2.5e-6;
+  localparam real RELOCK_LIMIT_S = 0.6e-6;
+  localparam real DEFAULT_END_S  = 12e-6;
+  localparam real PI             = 3.141592653589793;
+  localparam int  TARGET_DEFAULT = 2157;
+  localparam int  LOR_CYCLES     = 8;
+  localparam int  LOCK_WINDOWS   = 64;
+  localparam int  HISTORY        = 128;
+  localparam int  PRINTED        = 5;
+
+  // Release and sixteen wrong 32-cycle windows fit in 1,000 reference cycles
+  localparam int  UNREACHABLE_CYCLES = 1000;
+
+  // The model's filter has no supply clamp, so a loop chasing a target it cannot reach
+  // leaves the fine range (0.20 to 0.50 V) and keeps going; 50 mV past either end is a rail.
+  localparam real RAIL_LOW_V     = 0.15;
+  localparam real RAIL_HIGH_V    = 0.55;
+
+  // CONTROL words: bit0 recalibrate, bit1 band override, bit2 trim override, bit3 hold ck_oe
+  localparam logic [7:0] RECALIBRATE   = 8'h09;
+  localparam logic [7:0] BAND_FORCED   = 8'h0B;
+  localparam logic [7:0] TRIM_FORCED   = 8'h0C;
+
+  // ---------------------------------------------------------------- pins and core
+
+  logic       rst_n;
+  logic       standby = 1'b0;
+  logic       oe      = 1'b1;
+  logic [1:0] nsel    = 2'd0;
+  logic       ref_run = 1'b1;
+  real        ref_period = REF_PERIOD_S;
+  real        ref_delay  = REF_DELAY_S;
+  real        ceiling    = 0.0;
+
+  logic [3:0] case_addr  = 4'd0;
+  logic [7:0] case_wdata = 8'd0;
+  logic       case_we    = 1'b0;
+  logic       probing    = 1'b0;
+  logic [3:0] probe_addr = 4'd0;
+
+  wire  [3:0] reg_addr = probing ? probe_addr : case_addr;
+  wire        reg_we   = case_we & ~probing;
+  wire  [7:0] reg_wdata = case_wdata;
+  wire  [7:0] reg_rdata;
+
+  wire        ref_in, ref_clk, fb_clk, d2, ck_out, dn;
+  wire  [3:0] band;
+  wire  [5:0] trim;
+  wire  [2:0] mod;
+  wire  [1:0] rsel;
+  wire  [5:0] preset;
+  wire        pre_en, bias_en, tune_en, vco_en, div_en, pfd_en, cp_en, ck_oe, lock, lor;
+  real        vctrl, frequency;
+
+  ref_source source (.run(ref_run), .period(ref_period), .delay(ref_delay), .ref_clk(ref_in));
+
+  wimtoc_core core (
+    .ref_in(ref_in), .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .ck_out(ck_out), .dn(dn),
+    .vctrl(vctrl), .band(band), .trim(trim), .mod(mod), .rsel(rsel),
+    .pre_en(pre_en), .preset(preset), .bias_en(bias_en), .tune_en(tune_en), .vco_en(vco_en),
+    .div_en(div_en), .pfd_en(pfd_en), .cp_en(cp_en), .oe(ck_oe),
+    .ceiling(ceiling), .frequency(frequency));
+
+  wimtoc_ctrl ctrl (
+    .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .dn(dn),
+    .rst_n(rst_n), .standby(standby), .oe(oe), .nsel(nsel),
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+    .band(band), .trim(trim), .mod(mod), .rsel(rsel),
+    .pre_en(pre_en), .preset(preset),
+    .bias_en(bias_en), .tune_en(tune_en), .vco_en(vco_en), .div_en(div_en),
+    .pfd_en(pfd_en), .cp_en(cp_en),
+    .ck_oe(ck_oe), .lock(lock), .lor(lor));
+
+  // ---------------------------------------------------------------- table
+
+  real f_point [0:4][0:15];
+  real v_low, v_high, pump_step;
+
+  function automatic real band_top(int code);
+    real top = f_point[0][code];
+    for (int level = 1; level < 5; level++)
+      if (f_point[level][code] > top) top = f_point[level][code];
+    return top;
+  endfunction
+
+  function automatic real band_bottom(int code);
+    real bottom = f_point[0][code];
+    for (int level = 1; level < 5; level++)
+      if (f_point[level][code] < bottom) bottom = f_point[level][code];
+    return bottom;
+  endfunction
+
+  // Band gain from the trim levels, the slope that the pump trim is measured against
+  function automatic real kvco(int code);
+    return (f_point[3][code] - f_point[1][code]) / (v_high - v_low);
+  endfunction
+
+  function automatic real r1_ohms(logic [1:0] select);
+    return core.filter.resistance(select);
+  endfunction
+
+  function automatic int ratio(logic [2:0] modulus);
+    return 2 * (int'(modulus) + 1);
+  endfunction
+
+  // ---------------------------------------------------------------- verdict
+
+  string case_name;
+  string reason = "";
+  string first_violation = "";
+  int    violations = 0;
+  bit    finished = 1'b0;
+  string notes[$];
+  int    lock_rises = 0;
+
+  function automatic string at_time();
+    return $sformatf("%0.4f us", $realtime / 1e6);
+  endfunction
+
+  task automatic violate(string what);
+    violations++;
+    if (violations == 1) begin
+      first_violation = {what, " at ", at_time()};
+      fail(first_violation);
+    end
+    if (violations <= PRINTED) $display("ASSERT %s at %s", what, at_time());
+  endtask
+
+  task automatic fail(string what);
+    if (reason == "") reason = what;
+  endtask
+
+  task automatic note(string key, string value);
+    notes.push_back({key, " ", value});
+  endtask
+
+  task automatic finish();
+    if (finished) return;
+    finished = 1'b1;
+    if (reason == "" && violations > 0) reason = first_violation;
+    note("LOCK_RISES", $sformatf("%0d", lock_rises));
+    note("VIOLATIONS", $sformatf("%0d", violations));
+    note("END_US", $sformatf("%0.4f", $realtime / 1e6));
+    foreach (notes[i]) $display("INFO %s", notes[i]);
+    if (reason == "") $display("CASE %s PASS", case_name);
+    else              $display("CASE %s FAIL %s", case_name, reason);
+    $finish;
+  endtask
+
+  // ---------------------------------------------------------------- ring phase
+
+  // Phase in ring cycles, integrated from the core's own frequency, which is held
+  // constant between its updates.
+  real phase = 0.0, phase_at = 0.0, f_now = 0.0;
+
+  always @(frequency) begin
+    phase    = phase + f_now * ($realtime - phase_at) * 1e-12;
+    phase_at = $realtime;
+    f_now    = frequency;
+  end
+
+  function automatic real phase_now();
+    return phase + f_now * ($realtime - phase_at) * 1e-12;
+  endfunction
+
+  // ---------------------------------------------------------------- reference edges
+
+  real edge_phase [0:HISTORY-1];
+  int  ref_edges = 0;
+  int  since_release = 0;
+  real last_ref_rise = 0.0;
+  real window_count, window_error;
+
+  function automatic real vco2_count(int back, int length);
+    int last = ref_edges - 1 - back;
+    return (edge_phase[last % HISTORY] - edge_phase[(last - length) % HISTORY]) / 2.0;
+  endfunction
+
+  always @(posedge ref_clk) begin
+    edge_phase[ref_edges % HISTORY] = phase_now();
+    ref_edges++;
+    since_release++;
+    last_ref_rise = $realtime;
+
+    // Lock must never be high while the ring's own VCO/2 count over the last 32 cycles is
+    // a whole count or more away from 16 N, whatever the phase of the window ends.
+    if (lock === 1'b1 && ref_edges > 33) begin
+      window_count = vco2_count(0, 32);
+      window_error = window_count - 16.0 * ratio(mod);
+      if (window_error >= 1.0 || window_error <= -1.0)
+        violate($sformatf("lock high with a VCO/2 count of %0.2f against %0d", window_count, 16 * ratio(mod)));
+    end
+  end
+
+  // ---------------------------------------------------------------- edge counters
+
+  int  fb_edges = 0, d2_edges = 0, ck_edges = 0, lock_falls = 0;
+  real lock_rise_at = -1.0, lor_rise_at = -1.0;
+  int  fb_at_lor = 0;
+
+  real first_fb_at = -1.0;
+
+  always @(posedge fb_clk) begin
+    if (fb_edges == 0) first_fb_at = $realtime;
+    fb_edges++;
+  end
+  always @(posedge d2)     d2_edges++;
+  always @(posedge ck_out) ck_edges++;
+
+  always @(posedge lor) begin
+    lor_rise_at = $realtime;
+    fb_at_lor   = fb_edges;
+  end
+
+  // ---------------------------------------------------------------- release and lock
+
+  always @(negedge pre_en or posedge vco_en) since_release = 0;
+
+  always @(posedge lock) begin
+    lock_rises++;
+    lock_rise_at = $realtime;
+    if (since_release < LOCK_WINDOWS)
+      violate($sformatf("lock %0d reference cycles after the release", since_release));
+  end
+
+  always @(negedge lock) lock_falls++;
+
+  always @(posedge lock or posedge lor or posedge standby) begin
+    #1;
+    if (lock === 1'b1 && lor === 1'b1)     violate("lock high with lor");
+    if (lock === 1'b1 && standby === 1'b1) violate("lock high in standby");
+  end
+
+  // ---------------------------------------------------------------- register probe
+
+  // Register copies, read every reference cycle
+  logic [7:0] status_q = 8'd0, band_q = 8'd0, trim_q = 8'd0, preset_q = 8'd0;
+  logic [7:0] count_lo_q = 8'd0, count_hi_q = 8'd0, state_q = 8'd0, diff_q = 8'd0;
+  bit         rail_check = 1'b0;
+  bit         count_check = 1'b0;
+  real        vctrl_low = 1.0, vctrl_high = -1.0;
+  real        bandwidth_most = 0.0;
+
+  // Codes held at standby entry
+  bit         held = 1'b0;
+  logic [3:0] held_band;
+  logic [5:0] held_trim;
+  logic [7:0] held_band_q, held_trim_q, held_preset_q;
+
+  // Calibration counts read back and the bench's own count
+  int  count_prior = -1;
+  int  counts_compared = 0;
+  bit  counts_seen [0:1023];
+  int  count_mismatches = 0;
+
+  task automatic read_registers();
+    probing = 1'b1;
+    probe_addr = 4'd8;  #1 status_q   = reg_rdata;
+    probe_addr = 4'd9;  #1 band_q     = reg_rdata;
+    probe_addr = 4'd10; #1 trim_q     = reg_rdata;
+    probe_addr = 4'd11; #1 preset_q   = reg_rdata;
+    probe_addr = 4'd12; #1 count_lo_q = reg_rdata;
+    probe_addr = 4'd13; #1 count_hi_q = reg_rdata;
+    probe_addr = 4'd14; #1 state_q    = reg_rdata;
+    probe_addr = 4'd15; #1 diff_q     = reg_rdata;
+    probing = 1'b0;
+  endtask
+
+  task automatic check_outputs();
+    string unknown = "";
+    if ((^{band, trim, mod, rsel, preset}) === 1'bx) unknown = {unknown, " codes"};
+    if ((^{pre_en, bias_en, tune_en, vco_en, div_en, pfd_en, cp_en, ck_oe}) === 1'bx)
+      unknown = {unknown, " enables"};
+    if ((^{lock, lor}) === 1'bx) unknown = {unknown, " flags"};
+    if ((^{status_q, band_q, trim_q, preset_q}) === 1'bx) unknown = {unknown, " status"};
+    if ((^{count_lo_q, count_hi_q, state_q, diff_q}) === 1'bx) unknown = {unknown, " counts"};
+    if (unknown != "") violate({"unknown controller output:", unknown});
+  endtask
+
+  // Applied trim against 1.5 times the code that the default target gives
+  task automatic check_clamp();
+    real clamp;
+    if (status_q[3] !== 1'b1 || diff_q == 8'd0) return;
+    clamp = 1.5 * $rtoi(real'(TARGET_DEFAULT) / diff_q + 0.5);
+    if (trim > clamp)
+      violate($sformatf("trim %0d above the clamp %0.1f (difference %0d)", trim, clamp, diff_q));
+    if (trim_q > clamp)
+      violate($sformatf("TRIM register %0d above the clamp %0.1f", trim_q, clamp));
+  endtask
+
+  // Single-pole estimate Icp Kvco R1 / (2 pi N); the third-order loop's own peak sits
+  // somewhat higher, which the model bench's bandwidth row covers.
+  task automatic check_bandwidth();
+    real bandwidth;
+    if (cp_en !== 1'b1) return;
+    bandwidth = trim * pump_step * kvco(band) * r1_ohms(rsel) / (2.0 * PI * ratio(mod));
+    if (bandwidth > bandwidth_most) bandwidth_most = bandwidth;
+    if (bandwidth > 0.1 / ref_period)
+      violate($sformatf("bandwidth %0.2f MHz over fref/10 (trim %0d, band %0d)", bandwidth / 1e6, trim, band));
+  endtask
+
+  task automatic check_standby();
+    if (!held || standby !== 1'b1) return;
+    if (band !== held_band || trim !== held_trim || band_q !== held_band_q
+        || trim_q !== held_trim_q || preset_q !== held_preset_q)
+      violate($sformatf("codes moved in standby: band %0d trim %0d k+16 %0d from %0d %0d %0d",
+                        band_q, trim_q, preset_q, held_band_q, held_trim_q, held_preset_q));
+  endtask
+
+  task automatic check_released();
+    if (lock === 1'b1 && pre_en !== 1'b0) violate("lock high while the preset holds vctrl");
+    if (lock === 1'b1 && vco_en !== 1'b1) violate("lock high with the ring stopped");
+  endtask
+
+  task automatic check_rail();
+    if (pre_en !== 1'b0 || tune_en !== 1'b1) return;
+    if (vctrl < vctrl_low)  vctrl_low  = vctrl;
+    if (vctrl > vctrl_high) vctrl_high = vctrl;
+    if (rail_check && (vctrl < RAIL_LOW_V || vctrl > RAIL_HIGH_V))
+      violate($sformatf("vctrl at %0.3f V, driven to a rail", vctrl));
+  endtask
+
+  // A COUNT value must lie within the true counts of the 32- or 64-cycle windows that
+  // can have given it; a misread ripple carry lands far outside.
+  task automatic check_count();
+    int  value = {count_hi_q[1:0], count_lo_q};
+    bit  matched = 1'b0;
+    if (value == count_prior) return;
+    count_prior = value;
+    if (!count_check || value == 0) return;
+    for (int length = 32; length <= 64; length += 32) begin
+      real least = 1e9, most = -1e9;
+      if (ref_edges < length + 14) continue;
+      for (int back = 0; back < 12; back++) begin
+        real count = vco2_count(back, length);
+        if (count < least) least = count;
+        if (count > most)  most  = count;
+      end
+      if (value >= $floor(least) && value <= $ceil(most)) matched = 1'b1;
+    end
+    counts_compared++;
+    counts_seen[value] = 1;
+    if (!matched) begin
+      count_mismatches++;
+      violate($sformatf("COUNT reads %0d against the ring's own counts", value));
+    end
+  endtask
+
+  task automatic probe();
+    if (probing) return;
+    read_registers();
+    check_outputs();
+    check_clamp();
+    check_bandwidth();
+    check_standby();
+    check_released();
+    check_rail();
+    check_count();
+  endtask
+
+  always @(posedge ref_clk) begin
+    #100;
+    probe();
+  end
+
+  // Keep probing while the reference is stopped
+  always begin
+    #20000;
+    if ($realtime - last_ref_rise > 20000.0) probe();
+  end
+
+  always @(posedge standby) begin
+    held = (status_q[3] === 1'b1);
+    held_band = band;
+    held_trim = trim;
+    held_band_q = band_q;
+    held_trim_q = trim_q;
+    held_preset_q = preset_q;
+  end
+
+  always @(negedge standby) begin
+    probe();
+    if (held && (band !== held_band || trim !== held_trim || band_q !== held_band_q
+                 || trim_q !== held_trim_q || preset_q !== held_preset_q))
+      violate("codes changed across standby");
+    held = 1'b0;
+  end
+
+  // ---------------------------------------------------------------- case helpers
+
+  real reset_at = 0.0;
+
+  task automatic power_up(int select, real period);
+    nsel       = select;
+    ref_period = period;
+    rst_n      = 1'b0;
+    #(RESET_LOW_S * 1e12);
+    rst_n    = 1'b1;
+    reset_at = $realtime;
+  endtask
+
+  task automatic pulse_reset(real low_s);
+    rst_n = 1'b0;
+    #(low_s * 1e12);
+    rst_n    = 1'b1;
+    reset_at = $realtime;
+  endtask
+
+  // The register block leaves reset two reference cycles after rst_n
+  task automatic reset_settled();
+    repeat (4) @(posedge ref_clk);
+  endtask
+
+  task automatic write_register(logic [3:0] address, logic [7:0] data);
+    @(negedge ref_clk);
+    #200;
+    case_addr  = address;
+    case_wdata = data;
+    case_we    = 1'b1;
+    @(posedge ref_clk);
+    #300;
+    case_we = 1'b0;
+  endtask
+
+  task automatic wait_for(real seconds);
+    #(seconds * 1e12);
+  endtask
+
+  // Lock time from a start point, or -1 when none came by the limit
+  task automatic wait_lock(real from_ps, real limit_s, output real taken_s);
+    while (lock !== 1'b1 && $realtime < from_ps + limit_s * 1e12)
+      #1000;
+    #1;
+    if (lock !== 1'b1)              taken_s = -1.0;
+    else if (lock_rise_at < from_ps) taken_s = 0.0;
+    else                            taken_s = (lock_rise_at - from_ps) * 1e-12;
+  endtask
+
+  task automatic lock_or_fail(string what, real from_ps, real limit_s, output real taken_s);
+    wait_lock(from_ps, limit_s, taken_s);
+    if (taken_s < 0.0)
+      fail($sformatf("no %s within %0.2f us (STATUS 0x%02h, STATE %0d)", what, limit_s * 1e6,
+                     status_q, state_q));
+  endtask
+
+  // Lock within the limit, its time noted under figure, then held for hold_s
+  task automatic lock_and_note(string what, real from_ps, real limit_s, string figure, real hold_s);
+    real taken;
+    lock_or_fail(what, from_ps, limit_s, taken);
+    if (taken >= 0.0) begin
+      note(figure, $sformatf("%0.4f", taken * 1e6));
+      hold_lock(hold_s);
+    end
+  endtask
+
+  task automatic hold_lock(real seconds);
+    int falls = lock_falls;
+    wait_for(seconds);
+    if (lock_falls != falls || lock !== 1'b1)
+      fail($sformatf("lock fell %0d times while held", lock_falls - falls));
+  endtask
+
+  task automatic never_lock(real seconds);
+    int rises = lock_rises;
+    wait_for(seconds);
+    if (lock_rises != rises)
+      fail($sformatf("lock rose %0d times", lock_rises - rises));
+  endtask
+
+  task automatic note_codes();
+    note("BAND", $sformatf("%0d", band_q));
+    note("TRIM", $sformatf("%0d", trim_q));
+    note("K", $sformatf("%0d", int'(preset_q) - 16));
+    note("DIFF", $sformatf("%0d", diff_q));
+    note("STATUS", $sformatf("0x%02h", status_q));
+    note("STATE", $sformatf("%0d", state_q));
+    note("VCTRL_V", $sformatf("%0.4f", vctrl));
+    if (bandwidth_most > 0.0)
+      note("BANDWIDTH_MHZ", $sformatf("%0.2f", bandwidth_most / 1e6));
+    if (vctrl_high >= vctrl_low)
+      note("VCTRL_RANGE_V", $sformatf("%0.4f %0.4f", vctrl_low, vctrl_high));
+  endtask
+
+  // ---------------------------------------------------------------- cases
+
+  task automatic cold_start(int select);
+    power_up(select, REF_PERIOD_S);
+    lock_and_note("lock", reset_at, COLD_LIMIT_S, "LOCK_TIME_US", 0.5e-6);
+    note_codes();
+  endtask
+
+  // Calibration must fail, lock never rise and vctrl stay off the rails
+  task automatic unreachable(int select, real period);
+    rail_check = 1'b1;
+    power_up(select, period);
+    note("FREF_MHZ", $sformatf("%0.3f", 1e-6 / period));
+    note("TARGET_GHZ", $sformatf("%0.4f", (select == 3 ? 16 : 8 + 2 * select) / period / 1e9));
+    never_lock(period * UNREACHABLE_CYCLES > 4.0e-6 ? period * UNREACHABLE_CYCLES : 4.0e-6);
+    if (status_q[2] !== 1'b1) fail("no calibration failure flagged");
+    note_codes();
+  endtask
+
+  task automatic reference_lost();
+    real taken, due;
+    int  fb_at_due;
+    power_up(0, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.2e-6);
+
+    @(posedge ref_in);
+    #1000;
+    ref_run = 1'b0;
+    due = last_ref_rise + ref_period * 1e12;
+    #(due - $realtime);
+    fb_at_due = fb_edges;
+    wait_for(0.3e-6);
+    if (lor_rise_at < due) begin
+      fail("lor never rose");
+      return;
+    end
+    note("LOR_FB_CYCLES", $sformatf("%0d", fb_at_lor - fb_at_due));
+    note("LOR_TIMES_US", $sformatf("edge due %0.4f, lor %0.4f", due / 1e6, lor_rise_at / 1e6));
+    if (fb_at_lor - fb_at_due > LOR_CYCLES)
+      fail($sformatf("lor rose %0d fb_clk cycles after the lost edge", fb_at_lor - fb_at_due));
+    if (lock !== 1'b0) fail("lock high with the reference lost");
+
+    ref_run = 1'b1;
+    begin
+      real back = $realtime;
+      lock_or_fail("relock after the reference returned", back, COLD_LIMIT_S, taken);
+      if (taken >= 0.0) note("RELOCK_TIME_US", $sformatf("%0.4f", taken * 1e6));
+      if (lor !== 1'b0) fail("lor still high after the reference returned");
+    end
+    hold_lock(0.2e-6);
+    note_codes();
+  endtask
+
+  task automatic no_reference();
+    int  fb_before, d2_before;
+    ref_run = 1'b0;
+    power_up(0, REF_PERIOD_S);
+    wait_for(0.1e-6);
+    if (fb_edges == 0) begin
+      fail("fb_clk never ran without a reference");
+      return;
+    end
+    while (lor !== 1'b1 && $realtime < reset_at + 0.5e6)
+      #1000;
+    if (lor !== 1'b1) fail("lor never rose");
+    else begin
+      note("LOR_FB_CYCLES", $sformatf("%0d", fb_at_lor));
+      note("LOR_TIMES_US", $sformatf("first fb_clk %0.4f, lor %0.4f", first_fb_at / 1e6, lor_rise_at / 1e6));
+      if (fb_at_lor > LOR_CYCLES)
+        fail($sformatf("lor rose %0d fb_clk cycles after the ring started", fb_at_lor));
+    end
+    fb_before = fb_edges;
+    d2_before = d2_edges;
+    wait_for(0.5e-6);
+    note("FB_EDGES", $sformatf("%0d", fb_edges - fb_before));
+    note("D2_EDGES", $sformatf("%0d", d2_edges - d2_before));
+    note("CK_OUT_EDGES", $sformatf("%0d", ck_edges));
+    if (fb_edges == fb_before) fail("fb_clk stopped");
+    if (d2_edges == d2_before) fail("the ring stopped");
+    if (lock_rises != 0) fail("lock rose without a reference");
+    note_codes();
+  endtask
+
+  task automatic standby_cycle(int select, bit stop_reference, real asleep_s);
+    real taken, wake_at;
+    int  rises;
+    power_up(select, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.2e-6);
+
+    @(posedge ref_in);
+    standby = 1'b1;
+    if (stop_reference) ref_run = 1'b0;
+    rises = lock_rises;
+    wait_for(asleep_s);
+    if (stop_reference) begin
+      ref_run = 1'b1;
+      wait_for(20e-9);
+    end
+    if (lock_rises != rises || lock !== 1'b0) fail("lock rose in standby");
+
+    standby = 1'b0;
+    wake_at = $realtime;
+    lock_and_note("relock after wake", wake_at, RELOCK_LIMIT_S, "RELOCK_TIME_US", 0.2e-6);
+    note_codes();
+  endtask
+
+  // Standby while a lock window is open, so the first window after wake straddles it
+  task automatic standby_open_window();
+    real wake_at;
+    power_up(0, REF_PERIOD_S);
+    while (!(status_q[3] === 1'b1 && pre_en === 1'b0) && $realtime < reset_at + COLD_LIMIT_S * 1e12)
+      @(posedge ref_clk);
+    if (pre_en !== 1'b0) begin
+      fail("no release after calibration");
+      return;
+    end
+    wait (since_release >= 40);
+    note("STANDBY_AFTER_RELEASE_CYCLES", $sformatf("%0d", since_release));
+    standby = 1'b1;
+    wait_for(0.2e-6);
+    standby = 1'b0;
+    wake_at = $realtime;
+    lock_and_note("relock after wake", wake_at, RELOCK_LIMIT_S, "RELOCK_TIME_US", 0.2e-6);
+    note_codes();
+  endtask
+
+  // Override a band whose top lies the given fraction below the N = 16 target
+  task automatic band_short(real fraction);
+    int  code = 0;
+    real wanted = 4.0e9 * (1.0 - fraction), gap, best = 1e30, period;
+    for (int candidate = 0; candidate < 16; candidate++) begin
+      gap = band_top(candidate) - wanted;
+      if (gap < 0) gap = -gap;
+      if (gap < best) begin
+        best = gap;
+        code = candidate;
+      end
+    end
+    period = 16.0 * (1.0 - fraction) / band_top(code);
+    note("BAND_FORCED", $sformatf("%0d", code));
+    note("BAND_TOP_GHZ", $sformatf("%0.4f", band_top(code) / 1e9));
+    note("TARGET_GHZ", $sformatf("%0.4f", 16.0 / period / 1e9));
+    power_up(3, period);
+    reset_settled();
+    write_register(4'd1, code);
+    write_register(4'd0, BAND_FORCED);
+    never_lock(4.0e-6);
+    note_codes();
+  endtask
+
+  // With the ceiling in place from the start calibration sees that the target is out of
+  // reach; applied at the release instead, only the lock windows stand between the loop and
+  // a false lock.
+  task automatic ring_short(real fraction, bit at_release);
+    real limit = 8.0 / REF_PERIOD_S * (1.0 - fraction);
+    note("CEILING_GHZ", $sformatf("%0.4f", limit / 1e9));
+    if (!at_release) ceiling = limit;
+    power_up(0, REF_PERIOD_S);
+    if (at_release) begin
+      while (!(status_q[3] === 1'b1 && pre_en === 1'b0) && $realtime < reset_at + COLD_LIMIT_S * 1e12)
+        @(posedge ref_clk);
+      if (pre_en !== 1'b0) begin
+        fail("no release after calibration");
+        return;
+      end
+      ceiling = limit;
+    end
+    never_lock(4.0e-6);
+    note_codes();
+  endtask
+
+  task automatic doubled_target();
+    real taken, from;
+    power_up(0, REF_PERIOD_S);
+    reset_settled();
+    write_register(4'd3, 8'hDA);
+    write_register(4'd4, 8'h10);
+    write_register(4'd0, RECALIBRATE);
+    from = $realtime;
+    lock_and_note("lock", from, COLD_LIMIT_S, "LOCK_TIME_US", 0.3e-6);
+    if (status_q[3] !== 1'b1) fail("codes never calibrated");
+    note("CLAMP", $sformatf("%0.1f", 1.5 * $rtoi(real'(TARGET_DEFAULT) / diff_q + 0.5)));
+    note_codes();
+  endtask
+
+  task automatic trim_forced();
+    real taken;
+    power_up(0, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    note("TRIM_CALIBRATED", $sformatf("%0d", trim_q));
+    write_register(4'd2, 8'd63);
+    write_register(4'd0, TRIM_FORCED);
+    wait_for(0.6e-6);
+    note("CLAMP", $sformatf("%0.1f", 1.5 * $rtoi(real'(TARGET_DEFAULT) / diff_q + 0.5)));
+    if (trim_q == 8'd63) fail("trim override of 63 applied unclamped");
+    note_codes();
+  endtask
+
+  task automatic ratio_change();
+    real taken, changed;
+    int  edges;
+    power_up(0, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.1e-6);
+    #1300;
+    nsel = 2'd3;
+    changed = $realtime;
+    edges = ref_edges;
+    while (lock === 1'b1 && ref_edges - edges < 4) @(posedge ref_clk or negedge lock);
+    if (lock !== 1'b0) fail("lock still high after the change of nsel");
+    note("LOCK_FALL_CYCLES", $sformatf("%0d", ref_edges - edges));
+    lock_or_fail("relock at N = 16", changed, COLD_LIMIT_S, taken);
+    if (taken >= 0.0) begin
+      note("RELOCK_TIME_US", $sformatf("%0.4f", taken * 1e6));
+      if (mod !== 3'd7) fail($sformatf("mod %0d after the change to N = 16", mod));
+      hold_lock(0.3e-6);
+    end
+    note_codes();
+  endtask
+
+  task automatic reset_midway();
+    power_up(0, REF_PERIOD_S);
+    wait_for(0.5e-6);
+    note("STATE_AT_RESET", $sformatf("%0d", state_q));
+    pulse_reset(40e-9);
+    lock_and_note("lock after the second reset", reset_at, COLD_LIMIT_S, "LOCK_TIME_US", 0.3e-6);
+    note_codes();
+  endtask
+
+  task automatic standby_midway();
+    real wake_at;
+    power_up(0, REF_PERIOD_S);
+    wait_for(0.5e-6);
+    note("STATE_AT_STANDBY", $sformatf("%0d", state_q));
+    standby = 1'b1;
+    wait_for(0.2e-6);
+    standby = 1'b0;
+    wake_at = $realtime;
+    lock_and_note("lock after wake", wake_at, COLD_LIMIT_S, "LOCK_TIME_US", 0.3e-6);
+    note_codes();
+  endtask
+
+  // After each release the ring is held by the ceiling at `count` a 32-cycle window, 0.3 %
+  // below 16 N, so the loop's windows read on both sides of a carry. The ceiling is applied
+  // only after the release because calibration rightly fails on a target above it. Each
+  // phase restarts from reset with the reference moved.
+  task automatic carry(int select, real count);
+    real delays [4] = '{0.37e-9, 1.41e-9, 2.29e-9, 3.13e-9};
+    count_check = 1'b1;
+    nsel = select;
+    note("CEILING_GHZ", $sformatf("%0.5f", count / (16.0 * REF_PERIOD_S) / 1e9));
+    foreach (delays[i]) begin
+      ceiling   = 0.0;
+      ref_delay = delays[i];
+      pulse_reset(RESET_LOW_S);
+      while (!(status_q[3] === 1'b1 && pre_en === 1'b0) && $realtime < reset_at + COLD_LIMIT_S * 1e12)
+        @(posedge ref_clk);
+      if (pre_en !== 1'b0) begin
+        fail($sformatf("no release in phase %0d", i));
+        return;
+      end
+      ceiling = count / (16.0 * REF_PERIOD_S);
+      wait_for(0.7e-6);
+    end
+  endtask
+
+  task automatic carry_verdict(int below, int above);
+    string seen = "";
+    foreach (counts_seen[value]) if (counts_seen[value]) seen = {seen, $sformatf(" %0d", value)};
+    note("COUNTS_COMPARED", $sformatf("%0d", counts_compared));
+    note("COUNTS_SEEN", seen);
+    note("COUNT_MISMATCHES", $sformatf("%0d", count_mismatches));
+    if (!counts_seen[below] || !counts_seen[above])
+      fail($sformatf("the %0d to %0d carry was not read on both sides", below, above));
+  endtask
+
+  // ---------------------------------------------------------------- dispatch
+
+  real end_s;
+
+  initial begin
+    rst_n     = 1'b0;
+    v_low     = table_value("v_low");
+    v_high    = table_value("v_high");
+    pump_step = table_value("pump_step_a");
+    for (int code = 0; code < 16; code++) begin
+      f_point[0][code] = table_value("f_020", code);
+      f_point[1][code] = table_value("f_low", code);
+      f_point[2][code] = table_value("f_c", code);
+      f_point[3][code] = table_value("f_high", code);
+      f_point[4][code] = table_value("f_050", code);
+    end
+
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "closed_loop_tb: no +case=NAME given");
+    if (!$value$plusargs("end_us=%f", end_s)) end_s = DEFAULT_END_S * 1e6;
+    end_s = end_s * 1e-6;
+
+    if      (case_name == "cold_n8")                 cold_start(0);
+    else if (case_name == "cold_n10")                cold_start(1);
+    else if (case_name == "cold_n12")                cold_start(2);
+    else if (case_name == "cold_n16")                cold_start(3);
+    else if (case_name == "ref_outside_bands")       unreachable(2, 12.0 / (1.3 * band_top(15)));
+    else if (case_name == "target_below_band0")      unreachable(0, 8.0 / (0.99 * band_bottom(0)));
+    else if (case_name == "target_above_band15")     unreachable(3, 16.0 / (1.01 * band_top(15)));
+    else if (case_name == "ref_lost_return")         reference_lost();
+    else if (case_name == "reset_without_ref")       no_reference();
+    else if (case_name == "standby_ref_stopped")     standby_cycle(0, 1'b1, 0.5e-6);
+    else if (case_name == "standby_wake_n8")         standby_cycle(0, 1'b0, 0.3e-6);
+    else if (case_name == "standby_wake_n16")        standby_cycle(3, 1'b0, 0.3e-6);
+    else if (case_name == "standby_open_window")     standby_open_window();
+    else if (case_name == "band_short_1pct")         band_short(0.01);
+    else if (case_name == "band_short_3pct")         band_short(0.03);
+    else if (case_name == "ring_low_1p0")            ring_short(0.010, 1'b0);
+    else if (case_name == "ring_low_1p5")            ring_short(0.015, 1'b0);
+    else if (case_name == "ring_low_1p0_released")   ring_short(0.010, 1'b1);
+    else if (case_name == "ring_low_1p5_released")   ring_short(0.015, 1'b1);
+    else if (case_name == "trim_target_double")      doubled_target();
+    else if (case_name == "trim_override_63")        trim_forced();
+    else if (case_name == "nsel_change")             ratio_change();
+    else if (case_name == "reset_in_calibration")    reset_midway();
+    else if (case_name == "standby_in_calibration")  standby_midway();
+    else if (case_name == "count_carry_128")         begin carry(0, 127.6); carry_verdict(127, 128); end
+    else if (case_name == "count_carry_256")         begin carry(3, 255.6); carry_verdict(255, 256); end
+    else $fatal(1, "closed_loop_tb: unknown case %s", case_name);
+    finish();
+  end
+
+  // Time-out by simulated time
+  initial begin
+    wait (end_s > 0.0);
+    #(end_s * 1e12);
+    fail($sformatf("time-out at %0.2f us", end_s * 1e6));
+    finish();
+  end
+
+endmodule

@@ -51,9 +51,12 @@ prints.
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
 | whole signoff run | aim of 30 minutes of CI | 489 CPU-minutes, 111.1 minutes on 8 cores, missed after three recorded attempts | `.ci/run` on a clean clone of commit 7e1007a, drift at ff failed on a stalled run since repeated (datasheet, section 8) | |
-| relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model yet) | | |
+| logic_cases | at least 8 | 26 of 26 cases pass | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
+| reset_unknowns | at most 0 | 0 unknown output bits | logic (Icarus reset test) | RTL |
+| cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
+| relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model bench at the corners yet) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
-| logic_cases, reset_unknowns, setup_slack, hold_slack, timing_derate, route_violations | | not built (no logic yet) | | |
+| setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
 The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 7e1007a, drift at ff from its rerun on the stall fix), which
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
@@ -67,7 +70,8 @@ every phase error inside +-50 ps and a correction of the right sign. The full lo
 `make loop-full`.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, the frequency plan,
-the loop figures and the run cost. [doc/design_review.rst](doc/design_review.rst) keeps the
+the loop figures, the run cost and the controller (its pins, registers, sequence and the
+logic bench's cases). [doc/design_review.rst](doc/design_review.rst) keeps the
 review of the plan, and [doc/failures/](doc/failures/) one note on each design failure met
 so far.
 
@@ -84,13 +88,19 @@ Two commands cover the project:
 targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole transistor loop at
 every corner), `make loop-n16` (the two-run form at N = 16, tt), `make release` (the release
 with the pump off at every N and corner), `make out-buf`, `make vco-gain`,
-`make standby`, `make div-top` and `make divider`.
+`make standby`, `make div-top`, `make divider`, `make logic` (the logic bench),
+`make model-table` (the real-number core's band table at every corner) and `make synth`
+(the controller through Yosys).
 
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), `xschem`,
-`ngspice` with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, `make` and Python 3 with NumPy
-and pytest (matplotlib for the datasheet plots). `signoff run` judges every row of
+`ngspice` with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, Icarus Verilog
+(`iverilog`, `vvp`), Yosys with read_slang, `make` and Python 3 with NumPy and pytest
+(matplotlib for the datasheet plots). The controller's benches run in Icarus Verilog,
+not Verilator, because the reset test needs a four-state simulator in which an unknown
+stays unknown, and the real-number core's real-valued delays need event timing, which
+Icarus takes as written. `signoff run` judges every row of
 signoff/wimtoc.toml at the three corners, and its last line is its verdict. Only a last line of
 `SIGNOFF PASS` is signed off. While rows stand on signoff/pending the verdict is `SIGNOFF OPEN`,
 which is not a sign-off.
@@ -101,7 +111,9 @@ which is not a sign-off.
 |---|---|
 | cells/ | one xschem schematic and symbol per leaf block, device symbols in cells/devices/ |
 | spice/ | hand-written SPICE above the leaves (vco.spice, wimtoc_analog.spice) |
-| benches/ | ngspice decks and the command benches, with their measurement code in benches/wimtoc/ |
+| rtl/ | the controller in SystemVerilog, one module a file |
+| model/ | the real-number SystemVerilog blocks of the analog core and the Python noise budget |
+| benches/ | ngspice decks and the command benches, with their measurement code in benches/wimtoc/ and the logic testbenches in benches/logic/ |
 | signoff/ | wimtoc.toml, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/ |
 | doc/ | datasheet, design review, failure notes and plots |
