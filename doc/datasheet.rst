@@ -200,7 +200,7 @@ without a bench yet stand on signoff/pending.
      - loop (two-run form), tt
    * - lock_corners
      - locked
-     - locked at tt, ss and ff (two-run form, CI run of commit 7e1007a)
+     - locked at tt, ss and ff (two-run form, CI run of commit bea8be2)
      - loop (two-run form), tt, ss, ff
    * - logic_cases
      - at least 8
@@ -419,9 +419,11 @@ against the twin at the settled vctrl. The lock rows read locked only when both 
 pass.
 
 The table below gives the figures at each corner from the clean-clone CI run of commit
-7e1007a (section 8; schematic, the settling run behavioural in the oscillator and
-dividers). A run of `signoff sim signoff/wimtoc.toml loop --corner tt` on an earlier snapshot
-of the release cells gave the same lock and its figures within 1.5 ps and 0.7 MHz.
+bea8be2 (section 8; schematic, the settling run behavioural in the oscillator and
+dividers), in which the band, trim and k came from the RTL sequencer (section 9) and the
+PFD's dn carried the controller's sampling flip-flop. Against the CI run of commit
+7e1007a, without that load, the first-pair errors moved by at most 1.4 ps and the
+transistor runs' largest errors by at most 2.3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -447,63 +449,62 @@ of the release cells gave the same lock and its figures within 1.5 ps and 0.7 MH
      - 280.5 ps
      - 283.7 ps
    * - first-pair error F1 - E1 with the 100 ps step; without it
-     - -173.8; -73.8 ps
-     - -130.7; -30.7 ps
-     - -220.6; -120.6 ps
+     - -172.9; -72.9 ps
+     - -129.4; -29.4 ps
+     - -219.9; -119.9 ps
    * - div2_tspc, div_prog latency
      - 24.6, 53.1 ps
      - 32.3, 73.1 ps
      - 20.1, 40.8 ps
    * - settling run: first-pair error, settle time into +-50 ps
-     - -184.6 ps, 46.2 ns
+     - -184.7 ps, 46.2 ns
      - -149.5 ps, 82.2 ns
-     - -228.7 ps, 70.2 ns
+     - -228.0 ps, 66.2 ns
    * - settling run: mean error of the last 16 cycles, locked
-     - -1.8 ps, yes
-     - -10.9 ps, yes
-     - +0.0 ps, yes
+     - -2.0 ps, yes
+     - -10.7 ps, yes
+     - +0.1 ps, yes
    * - settling run: step
      - 3 ps
      - 3 ps
      - 2 ps
    * - transistor run: settled phase, first error, displacement
-     - -2.9, +37.2, +40.1 ps
-     - -10.0, +31.2, +41.2 ps
-     - +1.9, -38.0, -40.0 ps
+     - -0.6, +39.5, +40.1 ps
+     - -8.2, +33.1, +41.2 ps
+     - +1.6, -38.3, -40.0 ps
    * - transistor run: ring at the start against the twin
      - -0.02 MHz
-     - +0.60 MHz
-     - +0.52 MHz
+     - +0.71 MHz
+     - +0.49 MHz
    * - transistor run: edges in ten cycles, largest error
-     - 10, +37.2 ps
-     - 10, +31.2 ps
-     - 10, -38.0 ps
+     - 10, +39.5 ps
+     - 10, +33.1 ps
+     - 10, -38.3 ps
    * - transistor run: net charge into the filter
-     - +2.40 fC
-     - +1.72 fC
-     - -3.10 fC
+     - +2.56 fC
+     - +1.86 fC
+     - -3.11 fC
    * - locked (lock_typical, lock_corners)
      - yes
      - yes
      - yes
    * - CPU: calibration, release_open run, settling runs, transistor runs, the rest
-     - 113, 315, 2151, 1171, 173 s
-     - 97, 312, 2095, 1079, 147 s
-     - 119, 433, 2815, 1178, 534 s
+     - 102, 350, 1770, 1188, 135 s
+     - 84, 327, 1759, 1021, 118 s
+     - 110, 380, 2578, 1295, 837 s
    * - CPU of the bench, peak memory
-     - 3923 s, 130 MB
-     - 3729 s, 129 MB
-     - 5080 s, 174 MB
+     - 3545 s, 130 MB
+     - 3309 s, 129 MB
+     - 5200 s, 174 MB
 
-In every transistor run the phase error fell from its first value towards the settled
-phase without overshoot in the ten cycles, and the charge had the sign that removes the
-displacement. The settling run starts from a first-pair error of -150 to -229 ps, the
+In every transistor run the largest error of the ten cycles was the first, and the
+charge had the sign that removes the displacement. The settling run starts from a first-pair error of -150 to -228 ps, the
 release's own offset plus the 100 ps step, and enters the window 46 to 82 ns after
 release. At ff the settling run stalled at its 3 ps step and ran at 2 ps. The rest of
 each bench's CPU is the divider latency run and the runs that were repeated: the
 release_open run's first operating point failed without aid at every corner, and at ff
 the stalled attempt of the settling run. The settling run costs about twice its CPU
-before the release (2094 to 2151 s at tt and ss against 954 s), with the bench's runs
+before the release (1759 to 1770 s at tt and ss against 954 s), with the bench's runs
 sharing the machine's eight cores with the rest of CI.
 
 The release itself was run with the pump off at every ratio and corner (`make release`,
@@ -867,72 +868,70 @@ figures of merit. At 0.249 mW the same formula gave 2.0 to 3.5 ps.
 ==========
 
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
-benches that rows use, at every point of those rows, and then the planted fault. The
+benches that rows use, at every point of those rows, and then the planted faults. The
 table below gives the CPU of each bench in one `.ci/run` on a clean clone of commit
-7e1007a with an empty HOME, on this 8-core machine, beside the CI run of commit 988a428.
-The command benches give their own cpu_s figures; for the decks the wall time of each
-run is given, one run a core. The release benches of `make release` (five runs at a time)
-ran beside it from its 50th to its 85th minute, and other runs at low priority from its
-5th to its 35th.
+bea8be2 with an empty HOME, on this 8-core machine with nothing else running, beside the
+CI run of commit 7e1007a (other runs beside it for part of the time). The command
+benches give their own cpu_s figures; for the decks the wall time of each run is given,
+one run a core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
+     - CPU a point, bea8be2
      - CPU a point, 7e1007a
-     - CPU a point, 988a428
    * - bands
      - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
+     - 312 to 359 s
      - 325 to 372 s
-     - 279 to 327 s
    * - drift
      - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
-     - 396 to 476 s (ff stalled, see below)
-     - 343 to 352 s
+     - 377 to 476 s
+     - 396 to 476 s (ff stalled, since repeated)
    * - loop, two-run form
      - 3
+     - 3545 s (tt), 3309 s (ss), 5200 s (ff)
      - 3923 s (tt), 3729 s (ss), 5080 s (ff)
-     - 2082 s (tt), 1903 s (ss), 2978 s (ff)
    * - out_buf, with its standby case
      - 3
+     - 588 to 598 s (standby case 210 to 242 s)
      - 731 to 777 s (standby case 272 to 315 s)
-     - not in CI
    * - div_release (wall time)
      - 3
+     - 797 to 822 s
      - 1060 to 1172 s
-     - new
    * - pfd_release (wall time)
      - 3
+     - 402 to 436 s
      - 507 to 518 s
-     - new
    * - vc_ref (wall time)
      - 3
+     - 62 to 71 s
      - 72 to 81 s
-     - 39 s (tt)
-   * - fault div_prog_terminal_clear (div_release at 3 corners)
-     - 3
-     - 828 s in all, wall time
-     - new
    * - logic (Icarus, no corners)
      - 1
-     - not in that run; 41.8 s by signoff sim
+     - 39.8 s
      - new
+   * - faults div_prog_terminal_clear (div_release at 3 corners) and
+       logic_hold_bit_reset (logic)
+     - 4
+     - 586 s in all, wall time
+     - 828 s (the first alone)
    * - cp and preset_leak, unit tests, netlists
      - 6 each
      - a few s to 20 s
      - a few s to 20 s
 
-The whole `.ci/run` took 111.1 minutes of wall time and 489 CPU-minutes (29362 s user,
-41 s system), against the specification's aim of 30 minutes of CI and CI's limit of
-120 minutes. The earlier runs took 53 to 65 minutes (commits 988a428 to 99a54e2). The
-loop bench sets the wall time: it starts after the oscillator benches, its settling run
-at ff stalled at 3 ps and ran again at 2 ps, and its settling runs cost about twice
-what they did before the release, and the fault's runs follow it. The run failed one
-row, drift at ff, where one oscillator run stalled ("Timestep too small" at 17.6 ns,
-failure note "Oscillator benches: a drift run stalled at a band step"); the oscillator
-runs now repeat a stalled run at a shorter step, then with gear, and the drift bench
-at ff was run again on the fix (section 4).
+The whole `.ci/run` took 110.0 minutes of wall time and 456 CPU-minutes (27371 s user,
+37 s system), against the specification's aim of 30 minutes of CI and CI's limit of
+120 minutes. It passed: every row met before was met again, the logic rows are met,
+both planted faults were caught, and the last line was SIGNOFF OPEN, with only the
+items of signoff/pending open. The loop bench sets the wall time. It starts after the
+oscillator benches, its settling run at ff stalled at 3 ps and ran again at 2 ps, and
+the faults' runs follow it. The earlier runs took 53 to 65 minutes (commits 988a428 to
+99a54e2) and 111.1 minutes (commit 7e1007a).
 
 Outside CI the make targets cost the following, each on this machine and the present
 cells: `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a corner,
@@ -965,7 +964,7 @@ time steps times its devices, and the Sparse and KLU solvers, gear or trap and a
 reltol all cost the same on the oscillator deck, so the device model dominates. The
 two-run form at three corners therefore cannot fit 30 minutes of CI on these cells;
 fewer devices in vc_ref's preset tree, div_prog's kit flip-flops and the stacks would be
-the next lever. The run cost stays on signoff/pending (run-cost). At 489 CPU-minutes a
+the next lever. The run cost stays on signoff/pending (run-cost). At 456 CPU-minutes a
 2-core machine would need over 4 hours at full use, so CI would not finish in
 120 minutes there.
 
