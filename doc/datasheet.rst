@@ -976,7 +976,7 @@ wimtoc_ctrl.sv on top. The sequencer, the register block and the lock flag run o
 ref_clk. The reference watchdog and the pump hold run on fb_clk, which leaves reset on
 its own clock, so both work with no reference. Two gated ripple counters on d2 take
 every count, and a small block clocked by d2 stops the ring and opens the output gate.
-Yosys (read_slang, `make synth`) maps it to 2895 generic cells, 301 of them flip-flops,
+Yosys (read_slang, `make synth`) maps it to 2899 generic cells, 301 of them flip-flops,
 with no latch. tests/test_rtl.py compiles it in Icarus and fails on a latch or an
 asynchronous-load flip-flop. It has not been through the OpenROAD flow yet.
 

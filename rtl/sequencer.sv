@@ -230,27 +230,14 @@ module sequencer (
 
             // -------------------------------------------- mode changes
             if (standby_seen && state != S_STANDBY) begin
-                state         <= S_STANDBY;
-                released      <= 1'b0;
-                window_run    <= 1'b0;
-                stop_request  <= 1'b0;
-                restart       <= 1'b1;
-                clear_a       <= 1'b1;
-                clear_b       <= 1'b1;
+                open_loop(S_STANDBY);
 
             end else if (state != S_BIAS && state != S_STANDBY &&
                          (nsel != nsel_applied || recalibrate)) begin
-                nsel_applied <= nsel;
                 start_cold();
 
             end else if (lor && state != S_BIAS && state != S_STANDBY && state != S_NO_REF && state != S_FAIL) begin
-                state        <= S_NO_REF;
-                released     <= 1'b0;
-                window_run   <= 1'b0;
-                stop_request <= 1'b0;
-                restart      <= 1'b1;
-                clear_a      <= 1'b1;
-                clear_b      <= 1'b1;
+                open_loop(S_NO_REF);
 
             end else begin
 
@@ -279,10 +266,8 @@ module sequencer (
 
                     // -------------------------------- bias settling
                     S_BIAS:
-                        if (timer == 7'(BIAS_CYCLES - 1)) begin
-                            nsel_applied <= nsel;
+                        if (timer == 7'(BIAS_CYCLES - 1))
                             start_cold();
-                        end
 
                     // -------------------------------- band search at V_c
                     // Four binary steps keep the highest band whose count is not above the
@@ -431,29 +416,14 @@ module sequencer (
                     // -------------------------------- standby, codes kept
                     S_STANDBY: begin
                         standby_ack <= !standby_level;
-                        if (!standby_level && !standby_seen) begin
-                            if (calibrated) begin
-                                state      <= S_WAKE;
-                                timer      <= '0;
-                                band_moved <= 1'b0;
-                            end else begin
-                                nsel_applied <= nsel;
-                                start_cold();
-                            end
-                        end
+                        if (!standby_level && !standby_seen)
+                            relock();
                     end
 
                     // -------------------------------- relock from the stored codes
                     S_NO_REF:
-                        if (!lor) begin
-                            if (calibrated) begin
-                                state      <= S_WAKE;
-                                timer      <= '0;
-                                band_moved <= 1'b0;
-                            end else begin
-                                start_cold();
-                            end
-                        end
+                        if (!lor)
+                            relock();
 
                     S_WAKE: begin
                         clear_a <= 1'b1;
@@ -529,7 +499,9 @@ module sequencer (
         begin_count(SETTLE_CYCLES, TRIM_WINDOW);
     endtask
 
+    // The ratio is taken from the pins at every cold start.
     task automatic start_cold();
+        nsel_applied  <= nsel;
         calibrated    <= 1'b0;
         cal_fail      <= 1'b0;
         released      <= 1'b0;
@@ -549,6 +521,28 @@ module sequencer (
             state      <= S_SEARCH;
             begin_count(SETTLE_CYCLES, SEARCH_WINDOW);
         end
+    endtask
+
+    // relock from the stored codes, or calibrate where there are none
+    task automatic relock();
+        if (calibrated) begin
+            state      <= S_WAKE;
+            timer      <= '0;
+            band_moved <= 1'b0;
+        end else begin
+            start_cold();
+        end
+    endtask
+
+    // pump off and windows shut, the preset holding the stored k
+    task automatic open_loop(input state_t next);
+        state        <= next;
+        released     <= 1'b0;
+        window_run   <= 1'b0;
+        stop_request <= 1'b0;
+        restart      <= 1'b1;
+        clear_a      <= 1'b1;
+        clear_b      <= 1'b1;
     endtask
 
     task automatic begin_release();

@@ -3,9 +3,8 @@
 * ----------------------------------------------------------------------------
 * Digital controls come from the logic in the reference domain. The calibration
 * counter clocks on d2; fb_clk clocks the reference watchdog and samples dn for the
-* pump hold. At release vco_en and
-* div_en rise together on one ref_clk edge, and pfd_en and cp_en on the falling edge
-* after it.
+* pump hold. At release vco_en and div_en rise together on one ref_clk edge, and
+* pfd_en and cp_en on the falling edge after it.
 
 .subckt wimtoc_analog ref_in ref_clk fb_clk d2 dn ck_out vctrl
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0

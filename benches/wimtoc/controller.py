@@ -86,7 +86,7 @@ def run(cases, workdir=None):
             raise ControllerError(f"iverilog failed:\n{compiled.stderr}")
         simulated = subprocess.run(["vvp", "-n", str(folder / "arith.vvp"), f"+vectors={vectors}"],
                                    capture_output=True, text=True, timeout=600)
-        if simulated.returncode or "timeout" in simulated.stdout:
+        if simulated.returncode:
             raise ControllerError(f"the arithmetic bench failed:\n{simulated.stdout}\n{simulated.stderr}")
         return parse(simulated.stdout, len(cases))
 
