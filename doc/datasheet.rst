@@ -931,7 +931,11 @@ both planted faults were caught, and the last line was SIGNOFF OPEN, with only t
 items of signoff/pending open. The loop bench sets the wall time. It starts after the
 oscillator benches, its settling run at ff stalled at 3 ps and ran again at 2 ps, and
 the faults' runs follow it. The earlier runs took 53 to 65 minutes (commits 988a428 to
-99a54e2) and 111.1 minutes (commit 7e1007a).
+99a54e2) and 111.1 minutes (commit 7e1007a). A second clean-clone `.ci/run` on commit
+bca0611, whose controller behaves as that of bea8be2, also passed but took 124.6 minutes
+of wall time and 512 CPU-minutes, the loop bench alone 4348, 3868 and 5909 s at tt, ss
+and ff, so the same benches vary by over 20 % between runs here and the wall time now
+exceeds CI's 120 minutes.
 
 Outside CI the make targets cost the following, each on this machine and the present
 cells: `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a corner,
