@@ -349,19 +349,30 @@ def fitted_frequency(fit, vctrl):
 
 
 def behavioural_top(fit, ratio, latencies, restart, folder):
-    """Deck levels with the oscillator and both dividers as the settling run's twins,
+    """Deck levels with the oscillator and both dividers as the settling run's twin,
     the oscillator on fit with the measured restart latency and the dividers at their
     measured latencies."""
     centre, level, gain, curve = fit
     div2, prog = latencies
-    twins = {"vco": f"vco_twin fc={level:.6e} kv={gain:.6e} kq={curve:.6e} vc={centre:.6f} restart={restart:.4e}",
-             "div2_tspc": f"div2_twin latency={div2:.4e}",
-             "div_prog": f"div_prog_twin modulus={MODULUS[ratio]} latency={prog:.4e}"}
     text = (run.ROOT / "spice/wimtoc_analog.spice").read_text()
-    for block, twin in twins.items():
-        text, count = re.subn(rf"(?m)^(x\w+\s.*\s){block}\s*$", lambda match: match[1] + twin, text)
-        if count != 1:
-            raise measure.MeasureError(f"the analog top has {count} instances of {block}")
+    lines = {}
+    for block in ("vco", "div2_tspc", "div_prog"):
+        found = re.findall(rf"(?m)^(x\w+)\s+(.*\S)\s+{block}\s*$", text)
+        if len(found) != 1:
+            raise measure.MeasureError(f"the analog top has {len(found)} instances of {block}")
+        lines[block] = (found[0][0], found[0][1].split())
+    name, vco = lines["vco"]
+    div2_ports, prog_ports = lines["div2_tspc"][1], lines["div_prog"][1]
+    # vco: vctrl band3..band0 bias_en tune_en vco_en vco_out nbias pbias vdd vss;
+    # div2_tspc: vco_out div_en d2 vdd vss; div_prog: d2 mod2 mod1 mod0 div_en fb_clk vdd vss
+    if len(vco) != 13 or len(div2_ports) != 5 or len(prog_ports) != 8 or div2_ports[0] != vco[8] \
+            or prog_ports[0] != div2_ports[2]:
+        raise measure.MeasureError("the analog top's oscillator and dividers are not wired as the twin expects")
+    ports = vco[:8] + [div2_ports[1], vco[8], div2_ports[2], prog_ports[5]] + vco[9:]
+    twin = (f"{name} {' '.join(ports)} vco_div_twin fc={level:.6e} kv={gain:.6e} kq={curve:.6e} vc={centre:.6f}"
+            f" restart={restart:.4e} modulus={MODULUS[ratio]} lat2={div2:.4e} latp={prog:.4e}")
+    text = re.sub(r"(?m)^x\w+\s.*\s(div2_tspc|div_prog)\s*$\n", "", text)
+    text = re.sub(r"(?m)^x\w+\s.*\svco\s*$", lambda match: twin, text)
     path = folder / "wimtoc_analog_behavioural.spice"
     path.write_text(text)
     return ("spice/vco.spice", TWINS, str(path))
@@ -543,16 +554,23 @@ def release_only(corner, args, cal, step):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ratio", type=int, default=8, choices=sorted(MODULUS))
-    parser.add_argument("--ns", type=float, default=300.0, help="closed run after release")
+    parser.add_argument("--ns", type=float, help="closed run after release (300 ns, or 250 ns for two-run)")
     parser.add_argument("--form", choices=("full", "two-run", "release"), default="full")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12)
     parser.add_argument("--settle-step-ps", type=float, default=SETTLE_STEP * 1e12)
     args = parser.parse_args()
     # The lock verdict counts edges over the last two 16-cycle windows (128 ns) and
-    # reads the phase error over the last one. A preset up to half a count and half a
-    # k step off (10 MHz at ss) pulls in through R1 C1 for some 150 ns, so 200 ns
-    # after release left the settling run at ss outside the window; both forms run
-    # 300 ns.
+    # reads the phase error over the last one. Before the phase-aligned release and
+    # the controller's codes, a preset 10 MHz off at ss pulled in through R1 C1 for
+    # some 150 ns, and 200 ns after release left the settling run outside the window.
+    # In the CI run of commit bea8be2 the settling runs entered the window 46, 82 and
+    # 66 ns after release at tt, ss and ff, and the mean error of the last 16 cycles
+    # was -3.2, -16.0 and -0.9 ps at 250 ns against -2.0, -10.9 and +0.1 ps at 300 ns
+    # (the lock verdict on that run's waves cut at each time). The two-run form's
+    # settling run lasts 250 ns, which keeps the loop bench inside CI's time; the full
+    # form runs 300 ns.
+    if args.ns is None:
+        args.ns = 250.0 if args.form == "two-run" else 300.0
     corner = run.Corner()
     step = args.step_ps * 1e-12
 

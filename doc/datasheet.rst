@@ -385,18 +385,30 @@ The whole transistor loop costs about 9.3 s of CPU per simulated ns on the 20 nm
 (13 s with other runs on the machine), over an hour a corner for 300 ns, so CI takes the
 specification's two-run form for the lock rows.
 
-The settling run has a behavioural oscillator and behavioural dividers, the twins of
+The settling run has a behavioural oscillator and behavioural dividers, one twin in
 benches/settling_twins.spice, and every other block on transistors at the simulator's
-default tolerances. The oscillator twin is a quadratic in vctrl through the three
-calibration runs nearest the preset, moved to the frequency that the whole transistor
-core gives after its restart with vc_ref holding the preset, and it restarts with the
-latency that the same run measures (a short run of the released core with the pump
-off, release_open). The divider twins carry the latencies of div2_tspc and div_prog,
+default tolerances. The oscillator part is a phase integrator whose frequency is a
+quadratic in vctrl through the three calibration runs nearest the preset, moved to the
+frequency that the whole transistor core gives after its restart with vc_ref holding
+the preset, and it restarts with the latency that the same run measures (a short run of
+the released core with the pump off, release_open). Its vco_out stays low, as a stopped
+ring's: out_buf is outside the loop, fed from the ideal supply and loading only the twin,
+so it changes no figure of the run, and its switching at 2 GHz cost a fifth of the run's
+CPU. The divider part gives d2 and fb_clk as functions of the same phase:
+d2 toggles the div2_tspc latency after each rising ring crossing, and fb_clk rises the
+sum of the div2_tspc and div_prog latencies after every 2 M-th one, each latency
 measured from the rising input crossing to the rising output crossing on the transistor
-oscillator at the calibrated band and preset, with div_prog loading d2, and start from
-the transistor dividers' clear states. The settling run is released as above and runs
-300 ns. It is locked when the reference and divider counts agree over the last two
-windows of 16 cycles and every phase error of the last window lies inside +-50 ps.
+oscillator at the calibrated band and preset, with div_prog loading d2. Both start from
+the transistor dividers' clear states (d2 high, fb_clk low, the first fb_clk edge on
+the M-th rising d2 edge). tests/test_settling_twin.py runs the twin alone in ngspice
+and checks each edge against these definitions. Until commit bea8be2 the dividers were
+XSPICE flip-flops behind bridges and vco_out drove out_buf; on a 30 ns stretch of the tt
+settling deck (three runs at once on this machine) the old twins took 203 s of CPU, the
+present twin with vco_out toggling 198 s and the present twin 160 s. The
+settling run is released as above and runs 250 ns (300 ns until commit bea8be2; the
+reason is in benches/loop.py and section 8). It is locked when the reference and
+divider counts agree over the last two windows of 16 cycles and every phase error of
+the last window lies inside +-50 ps.
 
 The transistor run then starts the whole transistor core in the settling run's settled
 state. Both filter plates are set by an initial condition to the settling run's last

@@ -109,15 +109,30 @@ def test_behavioural_top_writes_the_fit_and_the_latencies(tmp_path):
     fit = loop.oscillator_fit(CAL)
     levels = loop.behavioural_top(fit, 10, (31e-12, 64e-12), 372e-12, tmp_path)
     text = (tmp_path / "wimtoc_analog_behavioural.spice").read_text()
-    values = dict(re.findall(r"(\w+)=(\S+)", re.search(r"vco_twin (.*)$", text, re.M)[1]))
+    line = re.search(r"^xvco (.*) vco_div_twin (.*)$", text, re.M)
+    assert line[1].split() == ["vctrl", "band3", "band2", "band1", "band0", "bias_en", "tune_en", "vco_en", "div_en",
+                               "vco_out", "d2", "fb_clk", "nbias", "pbias", "vdd", "vss"]
+    values = dict(re.findall(r"(\w+)=(\S+)", line[2]))
     fc, kv, kq, vc = (float(values[key]) for key in ("fc", "kv", "kq", "vc"))
     for v in (CAL["v_c"], CAL["v_preset"], CAL["v_high"]):
         assert fc + kv * (v - vc) + kq * (v - vc) ** 2 == pytest.approx(loop.fitted_frequency(fit, v), rel=1e-6)
     assert float(values["restart"]) == pytest.approx(372e-12, rel=1e-4)
-    assert re.search(r"div_prog_twin modulus=5 latency=6.4000e-11\s*$", text, re.M)
-    assert re.search(r"div2_twin latency=3.1000e-11\s*$", text, re.M)
+    assert (values["modulus"], values["lat2"], values["latp"]) == ("5", "3.1000e-11", "6.4000e-11")
+    assert not re.search(r"\s(div2_tspc|div_prog)\s*$", text, re.M)
     assert re.search(r"^xcp .* cp\s*$", text, re.M) and not re.search(r"\bm=", text)
+    assert re.search(r"^xout .* out_buf\s*$", text, re.M)
     assert levels == ("spice/vco.spice", loop.TWINS, str(tmp_path / "wimtoc_analog_behavioural.spice"))
+
+
+def test_behavioural_top_refuses_a_top_wired_otherwise(tmp_path, monkeypatch):
+    top = (run.ROOT / "spice/wimtoc_analog.spice").read_text()
+    crossed = re.sub(r"(?m)^(xdivp\s+)d2 ", r"\1vco_out ", top)
+    assert crossed != top
+    monkeypatch.setattr(loop.run, "ROOT", tmp_path)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/wimtoc_analog.spice").write_text(crossed)
+    with pytest.raises(measure.MeasureError):
+        loop.behavioural_top(loop.oscillator_fit(CAL), 10, (31e-12, 64e-12), 372e-12, tmp_path)
 
 
 def test_twins_take_no_multiplier_and_no_global_tolerance():

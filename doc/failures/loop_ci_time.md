@@ -1,0 +1,13 @@
+# Closed loop: CI did not finish within its 120 minutes
+
+## 1 Failure
+
+CI on commit fb78d71 was stopped at its limit of 7200 s, while the planted faults ran after the rows. A clean-clone `.ci/run` of commit bca0611 on this 8-core machine had taken 124.6 minutes of wall time, the loop bench alone 4348, 3868 and 5909 s of CPU at tt, ss and ff, against 110.0 minutes and 3545, 3309 and 5200 s for commit bea8be2 with the same benches.
+
+## 2 Cause
+
+The loop bench sets the wall time: it starts about 750 s into the sign-off run, after the oscillator benches, and the faults start only when it ends. Of its CPU the settling run took 1759 to 2578 s a corner, and at ff its first attempt stalled at the 3 ps step after 686 s and ran again at 2 ps. On a 30 ns stretch of the tt settling deck, three runs at once, the settling twins cost 203 s of CPU, and with vco_out held low 160 s: out_buf, outside the loop, switching at 2 GHz into its 50 fF load, took a fifth of the run. Longer steps were tried and stalled on the first reference edges at 6, 10, 20 and 40 ps, with gear and trap, with itl4 = 100, with gmin, rshunt, abstol, chgtol and trtol changed, and without any XSPICE element; breakpoints every 3 ps around each reference edge with a 50 ps limit elsewhere doubled the time points.
+
+## 3 Fix
+
+The settling run's oscillator and dividers are one twin: the dividers' edges are functions of the oscillator's phase, and its vco_out stays low, as a stopped ring's, so out_buf idles. The twin's fb_clk edge is 22 ps (10 to 90 %): at 11 ps the ff settling deck stalled at 3 ps on a falling fb_clk edge at 11 ns. The two-run form's settling run lasts 250 ns instead of 300 ns: in the bea8be2 run the settling runs had entered the lock window 46 to 82 ns after release, and their mean error of the last 16 cycles at 250 ns was -3.2, -16.0 and -0.9 ps at tt, ss and ff against -2.0, -10.9 and +0.1 ps at 300 ns.
