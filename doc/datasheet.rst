@@ -172,7 +172,7 @@ without a bench yet stand on signoff/pending.
      - cp, tt, ss, ff at 0 and 100 C
    * - preset_leakage (own row)
      - at most 1 nA
-     - 0.276 nA (ss, 100 C)
+     - 0.275 nA (ss, 100 C)
      - preset_leak, tt, ss, ff at 0 and 100 C
    * - divider_release (own row)
      - no wrong first count
@@ -200,7 +200,7 @@ without a bench yet stand on signoff/pending.
      - loop (two-run form), tt
    * - lock_corners
      - locked
-     - locked at tt, ss and ff (two-run form, CI run of commit bea8be2)
+     - locked at tt, ss and ff (two-run form, CI run of commit d451abf)
      - loop (two-run form), tt, ss, ff
    * - logic_cases
      - at least 8
@@ -401,11 +401,11 @@ measured from the rising input crossing to the rising output crossing on the tra
 oscillator at the calibrated band and preset, with div_prog loading d2. Both start from
 the transistor dividers' clear states (d2 high, fb_clk low, the first fb_clk edge on
 the M-th rising d2 edge). tests/test_settling_twin.py runs the twin alone in ngspice
-and checks each edge against these definitions. Until commit bea8be2 the dividers were
+and checks each edge against these definitions. Before commit d451abf the dividers were
 XSPICE flip-flops behind bridges and vco_out drove out_buf; on a 30 ns stretch of the tt
 settling deck (three runs at once on this machine) the old twins took 203 s of CPU, the
 present twin with vco_out toggling 198 s and the present twin 160 s. The
-settling run is released as above and runs 250 ns (300 ns until commit bea8be2; the
+settling run is released as above and runs 250 ns (300 ns before commit d451abf; the
 reason is in benches/loop.py and section 8). It is locked when the reference and
 divider counts agree over the last two windows of 16 cycles and every phase error of
 the last window lies inside +-50 ps.
@@ -431,11 +431,16 @@ against the twin at the settled vctrl. The lock rows read locked only when both 
 pass.
 
 The table below gives the figures at each corner from the clean-clone CI run of commit
-bea8be2 (section 8; schematic, the settling run behavioural in the oscillator and
+d451abf (section 8; schematic, the settling run behavioural in the oscillator and
 dividers), in which the band, trim and k came from the RTL sequencer (section 9) and the
 PFD's dn carried the controller's sampling flip-flop. Against the CI run of commit
-7e1007a, without that load, the first-pair errors moved by at most 1.4 ps and the
-transistor runs' largest errors by at most 2.3 ps.
+bea8be2, with the earlier twins and a 300 ns settling run, the calibration and the
+release_open figures are the same to the last digit, the settling runs' first errors
+moved by -5.0, -6.3 and -6.5 ps at tt, ss and ff (the twin's divider edges now follow
+the phase exactly and rise in 22 ps where the bridges' rose in 10 ps; which of the two
+accounts for the shift was not separated), their settle times by 0, +4.0 and +4.0 ns,
+and the transistor runs' largest errors lay 3.8 and 6.4 ps nearer zero at tt and ss and
+0.1 ps farther at ff, where the displacement now has the other sign.
 
 .. list-table::
    :header-rows: 1
@@ -469,55 +474,56 @@ transistor runs' largest errors by at most 2.3 ps.
      - 32.3, 73.1 ps
      - 20.1, 40.8 ps
    * - settling run: first-pair error, settle time into +-50 ps
-     - -184.7 ps, 46.2 ns
-     - -149.5 ps, 82.2 ns
-     - -228.0 ps, 66.2 ns
-   * - settling run: mean error of the last 16 cycles, locked
-     - -2.0 ps, yes
-     - -10.7 ps, yes
-     - +0.1 ps, yes
+     - -189.7 ps, 46.2 ns
+     - -155.8 ps, 86.2 ns
+     - -234.5 ps, 70.2 ns
+   * - settling run: mean error of the last 16 cycles at 250 ns, locked
+     - -5.3 ps, yes
+     - -18.0 ps, yes
+     - -2.7 ps, yes
    * - settling run: step
      - 3 ps
      - 3 ps
      - 2 ps
    * - transistor run: settled phase, first error, displacement
-     - -0.6, +39.5, +40.1 ps
-     - -8.2, +33.1, +41.2 ps
-     - +1.6, -38.3, -40.0 ps
+     - -4.4, +35.8, +40.1 ps
+     - -14.6, +26.7, +41.2 ps
+     - -1.6, +38.4, +40.0 ps
    * - transistor run: ring at the start against the twin
-     - -0.02 MHz
-     - +0.71 MHz
+     - +0.06 MHz
+     - +0.78 MHz
      - +0.49 MHz
    * - transistor run: edges in ten cycles, largest error
-     - 10, +39.5 ps
-     - 10, +33.1 ps
-     - 10, -38.3 ps
+     - 10, +35.8 ps
+     - 10, +26.7 ps
+     - 10, +38.4 ps
    * - transistor run: net charge into the filter
-     - +2.56 fC
-     - +1.86 fC
-     - -3.11 fC
+     - +2.25 fC
+     - +1.08 fC
+     - +2.22 fC
    * - locked (lock_typical, lock_corners)
      - yes
      - yes
      - yes
    * - CPU: calibration, release_open run, settling runs, transistor runs, the rest
-     - 102, 350, 1770, 1188, 135 s
-     - 84, 327, 1759, 1021, 118 s
-     - 110, 380, 2578, 1295, 837 s
+     - 102, 238, 1063, 999, 119 s
+     - 82, 245, 1073, 941, 102 s
+     - 109, 284, 1514, 1015, 360 s
    * - CPU of the bench, peak memory
-     - 3545 s, 130 MB
-     - 3309 s, 129 MB
-     - 5200 s, 174 MB
+     - 2521 s, 112 MB
+     - 2443 s, 111 MB
+     - 3282 s, 150 MB
 
 In every transistor run the largest error of the ten cycles was the first, and the
-charge had the sign that removes the displacement. The settling run starts from a first-pair error of -150 to -228 ps, the
-release's own offset plus the 100 ps step, and enters the window 46 to 82 ns after
-release. At ff the settling run stalled at its 3 ps step and ran at 2 ps. The rest of
-each bench's CPU is the divider latency run and the runs that were repeated: the
-release_open run's first operating point failed without aid at every corner, and at ff
-the stalled attempt of the settling run. The settling run costs about twice its CPU
-before the release (1759 to 1770 s at tt and ss against 954 s), with the bench's runs
-sharing the machine's eight cores with the rest of CI.
+charge had the sign that removes the displacement. The settling run starts from a
+first-pair error of -156 to -235 ps, the release's own offset plus the 100 ps step, and
+enters the window 46 to 86 ns after release. At ff the settling run stalled at its 3 ps
+step at 55.1 ns and ran at 2 ps. The rest of each bench's CPU is the divider latency run
+and, at ff, the stalled attempt of the settling run; the release_open run's first
+operating point failed without aid at ff only (at every corner in the bea8be2 run), and
+its CPU counts that attempt. The settling run took 1063 to 1073 s at tt and ss, against
+1759 to 1770 s for the 300 ns run with the earlier twins, with the bench's runs sharing
+the machine's eight cores with the rest of CI.
 
 The release itself was run with the pump off at every ratio and corner (`make release`,
 that is `signoff sim signoff/wimtoc.toml release_nN --corner tt,ss,ff` for N = 10, 12 and
@@ -561,9 +567,9 @@ corrects it with the step. Each of these benches took 367 to 541 s of CPU.
    it has not been made again from the present release.
 
 The preset leaves 8 to 14 MHz at each corner (half a count of the 64-cycle count and
-up to half a step of k). The settling run's phase error at 300 ns is still moving by a
-few picoseconds over the last window, so these end errors are not yet the static phase
-error.
+up to half a step of k). The settling run's phase error at 250 ns is still moving by a
+few picoseconds over the last window (at ss by some 5 ps more up to 300 ns in the
+bea8be2 run), so these end errors are not yet the static phase error.
 
 The whole transistor loop, released from the preset the old way (the ring running
 free, the reference placed 100 ps ahead of the first divider edge) and run for 300 ns,
@@ -882,79 +888,91 @@ figures of merit. At 0.249 mW the same formula gave 2.0 to 3.5 ps.
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
 benches that rows use, at every point of those rows, and then the planted faults. The
 table below gives the CPU of each bench in one `.ci/run` on a clean clone of commit
-bea8be2 with an empty HOME, on this 8-core machine with nothing else running, beside the
-CI run of commit 7e1007a (other runs beside it for part of the time). The command
-benches give their own cpu_s figures; for the decks the wall time of each run is given,
-one run a core.
+d451abf with an empty HOME, on this 8-core machine (two scratch ngspice runs of the ff
+settling deck, one at a time, beside it from 37 to 73 minutes), beside the CI run of
+commit bea8be2 with nothing else running. The command benches give their own cpu_s
+figures; for the decks the wall time of each run is given, one run a core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
+     - CPU a point, d451abf
      - CPU a point, bea8be2
-     - CPU a point, 7e1007a
    * - bands
      - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
+     - 293 to 350 s
      - 312 to 359 s
-     - 325 to 372 s
    * - drift
      - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
+     - 361 to 432 s
      - 377 to 476 s
-     - 396 to 476 s (ff stalled, since repeated)
    * - loop, two-run form
      - 3
+     - 2521 s (tt), 2443 s (ss), 3282 s (ff)
      - 3545 s (tt), 3309 s (ss), 5200 s (ff)
-     - 3923 s (tt), 3729 s (ss), 5080 s (ff)
    * - out_buf, with its standby case
      - 3
+     - 525 to 560 s (standby case 205 to 247 s)
      - 588 to 598 s (standby case 210 to 242 s)
-     - 731 to 777 s (standby case 272 to 315 s)
    * - div_release (wall time)
      - 3
+     - 747 to 762 s
      - 797 to 822 s
-     - 1060 to 1172 s
    * - pfd_release (wall time)
      - 3
+     - 370 to 381 s
      - 402 to 436 s
-     - 507 to 518 s
    * - vc_ref (wall time)
      - 3
+     - 54 s
      - 62 to 71 s
-     - 72 to 81 s
    * - logic (Icarus, no corners)
      - 1
+     - 32.5 s
      - 39.8 s
-     - new
    * - faults div_prog_terminal_clear (div_release at 3 corners) and
        logic_hold_bit_reset (logic)
      - 4
+     - 588 s in all, wall time
      - 586 s in all, wall time
-     - 828 s (the first alone)
    * - cp and preset_leak, unit tests, netlists
      - 6 each
      - a few s to 20 s
      - a few s to 20 s
 
-The whole `.ci/run` took 110.0 minutes of wall time and 456 CPU-minutes (27371 s user,
-37 s system), against the specification's aim of 30 minutes of CI and CI's limit of
-120 minutes. It passed: every row met before was met again, the logic rows are met,
+The whole `.ci/run` of commit d451abf took 77.3 minutes of wall time and 376
+CPU-minutes (22546 s user, 31 s system), against the specification's aim of 30 minutes
+of CI and CI's limit of 120 minutes. It passed: every row met before was met again,
 both planted faults were caught, and the last line was SIGNOFF OPEN, with only the
-items of signoff/pending open. The loop bench sets the wall time. It starts after the
-oscillator benches, its settling run at ff stalled at 3 ps and ran again at 2 ps, and
-the faults' runs follow it. The earlier runs took 53 to 65 minutes (commits 988a428 to
-99a54e2) and 111.1 minutes (commit 7e1007a). A second clean-clone `.ci/run` on commit
-bca0611, whose controller behaves as that of bea8be2, also passed but took 124.6 minutes
-of wall time and 512 CPU-minutes, the loop bench alone 4348, 3868 and 5909 s at tt, ss
-and ff, so the same benches vary by over 20 % between runs here and the wall time now
-exceeds CI's 120 minutes.
+items of signoff/pending open. The loop bench sets the wall time: it started 11 to
+13 minutes into the sign-off run, after the oscillator benches had taken their cores,
+its ff corner ended at 67 minutes, and the faults' runs followed it. The settling run
+gave the loop bench its saving: one twin for the oscillator and dividers with vco_out
+held low, and 250 ns instead of 300 ns (section 5; failure note "Closed loop: CI did not
+finish within its 120 minutes"). At ff it still stalled at its 3 ps step, at 55.1 ns, and
+ran again at 2 ps.
+
+The earlier runs took 53 to 65 minutes (commits 988a428 to 99a54e2), 111.1 minutes
+(commit 7e1007a) and 110.0 minutes and 456 CPU-minutes (commit bea8be2). A clean-clone
+`.ci/run` on commit bca0611, whose controller behaves as that of bea8be2, took 124.6
+minutes of wall time and 512 CPU-minutes, the loop bench alone 4348, 3868 and 5909 s at
+tt, ss and ff, so the same benches varied by over 20 % between runs here, and CI on the
+next commit, fb78d71, was stopped at its 120 minutes.
+
+A scratch run of the ff settling deck of the d451abf run with the twin's XSPICE restart
+replaced by an analog timer (no XSPICE element left in the deck, so ngspice keeps its
+default trtol) ran the whole 250 ns at a 3 ps step in 1134 s without a stall, with the
+settle time of the 2 ps run and a final error 0.12 ps from it. It is one run at one
+corner; the twin has not been changed on it.
 
 Outside CI the make targets cost the following, each on this machine and the present
 cells: `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a corner,
 `make out-buf` 338 to 359 s a corner, `make vco-gain` 143 to 159 s a corner and
 `make loop-n16` 2596 s at tt.
 
-Three attempts have been made on the cost, each recorded in the failure notes:
+Four attempts have been made on the cost, each recorded in the failure notes:
 
 1. Longer steps on the oscillator deck ("Oscillator benches: trap integration lost the
    bias at a longer step", section 4): limits of 6, 8 and 12 ps stalled at the ring's
@@ -970,6 +988,11 @@ Three attempts have been made on the cost, each recorded in the failure notes:
    operating point for the whole core", section 5), released at 7 ns instead of 20 ns:
    the transistor open run at tt went from 266 to 177 s and the ten-cycle run from 756 to
    708 s (same cells, same machine).
+4. The settling run's oscillator and dividers as one twin with vco_out held low, and a
+   250 ns settling run ("Closed loop: CI did not finish within its 120 minutes",
+   section 5): the loop bench went from 3545, 3309 and 5200 s to 2521, 2443 and 3282 s
+   at tt, ss and ff, and CI from 110.0 to 77.3 minutes. Longer steps for the settling
+   run stalled at 6 ps and over whatever the options.
 
 What is left is the loop: ten reference cycles on the whole transistor core cost 520 to
 600 s a corner in the CI run of commit 988a428 (1079 to 1171 s in that of 7e1007a, with
@@ -980,8 +1003,8 @@ time steps times its devices, and the Sparse and KLU solvers, gear or trap and a
 reltol all cost the same on the oscillator deck, so the device model dominates. The
 two-run form at three corners therefore cannot fit 30 minutes of CI on these cells;
 fewer devices in vc_ref's preset tree, div_prog's kit flip-flops and the stacks would be
-the next lever. The run cost stays on signoff/pending (run-cost). At 456 CPU-minutes a
-2-core machine would need over 4 hours at full use, so CI would not finish in
+the next lever. The run cost stays on signoff/pending (run-cost). At 376 CPU-minutes a
+2-core machine would need over 3 hours at full use, so CI would not finish in
 120 minutes there.
 
 9 Controller

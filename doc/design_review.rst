@@ -431,8 +431,10 @@ The logic, the model and the later benches stand on signoff/pending.
        signoff run still exceeds the specification's aim of 30 minutes of CI
        (datasheet section 8).
      - Run cost recorded in the datasheet (173 CPU-minutes in the CI run of
-       commit c9843c5, three attempts); open on signoff/pending. make
-       loop-full locked at tt, ss and ff (datasheet section 5).
+       commit c9843c5; 376 CPU-minutes and 77.3 minutes in that of commit
+       d451abf with the controller's codes and the phase-aligned release, four
+       attempts); open on signoff/pending. make loop-full locked at tt, ss
+       and ff (datasheet section 5).
    * - C1
      - The transistor run of the two-run form was not started in lock. It
        started from the preset step nearest the settled vctrl, one k below the
@@ -470,10 +472,14 @@ The logic, the model and the later benches stand on signoff/pending.
        fitted from the transistor calibration run at the corner, and the
        divider twin's modulus parameter is renamed. The oscillator twin passes
        through the three calibration runs nearest the preset and is moved to
-       the whole core's own frequency there.
+       the whole core's own frequency there. Since commit d451abf the
+       oscillator and dividers are one twin whose divider edges follow its
+       phase, its vco_out held low so that out_buf idles, and the settling run
+       lasts 250 ns, to keep the loop bench inside CI's time.
      - Loop bench (settling runs locked at tt, ss and ff at default
-       tolerances, no stall but the known one at 3 ps at ff);
-       tests/test_loop_bench.py for the fit and the twins file.
+       tolerances, no stall but the known one at 3 ps at ff, CI run of commit
+       d451abf); tests/test_loop_bench.py for the fit and the twins file,
+       tests/test_settling_twin.py for the twin's edges in ngspice.
    * - C3
      - The bands, drift and calibration decks held nbias with an ideal source at
        bias_tc's operating point, so an ideal source stood in for a block in
