@@ -357,12 +357,12 @@ def behavioural_top(fit, ratio, latencies, restart, folder):
     text = (run.ROOT / "spice/wimtoc_analog.spice").read_text()
     lines = {}
     for block in ("vco", "div2_tspc", "div_prog"):
-        found = re.findall(rf"(?m)^(x\w+)\s+(.*\S)\s+{block}\s*$", text)
+        found = list(re.finditer(rf"(?m)^(x\w+)\s+(.*\S)\s+{block}[ \t]*$", text))
         if len(found) != 1:
             raise measure.MeasureError(f"the analog top has {len(found)} instances of {block}")
-        lines[block] = (found[0][0], found[0][1].split())
-    name, vco = lines["vco"]
-    div2_ports, prog_ports = lines["div2_tspc"][1], lines["div_prog"][1]
+        lines[block] = found[0]
+    name, vco = lines["vco"][1], lines["vco"][2].split()
+    div2_ports, prog_ports = lines["div2_tspc"][2].split(), lines["div_prog"][2].split()
     # vco: vctrl band3..band0 bias_en tune_en vco_en vco_out nbias pbias vdd vss;
     # div2_tspc: vco_out div_en d2 vdd vss; div_prog: d2 mod2 mod1 mod0 div_en fb_clk vdd vss
     if len(vco) != 13 or len(div2_ports) != 5 or len(prog_ports) != 8 or div2_ports[0] != vco[8] \
@@ -371,8 +371,8 @@ def behavioural_top(fit, ratio, latencies, restart, folder):
     ports = vco[:8] + [div2_ports[1], vco[8], div2_ports[2], prog_ports[5]] + vco[9:]
     twin = (f"{name} {' '.join(ports)} vco_div_twin fc={level:.6e} kv={gain:.6e} kq={curve:.6e} vc={centre:.6f}"
             f" restart={restart:.4e} modulus={MODULUS[ratio]} lat2={div2:.4e} latp={prog:.4e}")
-    text = re.sub(r"(?m)^x\w+\s.*\s(div2_tspc|div_prog)\s*$\n", "", text)
-    text = re.sub(r"(?m)^x\w+\s.*\svco\s*$", lambda match: twin, text)
+    text = (text.replace(lines["div2_tspc"][0] + "\n", "").replace(lines["div_prog"][0] + "\n", "")
+            .replace(lines["vco"][0], twin))
     path = folder / "wimtoc_analog_behavioural.spice"
     path.write_text(text)
     return ("spice/vco.spice", TWINS, str(path))
