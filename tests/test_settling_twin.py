@@ -34,6 +34,7 @@ rfb fb_clk 0 1meg
 rout vco_out 0 1meg
 x1 vctrl 0 0 0 0 vdd vdd vco_en vco_en vco_out d2 fb_clk nbias pbias vdd 0 vco_div_twin
 + fc={FC} kv={KV} kq=0 vc={VC} restart={RESTART} modulus={modulus} lat2={LAT2} latp={LATP}
+.save v(x1.phase) v(vco_out) v(d2) v(fb_clk)
 .tran 1e-12 {ENABLE + 12e-9} 0 1e-12
 .control
 run
