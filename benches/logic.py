@@ -46,6 +46,30 @@ CASES = {
     "standby_in_calibration": 5,
     "count_carry_128":        14,
     "count_carry_256":        14,
+    "ring_slip_0p1_n8":       9,
+    "ring_slip_0p2_n8":       9,
+    "ring_slip_0p4_n8":       9,
+    "ring_slip_0p1_n16":      9,
+    "ring_slip_0p2_n16":      9,
+    "ring_slip_0p4_n16":      9,
+    "watchdog_skew_n8":       5,
+    "watchdog_skew_n16":      5,
+    "ref_30mhz_n8":           26,
+    "ref_30mhz_n16":          26,
+    "ref_60mhz_n8":           14,
+    "ref_60mhz_n16":          14,
+    "ref_125mhz_n8":          8,
+    "ref_125mhz_n16":         8,
+    "ref_30mhz_lost":         26,
+    "recalibrate_locked":     6,
+    "recalibrate_in_standby": 7,
+    "reset_while_locked":     9,
+}
+
+# Power-ups of the reset test: standby low with a second reset, and standby held high
+POWER_UPS = {
+    "reset":         [],
+    "reset_standby": ["+standby_power_up"],
 }
 
 VERDICT = re.compile(r"CASE (\S+) (PASS|FAIL)(?: (\S.*))?")
@@ -93,6 +117,13 @@ def parse_unknowns(text):
     if len(counts) != 1:
         raise BenchError(f"{len(counts)} unknown_outputs lines in the reset test")
     return counts[0]
+
+
+def total_unknowns(texts):
+    """Unknown bits over the reset test's power-ups, each output holding exactly one count."""
+    if not texts:
+        raise BenchError("no power-up was run")
+    return sum(parse_unknowns(text) for text in texts)
 
 
 def tally(results):
@@ -165,11 +196,15 @@ def main():
     reset_image = compile_bench(out, "reset", rtl + [ROOT / RESET])
     closed_image = compile_bench(out, "closed_loop", rtl + model + [ROOT / CLOSED])
 
-    text = simulate(out, reset_image, "reset", [])
-    unknowns = parse_unknowns(text)
-    for line in text.splitlines():
-        if line.startswith("INFO unknown"):
-            print(line)
+    # Both power-ups count towards the row
+    texts = []
+    for name, plusargs in POWER_UPS.items():
+        texts.append(simulate(out, reset_image, name, plusargs))
+        print(f"INFO {name}: {parse_unknowns(texts[-1])} unknown bits")
+        for line in texts[-1].splitlines():
+            if line.startswith("INFO unknown"):
+                print(line)
+    unknowns = total_unknowns(texts)
 
     names = arguments.case or list(CASES)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

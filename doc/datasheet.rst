@@ -1015,7 +1015,7 @@ wimtoc_ctrl.sv on top. The sequencer, the register block and the lock flag run o
 ref_clk. The reference watchdog and the pump hold run on fb_clk, which leaves reset on
 its own clock, so both work with no reference. Two gated ripple counters on d2 take
 every count, and a small block clocked by d2 stops the ring and opens the output gate.
-Yosys (read_slang, `make synth`) maps it to 2899 generic cells, 301 of them flip-flops,
+Yosys (read_slang, `make synth`) maps it to 3264 generic cells, 319 of them flip-flops,
 with no latch. tests/test_rtl.py compiles it in Icarus and fails on a latch or an
 asynchronous-load flip-flop. It has not been through the OpenROAD flow yet.
 
@@ -1046,7 +1046,7 @@ core. Every other controller output drives the analog core input of the same nam
      - register port, written on rising ref_clk, read combinationally
    * - lock
      - out
-     - lock flag (lock_q), cleared at once by lor and by standby
+     - lock flag (lock_q), cleared at once by lor, standby and the pump hold
    * - lor
      - out
      - loss of reference
@@ -1055,7 +1055,11 @@ core. Every other controller output drives the analog core input of the same nam
      - from the analog core
 
 The registers are listed below. Band and target changes take effect at the next cold
-calibration. A trim override takes effect at once, through the clamp.
+calibration. A trim override takes effect at once, through the clamp. A write to
+CONTROL with bit 0 set is a recalibrate command alone and leaves bits 1 to 3 as they
+were, so that a recalibrate can neither clear the hold bit nor move an override. The
+overrides and the hold bit are written with bit 0 clear, and a recalibrate that should
+use them follows as a second write.
 
 .. list-table::
    :header-rows: 1
@@ -1088,7 +1092,7 @@ calibration. A trim override takes effect at once, through the clamp.
    * - 12, 13
      - COUNT_LO, COUNT_HI
      - ro
-     - the last count read, 10 bits
+     - the last count read, 10 bits, 1023 where the counter overflowed
    * - 14, 15
      - STATE, DIFF
      - ro
@@ -1097,15 +1101,18 @@ calibration. A trim override takes effect at once, through the clamp.
 Every count is taken on d2. The sequencer raises a window request on ref_clk, two
 flip-flops on the falling d2 edge carry it to the counter's gate, and the count is read
 three reference cycles after the window closes, once the ripple has settled. The counter
-is cleared while its gate is shut. The cold-start sequence is given below in reference
-cycles, as built.
+is cleared while its gate is shut. Each counter has a sticky eleventh stage, set by the
+carry out of its last stage and cleared with the counter. An overflowed counter reads as
+1023, which is above the target in the band search, and an overflow in any of the three
+level counts fails the reach test, so a slow reference cannot wrap a count into range.
+The cold-start sequence is given below in reference cycles, as built.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Cycles
-   * - reset release and bias settling
+   * - reset release and bias settling, the ring idling at band 0 and k = -16
      - 2 + 25
    * - band search at V_c: four binary steps and, where needed, the neighbour above,
        each 4 settle + 32 count + 3 read
@@ -1122,26 +1129,97 @@ cycles, as built.
      - 67
 
 The reach test fails the calibration where the target 32 N lies outside
-[C_low, C_high], with no extrapolation past a trim level. The trim clamp is
+[C_low, C_high], with no extrapolation past a trim level, where a level count
+overflowed, and where C_high - C_low is under 2. Two counts of one frequency differ by
+at most 1, so a smaller difference shows no fine gain. The trim clamp is
 floor(1.5 times the default code) and applies to every code sent to the pump,
 overridden or calibrated. The release follows section 2. The stop request lowers ck_oe
 at once, the ring stops on the third d2 edge after it, and E0 raises vco_en and div_en
-from the restart flip-flop; the falling ref_clk edge after E0 raises pfd_en and cp_en
+from the restart flip-flop. The falling ref_clk edge after E0 raises pfd_en and cp_en
 and lowers pre_en.
 
 Lock is set on the second of two consecutive 32-cycle windows that each read exactly
-16 N. The windows alternate between the two counters, so that one closes on the d2 edge
-that opens the other, and they start at the release. Any other window clears lock, and
-16 wrong windows after a cold release end in calibration failure, parked at V_c with the
-pump off. The watchdog compares a Gray count of reference edges, carried to fb_clk by
-two flip-flops, and raises lor on the eighth fb_clk edge after the last reference edge.
-lor holds the pump, and while locked a DN still high at the next fb_clk edge holds it
-at once. Standby lowers ck_oe at once, the ring stops three d2 edges later, and a flag
-set by the pin carries a standby that came with the reference stopped. Relock from
-standby, or after the reference returns, keeps band, trim and k and takes 10 cycles of
-wake, a 32-cycle count at the stored preset and its read, a 2-cycle secant step on k
-from the stored reciprocal, the 4-cycle release and two windows. A step past k = +-16
-moves to the neighbour band once and counts again.
+16 N, with the phase walk since the release at zero. The windows alternate between the
+two counters, so that one closes on the d2 edge that opens the other, and they start at
+the release. Because they lose no d2 edge and count none twice, the signed sum of
+(window count - 16 N) since the release is the ring's phase against the reference in d2
+periods. The sum is cleared by the release, saturates at +-127 and then stays there
+until the next release. A window that is not exact, or that leaves the sum non-zero,
+is wrong and clears lock. The count of wrong windows is cleared only by a release and
+when lock is set. The sixteenth ends tracking in calibration failure (parked at V_c
+with the pump off) after a cold release that never locked, and in a new cold
+calibration otherwise. A loop that slips by less than a count a window therefore leaves
+tracking within 16 windows of its first whole count of slip. Lock is also cleared at
+once by lor, standby and the pump hold, and on the cycle where a recalibrate or a change
+of nsel is seen.
+
+A count cannot show less than about half a d2 period of phase walk. A ring held 0.1 %
+below the target at N = 8 walks 0.13 counts a window, so its first whole count of slip
+comes 0.69 us after the release, well after the two windows of qualification (0.27 us).
+Such a loop shows lock for a few windows before the slip clears it (ring_slip_0p1_n8
+and ring_slip_0p2_n8 below). Qualifying until 0.69 us would put cold start at about
+2.59 us against 2.5 us and relock at about 0.92 us against 0.6 us, so the two windows
+are kept. At every window read that leaves lock high, the VCO/2 count since the release
+is within a count of the windows times 16 N, as the standing check below confirms in
+every case.
+
+The pump hold is sampled on the falling fb_clk edge, one d2 period (0.5 ns at 4.0 GHz)
+after the rising edge that raises DN, when a locked DN pulse has long ended. While
+locked, DN still high there means that no reference edge came, and the hold turns the
+pump off and clears lock at once. It stays while DN stays high, so it spans a missing
+reference edge until lor takes over, and it lifts on the falling edge after a reference
+edge has reset the PFD. Lock high with lor low therefore always has cp_en high.
+
+The watchdog compares a Gray count of reference edges, carried to fb_clk by two flip-
+flops. The Gray count leaves reset on rst_n itself, so the first reference edge after
+reset already counts. While locked, fb_clk equals the reference, the stale limit is 5
+unchanged compares, and lor rises on the eighth fb_clk edge after the last reference
+edge. Unlocked, fb_clk can run many times faster than a slow reference (15 times at 30
+MHz and N = 8 on the first search band), so the watchdog keeps the longest reference
+period seen since lock, P fb_clk edges (at most 31), and the stale limit becomes 4 P
+where that is more than 5. The factor of four covers the largest step of the ring's rate
+in the sequence, from its idle setting to the first search band (3.2 times at tt). With
+no reference P stays 0, so lor still rises on the eighth fb_clk edge after the ring
+starts. While the bias settles the ring idles at band 0 and k = -16, its slowest setting
+(1.13 GHz at tt), because the watchdog has learnt no period yet and the dividers run at
+N = 8 until the cold start takes nsel. The first reference edge must then come within
+about 42 ns of rst_n rising, and this sets the lowest reference at which lor stays low
+at any phase, about 24 MHz at N = 8 and 16. Below it lor can rise once at start-up,
+during bias settling, which does not act on it. Unlocked, lor rises at most 4 P + 4
+fb_clk edges after the last reference edge. lor holds the pump and opens the loop.
+
+The lowest reference is an estimate from the model's timing at tt. Runs of the
+slow-reference case outside the bench, with the reference frequency and its phase
+against rst_n as arguments, agree with it: lor stayed low at 4 phases each at 25 and
+27 MHz and at 12 phases each at 23 and 24 MHz (N = 8) and at 9 phases at 24 MHz
+(N = 16), and it rose once at 1 of 4 phases at 22 MHz (N = 8) and at 1 to 3 of 3 to 8
+phases at 11 to 14 MHz (N = 16).
+
+Standby lowers ck_oe at once, the ring stops three d2 edges later, and a flag set by the
+pin carries a standby that came with the reference stopped. Relock from standby, or
+after the reference returns, keeps band, trim and k and takes 10 cycles of wake, a
+32-cycle count at the stored preset and its read, a 2-cycle secant step on k from the
+stored reciprocal, the 4-cycle release and two windows. A step past k = +-16 moves to
+the neighbour band once and counts again.
+
+Reset sets a second stop in the ring's own domain, which holds the ring while go is low
+and is lifted on the first d2 edge with go high. A power-up straight into standby
+therefore leaves the ring, the dividers, pre_en and tune_en defined and off until
+standby falls, and the reset test runs that power-up beside the plain one.
+
+A recalibrate or a change of nsel clears lock on the reference cycle where it is seen,
+and the cold calibration starts on the next cycle. ck_oe has then fallen 4 ns before the
+band moves, and out_buf closes on the next two falling ring edges, so with the hold bit
+set ck_out stays closed until lock returns. A recalibrate written during standby or
+bias settling is kept and taken when that ends. After standby it replaces the relock by
+a cold calibration. During bias settling it is merged with the cold start that ends it.
+
+Reset asserted while the ring runs stops the ring and clears out_buf's enable at once,
+so the ck_out pulse in flight is cut short and a runt can leave ck_out. The controller
+does not avoid this, because reset must define the stop and every other flip-flop with
+no clock running, and a stop that let the ring run on for out_buf's two falling edges
+would have to wait for ring edges. To stop ck_out cleanly, lower oe (or raise standby)
+at least two ring periods before rst_n falls.
 
 The real-number core under model/ closes the loop for the logic bench: the ring from a
 band table and its tuning through the three preset levels and the ends of the fine range
@@ -1153,12 +1231,16 @@ of CPU) and the recorded runs that its header names. The simulator is Icarus Ver
 because the same four-state simulator runs the reset test, where an unknown must stay
 unknown, and its event timing takes the core's real-valued delays directly.
 
-The logic bench (`signoff sim signoff/wimtoc.toml logic`, 41.8 s of CPU, model figures
-at tt) gave the results below. Every case also runs standing checks: lock never high
-while the ring's true VCO/2 count over the last 32 reference cycles differs from 16 N,
-lock only after two whole windows from the last release, the codes unchanged across
-standby, the applied trim never above the clamp, and a single-pole bandwidth of at most
-fref/10 for the applied trim.
+The logic bench (python3 benches/logic.py, run as `signoff sim signoff/wimtoc.toml
+logic` on the tree of this commit, two Icarus workers, 126.6 s of CPU) simulates the RTL
+around the real-number core on the typed tt table, so its figures are model figures at
+tt. Every case also runs standing checks: lock never standing at a window read while the
+ring's VCO/2 count accumulated since the release differs by a whole count or more from
+the windows since the release times 16 N, nor while its count over the last 32
+reference cycles differs from 16 N by a whole count, lock only after two whole windows
+from the last release, cp_en high whenever lock is high and lor low, the codes
+unchanged across standby, the applied trim never above the clamp, and a single-pole
+bandwidth of at most fref/10 for the applied trim. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1168,20 +1250,20 @@ fref/10 for the applied trim.
      - Figures (model, tt)
    * - cold start at N = 8, 10, 12, 16
      - pass
-     - lock 2.164 us after rst_n; bands 2, 3, 5, 10; trims 27, 29, 32, 40; k -6, 6, 4,
-       -5; bandwidth 8.6, 7.8, 7.1, 6.1 MHz (single-pole estimate)
+     - lock 2.164 us after rst_n; bands 2, 3, 5, 10; trims 27, 29, 32, 41; k -5, 6, 4,
+       -5; bandwidth 8.6, 7.8, 7.1, 6.3 MHz (single-pole estimate)
    * - reference outside every band, target just below band 0 and just above band 15
      - pass
      - calibration failure flagged, lock never set, vctrl inside 0.15 to 0.55 V
    * - reference lost while locked and returning
      - pass
-     - lor on the eighth fb_clk edge, lock low at once, relock 0.496 us after return
+     - lor on the eighth fb_clk edge, lock low, relock 0.496 us after return
    * - reset released with no reference
      - pass
-     - lor 38 ns after the first fb_clk edge (eight edges), d2 and fb_clk running
+     - lor 49 ns after the first fb_clk edge (eight edges), d2 and fb_clk running
    * - standby with the reference stopped on the same edge
      - pass
-     - lock low throughout, codes kept, relock 0.496 us after wake
+     - lor never rises (the ring stops), codes kept, relock 0.496 us after wake
    * - standby and wake while locked at N = 8 and 16, and with a lock window open
      - pass
      - relock 0.496 us after wake
@@ -1191,35 +1273,93 @@ fref/10 for the applied trim.
    * - ring 1.0 % and 1.5 % low at N = 8, from the start and from the release
      - pass
      - lock never set
+   * - ring 0.1, 0.2 and 0.4 % low from the release at N = 16 (ring_slip_0p1_n16,
+       ring_slip_0p2_n16, ring_slip_0p4_n16)
+     - pass
+     - lock never set; first whole count of slip 0.216, 0.108 and 0.056 us after the
+       release, tracking left 492, 487 and 500 cycles later, calibration failure
+       2.188, 2.060 and 2.060 us after the release
+   * - ring 0.4 % low from the release at N = 8 (ring_slip_0p4_n8)
+     - pass
+     - lock never set; slip 0.184 us, tracking left 500 cycles later, calibration
+       failure 2.188 us after the release
+   * - ring 0.1 % and 0.2 % low from the release at N = 8 (ring_slip_0p1_n8,
+       ring_slip_0p2_n8)
+     - miss
+     - lock rose once, since the first whole count of slip (0.692 and 0.360 us after
+       the release) comes after the two windows; tracking left 501 and 488 cycles after
+       it, the new calibration failed on the fine gain (C_high - C_low = 1) and
+       calibration failure came 4.180 and 3.796 us after the release
+   * - watchdog clock 10 ps late at N = 8 and 16 (watchdog_skew_n8, watchdog_skew_n16)
+     - pass
+     - lock 2.164 us after rst_n, pump hold never raised
+   * - reference at 30, 60 and 125 MHz at N = 8, and at 30 and 60 MHz at N = 16
+       (ref_30mhz_n8, ref_60mhz_n8, ref_125mhz_n8, ref_30mhz_n16, ref_60mhz_n16)
+     - pass
+     - calibration failure 14.547, 7.280 and 3.492 us after rst_n at N = 8, 14.547
+       and 7.280 us at N = 16; lock and lor never rise; at most 16, 8 and 4 fb_clk
+       edges in a reference period at N = 8, and 8 and 4 at N = 16
+   * - reference at 125 MHz at N = 16 (ref_125mhz_n16)
+     - miss
+     - calibration succeeds on band 2 (trim 14, k -5) and the loop locks at 2.0 GHz,
+       which is right: the target lies inside band 2, and the reference is the
+       controller's only time base, so no design can tell it from 250 MHz at N = 8;
+       lor never rises
+   * - reference at 30 MHz, N = 8, stopped after the calibration failure
+       (ref_30mhz_lost)
+     - pass
+     - lor 62 fb_clk edges (334 ns) after the edge due, against 4 P + 4 = 68 (P = 16)
    * - doubled trim target, trim override of 63
      - pass
      - applied trim 40 against a clamp of 40.5, bandwidth 12.7 MHz
    * - nsel changed while locked
      - pass
-     - lock low within 3 cycles, relock at N = 16 2.07 us later
+     - lock low within 3 cycles, relock at N = 16 2.074 us later
+   * - recalibrate written while locked with the hold bit set (recalibrate_locked)
+     - pass
+     - hold bit kept, ck_oe low 4.0 ns before the band moves, no ck_out edge until
+       lock returns 2.068 us after the write
+   * - recalibrate written during standby (recalibrate_in_standby)
+     - pass
+     - cold calibration at wake (band search run), lock 2.088 us after wake
+   * - reset while locked (reset_while_locked)
+     - pass
+     - bare reset cuts a 125 ps runt of a 500 ps period; with oe lowered two ring
+       periods first the shortest ck_out pulse is 250 ps
    * - reset and standby during calibration
      - pass
      - lock 2.164 and 2.084 us after the restart
    * - ripple counter read across the 127 to 128 and 255 to 256 carries
      - pass
-     - 16 reads at each, at many reference phases, no mismatch
-   * - Icarus reset test (row reset_unknowns)
+     - 48 reads at each, at many reference phases, no mismatch
+   * - Icarus reset test, powered up with standby low and with standby held high (row
+       reset_unknowns)
      - pass
-     - 0 unknown output bits
+     - 0 unknown output bits on each power-up
 
-All 26 cases pass, against the row logic_cases (at least 8). The planted fault
-logic_hold_bit_reset leaves the CONTROL register's hold bit without its reset; with it
-the reset test counts 3019 unknown bits and no case passes, so it fails the row
-reset_unknowns. A variant that qualifies lock on one window instead of two was also
-applied by hand: 15 of the 26 cases failed on the standing check of two windows, and
-the 11 that never lock passed, which the row logic_cases (at least 8) does not catch, so
-it is not the planted fault.
+The cold start at N = 16 read C_high - C_low = 53, one count less than before the ring
+idled at k = -16 during bias settling, because the counts' phase against the reference
+moved, so its trim is 41 where it was 40. The codes that the RTL gives on given counts
+are unchanged (tests/test_controller.py).
+
+Of the 44 cases 41 pass, against the row logic_cases (at least 8). The three misses are
+listed above with their reasons and stay in the bench. The planted fault
+logic_hold_bit_reset leaves the CONTROL register's hold bit without its reset. With it
+the reset test counts 4527 unknown bits (3019 and 1508 on the two power-ups) and no case
+passes, so it fails the row reset_unknowns. On the earlier bench of 26 cases, a variant
+that qualifies lock on one window instead of two was also applied by hand: 15 of the
+26 cases failed on the standing check of two windows, and the 11 that never lock passed,
+which the row logic_cases (at least 8) does not catch, so it is not the planted fault.
 
 The loop bench takes its band, trim and k from this RTL. After the Python search on the
 transistor counts, it runs the sequencer alone in Icarus (benches/logic/arith_tb.sv) on
 the same counts and stops if the two disagree. `signoff sim signoff/wimtoc.toml
-release_n8 --corner tt` gave band 2, trim 27 and k = -5 from it, as before. tests/test_controller.py compares the two on 300
-random band tables and on known answers.
+release_n8 --corner tt` gave band 2, trim 27 and k = -5 from it, as before.
+tests/test_controller.py compares the two on 300 random band tables and on known
+answers, and checks the RTL alone on overflowed counts and on a fine gain of one count.
+The Python search fails a band only where C_high <= C_low, so the two would differ on a
+difference of exactly 1, which no case reaches with a real tuning curve (53 to 80 counts
+in the cold cases at tt).
 
 10 Open items
 =============

@@ -650,6 +650,81 @@ The logic, the model and the later benches stand on signoff/pending.
      - Loop bench in the two-run form at tt, ss and ff, and the known-answer
        tests of the combined verdict in tests/test_loop_bench.py. Divider and
        PFD release benches in CI (rows divider_release and pfd_release).
+   * - D1
+     - Lock was set on a loop that slips. It needed two consecutive windows of
+       exactly 16 N, and any exact window cleared the count of wrong windows,
+       so a ring 0.31 % low at N = 8 held at a rail read 128, 127, 128, 128,
+       127 and lock rose and fell again and again while the 16-window failure
+       never came. With the RTL before the fix the logic bench's rings 0.1 and
+       0.2 % low at N = 8 showed lock 5 and 10 times, and at N = 16 the 0.1 %
+       ring held lock with its phase 1.59 counts off after 4 windows and the
+       0.2 % ring was still tracking at the end.
+     - serious
+     - A signed sum of (window count - 16 N) since the release, cleared by the
+       release and held once it saturates at +-127. Lock needs two exact
+       windows and the sum at zero, a window that leaves the sum non-zero is
+       wrong, and the count of wrong windows is cleared only by lock and the
+       release. A ring 0.1 or 0.2 % low at N = 8 still shows lock once, because
+       its first whole count of slip comes after the two windows, and longer
+       qualification would break the cold-start and relock limits. The reach
+       test also fails a fine gain under 2 counts, which let the new
+       calibration of such a ring pass on quantisation.
+     - Logic bench cases ring_slip_0p1_n8 to ring_slip_0p4_n16 (the rings 0.1,
+       0.2 and 0.4 % low from the release at N = 8 and 16; ring_slip_0p1_n8 and
+       ring_slip_0p2_n8 are listed misses), the standing check on the phase
+       accumulated since the release, and tests/test_controller.py.
+   * - D2
+     - Relock across the temperature swing is not testable and the band move
+       misses the budget (the model's temperature and the search's band
+       margin).
+     - serious
+     - Not part of the controller's repairs. It comes with the model at every
+       corner and both temperature ends.
+     - Model relock row (not built yet).
+   * - D3
+     - The pump hold sampled DN on the rising fb_clk edge that raises DN, with
+       no margin. With 5 ps more delay on the watchdog's clock the hold rose
+       8 ns after lock and stayed, the pump off while lock was flagged. With the
+       RTL before the fix every logic case that locks fails the new standing
+       check, because the testbench's path to the watchdog's clock puts its
+       edge one simulation step after the PFD's.
+     - serious
+     - The hold is sampled on the falling fb_clk edge, one d2 period later,
+       holds while DN stays high and clears lock at once, so lock high with lor
+       low always has the pump on.
+     - Logic bench cases watchdog_skew_n8 and watchdog_skew_n16 (10 ps on the
+       watchdog's clock alone) and the standing check that cp_en is high
+       whenever lock is high and lor low, in every case.
+   * - D4
+     - A slow reference wrapped the 10-bit counters. At 30 MHz and N = 16 a
+       count of about 1943 read as 918 and the loop was released into a rail.
+       At 60 MHz and N = 8 fb_clk reached 7.6 times the reference and lor rose
+       40 times with the reference present. With the RTL before the fix the
+       logic bench's 30 MHz cases flagged no failure or drove vctrl to a rail,
+       and its 60 MHz cases raised lor.
+     - serious (bad input)
+     - A sticky overflow on each counter, read as 1023, so above the target in
+       the search and a reach failure in the level counts. Unlocked, the
+       watchdog's stale limit is four times the longest reference period seen
+       since lock, and the ring idles at its slowest setting during bias
+       settling, so lor stays low down to about 24 MHz. Locked, lor still comes
+       on the eighth fb_clk edge.
+     - Logic bench cases ref_30mhz_n8, ref_60mhz_n8, ref_125mhz_n8,
+       ref_30mhz_n16, ref_60mhz_n16 and ref_125mhz_n16 (a listed miss, since
+       125 MHz at N = 16 asks for 2.0 GHz, which band 2 reaches, and locks),
+       ref_30mhz_lost for the lor latency, and the lor cases ref_lost_return
+       and reset_without_ref.
+   * - D5
+     - Power-up straight into standby left pre_en, tune_en, vco_en and div_en
+       unknown, because the ring's stop register was cleared only by a rising
+       go. With the RTL before the fix the new reset test counted 2000 unknown
+       bits on the power-up with standby high.
+     - moderate
+     - Reset sets a second stop in the ring's domain, which holds the ring
+       while go is low and lifts on the first d2 edge with go high. The reset
+       test freezes d2 and fb_clk while their enables are low and powers up
+       with standby low and with standby high.
+     - Reset test (row reset_unknowns) on both power-ups, 0 unknown bits.
 
 3 Not adopted
 =============

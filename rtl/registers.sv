@@ -64,12 +64,16 @@ module registers (
             recalibrate <= 1'b0;
             if (we)
                 case (addr)
-                    CONTROL: begin
-                        recalibrate     <= wdata[0];
-                        band_override   <= wdata[1];
-                        trim_override   <= wdata[2];
-                        hold_until_lock <= wdata[3];
-                    end
+                    // A recalibrate write is a command alone and leaves the other bits, so
+                    // that it cannot clear the hold bit or move an override.
+                    CONTROL:
+                        if (wdata[0]) begin
+                            recalibrate <= 1'b1;
+                        end else begin
+                            band_override   <= wdata[1];
+                            trim_override   <= wdata[2];
+                            hold_until_lock <= wdata[3];
+                        end
                     BAND_OVR:  band_forced   <= wdata[3:0];
                     TRIM_OVR:  trim_forced   <= wdata[5:0];
                     TARGET_LO: target[7:0]   <= wdata;

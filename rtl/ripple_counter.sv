@@ -10,7 +10,8 @@ module ripple_counter #(
     input  logic             d2,
     input  logic             gate,      // changes on falling d2 only
     input  logic             clear,     // raised only while the gate is shut
-    output logic [WIDTH-1:0] count
+    output logic [WIDTH-1:0] count,
+    output logic             overflow
 );
 
     // first stage on d2
@@ -24,5 +25,10 @@ module ripple_counter #(
             if (clear) count[bit_index] <= 1'b0;
             else       count[bit_index] <= ~count[bit_index];
     end
+
+    // carry out of the last stage, held until the clear
+    always_ff @(negedge count[WIDTH-1] or posedge clear)
+        if (clear) overflow <= 1'b0;
+        else       overflow <= 1'b1;
 
 endmodule

@@ -27,6 +27,8 @@ module sequencer (
     // counters on d2
     input  logic [9:0]  count_a,
     input  logic [9:0]  count_b,
+    input  logic        overflow_a,
+    input  logic        overflow_b,
     output logic        window_run,
     output logic        window_select,
     output logic        clear_a,
@@ -61,6 +63,7 @@ module sequencer (
     localparam int LOCK_WINDOW   = 32;
     localparam int FAIL_WINDOWS  = 16;
     localparam int K_SPAN        = 16;
+    localparam int PHASE_LIMIT   = 127;
 
     localparam logic [12:0] TARGET_DEFAULT = 13'd2157;
     localparam logic [16:0] RECIPROCAL_ONE = 17'd32768;   // 2 * 2^14, for the rounded 2^14 / difference
@@ -114,12 +117,23 @@ module sequencer (
     logic        error_negative;
     logic [16:0] error_magnitude;
 
+    // counts, an overflowed counter reading full scale
+    logic [9:0]  reading_a, reading_b;
+    logic        level_overflow;
+
     // tracking
     logic        window_seen, good_before, ever_locked, from_cold, band_moved;
     logic [4:0]  wrong_windows;
     logic [9:0]  window_count;
     logic        window_good;
     logic        accepted;
+    logic signed [7:0]  phase_sum, phase_next;
+    logic signed [10:0] window_error;
+    logic signed [11:0] phase_wide;
+    logic        window_qualified, window_wrong;
+
+    // mode changes
+    logic        cold_pending;
 
     // relock
     logic signed [10:0] wake_error;
@@ -166,9 +180,26 @@ module sequencer (
         endcase
 
     // ------------------------------------------------------------ lock windows
-    assign window_count = window_select ? count_a : count_b;
+    assign reading_a    = overflow_a ? 10'h3ff : count_a;
+    assign reading_b    = overflow_b ? 10'h3ff : count_b;
+    assign window_count = window_select ? reading_a : reading_b;
     assign window_good  = window_count == target_32;
-    assign accepted     = count_a <= target_32;
+    assign accepted     = reading_a <= target_32;
+
+    // Phase walk since the release: the windows lose no d2 edge and count none twice, so
+    // the sum of their errors is the phase in d2 periods. It saturates at +-127 and then
+    // stays there until the next release, so that it can never return to zero by a wrap.
+    assign window_error = 11'(window_count) - 11'(target_32);
+    assign phase_wide   = 12'(phase_sum) + 12'(window_error);
+
+    always_comb
+        if (phase_sum == 8'(PHASE_LIMIT) || phase_sum == -8'(PHASE_LIMIT)) phase_next = phase_sum;
+        else if (phase_wide >= 12'(PHASE_LIMIT))                          phase_next = 8'(PHASE_LIMIT);
+        else if (phase_wide <= -12'(PHASE_LIMIT))                         phase_next = -8'(PHASE_LIMIT);
+        else                                                               phase_next = 8'(phase_wide);
+
+    assign window_qualified = window_good && good_before && phase_next == 8'sd0;
+    assign window_wrong     = !window_good || phase_next != 8'sd0;
 
     // ------------------------------------------------------------ relock step
     // k moves by 64 e / difference for a 32-cycle count error e, from the reciprocal
@@ -193,10 +224,13 @@ module sequencer (
             nsel_applied  <= '0;
             band_code     <= '0;
             probe         <= '0;
-            k_code        <= '0;
+            // The ring idles at band 0 and k = -16, its slowest, until the cold start, to
+            // give the watchdog the most time per reference period before it has learnt one.
+            k_code        <= -6'sd16;
             count_vc      <= '0;
             count_low     <= '0;
             count_high    <= '0;
+            level_overflow <= 1'b0;
             count_last    <= '0;
             code_default  <= '0;
             code_target   <= '0;
@@ -217,6 +251,8 @@ module sequencer (
             from_cold     <= 1'b1;
             band_moved    <= 1'b0;
             wrong_windows <= '0;
+            phase_sum     <= '0;
+            cold_pending  <= 1'b0;
             stop_request  <= 1'b0;
             restart       <= 1'b1;
             released      <= 1'b0;
@@ -229,11 +265,16 @@ module sequencer (
             timer        <= timer + 7'd1;
 
             // -------------------------------------------- mode changes
+            // A recalibrate or a new nsel clears lock on the cycle that it is seen and
+            // starts the cold calibration on the next, so that ck_oe has fallen before the
+            // band moves. One seen during standby or bias settling waits for its end.
+            if (recalibrate || nsel != nsel_applied)
+                cold_pending <= 1'b1;
+
             if (standby_seen && state != S_STANDBY) begin
                 open_loop(S_STANDBY);
 
-            end else if (state != S_BIAS && state != S_STANDBY &&
-                         (nsel != nsel_applied || recalibrate)) begin
+            end else if (state != S_BIAS && state != S_STANDBY && cold_pending) begin
                 start_cold();
 
             end else if (lor && state != S_BIAS && state != S_STANDBY && state != S_NO_REF && state != S_FAIL) begin
@@ -259,7 +300,7 @@ module sequencer (
                                 window_run <= 1'b0;
                             end
                         default:
-                            if (timer == 7'(READ_CYCLES - 1)) count_last <= count_a;
+                            if (timer == 7'(READ_CYCLES - 1)) count_last <= reading_a;
                     endcase
 
                 case (state)
@@ -277,10 +318,10 @@ module sequencer (
                             if (search_bit != 4'd0) begin
                                 if (accepted) begin
                                     band_code  <= probe;
-                                    count_here <= count_a;
+                                    count_here <= reading_a;
                                     here_known <= 1'b1;
                                 end else if (search_bit == 4'd1) begin
-                                    count_above <= count_a;
+                                    count_above <= reading_a;
                                 end
                                 search_bit <= search_bit >> 1;
 
@@ -294,49 +335,55 @@ module sequencer (
                                     probe <= 4'd0;
                                     begin_count(SETTLE_CYCLES, SEARCH_WINDOW);
                                 end else if (accepted) begin
-                                    finish_search(probe, count_a, count_a);
+                                    finish_search(probe, reading_a, reading_a);
                                 end else begin
-                                    finish_search(band_code, count_here, count_a);
+                                    finish_search(band_code, count_here, reading_a);
                                 end
 
                             end else if (probe == 4'd0 && band_code == 4'd0) begin
-                                finish_search(band_code, count_a, count_above);
+                                finish_search(band_code, reading_a, count_above);
                             end else begin
-                                finish_search(band_code, count_here, count_a);
+                                finish_search(band_code, count_here, reading_a);
                             end
                         end
 
                     // -------------------------------- counts at V_c and the trim levels
                     S_CAL_VC:
                         if (count_step()) begin
-                            count_vc <= count_a;
-                            k_code   <= -6'sd16;
-                            state    <= S_CAL_LOW;
+                            count_vc       <= reading_a;
+                            level_overflow <= level_overflow | overflow_a;
+                            k_code         <= -6'sd16;
+                            state          <= S_CAL_LOW;
                             begin_count(SETTLE_CYCLES, TRIM_WINDOW);
                         end
 
                     S_CAL_LOW:
                         if (count_step()) begin
-                            count_low <= count_a;
-                            k_code    <= 6'sd16;
-                            state     <= S_CAL_HIGH;
+                            count_low      <= reading_a;
+                            level_overflow <= level_overflow | overflow_a;
+                            k_code         <= 6'sd16;
+                            state          <= S_CAL_HIGH;
                             begin_count(SETTLE_CYCLES, TRIM_WINDOW);
                         end
 
                     S_CAL_HIGH:
                         if (count_step()) begin
-                            count_high <= count_a;
-                            k_code     <= '0;
-                            state      <= S_DIVIDE;
-                            divide_step  <= 2'd0;
-                            timer        <= '0;
+                            count_high     <= reading_a;
+                            level_overflow <= level_overflow | overflow_a;
+                            k_code         <= '0;
+                            state          <= S_DIVIDE;
+                            divide_step    <= 2'd0;
+                            timer          <= '0;
                         end
 
                     // -------------------------------- trim, preset and reciprocal
                     S_DIVIDE:
                         if (timer == 7'd0) begin
-                            // reach from the counts at the trim levels, never extrapolated
-                            if (count_high <= count_low || count_low > target_64 || count_high < target_64)
+                            // Reach from the counts at the trim levels, never extrapolated. Two
+                            // counts of one frequency differ by at most 1, so a difference under 2
+                            // shows no fine gain.
+                            if (level_overflow || 11'(count_high) < 11'(count_low) + 11'd2 ||
+                                count_low > target_64 || count_high < target_64)
                                 fail();
                             else
                                 divide_start <= 1'b1;
@@ -378,6 +425,7 @@ module sequencer (
                             good_before   <= 1'b0;
                             ever_locked   <= 1'b0;
                             wrong_windows <= '0;
+                            phase_sum     <= '0;
                         end
                     end
 
@@ -391,12 +439,13 @@ module sequencer (
                             else               clear_b <= 1'b0;
                         end
                         if (timer == 7'(READ_CYCLES - 1) && window_seen) begin
-                            count_last <= window_count;
+                            count_last  <= window_count;
                             good_before <= window_good;
-                            if (window_good) begin
+                            phase_sum   <= phase_next;
+                            if (window_qualified) begin
                                 wrong_windows <= '0;
-                                if (good_before) ever_locked <= 1'b1;
-                            end else begin
+                                ever_locked   <= 1'b1;
+                            end else if (window_wrong) begin
                                 wrong_windows <= wrong_windows + 5'd1;
                                 if (wrong_windows == 5'(FAIL_WINDOWS - 1)) begin
                                     if (from_cold && !ever_locked) fail();
@@ -502,6 +551,8 @@ module sequencer (
     // The ratio is taken from the pins at every cold start.
     task automatic start_cold();
         nsel_applied  <= nsel;
+        cold_pending  <= 1'b0;
+        level_overflow <= 1'b0;
         calibrated    <= 1'b0;
         cal_fail      <= 1'b0;
         released      <= 1'b0;
@@ -525,7 +576,7 @@ module sequencer (
 
     // relock from the stored codes, or calibrate where there are none
     task automatic relock();
-        if (calibrated) begin
+        if (calibrated && !cold_pending) begin
             state      <= S_WAKE;
             timer      <= '0;
             band_moved <= 1'b0;
@@ -566,13 +617,15 @@ module sequencer (
     endtask
 
     // ------------------------------------------------------------ lock
-    // Set on the second of two consecutive windows that each read exactly 16 N, cleared by
-    // any other window and at once by lor or standby through lock_rst_n.
-    logic lock_read, lock_set, lock_clear;
+    // Set on the second of two consecutive windows that each read exactly 16 N with the
+    // phase walk since the release at zero. Cleared by any other window, by a mode change,
+    // and at once by lor, standby or the pump hold through lock_rst_n.
+    logic lock_read, lock_set, lock_clear, mode_change;
 
-    assign lock_read  = state == S_TRACK && timer == 7'(READ_CYCLES - 1) && window_seen;
-    assign lock_set   = lock_read && window_good && good_before && nsel == nsel_applied;
-    assign lock_clear = state != S_TRACK || (lock_read && !window_good) || nsel != nsel_applied;
+    assign mode_change = recalibrate || cold_pending || nsel != nsel_applied;
+    assign lock_read   = state == S_TRACK && timer == 7'(READ_CYCLES - 1) && window_seen;
+    assign lock_set    = lock_read && window_qualified && !mode_change;
+    assign lock_clear  = state != S_TRACK || (lock_read && window_wrong) || mode_change;
 
     always_ff @(posedge clk or negedge lock_rst_n)
         if (!lock_rst_n)     lock <= 1'b0;

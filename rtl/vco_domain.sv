@@ -13,6 +13,7 @@ module vco_domain (
 );
 
     logic [2:0] stopping;
+    logic       reset_stop;
     logic [1:0] wake;
 
     // The ring stops on the third d2 edge after go falls, by which time out_buf's two
@@ -22,7 +23,14 @@ module vco_domain (
         if (go) stopping <= '0;
         else    stopping <= {stopping[1:0], 1'b1};
 
-    assign ring_on = rst_n & ~stopping[2];
+    // Reset sets a second stop, which holds the ring only while go is low and is lifted
+    // on the first d2 edge with go high. A power-up into standby gives the chain neither
+    // a go edge nor a d2 edge to load it, and this stop needs neither.
+    always_ff @(posedge d2 or negedge rst_n)
+        if (!rst_n)  reset_stop <= 1'b1;
+        else if (go) reset_stop <= 1'b0;
+
+    assign ring_on = rst_n & ~stopping[2] & (go | ~reset_stop);
 
     // the output's own enable waits two d2 edges after go rises
     always_ff @(posedge d2 or negedge go)

@@ -47,6 +47,7 @@ module wimtoc_ctrl (
     logic [12:0] target;
     logic       window_run, window_select, clear_a, clear_b;
     logic [9:0] count_a, count_b, count_last, difference;
+    logic       overflow_a, overflow_b;
     logic       stop_request, restart, released, pump_on;
     logic       cal_fail, calibrated, pump_hold;
     logic [4:0] state_code;
@@ -55,8 +56,8 @@ module wimtoc_ctrl (
     // ------------------------------------------------------------ resets and pins
     reset_sync ref_reset (.clk(ref_clk), .arst_n(rst_n), .rst_n(ref_rst_n));
 
-    // lor and standby clear lock at once; the clear lifts on ref_clk
-    reset_sync lock_reset (.clk(ref_clk), .arst_n(rst_n & ~lor & ~standby), .rst_n(lock_rst_n));
+    // lor, standby and the pump hold clear lock at once; the clear lifts on ref_clk
+    reset_sync lock_reset (.clk(ref_clk), .arst_n(rst_n & ~lor & ~standby & ~pump_hold), .rst_n(lock_rst_n));
 
     sync_bits #(.WIDTH(4)) pin_sync (
         .clk(ref_clk), .rst_n(ref_rst_n),
@@ -84,7 +85,7 @@ module wimtoc_ctrl (
         .standby_ack(standby_ack),
         .recalibrate(recalibrate), .band_override(band_override), .band_forced(band_forced),
         .trim_override(trim_override), .trim_forced(trim_forced), .target(target),
-        .count_a(count_a), .count_b(count_b),
+        .count_a(count_a), .count_b(count_b), .overflow_a(overflow_a), .overflow_b(overflow_b),
         .window_run(window_run), .window_select(window_select), .clear_a(clear_a), .clear_b(clear_b),
         .band(band), .trim(trim), .preset(preset), .mod(mod), .rsel(rsel),
         .stop_request(stop_request), .restart(restart), .released(released),
@@ -94,11 +95,12 @@ module wimtoc_ctrl (
     // ------------------------------------------------------------ counters on d2
     window_counter counters (
         .d2(d2), .rst_n(rst_n), .run(window_run), .select(window_select),
-        .clear_a(clear_a), .clear_b(clear_b), .count_a(count_a), .count_b(count_b));
+        .clear_a(clear_a), .clear_b(clear_b), .count_a(count_a), .count_b(count_b),
+        .overflow_a(overflow_a), .overflow_b(overflow_b));
 
     // ------------------------------------------------------------ watchdog on fb_clk
     ref_watchdog watchdog (
-        .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb_clk(fb_clk), .rst_n(rst_n),
+        .ref_clk(ref_clk), .fb_clk(fb_clk), .rst_n(rst_n),
         .locked(lock), .dn(dn), .lor(lor), .pump_hold(pump_hold));
 
     // ------------------------------------------------------------ ring stop and output gate

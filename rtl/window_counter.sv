@@ -14,7 +14,9 @@ module window_counter #(
     input  logic             clear_a,
     input  logic             clear_b,
     output logic [WIDTH-1:0] count_a,
-    output logic [WIDTH-1:0] count_b
+    output logic [WIDTH-1:0] count_b,
+    output logic             overflow_a,
+    output logic             overflow_b
 );
 
     logic [1:0] first, window;
@@ -32,9 +34,9 @@ module window_counter #(
         end
 
     ripple_counter #(.WIDTH(WIDTH)) counter_a (
-        .d2(d2), .gate(window[1] & ~window[0]), .clear(clear_a), .count(count_a));
+        .d2(d2), .gate(window[1] & ~window[0]), .clear(clear_a), .count(count_a), .overflow(overflow_a));
 
     ripple_counter #(.WIDTH(WIDTH)) counter_b (
-        .d2(d2), .gate(window[1] & window[0]), .clear(clear_b), .count(count_b));
+        .d2(d2), .gate(window[1] & window[0]), .clear(clear_b), .count(count_b), .overflow(overflow_b));
 
 endmodule

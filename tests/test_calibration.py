@@ -305,6 +305,14 @@ def test_calibration_without_fine_gain_fails_with_its_counts():
     assert flat.count_low == flat.count_high == flat.count_vc
 
 
+def test_calibration_with_one_count_of_gain_fails_and_two_pass():
+    def stepped(step):
+        return lambda band, k, cycles: vco2_count(290e6 * (4 + band), cycles) + (step if k > 0 else 0)
+    one, two = calibrate(stepped(1), 8), calibrate(stepped(2), 8)
+    assert one.failed and one.trim is None and one.count_high - one.count_low == 1
+    assert two.trim is not None and two.count_high - two.count_low == 2
+
+
 @pytest.mark.parametrize("ratio", [0, 9, 20])
 def test_calibration_refuses_a_ratio_outside_the_four(ratio):
     with pytest.raises(CalibrationError):

@@ -64,6 +64,31 @@ def test_target_outside_every_band_fails():
     assert codes.failed and codes.band == 15
 
 
+def test_overflowed_counts_fail():
+    # 1100 wraps to 76 in ten bits, below the N = 8 target of 128, and the levels wrap to
+    # 256, 176 and 276, which would pass the reach test
+    search = {band: 1100 + 10 * band for band in range(16)}
+    levels = {band: (1280, 1200, 1300) for band in range(16)}
+    codes, = controller.run([controller.Counts(ratio=8, search=search, levels=levels)])
+    assert codes.failed and codes.band == 0
+    # only the count at the upper trim level overflows
+    search = {band: 100 + 10 * band for band in range(16)}
+    levels = {band: (300, 200, 1100) for band in range(16)}
+    codes, = controller.run([controller.Counts(ratio=8, search=search, levels=levels)])
+    assert codes.failed
+
+
+def test_fine_gain_of_one_count_fails():
+    # counts of one frequency that straddle the N = 8 target of 256 by quantisation
+    search = {band: 127 + (band > 3) for band in range(16)}
+    levels = {band: (256, 255, 256) for band in range(16)}
+    codes, = controller.run([controller.Counts(ratio=8, search=search, levels=levels)])
+    assert codes.failed
+    levels = {band: (256, 254, 256) for band in range(16)}
+    codes, = controller.run([controller.Counts(ratio=8, search=search, levels=levels)])
+    assert not codes.failed
+
+
 # ---------------------------------------------------------------- RTL against Python
 
 def test_random_cases_agree():

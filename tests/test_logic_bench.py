@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from logic import CASES as RUN_CASES
-from logic import CLOSED, ROOT, BenchError, case_lines, parse_unknowns, parse_verdict, tally
+from logic import CLOSED, POWER_UPS, RESET, ROOT, BenchError, case_lines, parse_unknowns, parse_verdict, tally, total_unknowns
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -70,6 +70,30 @@ def test_garbled_or_missing_unknown_count_fails():
         parse_unknowns("INFO samples 1520\n")
     with pytest.raises(BenchError):
         parse_unknowns("unknown_outputs = 0\nunknown_outputs = 3\n")
+
+
+def test_power_ups_are_summed():
+    clean = "INFO samples 1009\nunknown_outputs = 0\n"
+    assert total_unknowns([text("logic_reset_unknown.txt"), text("logic_reset_standby.txt")]) == 6080 + 1508
+    assert total_unknowns([text("logic_reset_standby.txt"), text("logic_reset_unknown.txt")]) == 6080 + 1508
+    assert total_unknowns([clean, text("logic_reset_standby.txt")]) == 1508
+    assert total_unknowns([clean, clean]) == 0
+
+
+def test_garbled_or_missing_power_up_fails():
+    with pytest.raises(BenchError, match="garbled"):
+        total_unknowns([text("logic_reset_standby.txt"), text("logic_reset_garbled.txt")])
+    with pytest.raises(BenchError):
+        total_unknowns([text("logic_reset_standby.txt"), "INFO samples 1009\n"])
+    with pytest.raises(BenchError):
+        total_unknowns([])
+
+
+def test_reset_test_has_a_standby_power_up():
+    bench = (ROOT / RESET).read_text()
+    standby = [arguments for arguments in POWER_UPS.values() if "+standby_power_up" in arguments]
+    assert len(POWER_UPS) == 2 and len(standby) == 1
+    assert '$test$plusargs("standby_power_up")' in bench
 
 
 # ---------------------------------------------------------------- tally

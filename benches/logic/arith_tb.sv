@@ -12,6 +12,7 @@ module arith_tb;
     logic [1:0] nsel;
     logic [12:0] target;
     logic [9:0] count_a;
+    logic       overflow_a;
     int         count_32[16], count_vc[16], count_low[16], count_high[16];
     int         unknown_reads;
 
@@ -29,7 +30,7 @@ module arith_tb;
         .standby_seen(1'b0), .standby_level(1'b0), .lor(1'b0), .standby_ack(standby_ack),
         .recalibrate(1'b0), .band_override(1'b0), .band_forced(4'd0),
         .trim_override(1'b0), .trim_forced(6'd0), .target(target),
-        .count_a(count_a), .count_b(10'd0),
+        .count_a(count_a), .count_b(10'd0), .overflow_a(overflow_a), .overflow_b(1'b0),
         .window_run(window_run), .window_select(window_select), .clear_a(clear_a), .clear_b(clear_b),
         .band(band), .trim(trim), .preset(preset), .mod(mod), .rsel(rsel),
         .stop_request(stop_request), .restart(restart), .released(released),
@@ -51,7 +52,8 @@ module arith_tb;
             value = count_high[band];
         else
             value = -1;
-        count_a = value < 0 ? 10'd0 : 10'(value);
+        count_a    = value < 0 ? 10'd0 : 10'(value);
+        overflow_a = value > 1023;
     end
 
     always @(posedge clk)

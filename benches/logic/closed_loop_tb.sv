@@ -26,14 +26,27 @@ module closed_loop_tb;
   // Release and sixteen wrong 32-cycle windows fit in 1,000 reference cycles
   localparam int  UNREACHABLE_CYCLES = 1000;
 
+  // A slipping loop must leave tracking within sixteen wrong windows of its first whole
+  // count of slip, which can fall early in a window, and the read of the last one
+  localparam int  WINDOW_CYCLES      = 32;
+  localparam int  LEAVE_CYCLES       = 17 * WINDOW_CYCLES + 4;
+
+  // The slowest calibration at a slow reference: bias, the search with its neighbour,
+  // the three level counts and the divisions
+  localparam int  CALIBRATION_CYCLES = 700;
+
+  // A runt is a ck_out high pulse shorter than this fraction of the ring period
+  localparam real RUNT_FRACTION  = 0.4;
+
   // The model's filter has no supply clamp, so a loop chasing a target it cannot reach
   // leaves the fine range (0.20 to 0.50 V) and keeps going; 50 mV past either end is a rail.
   localparam real RAIL_LOW_V     = 0.15;
   localparam real RAIL_HIGH_V    = 0.55;
 
-  // CONTROL words: bit0 recalibrate, bit1 band override, bit2 trim override, bit3 hold ck_oe
-  localparam logic [7:0] RECALIBRATE   = 8'h09;
-  localparam logic [7:0] BAND_FORCED   = 8'h0B;
+  // CONTROL words: bit0 recalibrate, bit1 band override, bit2 trim override, bit3 hold ck_oe.
+  // A write with bit 0 set changes nothing else.
+  localparam logic [7:0] RECALIBRATE   = 8'h01;
+  localparam logic [7:0] BAND_FORCED   = 8'h0A;
   localparam logic [7:0] TRIM_FORCED   = 8'h0C;
 
   // ---------------------------------------------------------------- pins and core
@@ -46,6 +59,7 @@ module closed_loop_tb;
   real        ref_period = REF_PERIOD_S;
   real        ref_delay  = REF_DELAY_S;
   real        ceiling    = 0.0;
+  real        watchdog_skew = 0.0;
 
   logic [3:0] case_addr  = 4'd0;
   logic [7:0] case_wdata = 8'd0;
@@ -59,6 +73,7 @@ module closed_loop_tb;
   wire  [7:0] reg_rdata;
 
   wire        ref_in, ref_clk, fb_clk, d2, ck_out, dn;
+  logic       fb_late = 1'b0;
   wire  [3:0] band;
   wire  [5:0] trim;
   wire  [2:0] mod;
@@ -76,8 +91,14 @@ module closed_loop_tb;
     .div_en(div_en), .pfd_en(pfd_en), .cp_en(cp_en), .oe(ck_oe),
     .ceiling(ceiling), .frequency(frequency));
 
+  // fb_clk reaches only the watchdog inside the controller, so a skew on the controller's
+  // input is a skew on the watchdog's clock alone, the PFD keeping its own edge
+  always @(fb_clk) fb_late <= #(watchdog_skew * 1e12) fb_clk;
+
+  wire fb_watchdog = watchdog_skew > 0.0 ? fb_late : fb_clk;
+
   wimtoc_ctrl ctrl (
-    .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .dn(dn),
+    .ref_clk(ref_clk), .fb_clk(fb_watchdog), .d2(d2), .dn(dn),
     .rst_n(rst_n), .standby(standby), .oe(oe), .nsel(nsel),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .mod(mod), .rsel(rsel),
@@ -127,6 +148,7 @@ module closed_loop_tb;
   bit    finished = 1'b0;
   string notes[$];
   int    lock_rises = 0;
+  int    lor_rises = 0;
 
   function automatic string at_time();
     return $sformatf("%0.4f us", $realtime / 1e6);
@@ -154,6 +176,7 @@ module closed_loop_tb;
     finished = 1'b1;
     if (reason == "" && violations > 0) reason = first_violation;
     note("LOCK_RISES", $sformatf("%0d", lock_rises));
+    note("LOR_RISES", $sformatf("%0d", lor_rises));
     note("VIOLATIONS", $sformatf("%0d", violations));
     note("END_US", $sformatf("%0.4f", $realtime / 1e6));
     foreach (notes[i]) $display("INFO %s", notes[i]);
@@ -186,6 +209,16 @@ module closed_loop_tb;
   real last_ref_rise = 0.0;
   real window_count, window_error;
 
+  // Phase walk since the release, in VCO/2 counts against 16 N a window
+  real release_phase = 0.0;
+  real walk = 0.0, walk_at_window = 0.0;
+  int  walk_windows = 0;
+  real first_slip_at = -1.0;
+
+  function automatic real phase_walk();
+    return (phase_now() - release_phase) / 2.0 - since_release * ratio(mod) / 2.0;
+  endfunction
+
   function automatic real vco2_count(int back, int length);
     int last = ref_edges - 1 - back;
     return (edge_phase[last % HISTORY] - edge_phase[(last - length) % HISTORY]) / 2.0;
@@ -197,8 +230,23 @@ module closed_loop_tb;
     since_release++;
     last_ref_rise = $realtime;
 
-    // Lock must never be high while the ring's own VCO/2 count over the last 32 cycles is
-    // a whole count or more away from 16 N, whatever the phase of the window ends.
+    // Lock must never stand on a window read while the ring's VCO/2 count accumulated
+    // from the release to that window's end is a whole count or more from its windows
+    // times 16 N. The read comes three cycles after the end, so the check comes a cycle
+    // after the read.
+    walk = phase_walk();
+    if (first_slip_at < 0.0 && (walk >= 1.0 || walk <= -1.0)) first_slip_at = $realtime;
+    if (since_release > 0 && since_release % WINDOW_CYCLES == 0) begin
+      walk_at_window = walk;
+      walk_windows   = since_release / WINDOW_CYCLES;
+    end
+    if (lock === 1'b1 && since_release == walk_windows * WINDOW_CYCLES + 4 && walk_windows > 0
+        && (walk_at_window >= 1.0 || walk_at_window <= -1.0))
+      violate($sformatf("lock high with the phase since the release %0.2f VCO/2 counts off after %0d windows",
+                        walk_at_window, walk_windows));
+
+    // Nor while its count over the last 32 cycles is a whole count or more from 16 N,
+    // whatever the phase of the window ends.
     if (lock === 1'b1 && ref_edges > 33) begin
       window_count = vco2_count(0, 32);
       window_error = window_count - 16.0 * ratio(mod);
@@ -225,11 +273,25 @@ module closed_loop_tb;
   always @(posedge lor) begin
     lor_rise_at = $realtime;
     fb_at_lor   = fb_edges;
+    lor_rises++;
   end
 
   // ---------------------------------------------------------------- release and lock
 
   always @(negedge pre_en or posedge vco_en) since_release = 0;
+
+  // The ring is stopped at E0, so its phase there is the release's origin
+  always @(posedge vco_en) begin
+    release_phase  = phase_now();
+    walk_windows   = 0;
+    first_slip_at  = -1.0;
+  end
+
+  // cp_en must be high whenever lock is high and lor low; the delay passes only a state
+  // that holds for 1 ps, not the order of events within one time step
+  wire #1 pump_off_in_lock = lock === 1'b1 && lor === 1'b0 && cp_en !== 1'b1;
+
+  always @(posedge pump_off_in_lock) violate("cp_en low with lock high and lor low");
 
   always @(posedge lock) begin
     lock_rises++;
@@ -646,6 +708,7 @@ module closed_loop_tb;
     reset_settled();
     write_register(4'd1, code);
     write_register(4'd0, BAND_FORCED);
+    write_register(4'd0, RECALIBRATE);
     never_lock(4.0e-6);
     note_codes();
   endtask
@@ -778,6 +841,263 @@ module closed_loop_tb;
       fail($sformatf("the %0d to %0d carry was not read on both sides", below, above));
   endtask
 
+  // ---------------------------------------------------------------- slipping loop
+
+  // Wait for the release of a cold calibration, true when it came
+  task automatic wait_release(string what);
+    while (!(status_q[3] === 1'b1 && pre_en === 1'b0) && $realtime < reset_at + COLD_LIMIT_S * 1e12)
+      @(posedge ref_clk);
+    if (pre_en !== 1'b0) fail({"no release ", what});
+  endtask
+
+  // The ring is held the given fraction below 16 N a window from the release, so the
+  // phase walks less than a count a window. Lock must never rise, and the loop must
+  // leave tracking within sixteen windows of its first whole count of slip and end in
+  // calibration failure, the next calibration seeing the ceiling from its start.
+  task automatic ring_slip(int select, real fraction);
+    real limit, released_at, left_at = -1.0, slip_at;
+    limit = 8.0 / REF_PERIOD_S * (1.0 - fraction) * ratio_of(select) / 8.0;
+    note("CEILING_GHZ", $sformatf("%0.5f", limit / 1e9));
+    note("SLIP_PER_WINDOW", $sformatf("%0.3f", fraction * 16.0 * ratio_of(select)));
+    power_up(select, REF_PERIOD_S);
+    wait_release("after calibration");
+    if (pre_en !== 1'b0) return;
+    released_at = $realtime;
+    ceiling = limit;
+
+    while (pre_en === 1'b0 && $realtime < released_at + 2.0 * LEAVE_CYCLES * REF_PERIOD_S * 1e12)
+      @(posedge ref_clk);
+    slip_at = first_slip_at;
+    if (pre_en === 1'b0) fail("still tracking");
+    else left_at = $realtime;
+    if (slip_at < 0.0) fail("no whole count of slip before tracking ended");
+    else begin
+      note("SLIP_US", $sformatf("%0.4f after the release", (slip_at - released_at) / 1e6));
+      if (left_at >= 0.0) begin
+        note("LEFT_TRACKING_CYCLES", $sformatf("%0d after the slip", $rtoi((left_at - slip_at) / (REF_PERIOD_S * 1e12))));
+        if (left_at - slip_at > LEAVE_CYCLES * REF_PERIOD_S * 1e12)
+          fail($sformatf("tracking ended %0.4f us after the first slip", (left_at - slip_at) / 1e6));
+      end
+    end
+
+    while (status_q[2] !== 1'b1 && $realtime < released_at + (LEAVE_CYCLES * REF_PERIOD_S + COLD_LIMIT_S) * 1e12)
+      @(posedge ref_clk);
+    if (status_q[2] !== 1'b1) fail("no calibration failure flagged");
+    else note("FAIL_US", $sformatf("%0.4f after the release", ($realtime - released_at) / 1e6));
+    if (lock_rises != 0) fail($sformatf("lock rose %0d times", lock_rises));
+    note_codes();
+  endtask
+
+  function automatic int ratio_of(int select);
+    return select == 3 ? 16 : 8 + 2 * select;
+  endfunction
+
+  // ---------------------------------------------------------------- pump hold
+
+  int pump_holds = 0;
+  always @(posedge ctrl.pump_hold) pump_holds++;
+
+  // Lock and hold with the watchdog's clock late by the skew; the pump must stay on
+  task automatic skewed_watchdog(int select, real skew_s);
+    int holds = 0;
+    real taken;
+    watchdog_skew = skew_s;
+    note("SKEW_PS", $sformatf("%0.1f", skew_s * 1e12));
+    power_up(select, REF_PERIOD_S);
+    lock_and_note("lock", reset_at, COLD_LIMIT_S, "LOCK_TIME_US", 1.5e-6);
+    note("PUMP_HOLDS", $sformatf("%0d", pump_holds));
+    if (pump_holds != 0) fail($sformatf("pump held %0d times with the reference running", pump_holds));
+    note_codes();
+  endtask
+
+  // ---------------------------------------------------------------- slow reference
+
+  // fb_clk edges in each reference period, the most since the last lock
+  int fb_in_period = 0, fb_per_ref_most = 0;
+  always @(posedge fb_clk) fb_in_period++;
+  always @(posedge ref_clk) begin
+    if (fb_in_period > fb_per_ref_most) fb_per_ref_most = fb_in_period;
+    fb_in_period = 0;
+  end
+  always @(posedge lock) fb_per_ref_most = 0;
+
+  // Calibration must fail with lock never set and no lor, the reference running
+  task automatic slow_reference(int select, real period);
+    real failed_at;
+    rail_check = 1'b1;
+    power_up(select, period);
+    note("FREF_MHZ", $sformatf("%0.3f", 1e-6 / period));
+    note("TARGET_GHZ", $sformatf("%0.4f", ratio_of(select) / period / 1e9));
+    while (status_q[2] !== 1'b1 && $realtime < reset_at + CALIBRATION_CYCLES * period * 1e12)
+      @(posedge ref_clk);
+    if (status_q[2] !== 1'b1) fail("no calibration failure flagged");
+    else begin
+      failed_at = $realtime;
+      note("FAIL_US", $sformatf("%0.4f", (failed_at - reset_at) / 1e6));
+      wait_for(40 * period);
+    end
+    note("FB_PER_REF_MOST", $sformatf("%0d", fb_per_ref_most));
+    note("WATCHDOG_PERIOD", $sformatf("%0d", ctrl.watchdog.period_longest));
+    if (lock_rises != 0) fail($sformatf("lock rose %0d times", lock_rises));
+    if (lor_rises != 0) fail($sformatf("lor rose %0d times with the reference running", lor_rises));
+    note_codes();
+  endtask
+
+  // After the failure at a slow reference the reference stops: lor must rise within four
+  // times the longest reference period since lock in fb_clk edges, and four more for the
+  // synchroniser, the compare and the last count, after the edge that was due
+  task automatic slow_reference_lost(int select, real period);
+    real due;
+    int  fb_at_due, bound;
+    power_up(select, period);
+    while (status_q[2] !== 1'b1 && $realtime < reset_at + CALIBRATION_CYCLES * period * 1e12)
+      @(posedge ref_clk);
+    if (status_q[2] !== 1'b1) begin
+      fail("no calibration failure flagged");
+      return;
+    end
+    if (lor_rises != 0) fail("lor rose with the reference running");
+    wait_for(10 * period);
+
+    @(posedge ref_in);
+    #1000;
+    ref_run = 1'b0;
+    due = last_ref_rise + period * 1e12;
+    #(due - $realtime);
+    fb_at_due = fb_edges;
+    bound = 4 * fb_per_ref_most + 4;
+    wait_for(2.0e-6);
+    note("FB_PER_REF_MOST", $sformatf("%0d", fb_per_ref_most));
+    if (lor_rise_at < due) begin
+      fail("lor never rose");
+      return;
+    end
+    note("LOR_FB_CYCLES", $sformatf("%0d against %0d", fb_at_lor - fb_at_due, bound));
+    note("LOR_NS", $sformatf("%0.1f after the edge due", (lor_rise_at - due) / 1e3));
+    if (fb_at_lor - fb_at_due > bound)
+      fail($sformatf("lor rose %0d fb_clk cycles after the lost edge", fb_at_lor - fb_at_due));
+    note_codes();
+  endtask
+
+  // ---------------------------------------------------------------- recalibrate
+
+  real ck_oe_fell_at = -1.0, band_moved_at = -1.0;
+  int  ck_edges_closed = 0;
+  bit  watch_close = 1'b0;
+
+  always @(negedge ck_oe) if (watch_close && ck_oe_fell_at < 0.0) ck_oe_fell_at = $realtime;
+  always @(band) if (watch_close && band_moved_at < 0.0) band_moved_at = $realtime;
+  always @(posedge ck_out)
+    if (watch_close && ck_oe_fell_at >= 0.0 && $realtime > ck_oe_fell_at + 1000.0) ck_edges_closed++;
+
+  task automatic read_control(output logic [7:0] value);
+    probing = 1'b1;
+    probe_addr = 4'd0;
+    #1 value = reg_rdata;
+    probing = 1'b0;
+  endtask
+
+  // A recalibrate write while locked, with the hold bit set: ck_oe must fall before the
+  // band moves and ck_out stay closed until lock returns
+  task automatic recalibrate_locked();
+    real taken, from;
+    logic [7:0] control;
+    power_up(0, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.2e-6);
+    watch_close = 1'b1;
+    write_register(4'd0, RECALIBRATE);
+    from = $realtime;
+    repeat (4) @(posedge ref_clk);
+    if (lock !== 1'b0) fail("lock still high after the recalibrate");
+    read_control(control);
+    note("CONTROL", $sformatf("0x%02h", control));
+    if (control[3] !== 1'b1) fail("the recalibrate write cleared the hold bit");
+    lock_or_fail("lock after the recalibrate", from, COLD_LIMIT_S, taken);
+    watch_close = 1'b0;
+    if (taken >= 0.0) note("LOCK_TIME_US", $sformatf("%0.4f", taken * 1e6));
+    if (ck_oe_fell_at < 0.0) fail("ck_oe never fell");
+    else if (band_moved_at >= 0.0) begin
+      note("CK_OE_TO_BAND_NS", $sformatf("%0.2f", (band_moved_at - ck_oe_fell_at) / 1e3));
+      if (band_moved_at <= ck_oe_fell_at + 1000.0) fail("the band moved before ck_out had closed");
+    end
+    note("CK_OUT_EDGES_CLOSED", $sformatf("%0d", ck_edges_closed));
+    if (ck_edges_closed != 0) fail($sformatf("%0d ck_out edges before lock returned", ck_edges_closed));
+    hold_lock(0.2e-6);
+    note_codes();
+  endtask
+
+  // A recalibrate written in standby is taken at wake, as a cold calibration
+  int  search_after_wake = 0;
+  bit  watch_search = 1'b0;
+  always @(posedge ref_clk) if (watch_search && state_q == 8'd1) search_after_wake++;
+
+  task automatic recalibrate_in_standby();
+    real taken, wake_at;
+    power_up(0, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.2e-6);
+    @(posedge ref_in);
+    standby = 1'b1;
+    wait_for(0.1e-6);
+    write_register(4'd0, RECALIBRATE);
+    wait_for(0.2e-6);
+    standby = 1'b0;
+    wake_at = $realtime;
+    watch_search = 1'b1;
+    lock_and_note("lock after wake", wake_at, COLD_LIMIT_S, "LOCK_TIME_US", 0.2e-6);
+    note("SEARCH_CYCLES", $sformatf("%0d", search_after_wake));
+    if (search_after_wake == 0) fail("the recalibrate was dropped: no band search after wake");
+    note_codes();
+  endtask
+
+  // ---------------------------------------------------------------- reset while locked
+
+  real ck_rise_at = 0.0, shortest_pulse = 1e9;
+  bit  watch_pulses = 1'b0;
+  always @(posedge ck_out) ck_rise_at = $realtime;
+  always @(negedge ck_out)
+    if (watch_pulses && $realtime - ck_rise_at < shortest_pulse) shortest_pulse = $realtime - ck_rise_at;
+
+  // A bare reset while locked cuts a ck_out pulse; lowering oe two ring cycles ahead of it
+  // closes ck_out first, so no runt leaves
+  task automatic reset_while_locked();
+    real taken, vco_period;
+    power_up(0, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.2e-6);
+    vco_period = 1e12 / frequency;
+
+    watch_pulses = 1'b1;
+    shortest_pulse = 1e9;
+    @(posedge ck_out);
+    #(0.25 * vco_period);
+    pulse_reset(40e-9);
+    watch_pulses = 1'b0;
+    note("BARE_RESET_SHORTEST_PS", $sformatf("%0.1f of %0.1f", shortest_pulse, vco_period));
+
+    lock_or_fail("lock after the reset", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.2e-6);
+    vco_period = 1e12 / frequency;
+    watch_pulses = 1'b1;
+    shortest_pulse = 1e9;
+    @(posedge ck_out);
+    oe = 1'b0;
+    #(2.0 * vco_period);
+    pulse_reset(40e-9);
+    oe = 1'b1;
+    watch_pulses = 1'b0;
+    note("OE_FIRST_SHORTEST_PS", $sformatf("%0.1f of %0.1f", shortest_pulse, vco_period));
+    if (shortest_pulse < RUNT_FRACTION * vco_period)
+      fail($sformatf("a %0.1f ps runt with oe lowered first", shortest_pulse));
+    lock_or_fail("lock after the second reset", reset_at, COLD_LIMIT_S, taken);
+    note_codes();
+  endtask
+
   // ---------------------------------------------------------------- dispatch
 
   real end_s;
@@ -826,6 +1146,24 @@ module closed_loop_tb;
     else if (case_name == "standby_in_calibration")  standby_midway();
     else if (case_name == "count_carry_128")         begin carry(0, 127.6); carry_verdict(127, 128); end
     else if (case_name == "count_carry_256")         begin carry(3, 255.6); carry_verdict(255, 256); end
+    else if (case_name == "ring_slip_0p1_n8")        ring_slip(0, 0.001);
+    else if (case_name == "ring_slip_0p2_n8")        ring_slip(0, 0.002);
+    else if (case_name == "ring_slip_0p4_n8")        ring_slip(0, 0.004);
+    else if (case_name == "ring_slip_0p1_n16")       ring_slip(3, 0.001);
+    else if (case_name == "ring_slip_0p2_n16")       ring_slip(3, 0.002);
+    else if (case_name == "ring_slip_0p4_n16")       ring_slip(3, 0.004);
+    else if (case_name == "watchdog_skew_n8")        skewed_watchdog(0, 10e-12);
+    else if (case_name == "watchdog_skew_n16")       skewed_watchdog(3, 10e-12);
+    else if (case_name == "ref_30mhz_n8")            slow_reference(0, 1.0 / 30e6);
+    else if (case_name == "ref_30mhz_n16")           slow_reference(3, 1.0 / 30e6);
+    else if (case_name == "ref_60mhz_n8")            slow_reference(0, 1.0 / 60e6);
+    else if (case_name == "ref_60mhz_n16")           slow_reference(3, 1.0 / 60e6);
+    else if (case_name == "ref_125mhz_n8")           slow_reference(0, 1.0 / 125e6);
+    else if (case_name == "ref_125mhz_n16")          slow_reference(3, 1.0 / 125e6);
+    else if (case_name == "ref_30mhz_lost")          slow_reference_lost(0, 1.0 / 30e6);
+    else if (case_name == "recalibrate_locked")      recalibrate_locked();
+    else if (case_name == "recalibrate_in_standby")  recalibrate_in_standby();
+    else if (case_name == "reset_while_locked")      reset_while_locked();
     else $fatal(1, "closed_loop_tb: unknown case %s", case_name);
     finish();
   end

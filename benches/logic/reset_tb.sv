@@ -17,12 +17,12 @@ module reset_tb;
   localparam real PULSE_AT_S   = 2.0213e-6;
   localparam real PULSE_LOW_S  = 20e-9;
   localparam real RERUN_S      = 1.0e-6;
+  localparam real STANDBY_S    = 1.0e-6;
   localparam int  OFFENDERS    = 8;
 
   logic       ref_clk = 1'b0;
-  logic       fb_clk  = 1'b0;
-  logic       d2      = 1'b0;
   logic       dn      = 1'b0;
+  bit         standby_power_up = 1'b0;
   logic       rst_n;
   logic       standby = 1'b0;
   logic       oe      = 1'b1;
@@ -40,6 +40,7 @@ module reset_tb;
   wire [5:0] preset;
   wire       bias_en, tune_en, vco_en, div_en, pfd_en, cp_en;
   wire       ck_oe, lock, lor;
+  wire       d2, fb_clk;
 
   wimtoc_ctrl dut (
     .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .dn(dn),
@@ -55,15 +56,35 @@ module reset_tb;
 
   always #(REF_PERIOD_S * 0.5e12) ref_clk = ~ref_clk;
 
+  // The ring runs only with tune_en and vco_en, and the dividers only with div_en, which
+  // holds d2 high and fb_clk low. An unknown enable gives an unknown clock.
+  logic d2_state = 1'b1, fb_state = 1'b0;
+  wire  running = tune_en & vco_en & div_en;
+
   initial begin
     #(D2_OFFSET_S * 1e12);
-    forever #(D2_PERIOD_S * 0.5e12) d2 = ~d2;
+    forever begin
+      #(D2_PERIOD_S * 0.5e12);
+      if (running === 1'b1) d2_state = ~d2_state;
+    end
   end
 
   initial begin
     #(FB_OFFSET_S * 1e12);
-    forever #(FB_PERIOD_S * 0.5e12) fb_clk = ~fb_clk;
+    forever begin
+      #(FB_PERIOD_S * 0.5e12);
+      if (running === 1'b1) fb_state = ~fb_state;
+    end
   end
+
+  always @(div_en)
+    if (div_en === 1'b0) begin
+      d2_state = 1'b1;
+      fb_state = 1'b0;
+    end
+
+  assign d2     = div_en === 1'b0 ? 1'b1 : (^{running, div_en}) === 1'bx ? 1'bx : d2_state;
+  assign fb_clk = div_en === 1'b0 ? 1'b0 : (^{running, div_en}) === 1'bx ? 1'bx : fb_state;
 
   // ---------------------------------------------------------------- unknown bits
 
@@ -121,15 +142,27 @@ module reset_tb;
 
   // ---------------------------------------------------------------- reset sequence
 
+  // Power-up with standby low and a second reset pulse, or with standby held high
+  // through reset and for a while after it
   initial begin
+    standby_power_up = $test$plusargs("standby_power_up");
     rst_n = 1'b0;
-    #(RESET_LOW_S * 1e12);
-    rst_n = 1'b1;
-    #((PULSE_AT_S - RESET_LOW_S) * 1e12);
-    rst_n = 1'b0;
-    #(PULSE_LOW_S * 1e12);
-    rst_n = 1'b1;
-    #(RERUN_S * 1e12);
+    if (standby_power_up) begin
+      standby = 1'b1;
+      #(RESET_LOW_S * 1e12);
+      rst_n = 1'b1;
+      #(STANDBY_S * 1e12);
+      standby = 1'b0;
+      #(RERUN_S * 1e12);
+    end else begin
+      #(RESET_LOW_S * 1e12);
+      rst_n = 1'b1;
+      #((PULSE_AT_S - RESET_LOW_S) * 1e12);
+      rst_n = 1'b0;
+      #(PULSE_LOW_S * 1e12);
+      rst_n = 1'b1;
+      #(RERUN_S * 1e12);
+    end
 
     $display("INFO samples %0d", samples);
     foreach (offenders[i]) $display("INFO unknown %s", offenders[i]);

@@ -167,7 +167,9 @@ def calibrate(count, ratio, widen=(0, 0)):
     count_low = _count(count(band, -PRESET_MAX, TRIM_CYCLES), "count_low")
     count_high = _count(count(band, PRESET_MAX, TRIM_CYCLES), "count_high")
     measured = dict(band=band, count_vc=count_vc, count_low=count_low, count_high=count_high, search=search)
-    if count_high <= count_low:
+    # Two counts of one frequency differ by at most 1, so a difference under 2 shows no
+    # fine gain, as the sequencer judges it.
+    if count_high < count_low + 2:
         return Calibration(trim=None, k=None, failed=True, **measured)
 
     if isinstance(widen, dict):
