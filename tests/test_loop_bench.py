@@ -141,6 +141,13 @@ def test_twins_take_no_multiplier_and_no_global_tolerance():
     assert not re.search(r"(?im)^\s*\.options?\b", text)
 
 
+def test_twins_hold_no_xspice_element():
+    text = (run.ROOT / loop.TWINS).read_text()
+    assert re.search(r"(?im)^\s*ctime\s", text)
+    assert not re.search(r"(?im)^\s*a\w*\s", text)
+    assert not re.search(r"(?im)^\s*\.model\s+\w+\s+(adc_bridge|dac_bridge|d_\w+)\b", text)
+
+
 # ---------------------------------------------------------------- divider latency
 
 def test_latency_reads_each_output_edge_from_the_input_edge_before_it():
