@@ -178,6 +178,10 @@ without a bench yet stand on signoff/pending.
      - no wrong first count
      - 0 of 32 releases at each corner
      - div_release, tt, ss, ff
+   * - divider_release_short (own row)
+     - no wrong first count
+     - 0 of 2 releases at each corner
+     - div_release_short, tt, ss, ff
    * - pfd_release (own row)
      - no failing case
      - 0 of 14 cases at each corner
@@ -803,6 +807,14 @@ a kit buffer, at N = 8, 10, 12 and 16 (VCO at N x 250 MHz). Each release is its 
 transient from the operating point of the clear state, and counts the rising vco_out
 edges up to the one that makes F1. With the fault div_prog_terminal_clear planted (div_prog
 cleared into its terminal state) all 32 releases at tt gave F1 on the second ring edge.
+The short bench div_release_short runs the same circuit and rule, from the same included
+file, on two releases alone, N = 8 and 16 at the first phase. The slip clears every count
+bit, so F1 comes on the second ring edge at every modulus and phase, and N = 16 sets all
+three count bits that the slip rewires. It is the bench of the planted fault, which reruns
+its row at every corner: clean it gave 0 of 2 wrong at tt, ss and ff in 76, 75 and 94 s
+of wall time (signoff sim, one corner a run, schematic), with the same F1 latencies as
+div_release, and with the fault planted 2 of 2 wrong at each corner, the three corners in
+157 s.
 The first ring edge came 94 to 538 ps after div_en crossed. The PFD release bench takes the reference through
 ref_buf and the release request through a kit flip-flop on the falling ref_clk edge,
 with the real pump as the load. Its 14 cases place the request from -300 to +300 ps

@@ -19,8 +19,10 @@ added P1 to P5. The rebuild on 20 nm stacks added B1 and B2. The core on 20 nm s
 its preset, the two-run lock form, its records and a clean-clone CI run were then read
 as a design review, which added C1 to C10. A reading of the revised release and
 standby plan against the specification, with cases worked through on the measured
-loop figures, added A1 to A5. Each fault below was shown with a failing case, and no
-limit was eased to remove it.
+loop figures, added A1 to A5. The controller RTL, the real-number model, the logic
+bench, the release path and a clean-clone CI run's cost were then read as a design
+review, with extra Icarus cases run on copies, which added D1 to D6. Each fault below
+was shown with a failing case, and no limit was eased to remove it.
 
 2 Faults and fixes
 ==================

@@ -37,13 +37,14 @@ prints.
 | pump_match (own row) | at most 2 % | 0.162 % (ss, 100 C) | cp at tt, ss, ff, 0 and 100 C | schematic |
 | preset_leakage (own row) | at most 1 nA | 0.275 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
 | divider_release (own row) | no wrong first count | 0 of 32 releases (N = 8 to 16, eight phases) at each corner | div_release at tt, ss, ff | schematic |
+| divider_release_short (own row, the planted divider fault's bench) | no wrong first count | 0 of 2 releases (N = 8 and 16) at each corner | div_release_short at tt, ss, ff | schematic |
 | pfd_release (own row) | no failing case | 0 of 14 cases at each corner | pfd_release at tt, ss, ff | schematic |
 | standby_runts, standby_edges_oe_low, standby_open_stops (own rows) | none | 0, 0, 0 at each corner | out_buf at tt, ss, ff | schematic |
 | release_step, release_order (own rows) | within +-0.5 mV, at least 0 ps | +0.113 mV, 4.4 ps (ff) | vc_ref at tt, ss, ff | schematic |
 | lock_typical | locked | locked: settling run released as the chip releases (first-pair error -189.7 ps with the 100 ps step), inside +-50 ps 46.2 ns after release; transistor run started 40.1 ps from the settled phase, largest error +35.8 ps, net charge +2.25 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
 | lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +35.8, +26.7, +38.4 ps | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
 | two-run form at N = 16 | locked | locked at tt: settling run inside +-50 ps 74.5 ns after release, transistor run started -41.0 ps from the settled phase, net charge -5.19 fC | make loop-n16 | schematic, settling run with behavioural oscillator and dividers |
-| whole transistor loop, 300 ns | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full (commit c9843c5, calibrated with nbias held) | schematic |
+| whole transistor loop, 300 ns, earlier circuit | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full on commit c9843c5, calibrated with nbias held and released the old way; not run on the present circuit | schematic, earlier circuit |
 | dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
 | divider deck, ideal edges | exact division | exact at every modulus at 4.0 and 7.5 GHz at tt, ss, ff; M = 5 divides up to 14, 12, 14 GHz | make divider | schematic |
 | out_buf, oe at 48 phases | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf | schematic |
@@ -51,8 +52,8 @@ prints.
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
 | whole signoff run | aim of 30 minutes of CI | 376 CPU-minutes, 77.3 minutes on 8 cores, missed after four recorded attempts | `.ci/run` on a clean clone of commit d451abf, passed (datasheet, section 8) | |
-| logic_cases | at least 8 | 26 of 26 cases pass | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
-| reset_unknowns | at most 0 | 0 unknown output bits | logic (Icarus reset test) | RTL |
+| logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
+| reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
 | relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model bench at the corners yet) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
