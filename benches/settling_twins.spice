@@ -74,8 +74,9 @@ bd2   d2 vss v = v(vdd) * (1 - v(running) * 0.5 * (1 - tanh(8 * sin(3.141592654 
 * x counts fb_clk cycles and is an integer at each rising fb_clk crossing; the gain
 * of 64 gives edges of about 22 ps from 10 to 90 % at 250 MHz. With 128 (11 ps) and
 * vco_out still toggling, the ff settling deck stalled at its 3 ps step on a falling
-* fb_clk edge at 11 ns; with 64 it ran past that, and in the CI run of commit d451abf
-* it stalled at 55 ns and ran again at 2 ps.
+* fb_clk edge at 11 ns. With 64 and the XSPICE restart it stalled at 55 ns in the CI
+* run of commit d451abf, and on the analog timer the ff loop bench of commit 3e61475
+* ran the whole 250 ns at 3 ps.
 bx    x vss v = (v(phase) - 1e9 * ({lat}) * v(freq)) / ({cycle})
 bfb   fb_clk vss v = v(running) * v(vdd) * 0.5 * (1 + tanh(64 * min(
 +                    cos(6.283185307 * (v(x) - 0.5 * ({high}))) - cos(3.141592654 * ({high})),

@@ -395,7 +395,11 @@ default tolerances. The oscillator part is a phase integrator whose frequency is
 quadratic in vctrl through the three calibration runs nearest the preset, moved to the
 frequency that the whole transistor core gives after its restart with vc_ref holding
 the preset, and it restarts with the latency that the same run measures (a short run of
-the released core with the pump off, release_open). Its vco_out stays low, as a stopped
+the released core with the pump off, release_open). The restart is an analog timer, a
+capacitor charged while vco_en is high and emptied while it is low, whose crossing of
+the latency starts the integrator through a smooth switch, so the settling deck holds no
+XSPICE element and ngspice keeps its default trtol (an XSPICE restart before commit
+3e61475 stalled the ff settling run at its 3 ps step). Its vco_out stays low, as a stopped
 ring's: out_buf is outside the loop, fed from the ideal supply and loading only the twin,
 so it changes no figure of the run, and its switching at 2 GHz cost a fifth of the run's
 CPU. The divider part gives d2 and fb_clk as functions of the same phase:

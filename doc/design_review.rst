@@ -727,6 +727,22 @@ The logic, the model and the later benches stand on signoff/pending.
        test freezes d2 and fb_clk while their enables are low and powers up
        with standby low and with standby high.
      - Reset test (row reset_unknowns) on both power-ups, 0 unknown bits.
+   * - D6
+     - CI started its longest bench last. signoff starts the rows' runs in the
+       order written, and the loop rows stood after the bands and drift rows,
+       so the loop bench started 11 to 13 minutes into the sign-off run and its
+       ff corner set CI's wall time. The twin's XSPICE restart stalled the ff
+       settling run at 3 ps, which ran again at 2 ps, and the planted divider
+       fault reran div_release at three corners, the last 10 minutes of CI.
+     - moderate (run cost)
+     - The locked rows were reordered with the loop rows first, no limit
+       changed, and the project's own rows follow longest bench first. The
+       twin's restart is an analog timer, so the settling deck holds no XSPICE
+       element. The divider fault reruns a two-release bench of its own
+       (divider_release_short), and div_release and its row are unchanged.
+     - CI wall time and the loop bench's CPU a corner in the datasheet,
+       section 8; tests/test_loop_bench.py checks that the settling deck has
+       no XSPICE element.
 
 3 Not adopted
 =============

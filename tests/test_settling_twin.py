@@ -23,10 +23,9 @@ SECOND = 14e-9           # vco_en rises again
 END    = 25e-9
 
 
-def simulate(folder, modulus, vctrl, restart, step):
-    ramps = [(ENABLE, 0, VDD), (STOP, VDD, 0), (SECOND, 0, VDD)]
-    points = " ".join(f"{edge - 10e-12:.6e} {before} {edge + 10e-12:.6e} {after}" for edge, before, after in ramps)
-    deck = f"""* settling twin alone
+def twin_header(title, vctrl):
+    """Title, the twin, a stub in place of bias_tc and the supply and vctrl sources."""
+    return f"""* {title}
 .param vdd={VDD}
 .include "{run.ROOT / 'benches/settling_twins.spice'}"
 .subckt bias_tc bias_en nbias pbias vdd vss
@@ -35,7 +34,13 @@ rp pbias vdd 1k
 .ends bias_tc
 vdd vdd 0 {VDD}
 vc vctrl 0 {vctrl}
-ven vco_en 0 pwl(0 0 {points})
+"""
+
+
+def simulate(folder, modulus, vctrl, restart, step):
+    ramps = [(ENABLE, 0, VDD), (STOP, VDD, 0), (SECOND, 0, VDD)]
+    points = " ".join(f"{edge - 10e-12:.6e} {before} {edge + 10e-12:.6e} {after}" for edge, before, after in ramps)
+    deck = twin_header("settling twin alone", vctrl) + f"""ven vco_en 0 pwl(0 0 {points})
 rd2 d2 0 1meg
 rfb fb_clk 0 1meg
 rout vco_out 0 1meg
@@ -109,16 +114,7 @@ def test_twin_stops_and_holds_while_vco_en_is_low(tmp_path):
 
 def test_twin_operating_point_is_stopped_with_vco_en_high(tmp_path):
     # the operating point finds the restart timer shorted, so the integrator is stopped
-    deck = f"""* settling twin operating point
-.param vdd={VDD}
-.include "{run.ROOT / 'benches/settling_twins.spice'}"
-.subckt bias_tc bias_en nbias pbias vdd vss
-rn nbias vss 1k
-rp pbias vdd 1k
-.ends bias_tc
-vdd vdd 0 {VDD}
-vc vctrl 0 {VC}
-ven vco_en 0 {VDD}
+    deck = twin_header("settling twin operating point", VC) + f"""ven vco_en 0 {VDD}
 x1 vctrl 0 0 0 0 vdd vdd vco_en vco_en vco_out d2 fb_clk nbias pbias vdd 0 vco_div_twin
 + fc={FC} kv={KV} kq=0 vc={VC} restart=300e-12 modulus=4 lat2={LAT2} latp={LATP}
 .control

@@ -12,4 +12,6 @@ The loop bench sets the wall time: it starts about 750 s into the sign-off run, 
 
 The settling run's oscillator and dividers are one twin: the dividers' edges are functions of the oscillator's phase, and its vco_out stays low, as a stopped ring's, so out_buf idles. The twin's fb_clk edge is 22 ps (10 to 90 %): at 11 ps the ff settling deck stalled at 3 ps on a falling fb_clk edge at 11 ns. The two-run form's settling run lasts 250 ns instead of 300 ns: in the bea8be2 run the settling runs had entered the lock window 46 to 82 ns after release, and their mean error of the last 16 cycles at 250 ns was -3.2, -16.0 and -0.9 ps at tt, ss and ff against -2.0, -10.9 and +0.1 ps at 300 ns.
 
-A clean-clone `.ci/run` of commit d451abf passed in 77.3 minutes of wall time and 376 CPU-minutes on this machine, the loop bench taking 2521, 2443 and 3282 s at tt, ss and ff, locked at all three. At ff the settling run still stalled at its 3 ps step, at 55.1 ns, and ran again at 2 ps. One scratch run of that ff deck with the twin's XSPICE restart replaced by an analog timer ran the whole 250 ns at 3 ps without a stall; the twin has not been changed on that one run.
+A clean-clone `.ci/run` of commit d451abf passed in 77.3 minutes of wall time and 376 CPU-minutes on this machine, the loop bench taking 2521, 2443 and 3282 s at tt, ss and ff, locked at all three. At ff the settling run still stalled at its 3 ps step, at 55.1 ns, and ran again at 2 ps. One scratch run of that ff deck with the twin's XSPICE restart replaced by an analog timer ran the whole 250 ns at 3 ps without a stall.
+
+From commit 3e61475 the twin's restart is that analog timer, and the settling deck holds no XSPICE element (failure note "Closed loop: the settling twin's analog timer lost the operating point" for its first form). The ff loop bench on it (`signoff sim signoff/wimtoc.toml loop --corner ff`, schematic, other runs sharing the machine) ran the whole settling run at 3 ps without a stall and locked, with a settling end error of -1.50 ps, a transistor run's largest error of +38.49 ps and a net charge of +2.24 fC, against -2.7 ps, +38.4 ps and +2.22 fC in the CI run of d451abf. Its settling run took 1715 s of CPU against 1514 s for the stalled and repeated runs of that CI, but the unchanged release_open and transistor decks of the same bench also took 46 to 51 % more than in that CI, so the machine was slower during it.
