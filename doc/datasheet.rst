@@ -204,7 +204,7 @@ without a bench yet stand on signoff/pending.
      - loop (two-run form), tt
    * - lock_corners
      - locked
-     - locked at tt, ss and ff (two-run form, CI run of commit d451abf)
+     - locked at tt, ss and ff (two-run form, CI run of commit 5e1fdfd)
      - loop (two-run form), tt, ss, ff
    * - logic_cases
      - at least 8
@@ -439,8 +439,8 @@ against the twin at the settled vctrl. The lock rows read locked only when both 
 pass.
 
 The table below gives the figures at each corner from the clean-clone CI run of commit
-d451abf (section 8; schematic, the settling run behavioural in the oscillator and
-dividers), in which the band, trim and k came from the RTL sequencer (section 9) and the
+5e1fdfd (section 8; schematic, the settling run behavioural in the oscillator and
+dividers, its restart on the analog timer), in which the band, trim and k came from the RTL sequencer (section 9) and the
 PFD's dn carried the controller's sampling flip-flop. Against the CI run of commit
 bea8be2, with the earlier twins and a 300 ns settling run, the calibration and the
 release_open figures are the same to the last digit, the settling runs' first errors
@@ -448,7 +448,12 @@ moved by -5.0, -6.3 and -6.5 ps at tt, ss and ff (the twin's divider edges now f
 the phase exactly and rise in 22 ps where the bridges' rose in 10 ps; which of the two
 accounts for the shift was not separated), their settle times by 0, +4.0 and +4.0 ns,
 and the transistor runs' largest errors lay 3.8 and 6.4 ps nearer zero at tt and ss and
-0.1 ps farther at ff, where the displacement now has the other sign.
+0.1 ps farther at ff, where the displacement now has the other sign. Against the CI run
+of commit d451abf, with the XSPICE restart, the calibration, release_open and transistor
+figures are the same within 0.1 ps and 0.03 fC, the settling runs' first errors moved by
+-4.5, -2.0 and -3.0 ps, their settle times are unchanged, and their mean errors at
+250 ns lie 1.0, 3.5 and 1.2 ps nearer zero. Every CPU figure of that run was some 1.5
+to 1.9 times lower, unchanged decks included (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -482,56 +487,57 @@ and the transistor runs' largest errors lay 3.8 and 6.4 ps nearer zero at tt and
      - 32.3, 73.1 ps
      - 20.1, 40.8 ps
    * - settling run: first-pair error, settle time into +-50 ps
-     - -189.7 ps, 46.2 ns
-     - -155.8 ps, 86.2 ns
-     - -234.5 ps, 70.2 ns
+     - -194.2 ps, 46.2 ns
+     - -157.8 ps, 86.2 ns
+     - -237.5 ps, 70.2 ns
    * - settling run: mean error of the last 16 cycles at 250 ns, locked
-     - -5.3 ps, yes
-     - -18.0 ps, yes
-     - -2.7 ps, yes
+     - -4.3 ps, yes
+     - -14.5 ps, yes
+     - -1.5 ps, yes
    * - settling run: step
      - 3 ps
      - 3 ps
-     - 2 ps
+     - 3 ps
    * - transistor run: settled phase, first error, displacement
      - -4.4, +35.8, +40.1 ps
-     - -14.6, +26.7, +41.2 ps
-     - -1.6, +38.4, +40.0 ps
+     - -15.7, +26.7, +41.2 ps
+     - -1.5, +38.5, +40.0 ps
    * - transistor run: ring at the start against the twin
-     - +0.06 MHz
+     - +0.05 MHz
      - +0.78 MHz
-     - +0.49 MHz
+     - +0.51 MHz
    * - transistor run: edges in ten cycles, largest error
      - 10, +35.8 ps
      - 10, +26.7 ps
-     - 10, +38.4 ps
+     - 10, +38.5 ps
    * - transistor run: net charge into the filter
-     - +2.25 fC
-     - +1.08 fC
-     - +2.22 fC
+     - +2.27 fC
+     - +1.09 fC
+     - +2.24 fC
    * - locked (lock_typical, lock_corners)
      - yes
      - yes
      - yes
    * - CPU: calibration, release_open run, settling runs, transistor runs, the rest
-     - 102, 238, 1063, 999, 119 s
-     - 82, 245, 1073, 941, 102 s
-     - 109, 284, 1514, 1015, 360 s
+     - 136, 504, 2018, 1605, 228 s
+     - 113, 488, 2021, 1502, 202 s
+     - 139, 559, 2037, 1598, 215 s
    * - CPU of the bench, peak memory
-     - 2521 s, 112 MB
-     - 2443 s, 111 MB
-     - 3282 s, 150 MB
+     - 4491 s, 111 MB
+     - 4326 s, 111 MB
+     - 4548 s, 111 MB
 
 In every transistor run the largest error of the ten cycles was the first, and the
 charge had the sign that removes the displacement. The settling run starts from a
-first-pair error of -156 to -235 ps, the release's own offset plus the 100 ps step, and
-enters the window 46 to 86 ns after release. At ff the settling run stalled at its 3 ps
-step at 55.1 ns and ran at 2 ps. The rest of each bench's CPU is the divider latency run
-and, at ff, the stalled attempt of the settling run; the release_open run's first
-operating point failed without aid at ff only (at every corner in the bea8be2 run), and
-its CPU counts that attempt. The settling run took 1063 to 1073 s at tt and ss, against
-1759 to 1770 s for the 300 ns run with the earlier twins, with the bench's runs sharing
-the machine's eight cores with the rest of CI.
+first-pair error of -158 to -238 ps, the release's own offset plus the 100 ps step, and
+enters the window 46 to 86 ns after release. Every settling run went through at its
+3 ps step with no stall (in the d451abf run the ff one had stalled at 55.1 ns and run
+again at 2 ps). The rest of each bench's CPU is the divider latency run. The
+release_open run's first operating point failed without aid at ff only, as in the
+d451abf run (at every corner in the bea8be2 run), and its CPU counts that attempt. The
+settling runs took 2018 to 2037 s, against 1063 to 1073 s at tt and ss in the d451abf
+run and 1759 to 1770 s for the 300 ns run with the earlier twins, with the bench's runs
+sharing the machine's eight cores with the rest of CI.
 
 The release itself was run with the pump off at every ratio and corner (`make release`,
 that is `signoff sim signoff/wimtoc.toml release_nN --corner tt,ss,ff` for N = 10, 12 and
@@ -904,59 +910,85 @@ figures of merit. At 0.249 mW the same formula gave 2.0 to 3.5 ps.
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
 benches that rows use, at every point of those rows, and then the planted faults. The
 table below gives the CPU of each bench in one `.ci/run` on a clean clone of commit
-d451abf with an empty HOME, on this 8-core machine (two scratch ngspice runs of the ff
-settling deck, one at a time, beside it from 37 to 73 minutes), beside the CI run of
-commit bea8be2 with nothing else running. The command benches give their own cpu_s
-figures; for the decks the wall time of each run is given, one run a core.
+5e1fdfd with an empty HOME, on this 8-core machine with nothing else running, beside
+the CI run of commit d451abf. The command benches give their own cpu_s figures; for the
+decks the wall time of each run is given, one run a core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
+     - CPU a point, 5e1fdfd
      - CPU a point, d451abf
-     - CPU a point, bea8be2
-   * - bands
-     - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
-     - 293 to 350 s
-     - 312 to 359 s
-   * - drift
-     - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
-     - 361 to 432 s
-     - 377 to 476 s
    * - loop, two-run form
      - 3
+     - 4491 s (tt), 4326 s (ss), 4548 s (ff)
      - 2521 s (tt), 2443 s (ss), 3282 s (ff)
-     - 3545 s (tt), 3309 s (ss), 5200 s (ff)
+   * - bands
+     - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
+     - 458 to 546 s
+     - 293 to 350 s
+   * - drift
+     - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
+     - 501 to 648 s
+     - 361 to 432 s
    * - out_buf, with its standby case
      - 3
+     - 853 to 908 s
      - 525 to 560 s (standby case 205 to 247 s)
-     - 588 to 598 s (standby case 210 to 242 s)
    * - div_release (wall time)
      - 3
+     - 1297 to 1399 s
      - 747 to 762 s
-     - 797 to 822 s
    * - pfd_release (wall time)
      - 3
+     - 572 to 609 s
      - 370 to 381 s
-     - 402 to 436 s
    * - vc_ref (wall time)
      - 3
+     - 88 to 94 s
      - 54 s
-     - 62 to 71 s
+   * - div_release_short (wall time)
+     - 3
+     - 76 to 82 s
+     - not built
    * - logic (Icarus, no corners)
      - 1
-     - 32.5 s
-     - 39.8 s
-   * - faults div_prog_terminal_clear (div_release at 3 corners) and
-       logic_hold_bit_reset (logic)
+     - 123.8 s (44 cases)
+     - 32.5 s (26 cases)
+   * - faults div_prog_terminal_clear (div_release_short at 3 corners in 5e1fdfd,
+       div_release in d451abf) and logic_hold_bit_reset (logic)
      - 4
+     - 75 s in all, wall time
      - 588 s in all, wall time
-     - 586 s in all, wall time
    * - cp and preset_leak, unit tests, netlists
      - 6 each
+     - a few s to 24 s
      - a few s to 20 s
-     - a few s to 20 s
+
+The whole `.ci/run` of commit 5e1fdfd took 78.7 minutes of wall time (4721 s) and
+passed. The unit tests (299) passed, every row met before was met again, the new row
+divider_release_short was met at every corner, both planted faults were caught, and the
+last line was SIGNOFF OPEN, with only the items of signoff/pending open (19 of 36 spec
+items passed). The loop bench started 28 s after CI did, first of all the benches, and
+its corners ended at 73.7 (ss), 76.5 (tt) and 77.4 (ff) minutes. The faults' runs
+followed and took 75 s, against 588 s when the divider fault reran div_release. The
+CPU of the run was not taken by `time` this once. Summed from the benches' own cpu_s
+figures and the decks' wall times it is about 563 CPU-minutes (33753 s), against 376 for
+commit d451abf.
+
+The benches that this change leaves alone (bands, drift, out_buf, div_release's
+circuit and pfd_release) took 1.45 to 1.8 times their CPU of the d451abf run, so the
+machine ran markedly slower during this run than during that one, and the two wall
+times cannot be compared directly. The loop bench's corners took 1.39 to 1.78 times
+their earlier CPU. Its settling runs now go through at 3 ps at every corner (2018 to
+2037 s), where the ff one had stalled and run again at 2 ps, and ff is no longer the
+longest corner. At tt and ss the settling run took 1.9 times its earlier CPU, a little
+more than the unchanged benches, so the timer twin may cost some 5 to 25 % more a step
+than the XSPICE restart there. That was not measured on one machine state. The aim of
+under 60 minutes for this change was not met: the loop bench alone now runs for some
+75 minutes on this machine state, and it sets the wall time from the start of CI.
 
 The whole `.ci/run` of commit d451abf took 77.3 minutes of wall time and 376
 CPU-minutes (22546 s user, 31 s system), against the specification's aim of 30 minutes
@@ -980,15 +1012,15 @@ next commit, fb78d71, was stopped at its 120 minutes.
 A scratch run of the ff settling deck of the d451abf run with the twin's XSPICE restart
 replaced by an analog timer (no XSPICE element left in the deck, so ngspice keeps its
 default trtol) ran the whole 250 ns at a 3 ps step in 1134 s without a stall, with the
-settle time of the 2 ps run and a final error 0.12 ps from it. It is one run at one
-corner; the twin has not been changed on it.
+settle time of the 2 ps run and a final error 0.12 ps from it. The twin was changed on
+it in commit 3e61475 (section 5).
 
 Outside CI the make targets cost the following, each on this machine and the present
 cells: `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a corner,
 `make out-buf` 338 to 359 s a corner, `make vco-gain` 143 to 159 s a corner and
 `make loop-n16` 2596 s at tt.
 
-Four attempts have been made on the cost, each recorded in the failure notes:
+Five attempts have been made on the cost, each recorded in the failure notes:
 
 1. Longer steps on the oscillator deck ("Oscillator benches: trap integration lost the
    bias at a longer step", section 4): limits of 6, 8 and 12 ps stalled at the ring's
@@ -1009,6 +1041,12 @@ Four attempts have been made on the cost, each recorded in the failure notes:
    section 5): the loop bench went from 3545, 3309 and 5200 s to 2521, 2443 and 3282 s
    at tt, ss and ff, and CI from 110.0 to 77.3 minutes. Longer steps for the settling
    run stalled at 6 ps and over whatever the options.
+5. The loop rows first in the locked limits and the project's own rows longest bench
+   first, the twin's restart as an analog timer and the divider fault on a two-release
+   bench of its own ("Closed loop: CI did not finish within its 120 minutes"): the loop
+   bench started 28 s into CI instead of 11 to 13 minutes, no settling run stalled, and
+   the faults took 75 s instead of 588 s, but CI took 78.7 minutes on a machine state on
+   which the unchanged benches ran 1.45 to 1.8 times slower than in the d451abf run.
 
 What is left is the loop: ten reference cycles on the whole transistor core cost 520 to
 600 s a corner in the CI run of commit 988a428 (1079 to 1171 s in that of 7e1007a, with

@@ -41,8 +41,8 @@ prints.
 | pfd_release (own row) | no failing case | 0 of 14 cases at each corner | pfd_release at tt, ss, ff | schematic |
 | standby_runts, standby_edges_oe_low, standby_open_stops (own rows) | none | 0, 0, 0 at each corner | out_buf at tt, ss, ff | schematic |
 | release_step, release_order (own rows) | within +-0.5 mV, at least 0 ps | +0.113 mV, 4.4 ps (ff) | vc_ref at tt, ss, ff | schematic |
-| lock_typical | locked | locked: settling run released as the chip releases (first-pair error -189.7 ps with the 100 ps step), inside +-50 ps 46.2 ns after release; transistor run started 40.1 ps from the settled phase, largest error +35.8 ps, net charge +2.25 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
-| lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +35.8, +26.7, +38.4 ps | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
+| lock_typical | locked | locked: settling run released as the chip releases (first-pair error -194.2 ps with the 100 ps step), inside +-50 ps 46.2 ns after release, 3 ps step throughout; transistor run started 40.1 ps from the settled phase, largest error +35.8 ps, net charge +2.27 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
+| lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +35.8, +26.7, +38.5 ps | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
 | two-run form at N = 16 | locked | locked at tt: settling run inside +-50 ps 74.5 ns after release, transistor run started -41.0 ps from the settled phase, net charge -5.19 fC | make loop-n16 | schematic, settling run with behavioural oscillator and dividers |
 | whole transistor loop, 300 ns, earlier circuit | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full on commit c9843c5, calibrated with nbias held and released the old way; not run on the present circuit | schematic, earlier circuit |
 | dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
@@ -51,7 +51,7 @@ prints.
 | standby current | | 56.5 uA at tt, from the standby operating point | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
-| whole signoff run | aim of 30 minutes of CI | 376 CPU-minutes, 77.3 minutes on 8 cores, missed after four recorded attempts | `.ci/run` on a clean clone of commit d451abf, passed (datasheet, section 8) | |
+| whole signoff run | aim of 30 minutes of CI | 78.7 minutes on 8 cores, about 563 CPU-minutes summed from the benches (376 CPU-minutes and 77.3 minutes for commit d451abf, on a faster machine state), missed after five recorded attempts | `.ci/run` on a clean clone of commit 5e1fdfd, passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
@@ -59,7 +59,7 @@ prints.
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
-The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit d451abf), which
+The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 5e1fdfd), which
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
