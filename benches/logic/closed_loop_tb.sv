@@ -1061,36 +1061,42 @@ module closed_loop_tb;
   always @(negedge ck_out)
     if (watch_pulses && $realtime - ck_rise_at < shortest_pulse) shortest_pulse = $realtime - ck_rise_at;
 
+  // Lock, then reset a quarter ring cycle into a ck_out pulse, or two ring cycles after
+  // lowering oe; false where lock never came
+  task automatic reset_from_lock(string what, bit oe_first, output real vco_period, output bit locked);
+    real taken;
+    lock_or_fail(what, reset_at, COLD_LIMIT_S, taken);
+    locked = taken >= 0.0;
+    if (!locked) return;
+    wait_for(0.2e-6);
+    vco_period = 1e12 / frequency;
+
+    watch_pulses = 1'b1;
+    shortest_pulse = 1e9;
+    @(posedge ck_out);
+    if (oe_first) begin
+      oe = 1'b0;
+      #(2.0 * vco_period);
+    end else begin
+      #(0.25 * vco_period);
+    end
+    pulse_reset(40e-9);
+    oe = 1'b1;
+    watch_pulses = 1'b0;
+  endtask
+
   // A bare reset while locked cuts a ck_out pulse; lowering oe two ring cycles ahead of it
   // closes ck_out first, so no runt leaves
   task automatic reset_while_locked();
     real taken, vco_period;
+    bit  locked;
     power_up(0, REF_PERIOD_S);
-    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
-    if (taken < 0.0) return;
-    wait_for(0.2e-6);
-    vco_period = 1e12 / frequency;
-
-    watch_pulses = 1'b1;
-    shortest_pulse = 1e9;
-    @(posedge ck_out);
-    #(0.25 * vco_period);
-    pulse_reset(40e-9);
-    watch_pulses = 1'b0;
+    reset_from_lock("lock", 1'b0, vco_period, locked);
+    if (!locked) return;
     note("BARE_RESET_SHORTEST_PS", $sformatf("%0.1f of %0.1f", shortest_pulse, vco_period));
 
-    lock_or_fail("lock after the reset", reset_at, COLD_LIMIT_S, taken);
-    if (taken < 0.0) return;
-    wait_for(0.2e-6);
-    vco_period = 1e12 / frequency;
-    watch_pulses = 1'b1;
-    shortest_pulse = 1e9;
-    @(posedge ck_out);
-    oe = 1'b0;
-    #(2.0 * vco_period);
-    pulse_reset(40e-9);
-    oe = 1'b1;
-    watch_pulses = 1'b0;
+    reset_from_lock("lock after the reset", 1'b1, vco_period, locked);
+    if (!locked) return;
     note("OE_FIRST_SHORTEST_PS", $sformatf("%0.1f of %0.1f", shortest_pulse, vco_period));
     if (shortest_pulse < RUNT_FRACTION * vco_period)
       fail($sformatf("a %0.1f ps runt with oe lowered first", shortest_pulse));
