@@ -208,7 +208,7 @@ without a bench yet stand on signoff/pending.
      - loop (two-run form), tt, ss, ff
    * - logic_cases
      - at least 8
-     - 26 of 26 cases pass (model at tt)
+     - 41 of 44 cases pass, three listed misses (model at tt, section 9)
      - logic
    * - reset_unknowns
      - at most 0
