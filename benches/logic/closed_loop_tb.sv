@@ -577,6 +577,16 @@ module closed_loop_tb;
     note_codes();
   endtask
 
+  // Stop the reference 1 ns after a rising edge and wait for the edge that was due
+  task automatic halt_reference(real period_s, output real due, output int fb_at_due);
+    @(posedge ref_in);
+    #1000;
+    ref_run = 1'b0;
+    due = last_ref_rise + period_s * 1e12;
+    #(due - $realtime);
+    fb_at_due = fb_edges;
+  endtask
+
   task automatic reference_lost();
     real taken, due;
     int  fb_at_due;
@@ -585,12 +595,7 @@ module closed_loop_tb;
     if (taken < 0.0) return;
     wait_for(0.2e-6);
 
-    @(posedge ref_in);
-    #1000;
-    ref_run = 1'b0;
-    due = last_ref_rise + ref_period * 1e12;
-    #(due - $realtime);
-    fb_at_due = fb_edges;
+    halt_reference(ref_period, due, fb_at_due);
     wait_for(0.3e-6);
     if (lor_rise_at < due) begin
       fail("lor never rose");
@@ -959,12 +964,7 @@ module closed_loop_tb;
     if (lor_rises != 0) fail("lor rose with the reference running");
     wait_for(10 * period);
 
-    @(posedge ref_in);
-    #1000;
-    ref_run = 1'b0;
-    due = last_ref_rise + period * 1e12;
-    #(due - $realtime);
-    fb_at_due = fb_edges;
+    halt_reference(period, due, fb_at_due);
     bound = 4 * fb_per_ref_most + 4;
     wait_for(2.0e-6);
     note("FB_PER_REF_MOST", $sformatf("%0d", fb_per_ref_most));
