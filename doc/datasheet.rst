@@ -1061,6 +1061,14 @@ the next lever. The run cost stays on signoff/pending (run-cost). At 376 CPU-min
 2-core machine would need over 3 hours at full use, so CI would not finish in
 120 minutes there.
 
+CI's own run of commit d7513fb, on the same benches and rows as the clean-clone run of
+5e1fdfd above, took 5303 s and failed at the spec check; the part of its output that is
+kept does not name the row (failure note "CI: the sign-off's spec check failed on commit
+d7513fb"). The likely cause is a run past its time-out: div_release had used 78 % of its
+30 minutes in the run above, and has run 1.8 times slower from one machine state to
+another. The time-outs of div_release, out_buf and pfd_release are now 60, 45 and
+30 minutes, 2.5 to 3 times their longest corner above; no row, limit or deck changed.
+
 9 Controller
 ============
 
