@@ -1069,6 +1069,17 @@ d7513fb"). The likely cause is a run past its time-out: div_release had used 78 
 another. The time-outs of div_release, out_buf and pfd_release are now 60, 45 and
 30 minutes, 2.5 to 3 times their longest corner above; no row, limit or deck changed.
 
+A clean-clone `.ci/run` of commit a63ddd7, which carries those time-outs, passed in
+82.9 minutes of wall time (4971 s) and 611 CPU-minutes (36603 s user, 55 s system, by
+`/usr/bin/time`), with an empty HOME on this 8-core machine and nothing else running:
+299 unit tests, every row met before met again, both planted faults caught in 66 s, and
+SIGNOFF OPEN with 19 of 36 spec items passed. On that machine state div_release's
+corners took 1776 (tt), 1853 (ss) and 1839 s (ff) of wall time, so at ss and ff they
+passed the former 30 minutes; out_buf took 1060 to 1225 s and pfd_release 668 to
+705 s. The loop bench gave the same lock figures as the run of 5e1fdfd at every corner
+(largest errors +35.8, +26.7 and +38.5 ps, settling end errors -4.3, -14.5 and
+-1.5 ps at tt, ss and ff) for 4775, 4480 and 4867 s of CPU, every settling run at 3 ps.
+
 9 Controller
 ============
 

@@ -51,7 +51,7 @@ prints.
 | standby current | | 56.5 uA at tt, from the standby operating point | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
-| whole signoff run | aim of 30 minutes of CI | 78.7 minutes on 8 cores, about 563 CPU-minutes summed from the benches (376 CPU-minutes and 77.3 minutes for commit d451abf, on a faster machine state), missed after five recorded attempts | `.ci/run` on a clean clone of commit 5e1fdfd, passed (datasheet, section 8) | |
+| whole signoff run | aim of 30 minutes of CI | 82.9 minutes on 8 cores, 611 CPU-minutes (78.7 minutes for commit 5e1fdfd; 376 CPU-minutes and 77.3 minutes for commit d451abf, on a faster machine state), missed after five recorded attempts | `.ci/run` on a clean clone of commit a63ddd7, passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |

@@ -10,4 +10,4 @@ Not seen directly, since the failing row is not in the kept output. The benches 
 
 ## 3 Fix
 
-Each deck's time-out in signoff/wimtoc.toml is now 2.5 to 3 times its longest corner in the clean-clone run of 5e1fdfd: div_release 60 minutes, out_buf 45, pfd_release 30. No row, limit or deck changed. The next clean-clone `.ci/run` and CI's own run show whether this was the cause; until CI passes, the cause stays a likely one and not a found one.
+Each deck's time-out in signoff/wimtoc.toml is now 2.5 to 3 times its longest corner in the clean-clone run of 5e1fdfd: div_release 60 minutes, out_buf 45, pfd_release 30. No row, limit or deck changed. A clean-clone `.ci/run` of commit a63ddd7, with these time-outs, passed in 82.9 minutes. On its machine state div_release's corners took 1776, 1853 and 1839 s of wall time at tt, ss and ff, so under the former 30 minutes two of them would have failed their row, as a time-out, with the same deck and circuits. CI's own run of the fix decides whether this was the cause there; the row that failed in CI's run of d7513fb was not seen.
