@@ -59,7 +59,7 @@ prints.
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
-The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 5e1fdfd; the run of a63ddd7 gave the same), which
+The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 5e1fdfd; the run of a63ddd7 gave the same worst figure and range for every met row, and the same lock figures), which
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
