@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist synth test logic model-table loop loop-full loop-n16 release plots out-buf vco-gain standby div-top divider clean
+.PHONY: all netlist synth test logic model-table model loop loop-full loop-n16 release plots out-buf vco-gain standby div-top divider clean
 
 all: netlist
 
@@ -54,6 +54,9 @@ logic:
 
 model-table: netlist
 	signoff sim $(CONFIG) model_table --corner tt,ss,ff | tee $(BUILD)/model_table.log
+
+model: netlist
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 | tee $(BUILD)/model.log
 
 loop: netlist
 	signoff sim $(CONFIG) loop --corner tt | tee $(BUILD)/loop.log

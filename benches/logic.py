@@ -168,6 +168,15 @@ def sources(pattern):
     return sorted((ROOT / pattern).parent.glob(Path(pattern).name))
 
 
+def design_sources():
+    """(RTL files, model files), the package ahead of the blocks that import it."""
+    rtl = sources("rtl/*.sv")
+    model = [ROOT / PACKAGE] + [path for path in sources("model/*.sv") if path != ROOT / PACKAGE]
+    if not rtl or len(model) < 2:
+        raise BenchError("rtl/ or model/ holds no SystemVerilog")
+    return rtl, model
+
+
 def run_case(out, image, table, name):
     text = simulate(out, image, name, [f"+case={name}", f"+table={table}", f"+end_us={CASES[name]}"])
     passed, reason = parse_verdict(text, name)
@@ -188,11 +197,7 @@ def main():
     if not table.is_file():
         raise BenchError(f"no table at {table}")
 
-    # The package must come ahead of the blocks that import it
-    rtl = sources("rtl/*.sv")
-    model = [ROOT / PACKAGE] + [path for path in sources("model/*.sv") if path != ROOT / PACKAGE]
-    if not rtl or len(model) < 2:
-        raise BenchError("rtl/ or model/ holds no SystemVerilog")
+    rtl, model = design_sources()
     reset_image = compile_bench(out, "reset", rtl + [ROOT / RESET])
     closed_image = compile_bench(out, "closed_loop", rtl + model + [ROOT / CLOSED])
 

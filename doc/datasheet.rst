@@ -206,6 +206,18 @@ without a bench yet stand on signoff/pending.
      - locked
      - locked at tt, ss and ff (two-run form, CI run of commit 5e1fdfd)
      - loop (two-run form), tt, ss, ff
+   * - cold_start, relock
+     - at most 2.5 us, 0.6 us
+     - 2.164 us, 0.496 us at every corner, N and swing (relock_stretch missed)
+     - model, tt, ss, ff (section 10)
+   * - bandwidth, peaking
+     - 6 to 15 MHz, at most 2 dB
+     - 7.13 MHz (ss, N = 16, 100 C), 1.61 dB (ff)
+     - model, tt, ss, ff
+   * - calibration_failure, invariants
+     - flagged, no assertion failure
+     - flagged, 0 at every corner
+     - model, tt, ss, ff
    * - logic_cases
      - at least 8
      - 41 of 44 cases pass, three listed misses (model at tt, section 9)
@@ -1294,13 +1306,16 @@ no clock running, and a stop that let the ring run on for out_buf's two falling 
 would have to wait for ring edges. To stop ck_out cleanly, lower oe (or raise standby)
 at least two ring periods before rst_n falls.
 
-The real-number core under model/ closes the loop for the logic bench: the ring from a
-band table and its tuning through the three preset levels and the ends of the fine range
-(vco.sv), the dividers with their clear states and latencies, the PFD with its reset
-pulse, the pump as trim times its step, vc_ref's levels, and the filter with R1 by rsel,
-C1 and C2, solved exactly between events. Its parameters at tt are in
-tests/cases/logic_table_tt.txt, typed from `make model-table` at tt (schematic, 1026 s
-of CPU) and the recorded runs that its header names. The simulator is Icarus Verilog,
+The real-number core under model/ closes the loop for the logic bench and the model
+bench (section 10): the ring from a band table and its tuning through the measured points
+of each band (vco.sv), the dividers with their clear states and latencies, the PFD with its
+reset pulse, the pump as trim times its step with each side cut off where it runs out of
+headroom, vc_ref's levels, and the filter with R1 by rsel, C1 and C2, solved exactly
+between events, every value taken at the core's temperature input. The logic bench runs it
+at 25 C on tests/cases/logic_table_tt.txt, typed from an earlier `make model-table` at tt
+(schematic, 1026 s of CPU) and the recorded runs that its header names, with the pump's
+headroom at the ends of the cp bench's sweep (0.20 and 0.50 V) and the plan's R1, C1 and
+C2. The simulator is Icarus Verilog,
 because the same four-state simulator runs the reset test, where an unknown must stay
 unknown, and its event timing takes the core's real-valued delays directly.
 
@@ -1434,15 +1449,175 @@ The Python search fails a band only where C_high <= C_low, so the two would diff
 difference of exactly 1, which no case reaches with a real tuning curve (53 to 80 counts
 in the cold cases at tt).
 
-10 Open items
+10 Real-number model
+====================
+
+The model is the controller's RTL closed around the real-number blocks under model/,
+simulated in Icarus Verilog. Every block value is taken from a table of block runs at
+the corner and interpolated linearly in temperature between 0, 25 and 100 C, so a
+testbench can calibrate at one end and wake at the other by changing the core's
+temperature input during standby. The model bench (benches/model.py) makes the block runs
+itself, through the corner's models and the leaf netlists, then runs the model's cases
+on the table it has written. Every figure of this section is a model figure from the
+block runs of the schematic netlists.
+
+The blocks follow the equations below. T is the temperature, k the preset step and s a
+factor on the ring that only the band-move case sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation
+     - Block run at the corner
+   * - ring
+     - f = s f_B(vctrl, T), piecewise linear through the band's measured points and held
+       beyond the outermost one; a band with f at V_c alone runs flat, and released there
+       it raises a model assertion
+     - ring with bias_tc, band_dac, vco_gm, div2_tspc and out_buf, vctrl from a source:
+       every band at V_c, and v_low and v_high on the bands that search and relock use
+   * - pump
+     - I = trim I_step(T) (UP [vctrl < V_max] - DN [vctrl > V_min])
+     - cp with bias_tc at codes 15 and 53 (I_step the slope), and a vctrl sweep at code 26
+       for the headroom ends, where UP or DN falls to 90 %
+   * - filter
+     - exact step of R1(rsel, T) in series with C1, C2 across, between events
+     - lpf admittance at 1 kHz, 10 MHz and 100 GHz at V_c, switches and wire loads in
+   * - preset
+     - V_c(T) + k step(T), step = (v_high - v_low)/32, settling with tau_p
+     - vc_ref operating points at k = -16, 0, +16; tau_p from a k = 0 to -16 step
+   * - release
+     - ring restart latency, div2 and div_prog latencies, PFD reset pulse, ref_buf delay
+     - ring restart with the DAC and transconductor on, a d2 edge into div_prog, ref_buf and
+       pfd driven from one pad (div_prog's latency is the loop bench's figure at tt, typed
+       at every corner, not run)
+   * - loop
+     - G(s) = I_cp K_vco Z(s) exp(-s T_ref/2) / (N s), Z(s) = (1 + s R1 C1) / (s (C1 + C2)
+       (1 + s R1 C1 C2 / (C1 + C2))); bandwidth where |G/(1+G)| falls to 1/sqrt(2),
+       peaking its largest gain
+     - K_vco the slope of the model ring at the locked vctrl, I_cp the applied trim times
+       I_step, both at the temperature of the lock (model/loop_response.py)
+
+The main parameters at each corner and temperature are listed below (signoff sim of the
+model bench at tt, ss and ff on the tree of this section, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, T
+     - V_c
+     - Preset step
+     - Pump step
+     - Headroom
+     - R1 at rsel 0 and 3
+     - C1, C2
+   * - tt, 0 / 25 / 100 C
+     - 0.3549 / 0.3514 / 0.3394 V
+     - 3.721 / 3.868 / 4.285 mV
+     - 580.5 / 591.1 / 621.1 nA
+     - 0.087 to 0.675 V at 0 C, 0.108 to 0.668 V at 100 C
+     - 5.12 and 7.20 kohm at 0 C, 5.63 and 7.94 kohm at 100 C
+     - 20.01 pF, 0.400 pF
+   * - ss, 0 / 25 / 100 C
+     - 0.3578 / 0.3538 / 0.3395 V
+     - 3.506 / 3.635 / 3.992 mV
+     - 470.7 / 478.3 / 498.9 nA
+     - 0.086 to 0.639 V at 0 C, 0.107 to 0.632 V at 100 C
+     - 5.94 and 8.29 kohm at 0 C, 6.51 and 9.14 kohm at 100 C
+     - 22.01 pF, 0.440 pF
+   * - ff, 0 / 25 / 100 C
+     - 0.3550 / 0.3521 / 0.3423 V
+     - 3.945 / 4.107 / 4.563 mV
+     - 730.7 / 745.0 / 784.7 nA
+     - 0.089 to 0.710 V at 0 C, 0.109 to 0.703 V at 100 C
+     - 4.33 and 6.12 kohm at 0 C, 4.77 and 6.75 kohm at 100 C
+     - 18.01 pF, 0.360 pF
+
+The restart latency at 25 C is 273, 291 and 303 ps at tt, ss and ff, the PFD reset pulse
+46.5, 60.2 and 37.0 ps, and the preset's time constant 1.44, 2.02 and 1.00 ns. The pump
+step rises 7.0 %, 6.0 % and 7.4 % from 0 to 100 C at tt, ss and ff, as bias_tc's I_u
+does by design, so a trim stored at one end gives another pump current at the other.
+
+The bench runs 18 cases at each corner: cold start at each N at 25 C, a temperature swing
+at each N calibrated at 0 C and woken at 100 C (swing_up) and the reverse (swing_down),
+the same swings at N = 8 and 16 with standby entered while a lock window is open so that
+the first window straddles the release, a band move at wake at N = 8 with the ring held
+slow enough that no preset on the stored band reaches the target, and a reference outside
+every band. The logic bench's standing checks run in every case and count as model
+assertions. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - cold_start
+     - at most 2.5 us
+     - 2.164 us
+     - 2.164 us
+     - 2.164 us
+   * - relock
+     - at most 0.6 us
+     - 0.496 us
+     - 0.496 us
+     - 0.496 us
+   * - relock_stretch (stretch)
+     - at most 0.3 us
+     - 0.496 us, missed
+     - 0.496 us, missed
+     - 0.496 us, missed
+   * - bandwidth (value nearest a limit)
+     - 6 to 15 MHz
+     - 7.18 MHz (N = 16, 100 C)
+     - 7.13 MHz (N = 16, 100 C)
+     - 13.40 MHz (N = 8, 100 C)
+   * - peaking
+     - at most 2 dB
+     - 1.40 dB
+     - 1.10 dB
+     - 1.61 dB
+   * - calibration_failure
+     - flagged
+     - flagged
+     - flagged
+     - flagged
+   * - invariants
+     - no assertion failure
+     - 0
+     - 0
+     - 0
+
+Every relock across the swing stays on the stored band. The preset step after the wake
+count lies within -10 to +13 (ss), -8 to +11 (ff) and -7 to +7 (tt), inside the preset's
+range of -16 to +16, so no band move is needed, although the search still takes the
+band nearest the target at V_c and keeps no margin from the band's ends. The band move,
+the fallback, relocks in 0.660 us at every corner, over the 0.6 us limit. After the move
+the trim stored for the old band stays, and the bandwidth falls from 11.58 to 9.16 MHz
+at tt.
+
+The trim code is printed beside each bandwidth. At ss, N = 16, calibrated at 100 C, the
+search picks band 12, whose 64-cycle count difference is 35, so the trim code is 62 of
+63, the case of the design review's C9. A difference under 34 would saturate the trim.
+The least difference on a band that the search picks is 49 (tt), 35 (ss) and 63 (ff),
+and band 15 gives 36, 28 and 44. The trim's range is not yet resized.
+
+The block runs took 1044, 1066 and 1108 s of CPU at tt, ss and ff, and the whole bench
+1078 to 1152 s, with the three corners run at once under signoff sim. That is over the
+aim of 15 minutes a corner. Half to two thirds of it goes to the sixteen bands at V_c at
+each temperature, because each band step needs 2.5 ns of settling on the ring.
+
+11 Open items
 =============
 
-Everything not yet built or met is on signoff/pending, which CI prints: the
-real-number model at every corner and every model row (relock, cold start, bandwidth,
-peaking, calibration failure, invariants, model match), the OpenROAD flow of the
+Everything not yet built or met is on signoff/pending, which CI prints: the model's
+agreement with the transistor loop (model_match), the trim's range at the top bands, the
+band move at wake over 0.6 us, the model bench's CPU over its aim, the OpenROAD flow of the
 controller, the jitter, pump, power and mismatch benches, the doubled wire-load study,
 the crossings run, the model-row and layout faults, the run cost and the static phase
 error. The transistor benches drive the release and the standby entry from kit cells in
 the order that the controller gives them; no bench runs the RTL beside the transistors.
 The logic bench's cold-start and relock figures are model figures at tt from a typed
-table, not the model rows, which need the model bench at every corner.
+table. The model rows come from the model bench at every corner (section 10).

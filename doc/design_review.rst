@@ -370,8 +370,11 @@ The logic, the model and the later benches stand on signoff/pending.
      - Lock needs exactly 16 N counts in each of two consecutive 32-cycle
        windows, opened and closed on d2 so that a locked loop reads exactly. The
        relock budget is 140 cycles.
-     - Logic cases at N = 8 with 1.0 % and 1.5 % error, and the invariants row.
-       The test is still to be built, because the logic is not built yet.
+     - Logic bench cases ring_low_1p0, ring_low_1p5 and their released forms
+       (pass at tt), and the invariants row of the model bench, met with no
+       assertion failure at tt, ss and ff: no lock in any case while a 32-cycle
+       count is a whole count off or the phase walked since the release is a
+       whole count.
    * - P3
      - model_error_pct compared runs that each start with their own frequency
        residual at the preset. At 7.25 ps of peak phase error per MHz (tt), 20 %
@@ -381,8 +384,9 @@ The logic, the model and the later benches stand on signoff/pending.
      - The model starts at the transistor ring's frequency at release, measured
        over the last nanosecond of the preset, and carries the pump's static
        offset.
-     - Row model_match of the loop bench. The test is still to be built, because
-       the model is not built yet.
+     - Row model_match of the loop bench, not built yet: the model bench runs
+       the model at every corner, but the loop bench does not yet run it on its
+       own phase step.
    * - P4
      - Under the rule that band ends lie where the pump is shown to match, the
        tightest overlap falls to about 2.3 % if the pump stays proven only from
@@ -566,8 +570,10 @@ The logic, the model and the later benches stand on signoff/pending.
      - The trim's range, or the pump LSB, is to be sized for the least count
        difference that the band table gives at any corner and temperature, with
        margin, keeping the clamp's rule.
-     - Model rows bandwidth and peaking at N = 16 at every corner, with the
-       trim code printed (not built yet).
+     - Model rows bandwidth and peaking, met at tt, ss and ff with the trim code
+       printed beside each bandwidth. At ss, N = 16, calibrated at 100 C, the
+       code is still 62 of 63 (difference 35), and the least difference on band
+       15 is 28 there. The trim's range is not resized yet (signoff/pending).
    * - C10
      - The drift row holds vctrl at the V_c that vc_ref gives at each
        temperature, whose replica of vco_gm keeps the fine current at 2 I_u, so
@@ -619,8 +625,11 @@ The logic, the model and the later benches stand on signoff/pending.
      - Reference edges up to E0 stay on the nominal grid and every edge from E1
        on is displaced by the step. The model starts from the measured
        first-pair error, as it starts from the measured frequency.
-     - Loop bench printing the first-pair error at tt, ss and ff. Row
-       model_match (not built yet).
+     - Loop bench printing the first-pair error at tt, ss and ff. The model
+       bench takes the restart latency and the divider and PFD delays from block
+       runs at each corner, and its releases give first-pair errors of -172 to
+       +137 ps over N, corners and temperatures. Row model_match (not built
+       yet).
    * - A4
      - Relock did not close. The 140-cycle budget left out the read of the wake
        count (3 cycles) and the secant division (about 6), which left 31 cycles
@@ -636,8 +645,9 @@ The logic, the model and the later benches stand on signoff/pending.
        (0.46 us). The band search keeps the stored band clear of its ends.
      - Logic bench case standby_open_window (standby while a lock window is
        open, relock 0.496 us after wake with the real-number core at tt) and the
-       wake cases. The model relock row at N = 8 and 16 over both swings is not
-       built yet.
+       wake cases. Model relock row met at tt, ss and ff: 0.496 us after wake at
+       every N over both swings, and with the first window straddling the
+       release at N = 8 and 16.
    * - A5
      - Started in exact lock, the transistor run of the two-run form has nothing
        to correct. The pump's net charge over ten cycles moves C1 by about
@@ -680,9 +690,14 @@ The logic, the model and the later benches stand on signoff/pending.
        misses the budget (the model's temperature and the search's band
        margin).
      - serious
-     - Not part of the controller's repairs. It comes with the model at every
-       corner and both temperature ends.
-     - Model relock row (not built yet).
+     - The model takes its block parameters at 0, 25 and 100 C from runs at the
+       corner, and the model bench changes the temperature during standby. The
+       search rule is unchanged (the band nearest the target at V_c).
+     - Model relock row, met at tt, ss and ff: every swing case at every N
+       relocks on its stored band with the preset at wake inside -10 to +13, so
+       no band move is needed. The band move, run in case band_move_n8 with the
+       ring held slow, relocks in 0.660 us, over 0.6 us, and stays on
+       signoff/pending.
    * - D3
      - The pump hold sampled DN on the rising fb_clk edge that raises DN, with
        no margin. With 5 ps more delay on the watchdog's clock the hold rose

@@ -8,14 +8,31 @@ module cp (
   input  logic       dn,
   input  logic [5:0] trim,
   input  logic       cp_en,
+  input  real        vctrl,
+  input  real        temp_c,
   output real        current
 );
   import wimtoc_table::*;
 
-  real step;
+  real step, lowest, highest;
 
-  initial step = table_value("pump_step_a");
+  task automatic settle(real celsius);
+    step    = value_at("pump_step_a", 0, celsius);
+    lowest  = value_at("vctrl_min_v", 0, celsius);
+    highest = value_at("vctrl_max_v", 0, celsius);
+  endtask
 
-  assign current = cp_en ? trim * step * (real'(up) - real'(dn)) : 0.0;
+  always begin
+    settle(temp_c);
+    @(temp_c);
+  end
+
+  // The pump drives vctrl itself, so each side runs out of headroom on that node. UP
+  // sources nothing above vctrl_max_v and DN sinks nothing below vctrl_min_v. The limit
+  // is seen on the filter's updates, so vctrl can pass it by one 10 ps tick of current.
+  wire sourcing = up && vctrl < highest;
+  wire sinking  = dn && vctrl > lowest;
+
+  assign current = cp_en ? trim * step * (real'(sourcing) - real'(sinking)) : 0.0;
 
 endmodule

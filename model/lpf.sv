@@ -8,29 +8,42 @@ module lpf (
   input  logic [1:0] rsel,
   input  logic       pre_en,
   input  real        level,
+  input  real        temp_c,
   output real        vctrl = 0.0,
   output real        c1top = 0.0
 );
   import wimtoc_table::*;
 
-  localparam real C1   = 20e-12;
-  localparam real C2   = 0.4e-12;
   localparam real TICK = 10.0;       // ps
 
-  real preset_tau;
+  real  preset_tau, C1, C2;
+  real  r1 [0:3];
   real  held_current, held_level, held_r1;
   logic held_preset;
   real  since = 0.0;
 
   initial preset_tau = table_value("preset_tau_s");
 
+  // ---------------------------------------------------------------- values at temperature
+
+  // R1 by rsel, C1 and C2 as the lpf cell gives them at the corner, switches included
+  task automatic settle(real celsius);
+    for (int code = 0; code < 4; code++)
+      r1[code] = value_at("r1_ohm", code, celsius);
+    C1 = value_at("c1_f", 0, celsius);
+    C2 = value_at("c2_f", 0, celsius);
+  endtask
+
+  // A new temperature takes effect on the charge held so far
+  always begin
+    settle(temp_c);
+    capture();
+    @(temp_c);
+    advance();
+  end
+
   function automatic real resistance(logic [1:0] code);
-    case (code)
-      2'd0:    return 5.23e3;
-      2'd1:    return 5.84e3;
-      2'd2:    return 6.40e3;
-      default: return 7.39e3;
-    endcase
+    return r1[code];
   endfunction
 
   // ---------------------------------------------------------------- exact step

@@ -8,53 +8,98 @@ module vco (
   input  logic [3:0] band,
   input  logic       tune_en,
   input  logic       vco_en,
+  input  logic       pre_en,
+  input  real        temp_c,
+  input  real        ring_scale,
   input  real        ceiling,
   output logic       vco_out = 1'b0,
   output real        frequency = 0.0
 );
   import wimtoc_table::*;
 
-  localparam int POINTS = 5;
-  localparam real LOWEST  = 0.20;
-  localparam real HIGHEST = 0.50;
+  localparam int POINTS = CURVE_POINTS;
 
-  real level [0:POINTS-1];
-  real curve [0:16*POINTS-1];
+  // Each band keeps only the points that its table holds, ascending in vctrl
+  int  points [0:15];
+  int  source [0:16*POINTS-1];
+  real level  [0:16*POINTS-1];
+  real curve  [0:16*POINTS-1];
   real restart_ps;
+  bit  loaded = 1'b0;
 
   // ---------------------------------------------------------------- table
 
   task automatic load;
-    level[0] = LOWEST;
-    level[1] = table_value("v_low");
-    level[2] = table_value("v_c");
-    level[3] = table_value("v_high");
-    level[4] = HIGHEST;
     for (int code = 0; code < 16; code++) begin
-      curve[code*POINTS + 0] = table_value("f_020", code);
-      curve[code*POINTS + 1] = table_value("f_low", code);
-      curve[code*POINTS + 2] = table_value("f_c",   code);
-      curve[code*POINTS + 3] = table_value("f_high", code);
-      curve[code*POINTS + 4] = table_value("f_050", code);
+      points[code] = 0;
+      for (int point = 0; point < POINTS; point++)
+        if (point_known(point, code)) begin
+          source[code*POINTS + points[code]] = point;
+          points[code]++;
+        end
     end
     restart_ps = table_value("restart_s") * 1e12;
   endtask
 
+  task automatic settle(real celsius);
+    int at;
+    for (int code = 0; code < 16; code++)
+      for (int i = 0; i < points[code]; i++) begin
+        at        = code*POINTS + i;
+        level[at] = point_level(source[at], celsius);
+        curve[at] = point_frequency(source[at], code, celsius);
+        if (i > 0 && level[at] <= level[at - 1])
+          $fatal(1, "vco: band %0d's points do not ascend in vctrl at %g C", code, celsius);
+      end
+  endtask
+
   // ---------------------------------------------------------------- tuning curve
 
+  // Beyond the outermost point the curve holds its end value. The fine gain falls off
+  // below 0.30 V, so a slope carried past the last point would overstate the reach.
+  function automatic int segment(real v, int code);
+    int at = code*POINTS;
+    while (at < code*POINTS + points[code] - 2 && v > level[at + 1])
+      at++;
+    return at;
+  endfunction
+
   function automatic real tuned(real v, int code);
-    real held, f;
-    int  segment;
-    held = (v < LOWEST) ? LOWEST : (v > HIGHEST) ? HIGHEST : v;
-    segment = 0;
-    while (segment < POINTS - 2 && held > level[segment + 1])
-      segment++;
-    f = curve[code*POINTS + segment] + (curve[code*POINTS + segment + 1] - curve[code*POINTS + segment])
-        * (held - level[segment]) / (level[segment + 1] - level[segment]);
+    int  at = segment(v, code);
+    real f;
+    if (points[code] < 2 || v <= level[at])
+      f = curve[at];
+    else if (v >= level[at + 1])
+      f = curve[at + 1];
+    else
+      f = curve[at] + (curve[at + 1] - curve[at]) * (v - level[at]) / (level[at + 1] - level[at]);
+    f = f * ring_scale;
     if (ceiling > 0.0 && f > ceiling)
       f = ceiling;
     return f;
   endfunction
+
+  // Slope of the segment around v, zero where the curve is held
+  function automatic real slope(real v, int code);
+    int first = code*POINTS, last = first + points[code] - 1, at = segment(v, code);
+    if (points[code] < 2 || v <= level[first] || v >= level[last])
+      return 0.0;
+    return ring_scale * (curve[at + 1] - curve[at]) / (level[at + 1] - level[at]);
+  endfunction
+
+  // ---------------------------------------------------------------- coverage
+
+  // A band with f_c alone was never run across vctrl, so a released ring on it lies
+  // outside the model. The testbench counts these with its own violations.
+  int    uncovered = 0;
+  string uncovered_message = "";
+
+  always @(vco_en or pre_en or band or loaded)
+    if (loaded && vco_en === 1'b1 && pre_en === 1'b0 && points[band] < 2) begin
+      uncovered_message = $sformatf("ring released on band %0d, which has no tuning curve", band);
+      $error("vco: %s", uncovered_message);
+      uncovered++;
+    end
 
   // ---------------------------------------------------------------- ring
 
@@ -64,6 +109,7 @@ module vco (
   // time zero still waits the restart latency.
   initial begin
     load();
+    loaded = 1'b1;
     forever begin
       vco_out   = 1'b0;
       frequency = 0.0;
@@ -80,6 +126,13 @@ module vco (
         end
       end
     end
+  end
+
+  // The curves are taken again at every change of temp_c, one made at time zero included
+  always begin
+    wait (loaded);
+    settle(temp_c);
+    @(temp_c);
   end
 
   always @(negedge running)

@@ -25,6 +25,8 @@ module wimtoc_core (
   input  logic       cp_en,
   input  logic       oe,
   input  real        ceiling,
+  input  real        temp_c,
+  input  real        ring_scale,
   output real        frequency
 );
 
@@ -34,10 +36,11 @@ module wimtoc_core (
   // bias_tc feeds the band DAC, vco_gm and the pump, so none runs without it
   ref_buf  reference   (.ref_in, .ref_clk);
   pfd      detector    (.ref_clk, .fb_clk, .en(pfd_en), .up, .dn);
-  cp       pump        (.up, .dn, .trim, .cp_en(cp_en && bias_en), .current);
-  vc_ref   hold        (.preset, .level);
-  lpf      filter      (.current, .rsel, .pre_en, .level, .vctrl, .c1top);
-  vco      ring        (.vctrl, .band, .tune_en(tune_en && bias_en), .vco_en, .ceiling, .vco_out, .frequency);
+  cp       pump        (.up, .dn, .trim, .cp_en(cp_en && bias_en), .vctrl, .temp_c, .current);
+  vc_ref   hold        (.preset, .temp_c, .level);
+  lpf      filter      (.current, .rsel, .pre_en, .level, .temp_c, .vctrl, .c1top);
+  vco      ring        (.vctrl, .band, .tune_en(tune_en && bias_en), .vco_en, .pre_en, .temp_c, .ring_scale,
+                        .ceiling, .vco_out, .frequency);
   div2     halver      (.vco_out, .div_en, .d2);
   div_prog divider     (.d2, .mod, .div_en, .fb_clk);
   out_buf  output_gate (.vco_out, .oe, .vco_en, .ck_out);

@@ -26,10 +26,18 @@ module model_smoke_tb;
   logic       cp_en   = 1'b0;
   logic       oe      = 1'b1;
   real        ceiling = 0.0;
+  real        ring_scale = 1.0;
+  real        temp_c = starting_temperature();
+
+  function automatic real starting_temperature();
+    real celsius;
+    if (!$value$plusargs("temp_c=%f", celsius)) celsius = 25.0;
+    return celsius;
+  endfunction
 
   wimtoc_core core (.ref_in, .ref_clk, .fb_clk, .d2, .ck_out, .dn, .vctrl, .band, .trim, .mod, .rsel,
                     .pre_en, .preset, .bias_en, .tune_en, .vco_en, .div_en, .pfd_en, .cp_en, .oe,
-                    .ceiling, .frequency);
+                    .ceiling, .temp_c, .ring_scale, .frequency);
 
   // ---------------------------------------------------------------- blocks alone
 
@@ -42,7 +50,7 @@ module model_smoke_tb;
   logic       filter_preset  = 1'b1;
   real        filter_vctrl, filter_c1top;
   lpf filter (.current(filter_current), .rsel(filter_rsel), .pre_en(filter_preset), .level(filter_level),
-              .vctrl(filter_vctrl), .c1top(filter_c1top));
+              .temp_c, .vctrl(filter_vctrl), .c1top(filter_c1top));
 
   logic source_run = 1'b0;
   real  source_period = 4e-9, source_delay = 1e-9;
@@ -50,8 +58,16 @@ module model_smoke_tb;
   ref_source source (.run(source_run), .period(source_period), .delay(source_delay), .ref_clk(source_clk));
 
   logic       pump_up = 1'b0, pump_dn = 1'b0, pump_en = 1'b1;
-  real        pump_current;
-  cp pump (.up(pump_up), .dn(pump_dn), .trim(6'd26), .cp_en(pump_en), .current(pump_current));
+  real        pump_current, pump_vctrl = 0.35;
+  cp pump (.up(pump_up), .dn(pump_dn), .trim(6'd26), .cp_en(pump_en), .vctrl(pump_vctrl), .temp_c,
+           .current(pump_current));
+
+  logic       chain_up = 1'b0, chain_dn = 1'b0, chain_preset = 1'b1;
+  real        chain_level = 0.45, chain_current, chain_vctrl, chain_c1top;
+  cp  chain_pump   (.up(chain_up), .dn(chain_dn), .trim(6'd63), .cp_en(1'b1), .vctrl(chain_vctrl), .temp_c,
+                    .current(chain_current));
+  lpf chain_filter (.current(chain_current), .rsel(2'd0), .pre_en(chain_preset), .level(chain_level),
+                    .temp_c, .vctrl(chain_vctrl), .c1top(chain_c1top));
 
   // ---------------------------------------------------------------- ring edges
 
@@ -64,12 +80,9 @@ module model_smoke_tb;
 
   // ---------------------------------------------------------------- checks
 
-  task automatic ring_frequency;
+  task automatic ring_count;
     real first;
     int  start;
-    #40000;
-    vco_en = 1'b1;
-    #5000;
     @(posedge core.vco_out);
     first = $realtime;
     start = ring_edges;
@@ -77,6 +90,25 @@ module model_smoke_tb;
     $display("vctrl_v = %.6f", vctrl);
     $display("ring_hz = %.6e", (ring_edges - start) / (($realtime - first) * 1e-12));
     $display("frequency_hz = %.6e", frequency);
+  endtask
+
+  task automatic ring_frequency;
+    #40000;
+    vco_en = 1'b1;
+    #5000;
+    ring_count();
+  endtask
+
+  // The preset follows V_c, the ring its band curve and the pump its step when the
+  // temperature moves
+  task automatic temperature_step;
+    ring_frequency();
+    pump_up = 1'b1;
+    #1 $display("up_a = %.6e", pump_current);
+    temp_c = 100.0;
+    #40000;
+    ring_count();
+    $display("up_a = %.6e", pump_current);
   endtask
 
   task automatic divider(input logic [2:0] code);
@@ -150,8 +182,59 @@ module model_smoke_tb;
     #1 $display("both_a = %.6e", pump_current);
     pump_up = 1'b0;
     #1 $display("dn_a = %.6e", pump_current);
+    pump_vctrl = pump.lowest - 0.01;
+    #1 $display("dn_below_a = %.6e", pump_current);
+    pump_dn = 1'b0;
+    pump_up = 1'b1;
+    #1 $display("up_below_a = %.6e", pump_current);
+    pump_vctrl = pump.highest + 0.01;
+    #1 $display("up_above_a = %.6e", pump_current);
+    pump_up = 1'b0;
+    pump_dn = 1'b1;
+    #1 $display("dn_above_a = %.6e", pump_current);
     pump_en = 1'b0;
     #1 $display("disabled_a = %.6e", pump_current);
+  endtask
+
+  // Top trim held on for 20 ns from a preset 50 mV inside either limit. Without the
+  // headroom, the 39 uA step across R1 would carry vctrl about 0.15 V past it. The limits
+  // are read after time zero, once the pump has taken them from the table.
+  task automatic pump_headroom;
+    real most = 0.0, least = 1.0;
+    #1;
+    chain_level = chain_pump.highest - 0.05;
+    #20000;
+    chain_preset = 1'b0;
+    chain_up     = 1'b1;
+    repeat (2000) #10 if (chain_vctrl > most) most = chain_vctrl;
+    chain_up = 1'b0;
+    $display("up_most_v = %.6f", most);
+    $display("up_limit_v = %.6f", chain_pump.highest);
+
+    chain_level  = chain_pump.lowest + 0.05;
+    chain_preset = 1'b1;
+    #20000;
+    chain_preset = 1'b0;
+    chain_dn     = 1'b1;
+    repeat (2000) #10 if (chain_vctrl < least) least = chain_vctrl;
+    chain_dn = 1'b0;
+    $display("dn_least_v = %.6f", least);
+    $display("dn_limit_v = %.6f", chain_pump.lowest);
+  endtask
+
+  // A band given at f_c alone runs at f_c with the preset 16 steps low, and the model
+  // must flag its release
+  task automatic uncovered_band;
+    preset = 6'd0;
+    #40000;
+    vco_en = 1'b1;
+    #5000;
+    $display("held_vctrl_v = %.6f", vctrl);
+    $display("held_frequency_hz = %.6e", frequency);
+    $display("uncovered_before = %0d", core.ring.uncovered);
+    pre_en = 1'b0;
+    #1000;
+    $display("uncovered_after = %0d", core.ring.uncovered);
   endtask
 
   task automatic output_gate(input logic enable);
@@ -191,6 +274,7 @@ module model_smoke_tb;
     if (!$value$plusargs("check=%s", check))
       $fatal(1, "no +check=NAME given");
     if      (check == "ring")      ring_frequency();
+    else if (check == "warming")   temperature_step();
     else if (check == "divider8")  divider(3'd3);
     else if (check == "divider16") divider(3'd7);
     else if (check == "pfd_late")  pulse_widths(100.0);
@@ -200,6 +284,8 @@ module model_smoke_tb;
     else if (check == "source")    source_edges();
     else if (check == "preset")    preset_level();
     else if (check == "pump")      pump_currents();
+    else if (check == "headroom")  pump_headroom();
+    else if (check == "uncovered") uncovered_band();
     else if (check == "gate_open") output_gate(1'b1);
     else if (check == "gate_shut") output_gate(1'b0);
     else if (check != "table")     $fatal(1, "unknown check %s", check);

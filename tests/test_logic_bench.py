@@ -119,5 +119,8 @@ def test_case_lines_carry_the_reason():
 # ---------------------------------------------------------------- case list
 
 def test_every_listed_case_is_in_the_testbench():
-    bench = (ROOT / CLOSED).read_text()
-    assert sorted(re.findall(r'case_name == "(\w+)"', bench)) == sorted(RUN_CASES)
+    import model
+    bench = re.findall(r'case_name == "(\w+)"', (ROOT / CLOSED).read_text())
+    assert len(bench) == len(set(bench))
+    assert set(RUN_CASES) <= set(bench)
+    assert set(bench) == set(RUN_CASES) | set(model.CASES)

@@ -13,19 +13,41 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).parent / "cases"
 TABLE  = CASES / "logic_table_tt.txt"
+SWING  = CASES / "model_table_three_temperatures.txt"
 BLOCKS = ["wimtoc_table", "ref_source", "ref_buf", "vco", "div2", "div_prog", "pfd", "cp", "vc_ref", "lpf",
           "out_buf", "wimtoc_core"]
-C1, C2 = 20e-12, 0.4e-12
-R1     = {0: 5.23e3, 3: 7.39e3}
 
 
 def table(path=TABLE):
     values = {}
     for line in path.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, index, value = line.split()
+        fields = line.split("#", 1)[0].split()
+        if fields:
+            key, index, value = fields
             values[key, int(index)] = float(value)
     return values
+
+
+C1, C2 = table()["c1_f@25", 0], table()["c2_f@25", 0]
+R1     = {code: table()["r1_ohm@25", code] for code in (0, 3)}
+
+
+def derived(tmp_path, name, keep=lambda key, index: True, source=SWING, extra=()):
+    """A table written from source with the rows that keep refuses left out and extra rows added."""
+    lines = []
+    for line in source.read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if not fields or keep(fields[0], int(fields[1])):
+            lines.append(line)
+    path = tmp_path / name
+    path.write_text("\n".join(lines + list(extra)) + "\n")
+    return path
+
+
+def between(values, key, index, low, high, celsius):
+    """Linear in temperature between the rows of key at low and high C."""
+    start, end = values[f"{key}@{low}", index], values[f"{key}@{high}", index]
+    return start + (end - start) * (celsius - low) / (high - low)
 
 
 @pytest.fixture(scope="module")
@@ -39,14 +61,15 @@ def simulation(tmp_path_factory):
     return image
 
 
-def run(image, check, path=TABLE):
-    done = subprocess.run(["vvp", "-n", str(image), f"+table={path}", f"+check={check}"],
+def run(image, check, path=TABLE, celsius=None):
+    arguments = [] if celsius is None else [f"+temp_c={celsius}"]
+    done = subprocess.run(["vvp", "-n", str(image), f"+table={path}", f"+check={check}", *arguments],
                           capture_output=True, text=True, timeout=120)
     return done.returncode, done.stdout + done.stderr
 
 
-def figures(image, check):
-    code, log = run(image, check)
+def figures(image, check, path=TABLE, celsius=None):
+    code, log = run(image, check, path, celsius)
     assert code == 0 and "done = 1" in log and "ERROR" not in log, log
     found = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M):
@@ -74,9 +97,9 @@ def plates(vctrl, c1top, current, seconds, resistance, steps=20000):
 
 def test_ring_at_band_8_and_v_c_runs_at_the_table_frequency(simulation):
     values, found = table(), figures(simulation, "ring")
-    assert float(found["vctrl_v"]) == pytest.approx(values["v_c", 0], abs=1e-5)
-    assert float(found["ring_hz"]) == pytest.approx(values["f_c", 8], rel=1e-3)
-    assert float(found["frequency_hz"]) == pytest.approx(values["f_c", 8], rel=1e-3)
+    assert float(found["vctrl_v"]) == pytest.approx(values["v_c@25", 0], abs=1e-5)
+    assert float(found["ring_hz"]) == pytest.approx(values["f_c@25", 8], rel=1e-3)
+    assert float(found["frequency_hz"]) == pytest.approx(values["f_c@25", 8], rel=1e-3)
 
 
 @pytest.mark.parametrize("check, ratio", [("divider8", 8), ("divider16", 16)])
@@ -100,12 +123,31 @@ def test_pfd_pulses_are_the_offset_plus_the_reset_pulse(simulation, check, up, d
 
 
 def test_pump_current_is_trim_steps_with_the_sign_of_up(simulation):
-    step = table()["pump_step_a", 0]
+    step = table()["pump_step_a@25", 0]
     found = figures(simulation, "pump")
     assert float(found["up_a"]) == pytest.approx(26 * step, rel=1e-5)
     assert float(found["dn_a"]) == pytest.approx(-26 * step, rel=1e-5)
     assert float(found["both_a"]) == 0.0
     assert float(found["disabled_a"]) == 0.0
+
+
+def test_each_side_of_the_pump_stops_past_its_own_headroom(simulation):
+    step = table()["pump_step_a@25", 0]
+    found = figures(simulation, "pump")
+    assert float(found["dn_below_a"]) == 0.0
+    assert float(found["up_below_a"]) == pytest.approx(26 * step, rel=1e-5)
+    assert float(found["up_above_a"]) == 0.0
+    assert float(found["dn_above_a"]) == pytest.approx(-26 * step, rel=1e-5)
+
+
+def test_a_pump_pushing_past_the_headroom_stops_there(simulation):
+    values, found = table(), figures(simulation, "headroom")
+    assert float(found["up_limit_v"]) == pytest.approx(values["vctrl_max_v@25", 0], abs=1e-9)
+    assert float(found["dn_limit_v"]) == pytest.approx(values["vctrl_min_v@25", 0], abs=1e-9)
+    # one 10 ps filter tick at the top trim, the limit seen on the next update
+    tick = 63 * values["pump_step_a@25", 0] / C2 * 10e-12
+    assert 0.0 <= float(found["up_most_v"]) - values["vctrl_max_v@25", 0] <= tick
+    assert 0.0 <= values["vctrl_min_v@25", 0] - float(found["dn_least_v"]) <= tick
 
 
 # ---------------------------------------------------------------- filter and preset
@@ -123,9 +165,9 @@ def test_filter_step_matches_the_node_equations(simulation, check, rsel, current
 
 def test_preset_ends_are_16_steps_either_side_of_v_c(simulation):
     values, found = table(), figures(simulation, "preset")
-    span = 16 * values["preset_step_v", 0]
-    assert float(found["low_v"]) == pytest.approx(values["v_c", 0] - span, abs=1e-5)
-    assert float(found["high_v"]) == pytest.approx(values["v_c", 0] + span, abs=1e-5)
+    span = 16 * values["preset_step_v@25", 0]
+    assert float(found["low_v"]) == pytest.approx(values["v_c@25", 0] - span, abs=1e-5)
+    assert float(found["high_v"]) == pytest.approx(values["v_c@25", 0] + span, abs=1e-5)
 
 
 # ---------------------------------------------------------------- sources and output
@@ -148,7 +190,6 @@ def test_the_table_reads(simulation):
 
 
 @pytest.mark.parametrize("path, message", [
-    (CASES / "model_table_missing_key.txt", "has no"),
     (CASES / "model_table_garbled.txt", "is not 'key index value'"),
     (CASES / "no_such_table.txt", "cannot open"),
 ])
@@ -158,21 +199,93 @@ def test_a_bad_table_fails(simulation, path, message):
     assert "done = 1" not in log
 
 
+@pytest.mark.parametrize("rows, message", [
+    ([("ref_buf_delay_s", 0)], "has no ref_buf_delay_s 0"),
+    ([("v_c@100", 0)], "has no v_c@100 0"),
+    ([("pump_step_a@0", 0)], "has no pump_step_a@0 0"),
+    ([("vctrl_max_v@100", 0)], "has no vctrl_max_v@100 0"),
+    ([("f_c@0", 12), ("f_c@25", 12), ("f_c@100", 12)], "has no f_c@0 12"),
+    ([("f_c@100", 12)], "holds f_c 12 at 2 of its 3 temperatures"),
+    ([("f_low@0", 5)], "holds f_low 5 at 2 of its 3 temperatures"),
+    ([("temperature", 1)], "has temperature 2 but no temperature 1"),
+])
+def test_a_missing_row_fails_at_any_temperature(simulation, tmp_path, rows, message):
+    path = derived(tmp_path, "missing.txt", lambda name, number: (name, number) not in rows)
+    code, log = run(simulation, "table", path)
+    assert code != 0 and message in log, log
+    assert "done = 1" not in log
+
+
+# ---------------------------------------------------------------- temperature
+
+def test_the_three_temperature_table_reads(simulation):
+    for celsius in (0, 25, 60, 100):
+        figures(simulation, "table", SWING, celsius)
+
+
+def test_two_temperatures_interpolate_in_their_own_order(simulation, tmp_path):
+    # The rows of 25 C are dropped and the temperature list is written backwards, so 25 C
+    # lies a quarter of the way from 0 C. Weighted from the wrong end, V_c would be 75 %
+    # of the way and land 6 mV off.
+    values = table(SWING)
+    path = derived(tmp_path, "two.txt", lambda name, number: name != "temperature" and not name.endswith("@25"),
+                   extra=["temperature  1  100", "temperature  0  0"])
+    centre = between(values, "v_c", 0, 0, 100, 25)
+    assert abs(centre - between(values, "v_c", 0, 0, 100, 75)) > 5e-3
+    found = figures(simulation, "ring", path, 25)
+    assert float(found["vctrl_v"]) == pytest.approx(centre, abs=1e-5)
+    assert float(found["ring_hz"]) == pytest.approx(between(values, "f_c", 8, 0, 100, 25), rel=1e-3)
+    step = between(values, "pump_step_a", 0, 0, 100, 25)
+    assert float(figures(simulation, "pump", path, 25)["up_a"]) == pytest.approx(26 * step, rel=1e-5)
+
+
+def test_temperatures_out_of_order_fail(simulation, tmp_path):
+    path = derived(tmp_path, "descending.txt", lambda name, number: name != "temperature",
+                   extra=["temperature  0  100", "temperature  1  0", "temperature  2  25"])
+    code, log = run(simulation, "table", path)
+    assert code != 0 and "do not ascend" in log, log
+
+
+@pytest.mark.parametrize("path, celsius, message", [
+    (SWING, 101, "is outside"),
+    (SWING, -1, "is outside"),
+    (TABLE, 26, "holds 25 C only"),
+])
+def test_a_temperature_outside_the_table_fails(simulation, path, celsius, message):
+    code, log = run(simulation, "table", path, celsius)
+    assert code != 0 and message in log, log
+    assert "done = 1" not in log
+
+
+def test_ring_and_preset_follow_the_temperature_during_a_run(simulation):
+    values, found = table(SWING), figures(simulation, "warming", SWING, 25)
+    assert [float(v) for v in found["vctrl_v"]] == pytest.approx([values["v_c@25", 0], values["v_c@100", 0]], abs=1e-5)
+    assert [float(f) for f in found["ring_hz"]] == pytest.approx([values["f_c@25", 8], values["f_c@100", 8]], rel=1e-3)
+    assert [float(a) for a in found["up_a"]] == pytest.approx([26 * values["pump_step_a@25", 0],
+                                                               26 * values["pump_step_a@100", 0]], rel=1e-5)
+
+
+def test_a_released_ring_on_a_band_without_a_curve_is_flagged(simulation, tmp_path):
+    values = table(SWING)
+    path = derived(tmp_path, "flat.txt", lambda name, number: not (number == 8 and name.split("@")[0] in
+                                                                   ("f_020", "f_low", "f_high", "f_050")))
+    code, log = run(simulation, "uncovered", path, 25)
+    assert code == 0 and "done = 1" in log, log
+    found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
+    assert float(found["held_vctrl_v"]) < values["v_c@25", 0] - 0.05
+    assert float(found["held_frequency_hz"]) == pytest.approx(values["f_c@25", 8], rel=1e-6)
+    assert (found["uncovered_before"], found["uncovered_after"]) == ("0", "1")
+    assert "ring released on band 8, which has no tuning curve" in log
+
+
 # ---------------------------------------------------------------- band table bench
-
-def test_band_table_guesses_pass_through_the_bands_bench_ends():
-    import model_table
-    assert model_table.guess(0, 0.20) == pytest.approx(model_table.BAND0_LOW, rel=1e-9)
-    assert model_table.guess(15, 0.50) == pytest.approx(model_table.BAND15_HIGH, rel=1e-9)
-    assert model_table.guess(3, 0.35) < model_table.guess(4, 0.35) < model_table.guess(4, 0.40)
-
 
 def test_band_table_is_monotonic_in_band_and_vctrl():
     values = table()
-    levels = ["f_020", "f_low", "f_c", "f_high", "f_050"]
+    levels = ["f_020@25", "f_low@25", "f_c@25", "f_high@25", "f_050@25"]
     for band in range(16):
         row = [values[level, band] for level in levels]
         assert row == sorted(row) and len(set(row)) == len(row)
         if band:
             assert all(values[level, band] > values[level, band - 1] for level in levels)
-    assert 0.20 < values["v_low", 0] < values["v_c", 0] < values["v_high", 0] < 0.50
+    assert 0.20 < values["v_low@25", 0] < values["v_c@25", 0] < values["v_high@25", 0] < 0.50

@@ -38,10 +38,17 @@ module closed_loop_tb;
   // A runt is a ck_out high pulse shorter than this fraction of the ring period
   localparam real RUNT_FRACTION  = 0.4;
 
-  // The model's filter has no supply clamp, so a loop chasing a target it cannot reach
-  // leaves the fine range (0.20 to 0.50 V) and keeps going; 50 mV past either end is a rail.
+  // A loop chasing a target it cannot reach runs vctrl into the pump's headroom, which
+  // the table sets at or near the ends of the fine range (0.20 to 0.50 V). 50 mV past
+  // either end is a rail.
   localparam real RAIL_LOW_V     = 0.15;
   localparam real RAIL_HIGH_V    = 0.55;
+
+  // Temperature swing and the slow ring of the band move at wake
+  localparam real COLD_END_C     = 0.0;
+  localparam real HOT_END_C      = 100.0;
+  localparam real MOVE_SHORTFALL = 0.25;
+  localparam real MOVE_LIMIT_S   = 2.0e-6;
 
   // CONTROL words: bit0 recalibrate, bit1 band override, bit2 trim override, bit3 hold ck_oe.
   // A write with bit 0 set changes nothing else.
@@ -60,6 +67,16 @@ module closed_loop_tb;
   real        ref_delay  = REF_DELAY_S;
   real        ceiling    = 0.0;
   real        watchdog_skew = 0.0;
+  real        ring_scale = 1.0;
+
+  // Set before any block reads it, so that the core starts at this temperature
+  real        temp_c = starting_temperature();
+
+  function automatic real starting_temperature();
+    real celsius;
+    if (!$value$plusargs("temp_c=%f", celsius)) celsius = 25.0;
+    return celsius;
+  endfunction
 
   logic [3:0] case_addr  = 4'd0;
   logic [7:0] case_wdata = 8'd0;
@@ -89,7 +106,7 @@ module closed_loop_tb;
     .vctrl(vctrl), .band(band), .trim(trim), .mod(mod), .rsel(rsel),
     .pre_en(pre_en), .preset(preset), .bias_en(bias_en), .tune_en(tune_en), .vco_en(vco_en),
     .div_en(div_en), .pfd_en(pfd_en), .cp_en(cp_en), .oe(ck_oe),
-    .ceiling(ceiling), .frequency(frequency));
+    .ceiling(ceiling), .temp_c(temp_c), .ring_scale(ring_scale), .frequency(frequency));
 
   // fb_clk reaches only the watchdog inside the controller, so a skew on the controller's
   // input is a skew on the watchdog's clock alone, the PFD keeping its own edge
@@ -109,26 +126,46 @@ module closed_loop_tb;
 
   // ---------------------------------------------------------------- table
 
+  // The band points at the bench's temperature, read again by set_temperature
   real f_point [0:4][0:15];
+  bit  f_known [0:4][0:15];
   real v_low, v_high, pump_step;
 
+  task automatic read_table();
+    v_low     = value_at("v_low", 0, temp_c);
+    v_high    = value_at("v_high", 0, temp_c);
+    pump_step = value_at("pump_step_a", 0, temp_c);
+    for (int code = 0; code < 16; code++)
+      for (int point = 0; point < 5; point++) begin
+        f_known[point][code] = point_known(point, code);
+        f_point[point][code] = f_known[point][code] ? point_frequency(point, code, temp_c) : 0.0;
+      end
+  endtask
+
+  task automatic set_temperature(real celsius);
+    temp_c = celsius;
+    read_table();
+  endtask
+
   function automatic real band_top(int code);
-    real top = f_point[0][code];
-    for (int level = 1; level < 5; level++)
-      if (f_point[level][code] > top) top = f_point[level][code];
+    real top = f_point[2][code];
+    for (int point = 0; point < 5; point++)
+      if (f_known[point][code] && f_point[point][code] > top) top = f_point[point][code];
     return top;
   endfunction
 
   function automatic real band_bottom(int code);
-    real bottom = f_point[0][code];
-    for (int level = 1; level < 5; level++)
-      if (f_point[level][code] < bottom) bottom = f_point[level][code];
+    real bottom = f_point[2][code];
+    for (int point = 0; point < 5; point++)
+      if (f_known[point][code] && f_point[point][code] < bottom) bottom = f_point[point][code];
     return bottom;
   endfunction
 
-  // Band gain from the trim levels, the slope that the pump trim is measured against
+  // Band gain from the trim levels, the slope that the pump trim is measured against,
+  // and none on a band that the table gives at f_c alone
   function automatic real kvco(int code);
-    return (f_point[3][code] - f_point[1][code]) / (v_high - v_low);
+    if (!f_known[1][code] || !f_known[3][code]) return 0.0;
+    return ring_scale * (f_point[3][code] - f_point[1][code]) / (v_high - v_low);
   endfunction
 
   function automatic real r1_ohms(logic [1:0] select);
@@ -302,11 +339,59 @@ module closed_loop_tb;
 
   always @(negedge lock) lock_falls++;
 
+  // The core's own assertions count with the testbench's
+  always @(core.ring.uncovered) violate(core.ring.uncovered_message);
+
   always @(posedge lock or posedge lor or posedge standby) begin
     #1;
     if (lock === 1'b1 && lor === 1'b1)     violate("lock high with lor");
     if (lock === 1'b1 && standby === 1'b1) violate("lock high in standby");
   end
+
+  // ---------------------------------------------------------------- first pair
+
+  // E1 is the first reference edge after the ring starts on E0 and F1 the first divider
+  // edge. A start that leaves the preset holding vctrl is no release and gives no pair.
+  real start_at = -1.0, e1_at = -1.0, f1_at = -1.0;
+  real first_pairs [$];
+  int  releases = 0;
+  logic [3:0] released_band;
+
+  always @(posedge vco_en) begin
+    start_at = $realtime;
+    e1_at    = -1.0;
+    f1_at    = -1.0;
+  end
+
+  always @(posedge ref_clk)
+    if (vco_en === 1'b1 && start_at >= 0.0 && e1_at < 0.0 && $realtime > start_at) begin
+      e1_at = $realtime;
+      take_pair();
+    end
+
+  always @(posedge fb_clk)
+    if (start_at >= 0.0 && f1_at < 0.0) begin
+      f1_at = $realtime;
+      take_pair();
+    end
+
+  task automatic take_pair();
+    if (e1_at >= 0.0 && f1_at >= 0.0 && pre_en === 1'b0)
+      first_pairs.push_back(f1_at - e1_at);
+  endtask
+
+  // pre_en also falls with tune_en at standby, which is no release
+  always @(negedge pre_en)
+    if (tune_en === 1'b1) begin
+      released_band = band;
+      releases++;
+    end
+
+  task automatic note_pairs();
+    string list = "";
+    foreach (first_pairs[i]) list = {list, i == 0 ? "" : " ", $sformatf("%0.1f", first_pairs[i])};
+    if (first_pairs.size() > 0) note("FIRST_PAIR_PS", list);
+  endtask
 
   // ---------------------------------------------------------------- register probe
 
@@ -558,11 +643,28 @@ module closed_loop_tb;
       note("VCTRL_RANGE_V", $sformatf("%0.4f %0.4f", vctrl_low, vctrl_high));
   endtask
 
+  // One LOOP note at each lock: a label, then name and value pairs of the temperature,
+  // N, the applied band and trim, DIFF, rsel, vctrl, the slope of the ring's curve at
+  // vctrl (Hz/V), the pump current (trim times its step), R1, C1, C2 and fref
+  task automatic note_loop(string label);
+    note("LOOP", $sformatf({"%s TEMP_C %0.1f RATIO %0d BAND %0d TRIM %0d DIFF %0d RSEL %0d VCTRL_V %0.4f",
+                            " KVCO_HZ_PER_V %0.4e ICP_A %0.4e R1_OHM %0.1f C1_F %0.4e C2_F %0.4e FREF_HZ %0.4e"},
+                           label, temp_c, ratio(mod), band, trim, diff_q, rsel, vctrl,
+                           core.ring.slope(vctrl, band), trim * pump_step, r1_ohms(rsel),
+                           core.filter.C1, core.filter.C2, 1.0 / ref_period));
+  endtask
+
   // ---------------------------------------------------------------- cases
 
   task automatic cold_start(int select);
+    real taken;
     power_up(select, REF_PERIOD_S);
-    lock_and_note("lock", reset_at, COLD_LIMIT_S, "LOCK_TIME_US", 0.5e-6);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken >= 0.0) begin
+      note("LOCK_TIME_US", $sformatf("%0.4f", taken * 1e6));
+      note_loop("cold");
+      hold_lock(0.5e-6);
+    end
     note_codes();
   endtask
 
@@ -1104,22 +1206,112 @@ module closed_loop_tb;
     note_codes();
   endtask
 
+  // ---------------------------------------------------------------- temperature swing
+
+  // Standby on a reference edge, the other end of the temperature range reached at once,
+  // and a relock there from the codes stored at the first
+  task automatic swing_wake(real to_c);
+    real taken, wake_at;
+    int  rises;
+    @(posedge ref_in);
+    standby = 1'b1;
+    rises   = lock_rises;
+    set_temperature(to_c);
+    wait_for(0.3e-6);
+    if (lock_rises != rises || lock !== 1'b0) fail("lock rose in standby");
+
+    // The wait runs past the relock limit, so a slow relock is still timed
+    standby = 1'b0;
+    wake_at = $realtime;
+    lock_or_fail("relock after wake", wake_at, MOVE_LIMIT_S, taken);
+    if (taken >= 0.0) begin
+      note("RELOCK_TIME_US", $sformatf("%0.4f", taken * 1e6));
+      if (taken > RELOCK_LIMIT_S)
+        fail($sformatf("relock after wake took %0.4f us, over %0.2f us", taken * 1e6, RELOCK_LIMIT_S * 1e6));
+      note_loop("wake");
+      hold_lock(0.2e-6);
+    end
+  endtask
+
+  task automatic temperature_swing(int select, real from_c, real to_c);
+    real taken;
+    set_temperature(from_c);
+    power_up(select, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    note("COLD_LOCK_US", $sformatf("%0.4f", taken * 1e6));
+    note_loop("cold");
+    hold_lock(0.2e-6);
+    swing_wake(to_c);
+    note_pairs();
+    note_codes();
+  endtask
+
+  // As standby_open_window, the first window after wake straddling the release, with
+  // the temperature swing in standby. No lock comes before standby.
+  task automatic temperature_swing_open(int select, real from_c, real to_c);
+    set_temperature(from_c);
+    power_up(select, REF_PERIOD_S);
+    wait_release("after calibration");
+    if (pre_en !== 1'b0) return;
+    wait (since_release >= 40);
+    note("STANDBY_AFTER_RELEASE_CYCLES", $sformatf("%0d", since_release));
+    swing_wake(to_c);
+    note_pairs();
+    note_codes();
+  endtask
+
+  // ---------------------------------------------------------------- band move at wake
+
+  // The ring is slow at wake. The case passes when the sequencer has moved to the band
+  // above before the release and relocks within 2 us, the time being a figure only.
+  task automatic band_move(int select);
+    real taken, wake_at;
+    int  stored, releases_before;
+    power_up(select, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    note("COLD_LOCK_US", $sformatf("%0.4f", taken * 1e6));
+    note_loop("cold");
+    hold_lock(0.2e-6);
+
+    // The ring at the stored band's upper trim level falls short of the target by a
+    // quarter of the band's trim span, so no preset on that band can reach it
+    stored = band_q;
+    note("BAND_BEFORE", $sformatf("%0d", stored));
+    @(posedge ref_in);
+    standby    = 1'b1;
+    ring_scale = ratio(mod) / ref_period
+                 / (f_point[3][stored] + MOVE_SHORTFALL * (f_point[3][stored] - f_point[1][stored]));
+    note("RING_SCALE", $sformatf("%0.3f", ring_scale));
+    wait_for(0.3e-6);
+
+    standby = 1'b0;
+    wake_at = $realtime;
+    releases_before = releases;
+    lock_or_fail("relock after wake", wake_at, MOVE_LIMIT_S, taken);
+    if (releases == releases_before) fail("no release after wake");
+    else begin
+      note("BAND_AFTER", $sformatf("%0d", released_band));
+      note("BAND_MOVED", released_band != stored ? "1" : "0");
+      if (released_band == stored) fail("the band did not move at wake");
+    end
+    if (taken >= 0.0) begin
+      note("BAND_MOVE_RELOCK_US", $sformatf("%0.4f", taken * 1e6));
+      note_loop("wake");
+      hold_lock(0.2e-6);
+    end
+    note_pairs();
+    note_codes();
+  endtask
+
   // ---------------------------------------------------------------- dispatch
 
   real end_s;
 
   initial begin
-    rst_n     = 1'b0;
-    v_low     = table_value("v_low");
-    v_high    = table_value("v_high");
-    pump_step = table_value("pump_step_a");
-    for (int code = 0; code < 16; code++) begin
-      f_point[0][code] = table_value("f_020", code);
-      f_point[1][code] = table_value("f_low", code);
-      f_point[2][code] = table_value("f_c", code);
-      f_point[3][code] = table_value("f_high", code);
-      f_point[4][code] = table_value("f_050", code);
-    end
+    rst_n = 1'b0;
+    read_table();
 
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "closed_loop_tb: no +case=NAME given");
@@ -1170,6 +1362,19 @@ module closed_loop_tb;
     else if (case_name == "recalibrate_locked")      recalibrate_locked();
     else if (case_name == "recalibrate_in_standby")  recalibrate_in_standby();
     else if (case_name == "reset_while_locked")      reset_while_locked();
+    else if (case_name == "swing_up_n8")             temperature_swing(0, COLD_END_C, HOT_END_C);
+    else if (case_name == "swing_up_n10")            temperature_swing(1, COLD_END_C, HOT_END_C);
+    else if (case_name == "swing_up_n12")            temperature_swing(2, COLD_END_C, HOT_END_C);
+    else if (case_name == "swing_up_n16")            temperature_swing(3, COLD_END_C, HOT_END_C);
+    else if (case_name == "swing_down_n8")           temperature_swing(0, HOT_END_C, COLD_END_C);
+    else if (case_name == "swing_down_n10")          temperature_swing(1, HOT_END_C, COLD_END_C);
+    else if (case_name == "swing_down_n12")          temperature_swing(2, HOT_END_C, COLD_END_C);
+    else if (case_name == "swing_down_n16")          temperature_swing(3, HOT_END_C, COLD_END_C);
+    else if (case_name == "swing_up_open_window_n8")    temperature_swing_open(0, COLD_END_C, HOT_END_C);
+    else if (case_name == "swing_up_open_window_n16")   temperature_swing_open(3, COLD_END_C, HOT_END_C);
+    else if (case_name == "swing_down_open_window_n8")  temperature_swing_open(0, HOT_END_C, COLD_END_C);
+    else if (case_name == "swing_down_open_window_n16") temperature_swing_open(3, HOT_END_C, COLD_END_C);
+    else if (case_name == "band_move_n8")            band_move(0);
     else $fatal(1, "closed_loop_tb: unknown case %s", case_name);
     finish();
   end

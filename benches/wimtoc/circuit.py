@@ -45,23 +45,30 @@ OPERATING_POINT_AIDS = ("", ".option rshunt=1e10", ".option rshunt=1e9",
                         ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9\n.nodeset v(vctrl)=0.3 v(c1top)=0.3")
 
 
-def vco_stage(band, hold):
+def vco_stage(band, hold, ring_enable=None):
     """The oscillator with its bias core, loaded by its next stages, with the band code
     as a number or as lines driving band3 to band0 and vctrl held by the lines hold.
-    The ring has a supply of its own, vring, whose current gives the ring's power."""
+    The ring has a supply of its own, vring, whose current gives the ring's power.
+
+    With ring_enable, a source waveform such as pwl(...), ring5 and out_buf take their
+    enable from a node ring_en of their own, as they share the chip's vco_en, while
+    band_dac, vco_gm and div2_tspc stay on vco_en."""
     code = bits("band", band, 4) if isinstance(band, int) else band.strip()
+    enable, source = "vco_en", ""
+    if ring_enable is not None:
+        enable, source = "ring_en", f"vring_en ring_en 0 {ring_enable}\n"
     return f"""
 vdd      vdd 0 {{vdd}}
 vring    vdd_ring 0 {{vdd}}
 ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
-{code}
+{source}{code}
 {hold.strip()}
 {bias_core()}
 xdac     band0 band1 band2 band3 vco_en nbias itune vdd 0 band_dac
 xgm      vctrl vco_en itune vdd 0 vco_gm
-xring    itune vco_en vco_out vdd_ring 0 ring5
+xring    itune {enable} vco_out vdd_ring 0 ring5
 xdiv2    vco_out vco_en d2 vdd 0 div2_tspc
-xout     vco_out vdd vco_en ck_out vdd 0 out_buf
+xout     vco_out vdd {enable} ck_out vdd 0 out_buf
 cload    ck_out 0 {{50f*cscale}}
 """
 

@@ -210,10 +210,10 @@ def frequency_at(corner, name, band, vctrl, expected, temp=None):
 
 # ---------------------------------------------------------------- preset levels
 
-def _levels(corner, name, body, analysis, tag):
+def _levels(corner, name, body, analysis, tag, temp=None):
     """vctrl at the operating points of a deck of the bias, vc_ref and the filter."""
     log, _ = run.ngspice_with_aids(
-        corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}\n.control\n{analysis}\n.endc", levels=()),
+        corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}\n.control\n{analysis}\n.endc", levels=(), temp=temp),
         circuit.OPERATING_POINT_AIDS)
     found = re.findall(rf"^{tag}\s+(\S+)\s+(\S+)\s*$", log, re.M)
     return {float(key): float(value) for key, value in found}
@@ -230,8 +230,9 @@ def _bias_and_hold(k, rsel):
     return _bias_core() + circuit.preset_hold(k, rsel)
 
 
-def preset_levels(corner, name, ks, rsel=0):
-    """{k: vctrl} that vc_ref holds at each preset k, from operating points at the corner.
+def preset_levels(corner, name, ks, rsel=0, temp=None):
+    """{k: vctrl} that vc_ref holds at each preset k, from operating points at the corner,
+    at temp where given.
 
     The oscillator runs then hold vctrl at these levels by a source: the driver holds
     the filter at DC, and its own transient would cost more than the ring it feeds.
@@ -241,7 +242,7 @@ def preset_levels(corner, name, ks, rsel=0):
         code = circuit.preset_code(k)
         lines += [f"alter vpreset{bit} dc={corner.vdd if code >> bit & 1 else 0}" for bit in range(circuit.PRESET_BITS)]
         lines += ["op", "let level = v(vctrl)", f"echo LEVEL {k} $&level"]
-    found = _levels(corner, name, _bias_and_hold(ks[0], rsel), "\n".join(lines), "LEVEL")
+    found = _levels(corner, name, _bias_and_hold(ks[0], rsel), "\n".join(lines), "LEVEL", temp)
     if sorted(found) != sorted(float(k) for k in ks):
         raise measure.MeasureError(f"{name}: preset levels {found} for k = {list(ks)}")
     return {int(k): value for k, value in found.items()}

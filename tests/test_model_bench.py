@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py: parsing and figures of the model bench
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+import model
+
+R1, C1, C2 = 5.23e3, 20e-12, 0.4e-12
+
+
+def admittance(frequency, r1=R1, c1=C1, c2=C2):
+    s = 2j * math.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+def admittance_log(codes=model.RSEL_CODES, scale=1.0):
+    lines = []
+    for code in codes:
+        for label, frequency in (("low", model.F_LOW), ("mid", model.F_MID), ("high", model.F_HIGH)):
+            value = admittance(frequency, r1=R1 * (1 + 0.1 * code) * scale)
+            lines.append(f"ADMITTANCE {code} {label} {value.real:.9e} {value.imag:.9e}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- table
+
+def test_table_values_reads_keys_and_comments():
+    values = model.table_values("# banner\nv_c@25  0  0.351  # preset\nf_c@0  12  4.4e9\n")
+    assert values == {("v_c@25", 0): 0.351, ("f_c@0", 12): 4.4e9}
+
+
+@pytest.mark.parametrize("text", ["v_c@25 0\n", "v_c@25 x 0.35\n", "v_c@25 0 volts\n",
+                                  "v_c@25 0 0.35\nv_c@25 0 0.36\n", "v_c@25 0 0.35 0.36\n"])
+def test_a_garbled_table_fails(text):
+    with pytest.raises(model.BenchError):
+        model.table_values(text)
+
+
+# ---------------------------------------------------------------- filter
+
+def test_filter_values_recover_a_series_r_c_with_its_ripple_capacitor():
+    found = model.filter_values(admittance_log())
+    for code in model.RSEL_CODES:
+        r1, c1, c2 = found[code]
+        assert r1 == pytest.approx(R1 * (1 + 0.1 * code), rel=1e-4)
+        assert c1 == pytest.approx(C1, rel=1e-4)
+        assert c2 == pytest.approx(C2, rel=1e-4)
+
+
+def test_filter_values_fail_on_a_missing_point():
+    with pytest.raises(model.BenchError, match="missing"):
+        model.filter_values(admittance_log(codes=(0, 1, 2)))
+
+
+def test_filter_values_fail_on_a_negative_resistance():
+    with pytest.raises(model.BenchError):
+        model.filter_values(admittance_log(scale=-1.0))
+
+
+# ---------------------------------------------------------------- notes
+
+LOOP_TEXT = ("INFO LOOP cold TEMP_C 0 RATIO 8 BAND 2 TRIM 27 DIFF 80 RSEL 0 VCTRL_V 0.35 "
+             "KVCO_HZ_PER_V 2.6e9 ICP_A 3.0e-5 R1_OHM 5230 C1_F 2e-11 C2_F 4e-13 FREF_HZ 2.5e8")
+
+
+def case_text(cold=1.9, relock=0.45, violations=0, loop=LOOP_TEXT, extra=""):
+    return "\n".join([f"INFO COLD_LOCK_US {cold}", f"INFO LOCK_TIME_US {cold}", f"INFO RELOCK_TIME_US {relock}",
+                      loop, f"INFO VIOLATIONS {violations}", extra])
+
+
+def test_loop_points_read_every_field():
+    (label, point), = model.loop_points(model.case_notes(LOOP_TEXT), "case")
+    assert label == "cold"
+    assert point["RATIO"] == 8 and point["ICP_A"] == 3.0e-5 and point["KVCO_HZ_PER_V"] == 2.6e9
+
+
+@pytest.mark.parametrize("text", [LOOP_TEXT.replace(" ICP_A 3.0e-5", ""),
+                                  LOOP_TEXT.replace("3.0e-5", "30u"),
+                                  LOOP_TEXT + " EXTRA"])
+def test_a_garbled_loop_note_fails(text):
+    with pytest.raises(model.BenchError):
+        model.loop_points(model.case_notes(text), "case")
+
+
+def test_response_of_the_plan_loop():
+    (_, point), = model.loop_points(model.case_notes(LOOP_TEXT), "case")
+    bandwidth, peaking = model.response(point)
+    assert bandwidth == pytest.approx(11.9, abs=0.06)
+    assert 0.5 < peaking < 2.0
+
+
+def test_a_repeated_or_missing_single_note_fails():
+    with pytest.raises(model.BenchError):
+        model.single(model.case_notes("INFO VIOLATIONS 0\nINFO VIOLATIONS 1"), "VIOLATIONS", "case")
+    with pytest.raises(model.BenchError):
+        model.single(model.case_notes("INFO LOOP x"), "VIOLATIONS", "case")
+
+
+# ---------------------------------------------------------------- figures
+
+def results(**changes):
+    found = {}
+    for name in model.CASES:
+        text = changes.get(name, case_text())
+        found[name] = (True, "", model.case_notes(text))
+    return found
+
+
+def test_figures_take_the_worst_times_in_both_orders():
+    names = [name for name in model.RELOCK_CASES if name in model.COLD_CASES]
+    first = results(**{names[0]: case_text(cold=2.2, relock=0.58), names[-1]: case_text(cold=1.5, relock=0.30)})
+    second = results(**{names[0]: case_text(cold=1.5, relock=0.30), names[-1]: case_text(cold=2.2, relock=0.58)})
+    for found in (model.figures(first), model.figures(second)):
+        assert found["cold"][0] == 2.2
+        assert found["relock"][0] == 0.58
+
+
+def test_figures_sum_violations_and_read_the_failure_case():
+    found = results(cold_n8=case_text(violations=2), swing_up_n16=case_text(violations=1))
+    found[model.FAIL_CASE] = (False, "no calibration failure flagged", found[model.FAIL_CASE][2])
+    figures = model.figures(found)
+    assert figures["violations"] == 3
+    assert figures["flagged"] == 0
+    assert model.figures(results())["flagged"] == 1
+
+
+def test_bandwidth_is_the_value_nearest_a_limit():
+    wide = LOOP_TEXT.replace("ICP_A 3.0e-5", "ICP_A 4.5e-5")
+    narrow = LOOP_TEXT.replace("ICP_A 3.0e-5", "ICP_A 1.2e-5")
+    figures = model.figures(results(cold_n8=case_text(loop=wide), cold_n16=case_text(loop=narrow)))
+    narrow_bandwidth = model.response(model.loop_points(model.case_notes(narrow), "c")[0][1])[0]
+    wide_bandwidth = model.response(model.loop_points(model.case_notes(wide), "c")[0][1])[0]
+    expected = min((narrow_bandwidth, wide_bandwidth), key=lambda value: min(value - 6, 15 - value))
+    assert figures["bandwidth"] == pytest.approx(expected)
+
+
+def test_figures_fail_on_a_missing_case_or_a_missing_relock():
+    found = results()
+    del found["swing_up_n8"]
+    with pytest.raises(model.BenchError, match="not run"):
+        model.figures(found)
+    broken = results(swing_down_n16="INFO COLD_LOCK_US 1.9\n" + LOOP_TEXT + "\nINFO VIOLATIONS 0")
+    with pytest.raises(model.BenchError, match="relock"):
+        model.figures(broken)

@@ -55,7 +55,11 @@ prints.
 | logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
-| relock, cold_start, bandwidth, peaking, calibration_failure, invariants, model_match | | not built (no model bench at the corners yet) | | |
+| cold_start, relock | at most 2.5 us, 0.6 us | 2.164 us, 0.496 us at tt, ss and ff, every N, both temperature swings (relock_stretch, 0.3 us, missed) | model at tt, ss, ff (`make model`, datasheet section 10) | model from the corner's block runs on the schematic |
+| bandwidth, peaking | 6 to 15 MHz, at most 2 dB | 7.13 MHz (ss, N = 16, woken at 100 C), 1.61 dB (ff) | model at tt, ss, ff | model from the corner's block runs on the schematic |
+| calibration_failure, invariants | flagged, no assertion failure | flagged, 0 at every corner | model at tt, ss, ff | model from the corner's block runs on the schematic |
+| band move at wake (own figure) | 0.6 us | 0.660 us at every corner, not needed by any swing case | model at tt, ss, ff | model |
+| model_match | at most 20 % | not built (the loop bench does not yet run the model) | | |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
@@ -71,8 +75,8 @@ every phase error inside +-50 ps and a correction of the right sign. The full lo
 `make loop-full`.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, the frequency plan,
-the loop figures, the run cost and the controller (its pins, registers, sequence and the
-logic bench's cases). [doc/design_review.rst](doc/design_review.rst) keeps the
+the loop figures, the run cost, the controller (its pins, registers, sequence and the
+logic bench's cases) and the real-number model. [doc/design_review.rst](doc/design_review.rst) keeps the
 review of the plan, and [doc/failures/](doc/failures/) one note on each design failure met
 so far.
 
@@ -90,7 +94,8 @@ targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole tran
 every corner), `make loop-n16` (the two-run form at N = 16, tt), `make release` (the release
 with the pump off at every N and corner), `make out-buf`, `make vco-gain`,
 `make standby`, `make div-top`, `make divider`, `make logic` (the logic bench),
-`make model-table` (the real-number core's band table at every corner) and `make synth`
+`make model-table` (the real-number model's block runs at every corner), `make model` (the
+model bench at every corner) and `make synth`
 (the controller through Yosys).
 
 ## Tools
@@ -113,7 +118,7 @@ which is not a sign-off.
 | cells/ | one xschem schematic and symbol per leaf block, device symbols in cells/devices/ |
 | spice/ | hand-written SPICE above the leaves (vco.spice, wimtoc_analog.spice) |
 | rtl/ | the controller in SystemVerilog, one module a file |
-| model/ | the real-number SystemVerilog blocks of the analog core and the Python noise budget |
+| model/ | the real-number SystemVerilog blocks of the analog core, the loop response and the Python noise budget |
 | benches/ | ngspice decks and the command benches, with their measurement code in benches/wimtoc/ and the logic testbenches in benches/logic/ |
 | signoff/ | wimtoc.toml, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/ |
