@@ -80,18 +80,6 @@ def calibrate(corner, ratio):
             "f_high": at(band, span)[0], "v_high": at(band, span)[1], "f_preset": at(band, k)[0], "v_preset": at(band, k)[1]}
 
 
-def latency(source, target, after=0.0):
-    """Median time from each target edge after after back to the latest source edge
-    before it."""
-    source, target = np.asarray(source, float), np.asarray(target, float)
-    target = target[target > after]
-    index = np.searchsorted(source, target) - 1
-    found = index >= 0
-    if np.count_nonzero(found) < 2:
-        raise measure.MeasureError(f"{np.count_nonzero(found)} edges with an edge before them, 2 needed")
-    return float(np.median(target[found] - source[index[found]]))
-
-
 def divider_latencies(corner, cal, ratio):
     """(div2_tspc, div_prog) latencies of the transistor dividers at the calibrated band
     and preset, each from its rising input crossing to its rising output crossing."""
@@ -105,7 +93,7 @@ xfb      0 vdd fb_clk fb_b INVx1_ASAP7_75t_L
                           circuit.OPERATING_POINT_AIDS, stop)
     time, waves = measure.read_wrdata(corner.folder / "latency.txt", 3)
     ring, d2, feedback = (measure.crossings(time, wave, corner.vdd / 2) for wave in waves)
-    return latency(ring, d2, START), latency(d2, feedback, START)
+    return measure.latency(ring, d2, START), measure.latency(d2, feedback, START)
 
 
 # ---------------------------------------------------------------- loop runs

@@ -175,17 +175,6 @@ def count_difference(f_low, f_high):
     return round((f_high - f_low) * COUNT_WINDOW)
 
 
-def latency(source, target, after):
-    """Median time from each target edge after after back to the latest source edge."""
-    source, target = np.asarray(source, float), np.asarray(target, float)
-    target = target[target > after]
-    index = np.searchsorted(source, target) - 1
-    found = index >= 0
-    if np.count_nonzero(found) < 2:
-        raise measure.MeasureError(f"{np.count_nonzero(found)} edges with a cause before them, 2 needed")
-    return float(np.median(target[found] - source[index[found]]))
-
-
 def preset_tau(time, plates, start, final, step_at, band=TAU_BAND, left=TAU_LEFT):
     """Time constant of a single exponential that settles inside band of final as late as
     the slower of the plates does after the step at step_at."""
@@ -459,7 +448,7 @@ def restart_stage(corner, band, v_c):
     after = ring_edges[ring_edges > rises[0]]
     if after.size < 2:
         raise measure.MeasureError(f"{name}: {after.size} ring edges after the restart, 2 needed")
-    return (float(after[0] - rises[0]), latency(ring_edges, d2_edges, START)), _spent(before)
+    return (float(after[0] - rises[0]), measure.latency(ring_edges, d2_edges, START)), _spent(before)
 
 
 def edges_stage(corner, v_c):
@@ -487,7 +476,7 @@ xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 vdd vctrl nbias pbias
     level = corner.vdd / 2
     pad_rises = measure.crossings(time, pad, level)
     pad_rises = pad_rises[pad_rises > EDGE_FIRST]
-    delay = latency(pad_rises, measure.crossings(time, clock, level), EDGE_FIRST)
+    delay = measure.latency(pad_rises, measure.crossings(time, clock, level), EDGE_FIRST)
     if not 0 < delay < EDGE_PERIOD / 4:
         raise measure.MeasureError(f"{name}: ref_buf delay of {delay:g} s")
     pulses = [measure.crossings(time, wave, level, kind) for wave in (up, dn) for kind in ("rise", "fall")]

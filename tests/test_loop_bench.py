@@ -153,16 +153,16 @@ def test_twins_hold_no_xspice_element():
 def test_latency_reads_each_output_edge_from_the_input_edge_before_it():
     ring = 1e-9 + 0.5e-9 * np.arange(40)
     d2 = ring[1::2] + 31e-12
-    assert loop.latency(ring, d2) == pytest.approx(31e-12, abs=1e-15)
-    assert loop.latency(ring, ring[::2] + 420e-12) == pytest.approx(420e-12, abs=1e-15)
+    assert measure.latency(ring, d2) == pytest.approx(31e-12, abs=1e-15)
+    assert measure.latency(ring, ring[::2] + 420e-12) == pytest.approx(420e-12, abs=1e-15)
 
 
 def test_latency_skips_edges_before_the_start_and_needs_two():
     ring = 1e-9 + 0.5e-9 * np.arange(40)
     early = np.concatenate(([0.2e-9, 0.4e-9], ring[6::2] + 20e-12))
-    assert loop.latency(ring, early, 0.9e-9) == pytest.approx(20e-12, abs=1e-15)
+    assert measure.latency(ring, early, 0.9e-9) == pytest.approx(20e-12, abs=1e-15)
     with pytest.raises(measure.MeasureError):
-        loop.latency(ring, np.array([0.5e-9, ring[5] + 5e-12]))
+        measure.latency(ring, np.array([0.5e-9, ring[5] + 5e-12]))
 
 
 # ---------------------------------------------------------------- start of a run

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 import model_table
+from wimtoc import measure
 from wimtoc.measure import MeasureError
 
 SWEEP = np.linspace(0.0, 0.7, 141)
@@ -145,9 +146,9 @@ def test_count_difference_is_over_64_reference_cycles_of_vco_by_2():
 def test_latency_is_the_median_from_the_latest_cause():
     source = np.array([1.0, 2.0, 3.0, 4.0])
     target = np.array([0.5, 1.2, 2.3, 3.2])
-    assert model_table.latency(source, target, 0.0) == pytest.approx(0.2)
+    assert measure.latency(source, target, 0.0) == pytest.approx(0.2)
     with pytest.raises(MeasureError):
-        model_table.latency(source, target[:2], 0.0)
+        measure.latency(source, target[:2], 0.0)
 
 
 def test_preset_tau_of_a_single_exponential():

@@ -1233,15 +1233,23 @@ module closed_loop_tb;
     end
   endtask
 
-  task automatic temperature_swing(int select, real from_c, real to_c);
+  // Cold start to lock, its time and loop noted, then held
+  task automatic cold_lock(int select, output bit locked);
     real taken;
-    set_temperature(from_c);
     power_up(select, REF_PERIOD_S);
     lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
-    if (taken < 0.0) return;
+    locked = taken >= 0.0;
+    if (!locked) return;
     note("COLD_LOCK_US", $sformatf("%0.4f", taken * 1e6));
     note_loop("cold");
     hold_lock(0.2e-6);
+  endtask
+
+  task automatic temperature_swing(int select, real from_c, real to_c);
+    bit locked;
+    set_temperature(from_c);
+    cold_lock(select, locked);
+    if (!locked) return;
     swing_wake(to_c);
     note_pairs();
     note_codes();
@@ -1268,12 +1276,9 @@ module closed_loop_tb;
   task automatic band_move(int select);
     real taken, wake_at;
     int  stored, releases_before;
-    power_up(select, REF_PERIOD_S);
-    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
-    if (taken < 0.0) return;
-    note("COLD_LOCK_US", $sformatf("%0.4f", taken * 1e6));
-    note_loop("cold");
-    hold_lock(0.2e-6);
+    bit  locked;
+    cold_lock(select, locked);
+    if (!locked) return;
 
     // The ring at the stored band's upper trim level falls short of the target by a
     // quarter of the band's trim span, so no preset on that band can reach it

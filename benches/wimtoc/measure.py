@@ -137,6 +137,18 @@ def value_at_frequency(frequencies, values, target):
 
 # ---------------------------------------------------------------- loop
 
+def latency(source, target, after=0.0):
+    """Median time from each target edge after after back to the latest source edge
+    before it."""
+    source, target = np.asarray(source, float), np.asarray(target, float)
+    target = target[target > after]
+    index = np.searchsorted(source, target) - 1
+    found = index >= 0
+    if np.count_nonzero(found) < 2:
+        raise MeasureError(f"{np.count_nonzero(found)} edges with an edge before them, 2 needed")
+    return float(np.median(target[found] - source[index[found]]))
+
+
 def _edges(edges, name):
     edges = np.asarray(edges, float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
