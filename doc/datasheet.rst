@@ -1092,6 +1092,18 @@ passed the former 30 minutes; out_buf took 1060 to 1225 s and pfd_release 668 to
 (largest errors +35.8, +26.7 and +38.5 ps, settling end errors -4.3, -14.5 and
 -1.5 ps at tt, ss and ff) for 4775, 4480 and 4867 s of CPU, every settling run at 3 ps.
 
+A clean-clone `.ci/run` of commit 820e763, which adds the model bench at every corner,
+passed in 72.3 minutes of wall time (4340 s) and 543 CPU-minutes (32538 s user, 42 s
+system, by `/usr/bin/time`), with an empty HOME on this 8-core machine: 398 unit tests,
+every row met before met again, the model rows met at tt, ss and ff, both planted faults
+caught in 55 s, and SIGNOFF OPEN with 25 of 36 spec items passed. The model bench took
+1110, 1183 and 1192 s of CPU at tt, ss and ff, and the loop bench 3800, 3648 and 3763 s
+with the same lock figures as the run of a63ddd7. The unchanged benches ran faster than in
+that run, so the model bench's 58 CPU-minutes did not lengthen CI on this machine state.
+Between its 5th and 20th minutes the unit tests, the logic bench and the model's cases
+on the test table ran beside it for the commit after it (a5b04cf, which moves one
+latency function and one testbench task), on up to two cores for a few minutes.
+
 9 Controller
 ============
 
@@ -1499,7 +1511,8 @@ factor on the ring that only the band-move case sets.
        I_step, both at the temperature of the lock (model/loop_response.py)
 
 The main parameters at each corner and temperature are listed below (signoff sim of the
-model bench at tt, ss and ff on the tree of this section, schematic).
+model bench at tt, ss and ff on the code of commit 820e763, schematic; the clean-clone
+CI run of that commit in section 8 gave the same row figures).
 
 .. list-table::
    :header-rows: 1
@@ -1605,8 +1618,8 @@ The least difference on a band that the search picks is 49 (tt), 35 (ss) and 63 
 and band 15 gives 36, 28 and 44. The trim's range is not yet resized.
 
 The block runs took 1044, 1066 and 1108 s of CPU at tt, ss and ff, and the whole bench
-1078 to 1152 s, with the three corners run at once under signoff sim. That is over the
-aim of 15 minutes a corner. Half to two thirds of it goes to the sixteen bands at V_c at
+1078 to 1152 s, with the three corners run at once under signoff sim (1110 to 1192 s in
+the CI run of section 8). That is over the aim of 15 minutes a corner. Half to two thirds of it goes to the sixteen bands at V_c at
 each temperature, because each band step needs 2.5 ns of settling on the ring.
 
 11 Open items

@@ -51,7 +51,7 @@ prints.
 | standby current | | 56.5 uA at tt, from the standby operating point | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
-| whole signoff run | aim of 30 minutes of CI | 82.9 minutes on 8 cores, 611 CPU-minutes (78.7 minutes for commit 5e1fdfd; 376 CPU-minutes and 77.3 minutes for commit d451abf, on a faster machine state), missed after five recorded attempts | `.ci/run` on a clean clone of commit a63ddd7, passed (datasheet, section 8) | |
+| whole signoff run | aim of 30 minutes of CI | 72.3 minutes on 8 cores, 543 CPU-minutes, the model bench at three corners included (82.9 minutes and 611 CPU-minutes for commit a63ddd7 on a slower machine state), missed after five recorded attempts | `.ci/run` on a clean clone of commit 820e763, passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
@@ -63,7 +63,7 @@ prints.
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
-The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 5e1fdfd; the run of a63ddd7 gave the same worst figure and range for every met row, and the same lock figures), which
+The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 5e1fdfd; the runs of a63ddd7 and 820e763 gave the same worst figure and range for every row met before, and the same lock figures; the model rows come from the run of 820e763), which
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
