@@ -1609,7 +1609,8 @@ range of -16 to +16, so no band move is needed, although the search still takes 
 band nearest the target at V_c and keeps no margin from the band's ends. The band move,
 the fallback, relocks in 0.660 us at every corner, over the 0.6 us limit. After the move
 the trim stored for the old band stays, and the bandwidth falls from 11.58 to 9.16 MHz
-at tt.
+at tt. That case also gives the largest peaking at every corner (1.40, 1.10 and
+1.61 dB); without it the largest is 1.20, 0.99 and 1.46 dB.
 
 The trim code is printed beside each bandwidth. At ss, N = 16, calibrated at 100 C, the
 search picks band 12, whose 64-cycle count difference is 35, so the trim code is 62 of
