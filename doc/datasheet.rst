@@ -1102,7 +1102,11 @@ with the same lock figures as the run of a63ddd7. The unchanged benches ran fast
 that run, so the model bench's 58 CPU-minutes did not lengthen CI on this machine state.
 Between its 5th and 20th minutes the unit tests, the logic bench and the model's cases
 on the test table ran beside it for the commit after it (a5b04cf, which moves one
-latency function and one testbench task), on up to two cores for a few minutes.
+latency function and one testbench task), on up to two cores for a few minutes. A second
+clean-clone `.ci/run`, of commit 6bc6547 with that change, passed in 52.9 minutes
+(3173 s) and 396 CPU-minutes with nothing else running, on a faster machine state: the
+same 398 unit tests, 25 of 36 spec items, both faults caught in 45 s, the model rows with
+the same figures on 897 to 954 s of CPU a corner, and the loop locked at every corner.
 
 9 Controller
 ============
