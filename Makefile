@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist synth test logic model-table model loop loop-full loop-n16 release plots out-buf vco-gain standby div-top divider clean
+.PHONY: all netlist synth test logic model-table model loop loop-full model-match loop-n16 release plots out-buf vco-gain standby div-top divider clean
 
 all: netlist
 
@@ -63,6 +63,10 @@ loop: netlist
 
 loop-full: netlist
 	signoff sim $(CONFIG) loop_full --corner tt,ss,ff | tee $(BUILD)/loop_full.log
+
+# The model on the whole transistor loop's own phase step at tt (loop.model_error_pct)
+model-match: netlist
+	signoff sim $(CONFIG) loop_full --corner tt | tee $(BUILD)/model_match.log
 
 loop-n16: netlist
 	signoff sim $(CONFIG) loop_n16 --corner tt | tee $(BUILD)/loop_n16.log

@@ -13,6 +13,8 @@ import sys
 
 import numpy as np
 
+import logic
+import model_table
 from wimtoc import calibration, circuit, controller, measure, run
 from wimtoc.oscillator import START, expected_at, frequency_at, preset_levels
 
@@ -38,6 +40,9 @@ RSEL         = {8: 0, 10: 1, 12: 2, 16: 3}
 LEVELS       = ("spice/vco.spice", "spice/wimtoc_analog.spice")
 TWINS        = "benches/settling_twins.spice"
 C1, C2       = 20e-12, 0.4e-12   # lpf's capacitors before cscale, each with one cwire beside it
+PHASE_STEP   = "benches/logic/phase_step_tb.sv"
+FIRST_PAIR_AGREEMENT = 2e-12     # the model's closed first pair against the run's, once the step is set
+RING_AGREEMENT = 1e-5            # the model's ring at E1 against the transistor ring, relative
 
 
 # ---------------------------------------------------------------- calibration
@@ -230,11 +235,12 @@ def open_run(corner, cal, ratio, lead, held, step=STEP, name="transistor_open"):
     return first[0] - lead - lag, seconds, 2 * measure.frequency(counted, RELEASE + 0.3e-9)
 
 
-def restart_figures(reference, feedback, time, run, ring, level):
+def restart_figures(reference, feedback, time, run, ring, level, until_e1=False):
     """Figures of a release: the ring's restart latency from the vco_en crossing after
-    E0 to the first rising ring crossing, the ring's frequency from its later edges,
-    and the first-pair error F1 - E1, E1 the first reference edge after RELEASE and
-    F1 the first divider edge after E0, also without the reference step."""
+    E0 to the first rising ring crossing, the ring's frequency from its later edges
+    (up to E1 with until_e1, for a run whose pump acts from there), and the first-pair
+    error F1 - E1, E1 the first reference edge after RELEASE and F1 the first divider
+    edge after E0, also without the reference step."""
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
     restarts = measure.crossings(time, run, level)
     edges = measure.crossings(time, ring, level)
@@ -252,7 +258,7 @@ def restart_figures(reference, feedback, time, run, ring, level):
     if e1.size == 0 or f1.size == 0:
         raise measure.MeasureError("no reference edge after release or no divider edge after E0")
     return {"restart_ps": (ring_edges[0] - enable[0]) * 1e12,
-            "ring_ghz": measure.frequency(ring_edges, enable[0] + 1e-9) / 1e9,
+            "ring_ghz": measure.frequency(ring_edges, enable[0] + 1e-9, e1[0] if until_e1 else None) / 1e9,
             "first_pair_error_ps": (f1[0] - e1[0]) * 1e12,
             "release_offset_ps": (f1[0] - e1[0] + STEP_ERROR) * 1e12}
 
@@ -310,6 +316,211 @@ def starting_displacement(initial, settled):
         raise measure.MeasureError(f"the run starts {displacement * 1e12:.1f} ps from the settled phase, "
                                    f"under {LEAST_DISPLACEMENT * 1e12:.0f} ps")
     return displacement
+
+
+# ---------------------------------------------------------------- model on the same phase step
+
+def model_blocks(corner, cal):
+    """Figures of the blocks that the model takes from this bench's own runs at the
+    corner's temperature, beside the calibration and release runs: the pump at the
+    calibrated trim with vctrl at the preset level (its step and the mismatch that sets
+    its static offset) and its headroom, the filter's R1, C1 and C2, the PFD's reset
+    pulse and ref_buf's delay, and the preset's time constant."""
+    temp, level = corner.temp, cal["v_preset"]
+    trim = int(cal["trim"])
+    currents, low, high, notes = model_table.pump_run(corner, temp, level, (trim,), "model_pump")
+    step, mismatch = model_table.pump_at_trim(currents, trim)
+    found = model_table.filter_run(corner, temp, level, "model_filter")
+    (ref_buf_delay, pfd_reset), _ = model_table.edges_stage(corner, level, temp, "model_edges")
+    tau, _ = model_table.preset_tau_stage(corner, cal, temp, "model_preset_tau")
+    return {"pump_step_a": step, "pump_mismatch": mismatch, "vctrl_min_v": low, "vctrl_max_v": high,
+            "filter": found, "pfd_reset_s": pfd_reset, "ref_buf_delay_s": ref_buf_delay, "preset_tau_s": tau,
+            "notes": notes}
+
+
+def model_preset_step(cal):
+    """Preset step of the model's vc_ref, which puts its level at the calibrated k on
+    the level measured there (at k = 0, the mean step over the trim levels)."""
+    if cal["k"] == 0:
+        return (cal["v_high"] - cal["v_low"]) / (2 * circuit.PRESET_SPAN)
+    return (cal["v_preset"] - cal["v_c"]) / cal["k"]
+
+
+def model_table_text(corner_name, temp, cal, blocks, timing):
+    """Text of the one-temperature model table of this bench, from the calibration
+    (preset levels and the calibrated band at them), blocks (model_blocks) and timing
+    (restart_s, div2_latency_s and div_prog_latency_s from the release and latency runs)."""
+    if float(temp) != round(temp):
+        raise measure.MeasureError(f"the model table holds whole temperatures, not {temp:g} C")
+    temp, band, row = int(round(temp)), cal["band"], model_table._row
+    if not cal["v_low"] < cal["v_c"] < cal["v_high"] or not cal["f_low"] < cal["f_vc"] < cal["f_high"]:
+        raise measure.MeasureError("the calibrated band's levels and frequencies do not rise with k")
+    lines = ["# " + "-" * 76, f"# loop_model_table.txt: real-number core of the loop bench at corner {corner_name}",
+             "# " + "-" * 76,
+             f"# Generated by benches/loop.py at corner {corner_name}, {temp} C (schematic), from the bench's own",
+             "# runs: the calibration's preset levels and its band at them, the release with the pump",
+             "# off (restart), the divider latencies, and the pump, filter, PFD, ref_buf and preset",
+             "# runs of model_blocks. Only the calibrated band is held."]
+    lines += [f"# {note}" for note in blocks.get("notes", ())]
+    lines += ["", row("temperature", 0, f"{temp:d}"), ""]
+    lines += [row(f"{key}@{temp}", 0, f"{cal[key]:.6e}") for key in ("v_low", "v_c", "v_high")]
+    lines.append(row(f"preset_step_v@{temp}", 0, f"{model_preset_step(cal):.6e}"))
+    lines += [row(f"{key}@{temp}", 0, f"{blocks[key]:.6e}")
+              for key in ("pump_step_a", "pump_mismatch", "vctrl_min_v", "vctrl_max_v")]
+    lines += ["", row(f"f_low@{temp}", band, f"{cal['f_low']:.6e}"), row(f"f_c@{temp}", band, f"{cal['f_vc']:.6e}"),
+              row(f"f_high@{temp}", band, f"{cal['f_high']:.6e}"), ""]
+    lines += model_table.filter_rows(temp, blocks["filter"]) + [""]
+    for key in ("restart_s", "div2_latency_s", "div_prog_latency_s"):
+        lines.append(row(key, 0, f"{timing[key]:.6e}"))
+    for key in ("pfd_reset_s", "ref_buf_delay_s", "preset_tau_s"):
+        lines.append(row(key, 0, f"{blocks[key]:.6e}"))
+    return "\n".join(lines) + "\n"
+
+
+def model_curve(cal, vctrl):
+    """The model ring's frequency at vctrl before its ring_scale: linear between the
+    calibrated band's three points, held beyond them, as vco.sv runs it."""
+    return float(np.interp(vctrl, [cal["v_low"], cal["v_c"], cal["v_high"]], [cal["f_low"], cal["f_vc"], cal["f_high"]]))
+
+
+EDGE_LINE = re.compile(r"^(E0|REF|FB|RELEASE|RING_HZ|VCTRL_AT_RELEASE|END) (\S+)\s*$")
+
+
+def model_edges(text):
+    """{'reference', 'feedback': edge times in s, 'e0', 'release', 'end': s, 'ring_hz',
+    'vctrl'} from the phase-step bench's output, each single figure given once."""
+    found = {"REF": [], "FB": []}
+    for line in text.splitlines():
+        match = EDGE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise measure.MeasureError(f"the phase-step bench printed a figure that is not a number: {line!r}") from None
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"the phase-step bench printed a figure that is not finite: {line!r}")
+        found.setdefault(match.group(1), []).append(value)
+    single = {}
+    for key in ("E0", "RELEASE", "RING_HZ", "VCTRL_AT_RELEASE", "END"):
+        if len(found.get(key, [])) != 1:
+            raise measure.MeasureError(f"the phase-step bench printed {key} {len(found.get(key, []))} times, not once")
+        single[key] = found[key][0]
+    reference, feedback = (np.array(found[key]) * 1e-12 for key in ("REF", "FB"))
+    return {"reference": reference, "feedback": feedback, "e0": single["E0"] * 1e-12,
+            "release": single["RELEASE"] * 1e-12, "end": single["END"] * 1e-12, "ring_hz": single["RING_HZ"],
+            "vctrl": single["VCTRL_AT_RELEASE"]}
+
+
+def first_pair(reference, feedback, e0, release):
+    """F1 - E1: E1 the first reference edge at or after release, F1 the first divider
+    edge after E0."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    e1, f1 = reference[reference >= release], feedback[feedback > e0]
+    if e1.size == 0 or f1.size == 0:
+        raise measure.MeasureError("no reference edge after release or no divider edge after E0")
+    return float(f1[0] - e1[0])
+
+
+def step_for_first_pair(open_step, open_pair, wanted):
+    """Reference step that moves the model's first pair from open_pair, seen at
+    open_step, to wanted: a later E1 makes F1 - E1 smaller by as much."""
+    step = open_step + open_pair - wanted
+    if not abs(step) < 0.25 / F_REF:
+        raise measure.MeasureError(f"the model would need a reference step of {step * 1e12:.1f} ps, beyond a "
+                                   "quarter period")
+    return step
+
+
+def errors_after(reference, feedback, release, count=None):
+    """Phase errors at the reference edges at or after release, the first count of them
+    where count is given, failing on an edge with no divider edge within half a period."""
+    reference = np.asarray(reference, float)
+    errors = measure.phase_errors(reference, feedback)[reference >= release]
+    if count is not None:
+        if errors.size < count:
+            raise measure.MeasureError(f"{errors.size} reference edges after release, {count} needed")
+        errors = errors[:count]
+    if errors.size == 0 or np.any(np.isnan(errors)):
+        raise measure.MeasureError("a reference edge after release has no divider edge within half a period")
+    return errors
+
+
+def model_error_pct(run_errors, model_errors):
+    """Largest difference of the model's phase error from the run's at the same
+    reference edges after release, as a % of the run's largest phase error. The model
+    must cover every edge of the run."""
+    run_errors, model_errors = np.asarray(run_errors, float), np.asarray(model_errors, float)
+    if run_errors.ndim != 1 or model_errors.ndim != 1 or run_errors.size < 2:
+        raise measure.MeasureError("the comparison needs two or more phase errors of the run")
+    if model_errors.size < run_errors.size:
+        raise measure.MeasureError(f"the model gives {model_errors.size} phase errors after release, "
+                                   f"the run {run_errors.size}")
+    model_errors = model_errors[:run_errors.size]
+    if not (np.all(np.isfinite(run_errors)) and np.all(np.isfinite(model_errors))):
+        raise measure.MeasureError("a phase error of the comparison is not finite")
+    largest = float(np.max(np.abs(run_errors)))
+    if not largest > 0:
+        raise measure.MeasureError("the run has no phase error to compare")
+    return 100 * float(np.max(np.abs(model_errors - run_errors))) / largest
+
+
+def model_run(corner, image, table, cal, ratio, ring_scale, step, closed, end, name):
+    """model_edges of one phase-step run of the model at the corner's temperature."""
+    arguments = [f"+table={table}", f"+temp_c={corner.temp:g}", f"+band={cal['band']}", f"+trim={cal['trim']}",
+                 f"+preset={circuit.preset_code(cal['k'])}", f"+mod={MODULUS[ratio] - 1}", f"+rsel={RSEL[ratio]}",
+                 f"+ring_scale={ring_scale:.9f}", f"+step_ps={step * 1e12:.4f}", f"+closed={int(closed)}",
+                 f"+end_ns={end * 1e9:.4f}"]
+    try:
+        return model_edges(logic.simulate(corner.folder, image, name, arguments))
+    except logic.BenchError as error:
+        raise measure.MeasureError(f"{name}: {error}; see {corner.folder / name}.log") from None
+
+
+def model_comparison(corner, cal, ratio, blocks, timing, ring_hz, reference, feedback):
+    """Figures of the model run on the same phase step as a run whose edges are given,
+    started at the transistor ring's frequency at release (ring_hz) and at the run's own
+    first-pair error, its pump carrying the measured mismatch."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = corner.folder / "loop_model_table.txt"
+    table.write_text(model_table_text(corner.name, corner.temp, cal, blocks, timing))
+    rtl, model = logic.design_sources()
+    image = logic.compile_bench(corner.folder, "phase_step", model + [logic.ROOT / PHASE_STEP])
+    ring_scale = ring_hz / model_curve(cal, cal["v_preset"])
+
+    run_errors = errors_after(reference, feedback, RELEASE)
+    e0 = np.asarray(reference, float)
+    e0 = e0[(e0 > RESTART - 0.5e-9) & (e0 < RELEASE)]
+    if e0.size != 1:
+        raise measure.MeasureError(f"{e0.size} reference edges near E0 in the compared run, 1 needed")
+    wanted = first_pair(reference, feedback, e0[0], RELEASE)
+    end = np.asarray(reference, float)[-1] - RELEASE + 1.5 / F_REF
+
+    opened = model_run(corner, image, table, cal, ratio, ring_scale, STEP_ERROR, False, 2 / F_REF, "model_open")
+    if not abs(opened["ring_hz"] / ring_hz - 1) <= RING_AGREEMENT:
+        raise measure.MeasureError(f"the model's ring runs at {opened['ring_hz'] / 1e9:.6f} GHz at E1, not at the "
+                                   f"transistor ring's {ring_hz / 1e9:.6f} GHz")
+    open_pair = first_pair(opened["reference"], opened["feedback"], opened["e0"], opened["release"])
+    step = step_for_first_pair(STEP_ERROR, open_pair, wanted)
+    closed = model_run(corner, image, table, cal, ratio, ring_scale, step, True, end, "model_closed")
+    pair = first_pair(closed["reference"], closed["feedback"], closed["e0"], closed["release"])
+    if not abs(pair - wanted) <= FIRST_PAIR_AGREEMENT:
+        raise measure.MeasureError(f"the model's first pair is {pair * 1e12:.2f} ps, not the run's "
+                                   f"{wanted * 1e12:.2f} ps")
+    model_errors = errors_after(closed["reference"], closed["feedback"], closed["release"], run_errors.size)
+    error_pct = model_error_pct(run_errors, model_errors)
+    (corner.folder / "model_comparison.csv").write_text(
+        "edge,run_ps,model_ps\n" + "".join(f"{index},{a * 1e12:.3f},{b * 1e12:.3f}\n"
+                                           for index, (a, b) in enumerate(zip(run_errors, model_errors))))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    worst = int(np.argmax(np.abs(model_errors - run_errors)))
+    return {"model_error_pct": error_pct, "model_first_pair_ps": wanted * 1e12, "model_step_ps": step * 1e12,
+            "model_ring_scale": ring_scale, "model_pump_mismatch_pct": 100 * blocks["pump_mismatch"],
+            "model_static_offset_ps": -blocks["pump_mismatch"] * blocks["pfd_reset_s"] / (1 - abs(blocks["pump_mismatch"]) / 2) * 1e12,
+            "model_peak_error_ps": float(np.max(np.abs(run_errors))) * 1e12,
+            "model_worst_edge": worst, "model_end_error_ps": float(np.mean(model_errors[-16:])) * 1e12,
+            "run_end_error_ps": float(np.mean(run_errors[-16:])) * 1e12,
+            "model_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)}
 
 
 # ---------------------------------------------------------------- two-run form
@@ -479,6 +690,10 @@ def two_run(corner, args, cal, step):
     stop = RELEASE + args.ns * 1e-9
     reference, feedback, time, waves, settle_seconds, settle_step = settle(
         corner, cal, args.ratio, levels, stop, args.settle_step_ps * 1e-12)
+    blocks = model_blocks(corner, cal)
+    timing = {"restart_s": anchor["restart_ps"] * 1e-12, "div2_latency_s": latencies[0],
+              "div_prog_latency_s": latencies[1]}
+    compared = model_comparison(corner, cal, args.ratio, blocks, timing, anchor["ring_ghz"] * 1e9, reference, feedback)
     verdict = measure.lock_verdict(reference, feedback, RELEASE, LOCK_WINDOW)
     plates, settled = settled_state(reference, feedback, time, waves)
     settle_initial = initial_error(reference, feedback)
@@ -511,6 +726,7 @@ def two_run(corner, args, cal, step):
                "transistor_worst_error_ps": checks["worst_error_ps"], "transistor_inside": checks["inside"],
                "transistor_charge_fc": charge * 1e15, "transistor_sign_ok": checks["sign_ok"],
                "transistor_open_cpu_s": open_seconds, "transistor_cpu_s": seconds}
+    figures.update(compared)
     figures["locked"] = int(verdict["locked"] and checks["locked"])
     return figures
 
@@ -520,14 +736,21 @@ def two_run(corner, args, cal, step):
 def full(corner, args, cal, step):
     """The whole transistor loop released from the preset as the chip releases."""
     stop = RELEASE + args.ns * 1e-9
+    latencies = divider_latencies(corner, cal, args.ratio)
     reference, feedback, time, waves, seconds = loop_run(corner, "loop", cal, args.ratio, None, True, stop, step=step,
                                                          extra=("vco_en", "xcore.vco_out"))
+    blocks = model_blocks(corner, cal)
     left = held_left(time, waves["vctrl"], cal["v_preset"])
-    release = restart_figures(reference, feedback, time, waves["vco_en"], waves["xcore.vco_out"], corner.vdd / 2)
+    release = restart_figures(reference, feedback, time, waves["vco_en"], waves["xcore.vco_out"], corner.vdd / 2,
+                              until_e1=True)
+    timing = {"restart_s": release["restart_ps"] * 1e-12, "div2_latency_s": latencies[0],
+              "div_prog_latency_s": latencies[1]}
+    compared = model_comparison(corner, cal, args.ratio, blocks, timing, release["ring_ghz"] * 1e9, reference, feedback)
     verdict = measure.lock_verdict(reference, feedback, RELEASE, LOCK_WINDOW)
-    return {"preset_left_mv": left * 1e3, **release, "phase_error_ps": verdict["final_ps"],
+    return {"preset_left_mv": left * 1e3, **release, "div2_latency_ps": latencies[0] * 1e12,
+            "div_prog_latency_ps": latencies[1] * 1e12, "phase_error_ps": verdict["final_ps"],
             "settle_ns": verdict["settle_ns"], "settle_fine_ns": verdict["settle_fine_ns"], "cpu_s": seconds,
-            "locked": verdict["locked"]}
+            **compared, "locked": verdict["locked"]}
 
 
 # ---------------------------------------------------------------- release alone

@@ -15,17 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import logic                                             # noqa: E402
+import model_table                                       # noqa: E402
 from loop_response import Loop, LoopError, nearest_limit  # noqa: E402
 from wimtoc import calibration, measure, run             # noqa: E402
 
 TEMPERATURES = (0, 25, 100)
-RSEL_CODES   = range(4)
 BW_LIMITS    = (6.0, 15.0)            # MHz, the bandwidth row's
 RELOCK_LIMIT = 0.6                    # us
-
-# Filter admittance points: C1 + C2 far below the zero, R1 near the loop's bandwidth,
-# C2 far above the pole
-F_LOW, F_MID, F_HIGH = 1e3, 1e7, 1e11
 
 # Simulated end of each case in us
 CASES = {
@@ -86,57 +82,12 @@ def table_values(text):
 
 # ---------------------------------------------------------------- filter
 
-def filter_deck(corner, temp, level):
-    lines = []
-    for code in RSEL_CODES:
-        lines += [f"alter vrsel1 dc={corner.vdd if code >> 1 & 1 else 0}",
-                  f"alter vrsel0 dc={corner.vdd if code & 1 else 0}"]
-        for label, frequency in (("low", F_LOW), ("mid", F_MID), ("high", F_HIGH)):
-            lines += [f"ac lin 1 {frequency:g} {frequency:g}",
-                      "let re_y = -real(i(vin))", "let im_y = -imag(i(vin))",
-                      f"echo ADMITTANCE {code} {label} $&re_y $&im_y"]
-    body = f"""
-vdd      vdd 0 {{vdd}}
-vrsel1   rsel1 0 0
-vrsel0   rsel0 0 0
-vin      vctrl 0 dc {level:.5f} ac 1
-xlpf     vctrl c1top rsel1 rsel0 vdd 0 lpf
-.control
-{chr(10).join(lines)}
-.endc
-"""
-    return run.deck(corner, f"filter_t{temp}", body, levels=(), temp=temp)
-
-
-def filter_values(log):
-    """{rsel: (R1, C1, C2)} from the filter's admittance at its three frequencies."""
-    points = {}
-    for code, label, real, imaginary in re.findall(r"^ADMITTANCE (\d) (\w+) (\S+) (\S+)\s*$", log, re.M):
-        points[int(code), label] = complex(float(real), float(imaginary))
-    found = {}
-    for code in RSEL_CODES:
-        if any((code, label) not in points for label in ("low", "mid", "high")):
-            raise BenchError(f"filter admittance missing at rsel {code}")
-        total = points[code, "low"].imag / (2 * math.pi * F_LOW)
-        c2 = points[code, "high"].imag / (2 * math.pi * F_HIGH)
-        r1 = (1 / (points[code, "mid"] - 2j * math.pi * F_MID * c2)).real
-        if not (total > c2 > 0 and r1 > 0):
-            raise BenchError(f"filter at rsel {code}: C {total:.4g}, C2 {c2:.4g}, R1 {r1:.4g} are not a series R-C with C2")
-        found[code] = (r1, total - c2, c2)
-    return found
-
-
 def filter_lines(corner, values):
     lines = ["", "# " + "-" * 64 + " filter",
              "# R1, C1 and C2 from the lpf cell's admittance at 1 kHz, 10 MHz and 100 GHz,",
              "# vctrl at V_c, at each temperature (schematic)."]
     for temp in TEMPERATURES:
-        log, _ = run.ngspice(corner, f"filter_t{temp}", filter_deck(corner, temp, values["v_c@" + str(temp), 0]))
-        found = filter_values(log)
-        for code in RSEL_CODES:
-            lines.append(f"r1_ohm@{temp:<4} {code:3d}  {found[code][0]:.6e}")
-        lines.append(f"c1_f@{temp:<6} {0:3d}  {found[0][1]:.6e}")
-        lines.append(f"c2_f@{temp:<6} {0:3d}  {found[0][2]:.6e}")
+        lines += model_table.filter_rows(temp, model_table.filter_run(corner, temp, values["v_c@" + str(temp), 0]))
     return lines
 
 
@@ -255,9 +206,13 @@ def report(found, results):
     for name in RELOCK_CASES:
         notes = results[name][2]
         print(f"  {name}: k {' '.join(notes.get('K', ['none']))}, band {' '.join(notes.get('BAND', ['none']))}")
+    timed = {name for _, name in found["moves"]}
     for time, name in found["moves"]:
         verdict = "within" if time <= RELOCK_LIMIT else "beyond"
         print(f"band move at wake, {name}: relock in {time:.4f} us, {verdict} the 0.6 us relock limit (model)")
+    for name in MOVE_CASES:
+        if name not in timed:
+            print(f"band move at wake, {name}: no relock after a band move, so no time (model)")
     print(f"cold start, worst: {found['cold'][1]} (model)")
     print(f"relock, worst: {found['relock'][1]} (model)")
     print(f"cold_lock_us = {found['cold'][0]:.4f}")
@@ -281,15 +236,15 @@ def main():
         out = Path(os.environ.get("SIGNOFF_DIR") or "build/model").resolve()
         out.mkdir(parents=True, exist_ok=True)
         table = Path(arguments.table).resolve()
-        block_seconds = 0.0
+        stages, block_seconds = {}, 0.0
     else:
-        import model_table
         corner = run.Corner()
         out = corner.folder
-        text, block_seconds = model_table.characterise(corner, arguments.jobs)
+        text, stages = model_table.characterise(corner, arguments.jobs)
         before = len(run.CPU_SECONDS)
         text = text.rstrip("\n") + "\n" + "\n".join(filter_lines(corner, table_values(text))) + "\n"
-        block_seconds += sum(run.CPU_SECONDS[before:])
+        stages["filter"] = sum(run.CPU_SECONDS[before:])
+        block_seconds = sum(stages.values())
         table = out / "model_table.txt"
         table.write_text(text)
     table_values(table.read_text())
@@ -297,6 +252,8 @@ def main():
     results = model_runs(out, table, arguments.jobs)
     report(figures(results), results)
     spent = os.times()
+    for stage, seconds in stages.items():
+        print(f"cpu_{stage}_s = {seconds:.1f}")
     print(f"cpu_blocks_s = {block_seconds:.1f}")
     print(f"cpu_s = {spent.user + spent.system + spent.children_user + spent.children_system:.1f}")
 

@@ -66,8 +66,14 @@ TAU_STOP       = 16e-9       # ss settled the same step to 1 mV in 9.9 ns
 TAU_BAND       = 1e-3        # settling band of the preset step
 TAU_LEFT       = 0.5e-3      # largest plate error at the end of the run
 
-STATES         = ("idle", "up", "dn")
-SCALARS        = ("v_low", "v_c", "v_high", "pump_step_a", "vctrl_min_v", "vctrl_max_v")
+# Filter admittance points: C1 + C2 far below the zero, R1 near the loop's bandwidth,
+# C2 far above the pole
+F_LOW, F_MID, F_HIGH = 1e3, 1e7, 1e11
+RSEL_CODES     = range(4)
+
+STATES         = ("idle", "up", "dn")          # headroom sweeps
+OP_STATES      = STATES + ("both",)            # operating points; both is the PFD's reset overlap
+SCALARS        = ("v_low", "v_c", "v_high", "pump_step_a", "vctrl_min_v", "vctrl_max_v", "pump_mismatch")
 CURVES         = ("f_low", "f_high")
 TIMING         = ("restart_s", "div2_latency_s", "div_prog_latency_s", "pfd_reset_s", "ref_buf_delay_s",
                   "preset_tau_s")
@@ -106,6 +112,28 @@ def pump_magnitudes(idle, up, dn):
     pump idle, with UP on and with DN on. The branch current flows into vctrl's node, so
     UP raises it and DN lowers it."""
     return up - idle, idle - dn
+
+
+def pump_mismatch(idle, up, dn, both):
+    """UP less DN with both on, the PFD's reset overlap, as a fraction of the mean of the
+    UP and DN magnitudes, from the held source's branch currents of the four states."""
+    magnitudes = pump_magnitudes(idle, up, dn)
+    values = [idle, up, dn, both]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values) \
+            or not all(value > 0 for value in magnitudes):
+        raise measure.MeasureError(f"pump currents {values} are not finite, with UP and DN of the right sign")
+    return (both - idle) / (sum(magnitudes) / 2)
+
+
+def pump_at_trim(currents, trim):
+    """(current per trim step, mismatch) at one trim code, from {code: (idle, up, dn, both)}
+    branch currents: the step is the mean of UP and DN over the code, exact at that code."""
+    if not isinstance(trim, int) or not 0 < trim < 64:
+        raise measure.MeasureError(f"a pump trim code is 1 to 63, not {trim!r}")
+    if trim not in currents:
+        raise measure.MeasureError(f"no pump currents at trim code {trim}")
+    up, dn = pump_magnitudes(*currents[trim][:3])
+    return (up + dn) / 2 / trim, pump_mismatch(*currents[trim])
 
 
 def pump_step(up, dn, codes=TRIM_CODES):
@@ -266,11 +294,11 @@ def _row(key, index, value):
 
 # ---------------------------------------------------------------- pump
 
-def _pump_body(v_c):
+def _pump_body(v_c, first):
     return f"""
 vdd      vdd 0 {{vdd}}
 {circuit.bias_core()}
-{circuit.bits("trim", TRIM_CODES[0], 6)}
+{circuit.bits("trim", first, 6)}
 vcp_en   cp_en 0 {{vdd}}
 vup      up_s 0 0
 vupb     upb_s 0 {{vdd}}
@@ -285,14 +313,14 @@ xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 cp_en vctrl nbias pbi
 """
 
 
-def _pump_control(corner, name):
+def _pump_control(corner, name, codes):
     vdd = corner.vdd
 
     def code_lines(code):
         return [f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(6)]
 
     def state_lines(state):
-        up, dn = state == "up", state == "dn"
+        up, dn = state in ("up", "both"), state in ("dn", "both")
         return [f"alter vup dc={vdd if up else 0}", f"alter vupb dc={0 if up else vdd}",
                 f"alter vdn dc={vdd if dn else 0}", f"alter vdnb dc={0 if dn else vdd}"]
 
@@ -302,9 +330,9 @@ def _pump_control(corner, name):
                 "if $same = 0", f"  echo {name}: {what} failed", "  quit 1", "end"]
 
     lines = []
-    for code in TRIM_CODES:
+    for code in codes:
         lines += code_lines(code)
-        for state in STATES:
+        for state in OP_STATES:
             lines += state_lines(state) + checked("op", f"operating point at code {code}, {state}")
             lines += ["let current = vhold#branch", f"echo PUMP {code} {state} $&current"]
     lines += code_lines(MID_CODE)
@@ -314,21 +342,22 @@ def _pump_control(corner, name):
     return "\n".join(lines)
 
 
-def pump_figures(corner, temp, v_c):
-    """(pump step, vctrl_min_v, vctrl_max_v, notes) of the cp cell at temp, vctrl held at v_c."""
-    name = f"pump_t{temp}"
+def pump_run(corner, temp, v_c, codes=TRIM_CODES, name=None):
+    """({code: (idle, up, dn, both) branch currents}, vctrl_min_v, vctrl_max_v, notes) of
+    the cp cell at temp, vctrl held at v_c, the headroom swept at MID_CODE."""
+    name = name or f"pump_t{temp}"
+    codes = tuple(dict.fromkeys(codes))
     for state in STATES:
         (corner.folder / f"{name}_{state}.txt").unlink(missing_ok=True)
-    body = _pump_body(v_c) + "\n.control\n" + _pump_control(corner, name) + "\n.endc"
+    body = _pump_body(v_c, codes[0]) + "\n.control\n" + _pump_control(corner, name, codes) + "\n.endc"
     log, _ = run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", levels=(), temp=temp),
                                    circuit.OPERATING_POINT_AIDS)
 
     found = {(int(code), state): float(value)
              for code, state, value in re.findall(r"^PUMP\s+(\d+)\s+(\w+)\s+(\S+)\s*$", log, re.M)}
-    if sorted(found) != sorted((code, state) for code in TRIM_CODES for state in STATES):
-        raise measure.MeasureError(f"{name}: pump currents {sorted(found)} for codes {TRIM_CODES}")
-    currents = {code: pump_magnitudes(*(found[code, state] for state in STATES)) for code in TRIM_CODES}
-    step = pump_step({code: up for code, (up, _) in currents.items()}, {code: dn for code, (_, dn) in currents.items()})
+    if sorted(found) != sorted((code, state) for code in codes for state in OP_STATES):
+        raise measure.MeasureError(f"{name}: pump currents {sorted(found)} for codes {codes}")
+    currents = {code: tuple(found[code, state] for state in OP_STATES) for code in codes}
 
     sweeps = {}
     for state in STATES:
@@ -348,7 +377,73 @@ def pump_figures(corner, temp, v_c):
         notes.append(f"vctrl_min_v@{temp} is the sweep end: DN keeps {HEADROOM_SHARE:.0%} of its V_c current down to 0 V")
     if not high_found:
         notes.append(f"vctrl_max_v@{temp} is the sweep end: UP keeps {HEADROOM_SHARE:.0%} of its V_c current up to vdd")
-    return step, low, high, notes
+    return currents, low, high, notes
+
+
+def pump_figures(corner, temp, v_c):
+    """(pump step, mismatch, vctrl_min_v, vctrl_max_v, notes) of the cp cell at temp,
+    vctrl held at v_c: the step between TRIM_CODES and the mean mismatch at them."""
+    currents, low, high, notes = pump_run(corner, temp, v_c)
+    magnitudes = {code: pump_magnitudes(*values[:3]) for code, values in currents.items()}
+    step = pump_step({code: up for code, (up, _) in magnitudes.items()},
+                     {code: dn for code, (_, dn) in magnitudes.items()})
+    mismatch = sum(pump_mismatch(*currents[code]) for code in TRIM_CODES) / len(TRIM_CODES)
+    return step, mismatch, low, high, notes
+
+
+# ---------------------------------------------------------------- filter
+
+def filter_deck(corner, temp, level, name=None):
+    lines = []
+    for code in RSEL_CODES:
+        lines += [f"alter vrsel1 dc={corner.vdd if code >> 1 & 1 else 0}",
+                  f"alter vrsel0 dc={corner.vdd if code & 1 else 0}"]
+        for label, frequency in (("low", F_LOW), ("mid", F_MID), ("high", F_HIGH)):
+            lines += [f"ac lin 1 {frequency:g} {frequency:g}",
+                      "let re_y = -real(i(vin))", "let im_y = -imag(i(vin))",
+                      f"echo ADMITTANCE {code} {label} $&re_y $&im_y"]
+    body = f"""
+vdd      vdd 0 {{vdd}}
+vrsel1   rsel1 0 0
+vrsel0   rsel0 0 0
+vin      vctrl 0 dc {level:.5f} ac 1
+xlpf     vctrl c1top rsel1 rsel0 vdd 0 lpf
+.control
+{chr(10).join(lines)}
+.endc
+"""
+    return run.deck(corner, name or f"filter_t{temp}", body, levels=(), temp=temp)
+
+
+def filter_values(log):
+    """{rsel: (R1, C1, C2)} from the filter's admittance at its three frequencies."""
+    points = {}
+    for code, label, real, imaginary in re.findall(r"^ADMITTANCE (\d) (\w+) (\S+) (\S+)\s*$", log, re.M):
+        points[int(code), label] = complex(float(real), float(imaginary))
+    found = {}
+    for code in RSEL_CODES:
+        if any((code, label) not in points for label in ("low", "mid", "high")):
+            raise measure.MeasureError(f"filter admittance missing at rsel {code}")
+        total = points[code, "low"].imag / (2 * math.pi * F_LOW)
+        c2 = points[code, "high"].imag / (2 * math.pi * F_HIGH)
+        r1 = (1 / (points[code, "mid"] - 2j * math.pi * F_MID * c2)).real
+        if not (total > c2 > 0 and r1 > 0):
+            raise measure.MeasureError(f"filter at rsel {code}: C {total:.4g}, C2 {c2:.4g}, R1 {r1:.4g} are not a series R-C with C2")
+        found[code] = (r1, total - c2, c2)
+    return found
+
+
+def filter_run(corner, temp, level, name=None):
+    """{rsel: (R1, C1, C2)} of the lpf cell at temp, vctrl at level."""
+    name = name or f"filter_t{temp}"
+    log, _ = run.ngspice(corner, name, filter_deck(corner, temp, level, name))
+    return filter_values(log)
+
+
+def filter_rows(temp, found):
+    """Table rows of R1 by rsel, and of C1 and C2, from filter_values at temp."""
+    rows = [_row(f"r1_ohm@{temp}", code, f"{found[code][0]:.6e}") for code in RSEL_CODES]
+    return rows + [_row(f"c1_f@{temp}", 0, f"{found[0][1]:.6e}"), _row(f"c2_f@{temp}", 0, f"{found[0][2]:.6e}")]
 
 
 # ---------------------------------------------------------------- ring
@@ -394,12 +489,13 @@ def temperature_stage(corner, temp):
     before = len(run.CPU_SECONDS)
     found = preset_levels(corner, f"levels_t{temp}", [-SPAN, 0, SPAN], temp=temp)
     levels = {"v_low": found[-SPAN], "v_c": found[0], "v_high": found[SPAN]}
-    step, low, high, notes = pump_figures(corner, temp, levels["v_c"])
+    step, mismatch, low, high, notes = pump_figures(corner, temp, levels["v_c"])
     settings = centre_settings(levels)
     expected = [CENTRE_GUESS[band] * _units(band, vctrl) / _units(band, levels["v_c"]) for band, _, vctrl in settings]
     found = sweep(corner, f"ring_vc_t{temp}", [(band, vctrl) for band, _, vctrl in settings], temp, expected,
                   CENTRE_MARGIN)
-    figures = dict(levels, pump_step_a=step, vctrl_min_v=low, vctrl_max_v=high, **_sorted(settings, found))
+    figures = dict(levels, pump_step_a=step, pump_mismatch=mismatch, vctrl_min_v=low, vctrl_max_v=high,
+                   **_sorted(settings, found))
     return figures, notes, _spent(before)
 
 
@@ -451,10 +547,10 @@ def restart_stage(corner, band, v_c):
     return (float(after[0] - rises[0]), measure.latency(ring_edges, d2_edges, START)), _spent(before)
 
 
-def edges_stage(corner, v_c):
+def edges_stage(corner, v_c, temp=SET_AT, name="edges"):
     """(ref_buf delay, PFD reset pulse) with two ref_buf cells on one pad driving the PFD
-    aligned, the PFD loading the pump at v_c, with the CPU seconds."""
-    before, name = len(run.CPU_SECONDS), "edges"
+    aligned, the PFD loading the pump at v_c, at temp, with the CPU seconds."""
+    before = len(run.CPU_SECONDS)
     body = f"""
 vdd      vdd 0 {{vdd}}
 vsrc     src 0 pulse(0 {{vdd}} 1n 50p 50p {EDGE_PERIOD / 2 - 50e-12:.6e} {EDGE_PERIOD:.6e})
@@ -470,7 +566,7 @@ xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 vdd vctrl nbias pbias
 """ + circuit.transient(EDGE_STOP, EDGE_STEP, ["ref_in", "ref_clk", "up", "dn"], f"{name}.txt", uic=True)
     # Started from zero, because the PFD's latches have several DC solutions (failure
     # note "pfd: operating point failed at tt 0 C"); the figures come from later cycles.
-    run.ngspice(corner, name, run.deck(corner, name, body, levels=(), temp=SET_AT), EDGE_STOP)
+    run.ngspice(corner, name, run.deck(corner, name, body, levels=(), temp=temp), EDGE_STOP)
 
     time, (pad, clock, up, dn) = measure.read_wrdata(corner.folder / f"{name}.txt", 4)
     level = corner.vdd / 2
@@ -491,11 +587,11 @@ xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 vdd vctrl nbias pbias
     return (delay, float(np.median(overlaps))), _spent(before)
 
 
-def preset_tau_stage(corner, levels):
+def preset_tau_stage(corner, levels, temp=SET_AT, name="preset_tau"):
     """Time constant of the preset from a step of k = 0 to -16 with the filter at N = 16,
     that of the single exponential that brings the slower plate inside TAU_BAND at the
-    same time, with the CPU seconds."""
-    before, name = len(run.CPU_SECONDS), "preset_tau"
+    same time, at temp, with the CPU seconds."""
+    before = len(run.CPU_SECONDS)
     start, final = levels["v_c"], levels["v_low"]
     word = []
     for bit in range(circuit.PRESET_BITS):
@@ -519,7 +615,7 @@ rdn      dn 0 200
 rdnb     dnb vdd 200
 xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 cp_en vctrl nbias pbias vdd 0 cp
 """ + circuit.transient(TAU_STOP, 10e-12, ["vctrl", "c1top"], f"{name}.txt")
-    run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", levels=(), temp=SET_AT),
+    run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", levels=(), temp=temp),
                           circuit.OPERATING_POINT_AIDS, TAU_STOP)
 
     time, plates = measure.read_wrdata(corner.folder / f"{name}.txt", 2)
@@ -584,10 +680,9 @@ def _typed():
 
 
 def characterise(corner, jobs):
-    """(table text, CPU seconds) of the corner."""
+    """(table text, {stage: CPU seconds}) of the corner."""
     temperatures, timing, notes, _, cpu = measure_corner(corner, jobs)
-    seconds = sum(cpu.values())
-    return write_table(corner.name, seconds, temperatures, timing, notes, _typed()), seconds
+    return write_table(corner.name, sum(cpu.values()), temperatures, timing, notes, _typed()), cpu
 
 
 def main():

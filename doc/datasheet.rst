@@ -72,7 +72,7 @@ The analog core (spice/wimtoc_analog.spice) has the ports below. The controller
      - filter voltage, for observation
    * - band[3:0], trim[5:0]
      - in
-     - band code (4 I_u (2 + code)) and pump trim (code x I_u/12)
+     - band code (4 I_u (2 + code)) and pump trim (code x I_u/8)
    * - mod[2:0], rsel[1:0]
      - in
      - divide-by-M with M - 1 on mod (N = 2M), filter resistor for N = 8, 10, 12, 16
@@ -218,6 +218,10 @@ without a bench yet stand on signoff/pending.
      - flagged, no assertion failure
      - flagged, 0 at every corner
      - model, tt, ss, ff
+   * - model_match
+     - at most 20 %
+     - 11.74 % (tt), 1.92 % (ss), 7.40 % (ff)
+     - loop (two-run form), tt; ss and ff on the settling runs of commit 6bc6547 (section 10)
    * - logic_cases
      - at least 8
      - 41 of 44 cases pass, three listed misses (model at tt, section 9)
@@ -381,7 +385,8 @@ present cells a stalled 25 C run was repeated at 1.5 ps and the figures were unc
 The loop bench first calibrates on the transistor oscillator (bias_tc, band_dac, vco_gm
 and ring5 with their loads), with vctrl held at the levels that vc_ref presets: the band
 search at k = 0 on 32-cycle counts of VCO/2, then 64-cycle counts at k = 0, -16 and +16
-on the chosen band. The trim code is T/(C_high - C_low) with T = 2157, and the frequency
+on the chosen band. The trim code is T/(C_high - C_low) with T = 1438 (2157 on the pump
+LSB of I_u/12 before the trim range was widened, section 10), and the frequency
 preset is k = 32 (32 N - C_c)/(C_high - C_low), rounded and clamped to +-16. Every run
 but the two-run form's transistor run then starts from the operating point of the preset state, which the chip holds for as
 long as its logic keeps it there: bias, band_dac and vco_gm on, vc_ref holding both plates
@@ -474,7 +479,7 @@ to 1.9 times lower, unchanged decks included (section 8).
      - tt
      - ss
      - ff
-   * - band, trim code, k, count difference
+   * - band, trim code, k, count difference (trim on the former LSB of I_u/12)
      - 2, 27, -5, 79
      - 2, 32, 0, 68
      - 2, 25, -7, 86
@@ -696,7 +701,10 @@ Each block has a short bench, run through `signoff sim signoff/wimtoc.toml BENCH
      - 8.8 ns
 
 The pump's figures come from the rebuilt cell (0.20 to 0.50 V at codes 15, 26 and 53,
-each corner run at 0 and 100 C). The pulse pairs of 40 ps into a held vctrl leave a net
+each corner run at 0 and 100 C) with its LSB of I_u/12, before the trim range was
+widened (section 10). On the LSB of I_u/8, `signoff sim signoff/wimtoc.toml cp --corner
+ss` gives 18.37 / 18.37 uA at code 26 and 0.375 V at 0 C and 19.50 / 19.50 uA at 100 C,
+and a worst mismatch of 0.041 / 0.173 % (code 53, 0.50 V, at 100 C). The pulse pairs of 40 ps into a held vctrl leave a net
 charge of 0.013 fC or less at 0.20, 0.375 and 0.50 V at every corner. The vc_ref figures
 at ss are from the cell with R_deg at 5 kohm (V_c 0.339 V, trim levels 0.273 and
 0.402 V), those at tt and ff from the same cell with R_deg at 7 kohm, before the fine
@@ -1181,7 +1189,7 @@ use them follows as a second write.
    * - 3, 4
      - TARGET_LO, TARGET_HI
      - rw
-     - trim target T[12:0], reset 2157
+     - trim target T[12:0], reset 1438
    * - 8
      - STATUS
      - ro
@@ -1354,8 +1362,8 @@ bandwidth of at most fref/10 for the applied trim. The results are listed below.
      - Figures (model, tt)
    * - cold start at N = 8, 10, 12, 16
      - pass
-     - lock 2.164 us after rst_n; bands 2, 3, 5, 10; trims 27, 29, 32, 41; k -5, 6, 4,
-       -5; bandwidth 8.6, 7.8, 7.1, 6.3 MHz (single-pole estimate)
+     - lock 2.164 us after rst_n; bands 2, 3, 5, 10; trims 18, 19, 21, 27; k -5, 6, 4,
+       -5; bandwidth 8.6, 7.7, 7.0, 6.2 MHz (single-pole estimate)
    * - reference outside every band, target just below band 0 and just above band 15
      - pass
      - calibration failure flagged, lock never set, vctrl inside 0.15 to 0.55 V
@@ -1405,7 +1413,7 @@ bandwidth of at most fref/10 for the applied trim. The results are listed below.
        edges in a reference period at N = 8, and 8 and 4 at N = 16
    * - reference at 125 MHz at N = 16 (ref_125mhz_n16)
      - miss
-     - calibration succeeds on band 2 (trim 14, k -5) and the loop locks at 2.0 GHz,
+     - calibration succeeds on band 2 (trim 9, k -5) and the loop locks at 2.0 GHz,
        which is right: the target lies inside band 2, and the reference is the
        controller's only time base, so no design can tell it from 250 MHz at N = 8;
        lor never rises
@@ -1415,7 +1423,7 @@ bandwidth of at most fref/10 for the applied trim. The results are listed below.
      - lor 62 fb_clk edges (334 ns) after the edge due, against 4 P + 4 = 68 (P = 16)
    * - doubled trim target, trim override of 63
      - pass
-     - applied trim 40 against a clamp of 40.5, bandwidth 12.7 MHz
+     - applied trim 27 against a clamp of 27.0, bandwidth 12.9 MHz
    * - nsel changed while locked
      - pass
      - lock low within 3 cycles, relock at N = 16 2.074 us later
@@ -1441,10 +1449,10 @@ bandwidth of at most fref/10 for the applied trim. The results are listed below.
      - pass
      - 0 unknown output bits on each power-up
 
-The cold start at N = 16 read C_high - C_low = 53, one count less than before the ring
-idled at k = -16 during bias settling, because the counts' phase against the reference
-moved, so its trim is 41 where it was 40. The codes that the RTL gives on given counts
-are unchanged (tests/test_controller.py).
+The cold start at N = 16 reads C_high - C_low = 53. The case figures above are from
+`signoff sim signoff/wimtoc.toml logic` on the pump LSB of I_u/8 and the default target
+of 1438, with the typed table's pump step raised to I_u/8 to match; the trims are
+two thirds of those on the former LSB and the pump currents the same within a code.
 
 Of the 44 cases 41 pass, against the row logic_cases (at least 8). The three misses are
 listed above with their reasons and stay in the bench. The planted fault
@@ -1458,7 +1466,8 @@ which the row logic_cases (at least 8) does not catch, so it is not the planted 
 The loop bench takes its band, trim and k from this RTL. After the Python search on the
 transistor counts, it runs the sequencer alone in Icarus (benches/logic/arith_tb.sv) on
 the same counts and stops if the two disagree. `signoff sim signoff/wimtoc.toml
-release_n8 --corner tt` gave band 2, trim 27 and k = -5 from it, as before.
+release_n8 --corner tt` gave band 2, trim 27 and k = -5 from it on the former pump LSB
+of I_u/12 (trim 18 on the present one, loop bench at tt).
 tests/test_controller.py compares the two on 300 random band tables and on known
 answers, and checks the RTL alone on overflowed counts and on a fine gain of one count.
 The Python search fails a band only where C_high <= C_low, so the two would differ on a
@@ -1493,9 +1502,10 @@ factor on the ring that only the band-move case sets.
      - ring with bias_tc, band_dac, vco_gm, div2_tspc and out_buf, vctrl from a source:
        every band at V_c, and v_low and v_high on the bands that search and relock use
    * - pump
-     - I = trim I_step(T) (UP [vctrl < V_max] - DN [vctrl > V_min])
-     - cp with bias_tc at codes 15 and 53 (I_step the slope), and a vctrl sweep at code 26
-       for the headroom ends, where UP or DN falls to 90 %
+     - I = trim I_step(T) ((1 + m/2) UP [vctrl < V_max] - (1 - m/2) DN [vctrl > V_min])
+     - cp with bias_tc at codes 15 and 53 (I_step the slope, m the mean of UP less DN
+       with both on, over their mean), and a vctrl sweep at code 26 for the headroom
+       ends, where UP or DN falls to 90 %
    * - filter
      - exact step of R1(rsel, T) in series with C1, C2 across, between events
      - lpf admittance at 1 kHz, 10 MHz and 100 GHz at V_c, switches and wire loads in
@@ -1516,7 +1526,10 @@ factor on the ring that only the band-move case sets.
 
 The main parameters at each corner and temperature are listed below (signoff sim of the
 model bench at tt, ss and ff on the code of commit 820e763, schematic; the clean-clone
-CI run of that commit in section 8 gave the same row figures).
+CI run of that commit in section 8 gave the same row figures). These pump figures are on
+the former LSB of I_u/12. On the present LSB of I_u/8 the model bench at tt gives a pump
+step of 865.3, 880.7 and 924.3 nA at 0, 25 and 100 C, headroom from 0.095 to 0.661 V at
+0 C and from 0.117 to 0.651 V at 100 C, and a mismatch m of 0.003 to 0.004 %.
 
 .. list-table::
    :header-rows: 1
@@ -1616,26 +1629,106 @@ the trim stored for the old band stays, and the bandwidth falls from 11.58 to 9.
 at tt. That case also gives the largest peaking at every corner (1.40, 1.10 and
 1.61 dB); without it the largest is 1.20, 0.99 and 1.46 dB.
 
-The trim code is printed beside each bandwidth. At ss, N = 16, calibrated at 100 C, the
-search picks band 12, whose 64-cycle count difference is 35, so the trim code is 62 of
-63, the case of the design review's C9. A difference under 34 would saturate the trim.
-The least difference on a band that the search picks is 49 (tt), 35 (ss) and 63 (ff),
-and band 15 gives 36, 28 and 44. The trim's range is not yet resized.
+The trim code is printed beside each bandwidth. On the former pump LSB of I_u/12 and
+T = 2157, at ss, N = 16, calibrated at 100 C, the search picked band 12, whose 64-cycle
+count difference is 35, so the trim code was 62 of 63 (the design review's C9), and
+band 15 gives 28 there, which would have saturated the trim. The least difference on a
+band that the search picks was 49 (tt), 35 (ss) and 63 (ff), and band 15 gives 36, 28
+and 44. The LSB is now I_u/8 (cp's diode stack of 16 fins) and T = 1438, the same loop
+gain on every difference, so a difference of 28 takes code 51 and the trim saturates
+only below 23. The model bench at tt on the new LSB gives codes 18 to 29, a bandwidth
+nearest a limit of 7.12 MHz (N = 16, woken at 100 C) and a peaking of 1.40 dB, against
+7.18 MHz and 1.40 dB before, with the same lock times. The rows listed above are from
+the former LSB.
+
+The planted fault pump_trim_mirror_ratio (tests/faults/pump_trim_mirror_ratio.patch)
+gives cp's diode stack 8 fins in place of 16, so every trim leg mirrors I_u/4 and the
+pump current doubles at every code while the calibration, which reads counts alone,
+keeps its codes. With it planted, the model bench at tt (`signoff sim`, schematic) gave
+a bandwidth of 28.0 MHz as the value beyond a limit (cold start at N = 8 26.8 MHz
+against 11.5 MHz without the fault, at N = 16 17.6 MHz against 7.9 MHz) and a peaking of
+0.87 dB, with the lock times unchanged, so it fails the row bandwidth. It reruns the
+model bench at every corner after the rows, which is why that bench runs three
+simulations at a time.
+
+The loop bench runs the model on its own phase step (row model_match). It writes a
+table of one temperature, the corner's, from its own runs: the calibration's preset
+levels and the calibrated band at them, the restart latency of the release with the pump
+off, the divider latencies, and short runs of the pump at the calibrated trim with vctrl
+at the preset level (its step, its headroom, and UP and DN both on for the mismatch m),
+the filter's admittance, ref_buf and the PFD from one pad, and the preset's step. The
+phase-step testbench (benches/logic/phase_step_tb.sv) holds the model core at the
+calibrated codes and releases it as the bench releases the transistors: E0 restarts the
+ring and runs the dividers, and the falling reference edge after it lifts the preset and
+turns on the PFD and the pump. The model's ring is scaled to the transistor ring's
+frequency at release, and its reference step is set so that its first pair F1 - E1
+equals that of the run it is compared with, from an open model run at the bench's
+100 ps step. loop.model_error_pct is the largest difference between the two phase errors
+at the same reference edges after release, in % of the run's largest phase error. In CI
+the run compared is the two-run form's settling run, whose oscillator and dividers are
+behavioural and every other block is on transistors; `make model-match` compares the
+model with the whole transistor loop at tt.
+
+The figures below are from `signoff sim` of the loop bench at tt on the present cells
+(trim 18) and, at ss and ff, from the same comparison on the settling runs of the
+clean-clone CI run of commit 6bc6547, whose cells are those before the pump LSB change
+(schematic, model from the bench's own block runs). At tt the cells before the change
+gave 11.75 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - loop.model_error_pct (at most 20 %)
+     - 11.74 %
+     - 1.92 %
+     - 7.40 %
+   * - first pair of the run, model's reference step
+     - -194.2 ps, 47.0 ps
+     - -157.8 ps, 27.5 ps
+     - -237.5 ps, 59.2 ps
+   * - edge of the largest difference after E1
+     - 4
+     - 2
+     - 4
+   * - mean error of the last 16 cycles, run / model
+     - -5.14 / -2.84 ps
+     - -17.90 / -16.32 ps
+     - -2.89 / -1.44 ps
+   * - pump mismatch m, its static offset
+     - 0.011 %, -0.005 ps
+     - 0.011 %, -0.007 ps
+     - 0.012 %, -0.004 ps
+
+The model settles as slowly as the run at ss, so the error that the settling run still
+carries at 250 ns is the loop's and not a fault of either. The largest difference falls
+in the first cycles. On the first DN pulse at tt vctrl falls 9.2 mV in the run and
+7.4 mV in the model. A trial deck of cp with bias_tc at trim 27, vctrl held at the
+preset level (signoff sim at tt, schematic), gave 4.61 fC for a lone DN pulse of 194 ps,
+against 3.10 fC of its current times its width, the same 4.62 fC with the PFD's 47 ps
+UP overlap at its end, and 0.012 fC for a matched pair of 47 ps pulses. The excess comes
+with a pulse that starts alone, so the transistor loop corrects harder than the model
+while the pulses are unequal. The model's pump carries no such charge. The comparison
+costs 42 s of CPU of block runs at tt and under a second of Icarus.
 
 The block runs took 1044, 1066 and 1108 s of CPU at tt, ss and ff, and the whole bench
-1078 to 1152 s, with the three corners run at once under signoff sim (1110 to 1192 s in
-the CI run of section 8). That is over the aim of 15 minutes a corner. Half to two thirds of it goes to the sixteen bands at V_c at
-each temperature, because each band step needs 2.5 ns of settling on the ring.
+1078 to 1152 s, with the three corners run at once under signoff sim on the code of
+commit 820e763 (1110 to 1192 s in its CI run, section 8). On the present code, with three
+simulations at a time, the bench took 1158 s of CPU and 7.1 minutes of wall time at tt
+(first sweep 677 s, curves 328 s, timing 113 s). That is over the aim of 15 minutes a
+corner. Some 60 % of it goes to the sixteen bands at V_c at each temperature, because
+each band step needs 2.5 ns of settling on the ring.
 
 11 Open items
 =============
 
-Everything not yet built or met is on signoff/pending, which CI prints: the model's
-agreement with the transistor loop (model_match), the trim's range at the top bands, the
-band move at wake over 0.6 us, the model bench's CPU over its aim, the OpenROAD flow of the
+Everything not yet built or met is on signoff/pending, which CI prints: the band move at
+wake over 0.6 us, the model bench's CPU over its aim, the OpenROAD flow of the
 controller, the jitter, pump, power and mismatch benches, the doubled wire-load study,
-the crossings run, the model-row and layout faults, the run cost and the static phase
-error. The transistor benches drive the release and the standby entry from kit cells in
+the crossings run, the layout fault, the run cost and the static phase error. The transistor benches drive the release and the standby entry from kit cells in
 the order that the controller gives them; no bench runs the RTL beside the transistors.
 The logic bench's cold-start and relock figures are model figures at tt from a typed
 table. The model rows come from the model bench at every corner (section 10).

@@ -60,7 +60,7 @@ The logic, the model and the later benches stand on signoff/pending.
      - serious
      - vctrl is preset to V_c - I_u R_x/2 and V_c + I_u R_x/2 by vc_ref, VCO/2 is
        counted 64 cycles at each, and the pump LSB is a mirror of I_u
-       (I_u/12), so the loop gain is T m_cp R1/R_x.
+       (I_u/8 since C9, I_u/12 before), so the loop gain is T m_cp R1/R_x.
      - Loop bench (trim from the counts on transistors), vco_gain bench,
        tests/test_calibration.py.
    * - 4
@@ -384,9 +384,12 @@ The logic, the model and the later benches stand on signoff/pending.
      - The model starts at the transistor ring's frequency at release, measured
        over the last nanosecond of the preset, and carries the pump's static
        offset.
-     - Row model_match of the loop bench, not built yet: the model bench runs
-       the model at every corner, but the loop bench does not yet run it on its
-       own phase step.
+     - Row model_match: the loop bench runs the model on its own phase step,
+       the model's ring scaled to the transistor ring's frequency at release
+       (the release with the pump off), its pump carrying the mismatch measured
+       with UP and DN both on, and prints loop.model_error_pct at tt, ss and ff.
+       `make model-match` runs the same comparison on the whole transistor loop
+       at tt.
    * - P4
      - Under the rule that band ends lie where the pump is shown to match, the
        tightest overlap falls to about 2.3 % if the pump stays proven only from
@@ -567,13 +570,16 @@ The logic, the model and the later benches stand on signoff/pending.
        the hot or cold end after a swing, the resistor's far end) saturates the
        trim, and the loop gain then falls as 34 over the difference.
      - moderate
-     - The trim's range, or the pump LSB, is to be sized for the least count
-       difference that the band table gives at any corner and temperature, with
-       margin, keeping the clamp's rule.
-     - Model rows bandwidth and peaking, met at tt, ss and ff with the trim code
-       printed beside each bandwidth. At ss, N = 16, calibrated at 100 C, the
-       code is still 62 of 63 (difference 35), and the least difference on band
-       15 is 28 there. The trim's range is not resized yet (signoff/pending).
+     - The pump LSB is raised from I_u/12 to I_u/8 (cp's diode stack of 16
+       fins in place of 24) and the default target from 2157 to 1438, which
+       keeps the loop gain of every difference. The least difference that the
+       band table gives, 28 on band 15 at ss, then takes code 51, and the trim
+       saturates only below a difference of 23. The clamp's rule (1.5 times the
+       default target's code) is unchanged.
+     - Model rows bandwidth and peaking with the trim code printed beside each
+       bandwidth (model bench at tt on the new LSB: codes 18 to 29, 7.12 MHz
+       and 1.40 dB). Row pump_match at ss over codes 15 to 53 on the new
+       LSB: 0.173 %. The clean-clone CI run gives every corner.
    * - C10
      - The drift row holds vctrl at the V_c that vc_ref gives at each
        temperature, whose replica of vco_gm keeps the fine current at 2 I_u, so
@@ -628,8 +634,9 @@ The logic, the model and the later benches stand on signoff/pending.
      - Loop bench printing the first-pair error at tt, ss and ff. The model
        bench takes the restart latency and the divider and PFD delays from block
        runs at each corner, and its releases give first-pair errors of -172 to
-       +137 ps over N, corners and temperatures. Row model_match (not built
-       yet).
+       +137 ps over N, corners and temperatures. Row model_match: the loop
+       bench sets the model's reference step so that its first pair F1 - E1
+       equals that of the run it is compared with.
    * - A4
      - Relock did not close. The 140-cycle budget left out the read of the wake
        count (3 cycles) and the secant division (about 6), which left 31 cycles

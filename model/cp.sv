@@ -14,10 +14,11 @@ module cp (
 );
   import wimtoc_table::*;
 
-  real step, lowest, highest;
+  real step, mismatch, lowest, highest;
 
   task automatic settle(real celsius);
-    step    = value_at("pump_step_a", 0, celsius);
+    step     = value_at("pump_step_a", 0, celsius);
+    mismatch = value_at("pump_mismatch", 0, celsius);
     lowest  = value_at("vctrl_min_v", 0, celsius);
     highest = value_at("vctrl_max_v", 0, celsius);
   endtask
@@ -33,6 +34,10 @@ module cp (
   wire sourcing = up && vctrl < highest;
   wire sinking  = dn && vctrl > lowest;
 
-  assign current = cp_en ? trim * step * (real'(sourcing) - real'(sinking)) : 0.0;
+  // UP is stronger than DN by the measured mismatch, a fraction of their mean, so both
+  // on through the PFD's reset overlap leave trim step mismatch on vctrl: the pump's
+  // static offset, which the loop cancels with a phase error of -mismatch reset.
+  assign current = cp_en ? trim * step * ((1.0 + mismatch / 2.0) * real'(sourcing)
+                                          - (1.0 - mismatch / 2.0) * real'(sinking)) : 0.0;
 
 endmodule

@@ -90,7 +90,8 @@ module vco (
   // ---------------------------------------------------------------- coverage
 
   // A band with f_c alone was never run across vctrl, so a released ring on it lies
-  // outside the model. The testbench counts these with its own violations.
+  // outside the model. The testbench counts these with its own violations. A band with
+  // no point at all has no frequency, and a ring run on it stops the simulation.
   int    uncovered = 0;
   string uncovered_message = "";
 
@@ -117,6 +118,8 @@ module vco (
       begin : oscillating
         #(restart_ps);
         forever begin
+          if (points[band] == 0)
+            $fatal(1, "vco: ring run on band %0d, which the table does not hold", band);
           frequency = tuned(vctrl, band);
           vco_out   = 1'b1;
           #(0.5e12 / frequency);

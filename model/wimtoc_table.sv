@@ -145,8 +145,9 @@ package wimtoc_table;
   // ---------------------------------------------------------------- band curve points
 
   // Points 0 to 4 of a band's tuning curve lie at 0.20 V, the three preset levels and
-  // 0.50 V. Only f_c is required. A band's other points must stand at every temperature
-  // or at none.
+  // 0.50 V. Each point of a band stands at every temperature or at none, and a band with
+  // any point has f_c. A band with none is outside the table: the model bench's table
+  // gives f_c of every band, the loop bench's only the band that it calibrated.
   localparam int CURVE_POINTS = 5;
   localparam int CENTRE_POINT = 2;
 
@@ -160,7 +161,7 @@ package wimtoc_table;
     endcase
   endfunction
 
-  function automatic bit point_known(int point, int code);
+  function automatic bit point_stored(int point, int code);
     int found = 0;
     for (int i = 0; i < temperature_count(); i++)
       if (has_value(at_temperature(point_key(point), i), code))
@@ -168,7 +169,25 @@ package wimtoc_table;
     if (found != 0 && found != temperature_count())
       $fatal(1, "wimtoc_table: %s holds %s %0d at %0d of its %0d temperatures", path, point_key(point), code,
              found, temperature_count());
-    return point == CENTRE_POINT || found != 0;
+    return found != 0;
+  endfunction
+
+  function automatic bit point_known(int point, int code);
+    bit any = 1'b0;
+    if (point_stored(point, code))
+      return 1'b1;
+    if (point != CENTRE_POINT)
+      return 1'b0;
+    for (int other = 0; other < CURVE_POINTS; other++)
+      if (other != CENTRE_POINT && point_stored(other, code))
+        any = 1'b1;
+    if (any)
+      $fatal(1, "wimtoc_table: %s holds points of band %0d but not its f_c", path, code);
+    return 1'b0;
+  endfunction
+
+  function automatic bit band_known(int code);
+    return point_known(CENTRE_POINT, code);
   endfunction
 
   function automatic real point_level(int point, real temp_c);

@@ -48,7 +48,7 @@ module registers (
                            STATE     = 4'd14,
                            DIFF      = 4'd15;
 
-    localparam logic [12:0] TARGET_DEFAULT = 13'd2157;
+    localparam logic [12:0] TARGET_DEFAULT = 13'd1438;
 
     // writes
     always_ff @(posedge clk or negedge rst_n)

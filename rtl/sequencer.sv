@@ -65,7 +65,7 @@ module sequencer (
     localparam int K_SPAN        = 16;
     localparam int PHASE_LIMIT   = 127;
 
-    localparam logic [12:0] TARGET_DEFAULT = 13'd2157;
+    localparam logic [12:0] TARGET_DEFAULT = 13'd1438;
     localparam logic [16:0] RECIPROCAL_ONE = 17'd32768;   // 2 * 2^14, for the rounded 2^14 / difference
 
     typedef enum logic [4:0] {

@@ -92,9 +92,10 @@ def test_override_and_target_are_clamped_to_one_and_a_half():
 # ---------------------------------------------------------------- frequency preset
 
 def test_preset_of_the_slow_corner_case():
-    # loop bench at ss, N = 8 (schematic): band 1 at 2.045 GHz at V_c, difference 73, trim 30
+    # loop bench at ss, N = 8 (schematic): band 1 at 2.045 GHz at V_c, difference 73,
+    # trim 1438 / 73 = 19.7, so 20
     count_vc = vco2_count(2.045e9, 64)
-    assert count_vc == 261 and trim_code(225, 298) == 30
+    assert count_vc == 261 and trim_code(225, 298) == 20
     assert preset_code(count_vc, 225, 298, 8) == -2            # 32 (256 - 261) / 73 = -2.19
     # the mixed form 16 (16 N - C_c over 32 cycles) / difference rounded to 0, 45 MHz fast
     assert round(16 * (target_count(8) - vco2_count(2.045e9, 32)) / 73) == 0
@@ -248,7 +249,8 @@ def test_reach_refuses_garbled_input():
 def test_calibration_of_an_ideal_vco():
     # 290 MHz units at N = 8: band 3 at 7 units (2.03 GHz), trim levels at 1.74 and 2.32 GHz
     result = calibrate(ideal(290e6), 8)
-    assert result == Calibration(band=3, trim=29, k=-1, count_vc=259, count_low=222, count_high=296,
+    # trim 1438 / 74 = 19.4, so 19
+    assert result == Calibration(band=3, trim=19, k=-1, count_vc=259, count_low=222, count_high=296,
                                  search=band_search(table(290e6), 8)[1], failed=False)
 
 
@@ -295,8 +297,8 @@ def test_same_place_in_the_band_gives_same_trim_and_preset_at_every_ratio():
     # 250 MHz units shifted by 75 MHz: each target sits 75 MHz below a band's V_c
     results = {ratio: calibrate(ideal(250e6, shift_hz=75e6), ratio) for ratio in (8, 10, 12, 16)}
     assert {ratio: result.band for ratio, result in results.items()} == {8: 4, 10: 6, 12: 8, 16: 12}
-    # 32 (32 N - (32 N + 9)) / 64 = -4.5, rounded away from zero
-    assert {(result.trim, result.k, result.failed) for result in results.values()} == {(34, -5, False)}
+    # 32 (32 N - (32 N + 9)) / 64 = -4.5, rounded away from zero; trim 1438 / 64 = 22.47
+    assert {(result.trim, result.k, result.failed) for result in results.values()} == {(22, -5, False)}
 
 
 def test_calibration_without_fine_gain_fails_with_its_counts():

@@ -40,7 +40,7 @@ def test_known_case():
     assert codes == controller.python_codes(case)
     assert (codes.band, codes.failed) == (3, False)
     vc, low, high = case.levels[3]
-    assert codes.trim == (2 * 2157 + high - low) // (2 * (high - low))
+    assert codes.trim == (2 * 1438 + high - low) // (2 * (high - low))
     assert codes.k == -round(32 * (vc - 256) / (high - low))
 
 

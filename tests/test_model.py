@@ -123,21 +123,31 @@ def test_pfd_pulses_are_the_offset_plus_the_reset_pulse(simulation, check, up, d
 
 
 def test_pump_current_is_trim_steps_with_the_sign_of_up(simulation):
-    step = table()["pump_step_a@25", 0]
+    step, mismatch = table()["pump_step_a@25", 0], table()["pump_mismatch@25", 0]
     found = figures(simulation, "pump")
-    assert float(found["up_a"]) == pytest.approx(26 * step, rel=1e-5)
-    assert float(found["dn_a"]) == pytest.approx(-26 * step, rel=1e-5)
-    assert float(found["both_a"]) == 0.0
+    assert float(found["up_a"]) == pytest.approx(26 * step * (1 + mismatch / 2), rel=1e-6)
+    assert float(found["dn_a"]) == pytest.approx(-26 * step * (1 - mismatch / 2), rel=1e-6)
     assert float(found["disabled_a"]) == 0.0
 
 
-def test_each_side_of_the_pump_stops_past_its_own_headroom(simulation):
+def test_both_sides_on_leave_the_measured_mismatch(simulation, tmp_path):
+    # UP 2 % stronger than DN: both on leave 2 % of the trim current into vctrl
     step = table()["pump_step_a@25", 0]
+    path = derived(tmp_path, "mismatch.txt", lambda key, index: key != "pump_mismatch@25", TABLE,
+                   ["pump_mismatch@25 0 0.02"])
+    found = figures(simulation, "pump", path)
+    assert float(found["both_a"]) == pytest.approx(26 * step * 0.02, rel=1e-6)
+    assert float(found["up_a"]) == pytest.approx(26 * step * 1.01, rel=1e-6)
+    assert float(found["dn_a"]) == pytest.approx(-26 * step * 0.99, rel=1e-6)
+
+
+def test_each_side_of_the_pump_stops_past_its_own_headroom(simulation):
+    step, mismatch = table()["pump_step_a@25", 0], table()["pump_mismatch@25", 0]
     found = figures(simulation, "pump")
     assert float(found["dn_below_a"]) == 0.0
-    assert float(found["up_below_a"]) == pytest.approx(26 * step, rel=1e-5)
+    assert float(found["up_below_a"]) == pytest.approx(26 * step * (1 + mismatch / 2), rel=1e-6)
     assert float(found["up_above_a"]) == 0.0
-    assert float(found["dn_above_a"]) == pytest.approx(-26 * step, rel=1e-5)
+    assert float(found["dn_above_a"]) == pytest.approx(-26 * step * (1 - mismatch / 2), rel=1e-6)
 
 
 def test_a_pump_pushing_past_the_headroom_stops_there(simulation):
@@ -204,7 +214,7 @@ def test_a_bad_table_fails(simulation, path, message):
     ([("v_c@100", 0)], "has no v_c@100 0"),
     ([("pump_step_a@0", 0)], "has no pump_step_a@0 0"),
     ([("vctrl_max_v@100", 0)], "has no vctrl_max_v@100 0"),
-    ([("f_c@0", 12), ("f_c@25", 12), ("f_c@100", 12)], "has no f_c@0 12"),
+    ([("f_c@0", 12), ("f_c@25", 12), ("f_c@100", 12)], "holds points of band 12 but not its f_c"),
     ([("f_c@100", 12)], "holds f_c 12 at 2 of its 3 temperatures"),
     ([("f_low@0", 5)], "holds f_low 5 at 2 of its 3 temperatures"),
     ([("temperature", 1)], "has temperature 2 but no temperature 1"),
@@ -235,8 +245,16 @@ def test_two_temperatures_interpolate_in_their_own_order(simulation, tmp_path):
     found = figures(simulation, "ring", path, 25)
     assert float(found["vctrl_v"]) == pytest.approx(centre, abs=1e-5)
     assert float(found["ring_hz"]) == pytest.approx(between(values, "f_c", 8, 0, 100, 25), rel=1e-3)
-    step = between(values, "pump_step_a", 0, 0, 100, 25)
-    assert float(figures(simulation, "pump", path, 25)["up_a"]) == pytest.approx(26 * step, rel=1e-5)
+    step = between(values, "pump_step_a", 0, 0, 100, 25) * (1 + between(values, "pump_mismatch", 0, 0, 100, 25) / 2)
+    assert float(figures(simulation, "pump", path, 25)["up_a"]) == pytest.approx(26 * step, rel=1e-6)
+
+
+def test_a_band_outside_the_table_loads_and_stops_a_ring_run_on_it(simulation, tmp_path):
+    path = derived(tmp_path, "no_band_8.txt", lambda name, number: not (name.startswith("f_") and number == 8))
+    code, log = run(simulation, "table", path)
+    assert code == 0 and "done = 1" in log, log
+    code, log = run(simulation, "ring", path)
+    assert code != 0 and "ring run on band 8, which the table does not hold" in log, log
 
 
 def test_temperatures_out_of_order_fail(simulation, tmp_path):
@@ -261,8 +279,9 @@ def test_ring_and_preset_follow_the_temperature_during_a_run(simulation):
     values, found = table(SWING), figures(simulation, "warming", SWING, 25)
     assert [float(v) for v in found["vctrl_v"]] == pytest.approx([values["v_c@25", 0], values["v_c@100", 0]], abs=1e-5)
     assert [float(f) for f in found["ring_hz"]] == pytest.approx([values["f_c@25", 8], values["f_c@100", 8]], rel=1e-3)
-    assert [float(a) for a in found["up_a"]] == pytest.approx([26 * values["pump_step_a@25", 0],
-                                                               26 * values["pump_step_a@100", 0]], rel=1e-5)
+    assert [float(a) for a in found["up_a"]] == pytest.approx(
+        [26 * values[f"pump_step_a@{temp}", 0] * (1 + values[f"pump_mismatch@{temp}", 0] / 2) for temp in (25, 100)],
+        rel=1e-6)
 
 
 def test_a_released_ring_on_a_band_without_a_curve_is_flagged(simulation, tmp_path):

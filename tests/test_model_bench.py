@@ -7,6 +7,8 @@ import math
 import pytest
 
 import model
+import model_table
+from wimtoc.measure import MeasureError
 
 R1, C1, C2 = 5.23e3, 20e-12, 0.4e-12
 
@@ -16,10 +18,10 @@ def admittance(frequency, r1=R1, c1=C1, c2=C2):
     return s * c2 + s * c1 / (1 + s * r1 * c1)
 
 
-def admittance_log(codes=model.RSEL_CODES, scale=1.0):
+def admittance_log(codes=model_table.RSEL_CODES, scale=1.0):
     lines = []
     for code in codes:
-        for label, frequency in (("low", model.F_LOW), ("mid", model.F_MID), ("high", model.F_HIGH)):
+        for label, frequency in (("low", model_table.F_LOW), ("mid", model_table.F_MID), ("high", model_table.F_HIGH)):
             value = admittance(frequency, r1=R1 * (1 + 0.1 * code) * scale)
             lines.append(f"ADMITTANCE {code} {label} {value.real:.9e} {value.imag:.9e}")
     return "\n".join(lines)
@@ -42,8 +44,8 @@ def test_a_garbled_table_fails(text):
 # ---------------------------------------------------------------- filter
 
 def test_filter_values_recover_a_series_r_c_with_its_ripple_capacitor():
-    found = model.filter_values(admittance_log())
-    for code in model.RSEL_CODES:
+    found = model_table.filter_values(admittance_log())
+    for code in model_table.RSEL_CODES:
         r1, c1, c2 = found[code]
         assert r1 == pytest.approx(R1 * (1 + 0.1 * code), rel=1e-4)
         assert c1 == pytest.approx(C1, rel=1e-4)
@@ -51,13 +53,13 @@ def test_filter_values_recover_a_series_r_c_with_its_ripple_capacitor():
 
 
 def test_filter_values_fail_on_a_missing_point():
-    with pytest.raises(model.BenchError, match="missing"):
-        model.filter_values(admittance_log(codes=(0, 1, 2)))
+    with pytest.raises(MeasureError, match="missing"):
+        model_table.filter_values(admittance_log(codes=(0, 1, 2)))
 
 
 def test_filter_values_fail_on_a_negative_resistance():
-    with pytest.raises(model.BenchError):
-        model.filter_values(admittance_log(scale=-1.0))
+    with pytest.raises(MeasureError):
+        model_table.filter_values(admittance_log(scale=-1.0))
 
 
 # ---------------------------------------------------------------- notes
@@ -145,3 +147,15 @@ def test_figures_fail_on_a_missing_case_or_a_missing_relock():
     broken = results(swing_down_n16="INFO COLD_LOCK_US 1.9\n" + LOOP_TEXT + "\nINFO VIOLATIONS 0")
     with pytest.raises(model.BenchError, match="relock"):
         model.figures(broken)
+
+
+def test_the_report_says_plainly_when_the_band_move_never_relocked(capsys):
+    untimed = results()
+    model.report(model.figures(untimed), untimed)
+    out = capsys.readouterr().out
+    assert "band move at wake, band_move_n8: no relock after a band move, so no time (model)" in out
+    assert "band_move_relock_us" not in out
+    timed = results(band_move_n8=case_text(extra="INFO BAND_MOVE_RELOCK_US 0.66"))
+    model.report(model.figures(timed), timed)
+    out = capsys.readouterr().out
+    assert "relock in 0.6600 us, beyond the 0.6 us relock limit" in out and "band_move_relock_us = 0.6600" in out

@@ -77,6 +77,42 @@ def test_pump_magnitudes_take_up_into_vctrl_and_dn_out_of_it():
     assert up == pytest.approx(10e-6) and dn == pytest.approx(12e-6)
 
 
+# ---------------------------------------------------------------- pump mismatch
+
+def test_pump_mismatch_is_up_less_dn_with_both_on_over_their_mean():
+    idle = 2e-9
+    # UP 10.2 uA, DN 9.8 uA, both on leaves 0.4 uA into vctrl: +4 % of the 10 uA mean
+    found = model_table.pump_mismatch(idle, idle + 10.2e-6, idle - 9.8e-6, idle + 0.4e-6)
+    assert found == pytest.approx(0.04, rel=1e-9)
+    # DN the stronger, the sign turns
+    assert model_table.pump_mismatch(idle, idle + 9.8e-6, idle - 10.2e-6, idle - 0.4e-6) == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("currents", [
+    (0.0, -10e-6, -9e-6, 0.0),           # UP lowers vctrl: swapped sign
+    (0.0, 10e-6, 9e-6, 0.0),             # DN raises vctrl
+    (0.0, 10e-6, -10e-6, math.nan),
+])
+def test_pump_mismatch_rejects_wrong_currents(currents):
+    with pytest.raises(MeasureError):
+        model_table.pump_mismatch(*currents)
+
+
+def test_pump_at_trim_is_exact_at_its_code():
+    idle = 1e-9
+    currents = {27: (idle, idle + 27 * 0.61e-6, idle - 27 * 0.59e-6, idle + 27 * 0.02e-6)}
+    step, mismatch = model_table.pump_at_trim(currents, 27)
+    assert step == pytest.approx(0.60e-6, rel=1e-9)
+    assert mismatch == pytest.approx(0.02 / 0.60, rel=1e-9)
+
+
+@pytest.mark.parametrize("trim", [26, 0, 64, 27.0])
+def test_pump_at_trim_needs_its_code(trim):
+    currents = {27: (0.0, 16e-6, -16e-6, 0.0)}
+    with pytest.raises(MeasureError):
+        model_table.pump_at_trim(currents, trim)
+
+
 @pytest.mark.parametrize("up, dn", [
     ({15: 10e-6, 53: 34e-6}, {15: -10e-6, 53: -34e-6}),
     ({15: 34e-6, 53: 10e-6}, {15: 34e-6, 53: 10e-6}),
@@ -196,6 +232,7 @@ def figures():
         temperatures[temp] = {
             "v_low": 0.289 - 0.003 * shift, "v_c": 0.351 - 0.003 * shift, "v_high": 0.412 - 0.003 * shift,
             "pump_step_a": 6.0e-7 + 1e-8 * shift, "vctrl_min_v": 0.09, "vctrl_max_v": 0.67,
+            "pump_mismatch": 0.004 - 0.002 * shift,
             "f_c": {band: scale * (1.47e9 + 0.23e9 * band) for band in range(16)},
             "f_low": {band: scale * (1.13e9 + 0.23e9 * band) for band in CURVE_BANDS},
             "f_high": {band: scale * (1.83e9 + 0.22e9 * band) for band in CURVE_BANDS},
@@ -232,12 +269,14 @@ def test_the_table_reads_back_with_every_key():
     assert [values["temperature", index] for index in range(3)] == [0, 25, 100]
     expected = {("temperature", index) for index in range(3)} | {(key, 0) for key in model_table.TIMING}
     for temp, found in temperatures.items():
-        for key in ("v_low", "v_c", "v_high", "preset_step_v", "pump_step_a", "vctrl_min_v", "vctrl_max_v"):
+        for key in ("v_low", "v_c", "v_high", "preset_step_v", "pump_step_a", "vctrl_min_v", "vctrl_max_v",
+                    "pump_mismatch"):
             expected.add((f"{key}@{temp}", 0))
         expected |= {(f"f_c@{temp}", band) for band in range(16)}
         expected |= {(f"{key}@{temp}", band) for key in ("f_low", "f_high") for band in CURVE_BANDS}
         assert values[f"preset_step_v@{temp}", 0] == pytest.approx((found["v_high"] - found["v_low"]) / 32, rel=1e-6)
         assert values[f"v_c@{temp}", 0] == pytest.approx(found["v_c"], rel=1e-6)
+        assert values[f"pump_mismatch@{temp}", 0] == pytest.approx(found["pump_mismatch"], rel=1e-6)
         assert values[f"f_c@{temp}", 7] == pytest.approx(found["f_c"][7], rel=1e-6)
         assert values[f"f_high@{temp}", 3] == pytest.approx(found["f_high"][3], rel=1e-6)
     assert set(values) == expected
@@ -262,6 +301,7 @@ def broken(change):
 @pytest.mark.parametrize("change", [
     lambda temperatures, timing: temperatures.pop(100),
     lambda temperatures, timing: temperatures[25].pop("pump_step_a"),
+    lambda temperatures, timing: temperatures[0].pop("pump_mismatch"),
     lambda temperatures, timing: temperatures[0]["f_c"].pop(3),
     lambda temperatures, timing: temperatures[100]["f_low"].pop(15),
     lambda temperatures, timing: temperatures[25]["f_high"].update({4: 3.0e9}),

@@ -17,7 +17,7 @@ module closed_loop_tb;
   localparam real RELOCK_LIMIT_S = 0.6e-6;
   localparam real DEFAULT_END_S  = 12e-6;
   localparam real PI             = 3.141592653589793;
-  localparam int  TARGET_DEFAULT = 2157;
+  localparam int  TARGET_DEFAULT = 1438;
   localparam int  LOR_CYCLES     = 8;
   localparam int  LOCK_WINDOWS   = 64;
   localparam int  HISTORY        = 128;

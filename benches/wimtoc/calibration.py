@@ -14,9 +14,9 @@ TRIM_MAX = 63
 PRESET_MAX = 16          # preset k runs -16 to +16, the trim levels at -+16
 RATIOS = (8, 10, 12, 16)
 
-# Icp Kvco = T m_cp / (R_x TRIM_CYCLES / (2 F_REF)) with m_cp = 1/12 and R_x = 18 kohm,
-# so T = 2157 gives 78 uA GHz/V at the nominal resistor.
-T_DEFAULT = 2157
+# Icp Kvco = T m_cp / (R_x TRIM_CYCLES / (2 F_REF)) with m_cp = 1/8 and R_x = 18 kohm,
+# so T = 1438 gives 78 uA GHz/V at the nominal resistor.
+T_DEFAULT = 1438
 
 
 class CalibrationError(Exception):

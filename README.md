@@ -56,10 +56,11 @@ prints.
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
 | cold_start, relock | at most 2.5 us, 0.6 us | 2.164 us, 0.496 us at tt, ss and ff, every N, both temperature swings (relock_stretch, 0.3 us, missed) | model at tt, ss, ff (`make model`, datasheet section 10) | model from the corner's block runs on the schematic |
-| bandwidth, peaking | 6 to 15 MHz, at most 2 dB | 7.13 MHz (ss, N = 16, woken at 100 C), 1.61 dB (ff) | model at tt, ss, ff | model from the corner's block runs on the schematic |
+| bandwidth, peaking | 6 to 15 MHz, at most 2 dB | 7.13 MHz (ss, N = 16, woken at 100 C), 1.61 dB (ff) on the pump LSB of I_u/12; 7.12 MHz and 1.40 dB at tt on the present LSB of I_u/8 (trim codes 18 to 29) | model at tt, ss, ff | model from the corner's block runs on the schematic |
 | calibration_failure, invariants | flagged, no assertion failure | flagged, 0 at every corner | model at tt, ss, ff | model from the corner's block runs on the schematic |
+| planted fault pump_trim_mirror_ratio (cp's trim mirror at twice its ratio) | bandwidth row fails | bandwidth 28.0 MHz at tt with the fault planted, beyond 15 MHz; cold start at N = 8 26.8 MHz against 11.5 MHz without | model at tt (`signoff sim`); every corner in CI | model from the patched cell's block runs |
 | band move at wake (own figure) | 0.6 us | 0.660 us at every corner, not needed by any swing case | model at tt, ss, ff | model |
-| model_match | at most 20 % | not built (the loop bench does not yet run the model) | | |
+| model_match | at most 20 % | 11.74 % at tt, 1.92 % at ss, 7.40 % at ff: the model on the settling run's own phase step, started at the transistor ring's frequency at release and at the run's first pair | loop (two-run form) at tt; ss and ff on the settling runs of the CI run of commit 6bc6547 (datasheet, section 10) | model from the loop bench's own block runs, against the schematic settling run |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
@@ -91,7 +92,8 @@ Two commands cover the project:
 
 `make test` is the test command, and CI (`.ci/run`) calls it. Longer runs outside CI are make
 targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole transistor loop at
-every corner), `make loop-n16` (the two-run form at N = 16, tt), `make release` (the release
+every corner), `make model-match` (the whole transistor loop at tt with the model on its
+phase step), `make loop-n16` (the two-run form at N = 16, tt), `make release` (the release
 with the pump off at every N and corner), `make out-buf`, `make vco-gain`,
 `make standby`, `make div-top`, `make divider`, `make logic` (the logic bench),
 `make model-table` (the real-number model's block runs at every corner), `make model` (the
