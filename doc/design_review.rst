@@ -387,9 +387,10 @@ The logic, the model and the later benches stand on signoff/pending.
      - Row model_match: the loop bench runs the model on its own phase step,
        the model's ring scaled to the transistor ring's frequency at release
        (the release with the pump off), its pump carrying the mismatch measured
-       with UP and DN both on, and prints loop.model_error_pct at tt, ss and ff.
-       `make model-match` runs the same comparison on the whole transistor loop
-       at tt.
+       with UP and DN both on, and prints loop.model_error_pct: 11.74, 2.07 and
+       9.34 % at tt, ss and ff in the CI run of commit ccf0de4. `make
+       model-match` runs the same comparison on the whole transistor loop at
+       tt.
    * - P4
      - Under the rule that band ends lie where the pump is shown to match, the
        tightest overlap falls to about 2.3 % if the pump stays proven only from
@@ -576,10 +577,10 @@ The logic, the model and the later benches stand on signoff/pending.
        band table gives, 28 on band 15 at ss, then takes code 51, and the trim
        saturates only below a difference of 23. The clamp's rule (1.5 times the
        default target's code) is unchanged.
-     - Model rows bandwidth and peaking with the trim code printed beside each
-       bandwidth (model bench at tt on the new LSB: codes 18 to 29, 7.12 MHz
-       and 1.40 dB). Row pump_match at ss over codes 15 to 53 on the new
-       LSB: 0.173 %. The clean-clone CI run gives every corner.
+     - Model rows bandwidth and peaking, met at tt, ss and ff in the CI run of
+       commit ccf0de4 with the trim code printed beside each bandwidth: codes
+       16 to 41, the ss case of 35 counts at code 41, bandwidth 7.06 to
+       13.3 MHz. Row pump_match over codes 15 to 53 on the new LSB: 0.173 %.
    * - C10
      - The drift row holds vctrl at the V_c that vc_ref gives at each
        temperature, whose replica of vco_gm keeps the fine current at 2 I_u, so
