@@ -616,8 +616,8 @@ locked at all three corners (`make loop-full`, that is
 `signoff sim signoff/wimtoc.toml loop_full --corner tt,ss,ff`, commit c9843c5,
 schematic, run alongside the CI run of commit 988a428). Its figures agreed with that
 run's settling run to within 12 ns of settle time and 2 ps of end error. `make loop-full`
-now releases as the chip does, and has not been run so since, at over an hour of CPU a
-corner:
+now releases as the chip does, and no run of it has finished since, at over an hour of CPU
+a corner (one run at tt beside a CI run timed out, section 10):
 
 .. list-table::
    :header-rows: 1
@@ -1688,7 +1688,9 @@ equals that of the run it is compared with, from an open model run at the bench'
 at the same reference edges after release, in % of the run's largest phase error. In CI
 the run compared is the two-run form's settling run, whose oscillator and dividers are
 behavioural and every other block is on transistors; `make model-match` compares the
-model with the whole transistor loop at tt.
+model with the whole transistor loop at tt. That target has no result yet. Its one run,
+started beside the CI run of commit ccf0de4 and starved by it for an hour, stopped at the
+bench's time-out of 180 minutes after 2 h 16 min of CPU in the 300 ns transistor run.
 
 The figures below are from the clean-clone CI run of commit ccf0de4 (schematic, model
 from the bench's own block runs). Before the pump LSB change, the same comparison on the
