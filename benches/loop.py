@@ -241,26 +241,41 @@ def restart_figures(reference, feedback, time, run, ring, level, until_e1=False)
     (up to E1 with until_e1, for a run whose pump acts from there), and the first-pair
     error F1 - E1, E1 the first reference edge after RELEASE and F1 the first divider
     edge after E0, also without the reference step."""
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    reference = np.asarray(reference, float)
     restarts = measure.crossings(time, run, level)
     edges = measure.crossings(time, ring, level)
-    e0 = reference[(reference > RESTART - 0.5e-9) & (reference < RELEASE)]
-    if e0.size != 1:
-        raise measure.MeasureError(f"{e0.size} reference edges near E0, 1 needed")
-    enable = restarts[restarts > e0[0]]
+    e0 = e0_edge(reference)
+    enable = restarts[restarts > e0]
     if enable.size == 0:
         raise measure.MeasureError("vco_en does not rise after E0")
     ring_edges = edges[edges > enable[0]]
     if ring_edges.size < 4:
         raise measure.MeasureError(f"{ring_edges.size} ring edges after the restart, 4 needed")
-    e1 = reference[reference >= RELEASE]
-    f1 = feedback[feedback > e0[0]]
+    pair = first_pair(reference, feedback, e0, RELEASE)
+    e1 = reference[reference >= RELEASE][0]
+    return {"restart_ps": (ring_edges[0] - enable[0]) * 1e12,
+            "ring_ghz": measure.frequency(ring_edges, enable[0] + 1e-9, e1 if until_e1 else None) / 1e9,
+            "first_pair_error_ps": pair * 1e12,
+            "release_offset_ps": (pair + STEP_ERROR) * 1e12}
+
+
+def e0_edge(reference):
+    """E0, the one reference edge within half a nanosecond before the restart and release."""
+    e0 = np.asarray(reference, float)
+    e0 = e0[(e0 > RESTART - 0.5e-9) & (e0 < RELEASE)]
+    if e0.size != 1:
+        raise measure.MeasureError(f"{e0.size} reference edges near E0, 1 needed")
+    return float(e0[0])
+
+
+def first_pair(reference, feedback, e0, release):
+    """F1 - E1: E1 the first reference edge at or after release, F1 the first divider
+    edge after E0."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    e1, f1 = reference[reference >= release], feedback[feedback > e0]
     if e1.size == 0 or f1.size == 0:
         raise measure.MeasureError("no reference edge after release or no divider edge after E0")
-    return {"restart_ps": (ring_edges[0] - enable[0]) * 1e12,
-            "ring_ghz": measure.frequency(ring_edges, enable[0] + 1e-9, e1[0] if until_e1 else None) / 1e9,
-            "first_pair_error_ps": (f1[0] - e1[0]) * 1e12,
-            "release_offset_ps": (f1[0] - e1[0] + STEP_ERROR) * 1e12}
+    return float(f1[0] - e1[0])
 
 
 def release_open(corner, cal, ratio, levels=LEVELS, step=STEP, name="release_open"):
@@ -412,16 +427,6 @@ def model_edges(text):
             "vctrl": single["VCTRL_AT_RELEASE"]}
 
 
-def first_pair(reference, feedback, e0, release):
-    """F1 - E1: E1 the first reference edge at or after release, F1 the first divider
-    edge after E0."""
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
-    e1, f1 = reference[reference >= release], feedback[feedback > e0]
-    if e1.size == 0 or f1.size == 0:
-        raise measure.MeasureError("no reference edge after release or no divider edge after E0")
-    return float(f1[0] - e1[0])
-
-
 def step_for_first_pair(open_step, open_pair, wanted):
     """Reference step that moves the model's first pair from open_pair, seen at
     open_step, to wanted: a later E1 makes F1 - E1 smaller by as much."""
@@ -484,16 +489,12 @@ def model_comparison(corner, cal, ratio, blocks, timing, ring_hz, reference, fee
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = corner.folder / "loop_model_table.txt"
     table.write_text(model_table_text(corner.name, corner.temp, cal, blocks, timing))
-    rtl, model = logic.design_sources()
+    _, model = logic.design_sources()
     image = logic.compile_bench(corner.folder, "phase_step", model + [logic.ROOT / PHASE_STEP])
     ring_scale = ring_hz / model_curve(cal, cal["v_preset"])
 
     run_errors = errors_after(reference, feedback, RELEASE)
-    e0 = np.asarray(reference, float)
-    e0 = e0[(e0 > RESTART - 0.5e-9) & (e0 < RELEASE)]
-    if e0.size != 1:
-        raise measure.MeasureError(f"{e0.size} reference edges near E0 in the compared run, 1 needed")
-    wanted = first_pair(reference, feedback, e0[0], RELEASE)
+    wanted = first_pair(reference, feedback, e0_edge(reference), RELEASE)
     end = np.asarray(reference, float)[-1] - RELEASE + 1.5 / F_REF
 
     opened = model_run(corner, image, table, cal, ratio, ring_scale, STEP_ERROR, False, 2 / F_REF, "model_open")
