@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist synth test logic model-table model loop loop-full model-match loop-n16 release plots out-buf vco-gain standby div-top divider clean
+.PHONY: all netlist synth test logic model-table model loop loop-full model-match loop-n16 release plots out-buf vco-gain standby div-top divider band-noise clean
 
 all: netlist
 
@@ -92,6 +92,9 @@ div-top: netlist
 
 divider: netlist
 	signoff sim $(CONFIG) divider --corner tt,ss,ff | tee $(BUILD)/divider.log
+
+band-noise: netlist
+	signoff sim $(CONFIG) band_noise --corner tt,ss,ff -j 3 | tee $(BUILD)/band_noise.log
 
 clean:
 	rm -rf $(BUILD)

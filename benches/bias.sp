@@ -4,10 +4,11 @@
 
 * ---------------------------------------------------------------- supply and enable
 * The supply ramps from zero, so both cores must start on their own. bias_en
-* drops at 300 ns and returns at 400 ns for a second start. Its edges take 10 ns
-* because a 1 ns edge stops the transient on a time step in core A's mirror stack.
+* drops at 300 ns and returns at 400 ns for a second start. Its edges take 30 ns
+* because a 10 ns edge stopped the transient on a time step in core A's mirror
+* stack at ff (1 ns did at every corner); the controller holds bias_en high anyway.
 vdd  vdd 0 dc {vdd} pwl(0 0 1n {vdd})
-ven  en  0 dc {vdd} pwl(0 0 1n {vdd} 300n {vdd} 310n 0 400n 0 410n {vdd})
+ven  en  0 dc {vdd} pwl(0 0 1n {vdd} 300n {vdd} 330n 0 400n 0 430n {vdd})
 xbias en nbias pbias vdd 0 bias_tc
 
 * ---------------------------------------------------------------- unit copies

@@ -58,7 +58,7 @@ ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
 vdiv     div_en 0 pwl(0 0 {DIV_ENABLE:g} 0 {DIV_ENABLE + 20e-12:g} {{vdd}})
 vctrl    vctrl 0 {VCTRL}
 {circuit.bits("band", BAND, 4)}
-xvco     vctrl band3 band2 band1 band0 bias_en vco_en vco_en vco_out nbias pbias vdd 0 vco
+xvco     vctrl band3 band2 band1 band0 bias_en vco_en vco_en vco_out nbias pbias 0 vdd 0 vco
 xdiv2    vco_out div_en d2 vdd 0 div2_tspc
 xout     vco_out vdd vco_en ck_out vdd 0 out_buf
 cload    ck_out 0 {{50f*cscale}}

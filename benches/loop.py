@@ -563,9 +563,9 @@ def behavioural_top(fit, ratio, latencies, restart, folder):
         lines[block] = found[0]
     name, vco = lines["vco"][1], lines["vco"][2].split()
     div2_ports, prog_ports = lines["div2_tspc"][2].split(), lines["div_prog"][2].split()
-    # vco: vctrl band3..band0 bias_en tune_en vco_en vco_out nbias pbias vdd vss;
+    # vco: vctrl band3..band0 bias_en tune_en vco_en vco_out nbias pbias track vdd vss;
     # div2_tspc: vco_out div_en d2 vdd vss; div_prog: d2 mod2 mod1 mod0 div_en fb_clk vdd vss
-    if len(vco) != 13 or len(div2_ports) != 5 or len(prog_ports) != 8 or div2_ports[0] != vco[8] \
+    if len(vco) != 14 or len(div2_ports) != 5 or len(prog_ports) != 8 or div2_ports[0] != vco[8] \
             or prog_ports[0] != div2_ports[2]:
         raise measure.MeasureError("the analog top's oscillator and dividers are not wired as the twin expects")
     ports = vco[:8] + [div2_ports[1], vco[8], div2_ports[2], prog_ports[5]] + vco[9:]

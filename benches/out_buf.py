@@ -252,7 +252,7 @@ vctrl    vctrl_src 0 {STANDBY_VCTRL}
 rctrl    vctrl_src vctrl {VCTRL_OHMS}
 {circuit.bits("band", STANDBY_BAND, 4)}
 {circuit.bias_core()}
-xdac     band0 band1 band2 band3 tune_en nbias itune vdd 0 band_dac
+xdac     band0 band1 band2 band3 tune_en 0 nbias itune vdd 0 band_dac
 xgm      vctrl tune_en itune vdd 0 vco_gm
 xring    itune vco_en vco_out vdd 0 ring5
 xdiv2    vco_out vco_en d2 vdd 0 div2_tspc

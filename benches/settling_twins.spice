@@ -37,7 +37,7 @@
 * The dividers count from the ring's restart: the chip raises div_en with vco_en on
 * E0, so div_en is a port of the core that this twin does not need to read.
 .subckt vco_div_twin vctrl band3 band2 band1 band0 bias_en tune_en vco_en div_en vco_out d2 fb_clk nbias pbias
-+ vdd vss fc=2e9 kv=5e9 kq=0 vc=0.38 restart=300e-12 modulus=4 lat2=30e-12 latp=60e-12
++ track vdd vss fc=2e9 kv=5e9 kq=0 vc=0.38 restart=300e-12 modulus=4 lat2=30e-12 latp=60e-12
 .param high={2 * floor(modulus / 2) / (2 * modulus)} start={1 - 0.5 / (2 * modulus)} cycle={2 * modulus}
 +      lat={lat2 + latp} delay={max(restart - 0.25 / fc, 1e-12)}
 xbias bias_en nbias pbias vdd vss bias_tc

@@ -60,49 +60,49 @@ C {lab_pin.sym} 320 10 0 0 {name=l29 lab=apb3}
 C {lab_pin.sym} 280 40 0 0 {name=l30 lab=pa}
 C {lab_pin.sym} 320 70 0 0 {name=l31 lab=na}
 C {lab_pin.sym} 320 40 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 0 240 0 0 {name=MNA21 model=nmos_lvt l=20n nfin=8}
-T {K = 4, the diode repeated in fins} 60 195 0 0 0.15 0.15 {}
+C {nfet.sym} 0 240 0 0 {name=MNA21 model=nmos_lvt l=20n nfin=32}
+T {K = 16 in fins: V_R near 0.3 V, well above the pair's offsets} 60 195 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 210 0 0 {name=l33 lab=pa}
 C {lab_pin.sym} -20 240 0 0 {name=l34 lab=na}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=ana1}
 C {lab_pin.sym} 20 240 0 0 {name=l36 lab=vss}
-C {nfet.sym} 0 340 0 0 {name=MNA22 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 340 0 0 {name=MNA22 model=nmos_lvt l=20n nfin=32}
 T {same stack} 60 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 310 0 0 {name=l37 lab=ana1}
 C {lab_pin.sym} -20 340 0 0 {name=l38 lab=na}
 C {lab_pin.sym} 20 370 0 0 {name=l39 lab=ana2}
 C {lab_pin.sym} 20 340 0 0 {name=l40 lab=vss}
-C {nfet.sym} 0 440 0 0 {name=MNA23 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 440 0 0 {name=MNA23 model=nmos_lvt l=20n nfin=32}
 T {same stack} 60 395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 410 0 0 {name=l41 lab=ana2}
 C {lab_pin.sym} -20 440 0 0 {name=l42 lab=na}
 C {lab_pin.sym} 20 470 0 0 {name=l43 lab=ana3}
 C {lab_pin.sym} 20 440 0 0 {name=l44 lab=vss}
-C {nfet.sym} 0 540 0 0 {name=MNA24 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 540 0 0 {name=MNA24 model=nmos_lvt l=20n nfin=32}
 T {same stack} 60 495 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 510 0 0 {name=l45 lab=ana3}
 C {lab_pin.sym} -20 540 0 0 {name=l46 lab=na}
 C {lab_pin.sym} 20 570 0 0 {name=l47 lab=ana4}
 C {lab_pin.sym} 20 540 0 0 {name=l48 lab=vss}
-C {nfet.sym} 0 640 0 0 {name=MNA25 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 640 0 0 {name=MNA25 model=nmos_lvt l=20n nfin=32}
 T {same stack} 60 595 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 610 0 0 {name=l49 lab=ana4}
 C {lab_pin.sym} -20 640 0 0 {name=l50 lab=na}
 C {lab_pin.sym} 20 670 0 0 {name=l51 lab=ana5}
 C {lab_pin.sym} 20 640 0 0 {name=l52 lab=vss}
-C {nfet.sym} 0 740 0 0 {name=MNA26 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 740 0 0 {name=MNA26 model=nmos_lvt l=20n nfin=32}
 T {same stack} 60 695 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 710 0 0 {name=l53 lab=ana5}
 C {lab_pin.sym} -20 740 0 0 {name=l54 lab=na}
 C {lab_pin.sym} 20 770 0 0 {name=l55 lab=ana6}
 C {lab_pin.sym} 20 740 0 0 {name=l56 lab=vss}
-C {nfet.sym} 0 840 0 0 {name=MNA27 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 840 0 0 {name=MNA27 model=nmos_lvt l=20n nfin=32}
 T {same stack} 60 795 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 810 0 0 {name=l57 lab=ana6}
 C {lab_pin.sym} -20 840 0 0 {name=l58 lab=na}
 C {lab_pin.sym} 20 870 0 0 {name=l59 lab=ana7}
 C {lab_pin.sym} 20 840 0 0 {name=l60 lab=vss}
-C {nfet.sym} 0 940 0 0 {name=MNA28 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 940 0 0 {name=MNA28 model=nmos_lvt l=20n nfin=32}
 T {same stack} 60 895 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 910 0 0 {name=l61 lab=ana7}
 C {lab_pin.sym} -20 940 0 0 {name=l62 lab=na}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 320 910 0 0 {name=l93 lab=anb7}
 C {lab_pin.sym} 280 940 0 0 {name=l94 lab=na}
 C {lab_pin.sym} 320 970 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 320 940 0 0 {name=l96 lab=vss}
-C {res.sym} 600 240 0 0 {name=RSA value="\{17.0k*rscale\}" tc1="\{rtc1\}"}
+C {res.sym} 600 240 0 0 {name=RSA value="\{25.3k*rscale\}" tc1="\{rtc1\}"}
 T {sets the core current} 640 220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 210 0 0 {name=l97 lab=sa}
 C {lab_pin.sym} 600 270 0 0 {name=l98 lab=vss}
@@ -287,25 +287,25 @@ C {lab_pin.sym} 1820 10 0 0 {name=l179 lab=bpb3}
 C {lab_pin.sym} 1780 40 0 0 {name=l180 lab=pb}
 C {lab_pin.sym} 1820 70 0 0 {name=l181 lab=nb}
 C {lab_pin.sym} 1820 40 0 0 {name=l182 lab=vdd}
-C {nfet.sym} 1500 240 0 0 {name=MNB21 model=nmos_lvt l=20n nfin=8}
-T {K = 4, the diode repeated in fins} 1560 195 0 0 0.15 0.15 {}
+C {nfet.sym} 1500 240 0 0 {name=MNB21 model=nmos_lvt l=20n nfin=128}
+T {K = 64 in fins: V_R doubled against the mirror's offsets} 1560 195 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 210 0 0 {name=l183 lab=pb}
 C {lab_pin.sym} 1480 240 0 0 {name=l184 lab=nb}
 C {lab_pin.sym} 1520 270 0 0 {name=l185 lab=bna1}
 C {lab_pin.sym} 1520 240 0 0 {name=l186 lab=vss}
-C {nfet.sym} 1500 340 0 0 {name=MNB22 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1500 340 0 0 {name=MNB22 model=nmos_lvt l=20n nfin=128}
 T {same stack} 1560 295 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 310 0 0 {name=l187 lab=bna1}
 C {lab_pin.sym} 1480 340 0 0 {name=l188 lab=nb}
 C {lab_pin.sym} 1520 370 0 0 {name=l189 lab=bna2}
 C {lab_pin.sym} 1520 340 0 0 {name=l190 lab=vss}
-C {nfet.sym} 1500 440 0 0 {name=MNB23 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1500 440 0 0 {name=MNB23 model=nmos_lvt l=20n nfin=128}
 T {same stack} 1560 395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 410 0 0 {name=l191 lab=bna2}
 C {lab_pin.sym} 1480 440 0 0 {name=l192 lab=nb}
 C {lab_pin.sym} 1520 470 0 0 {name=l193 lab=bna3}
 C {lab_pin.sym} 1520 440 0 0 {name=l194 lab=vss}
-C {nfet.sym} 1500 540 0 0 {name=MNB24 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1500 540 0 0 {name=MNB24 model=nmos_lvt l=20n nfin=128}
 T {same stack} 1560 495 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 510 0 0 {name=l195 lab=bna3}
 C {lab_pin.sym} 1480 540 0 0 {name=l196 lab=nb}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 1820 510 0 0 {name=l211 lab=bnb3}
 C {lab_pin.sym} 1780 540 0 0 {name=l212 lab=nb}
 C {lab_pin.sym} 1820 570 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 1820 540 0 0 {name=l214 lab=vss}
-C {res.sym} 2100 240 0 0 {name=RSB value="\{18.0k*rscale\}" tc1="\{rtc1\}"}
+C {res.sym} 2100 240 0 0 {name=RSB value="\{31.3k*rscale\}" tc1="\{rtc1\}"}
 T {sets the core current} 2140 220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 210 0 0 {name=l215 lab=sb}
 C {lab_pin.sym} 2100 270 0 0 {name=l216 lab=vss}
@@ -418,73 +418,73 @@ C {lab_pin.sym} 1780 2240 0 0 {name=l266 lab=en_b}
 C {lab_pin.sym} 1820 2270 0 0 {name=l267 lab=vss}
 C {lab_pin.sym} 1820 2240 0 0 {name=l268 lab=vss}
 T {Outputs} 3000 -360 0 0 0.3 0.3 {}
-C {pfet.sym} 3000 -260 0 0 {name=MPA31 model=pmos_lvt l=20n nfin=5}
-T {share of core A, falls with temperature} 3060 -305 0 0 0.15 0.15 {}
+C {pfet.sym} 3000 -260 0 0 {name=MPA31 model=pmos_lvt l=20n nfin=24}
+T {share of core A, falls with temperature; 4 I_u in all} 3060 -305 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 -290 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 2980 -260 0 0 {name=l270 lab=pa}
 C {lab_pin.sym} 3020 -230 0 0 {name=l271 lab=oa1}
 C {lab_pin.sym} 3020 -260 0 0 {name=l272 lab=vdd}
-C {pfet.sym} 3000 -160 0 0 {name=MPA32 model=pmos_lvt l=20n nfin=5}
+C {pfet.sym} 3000 -160 0 0 {name=MPA32 model=pmos_lvt l=20n nfin=24}
 T {same stack} 3060 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 -190 0 0 {name=l273 lab=oa1}
 C {lab_pin.sym} 2980 -160 0 0 {name=l274 lab=pa}
 C {lab_pin.sym} 3020 -130 0 0 {name=l275 lab=oa2}
 C {lab_pin.sym} 3020 -160 0 0 {name=l276 lab=vdd}
-C {pfet.sym} 3000 -60 0 0 {name=MPA33 model=pmos_lvt l=20n nfin=5}
+C {pfet.sym} 3000 -60 0 0 {name=MPA33 model=pmos_lvt l=20n nfin=24}
 T {same stack} 3060 -105 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 -90 0 0 {name=l277 lab=oa2}
 C {lab_pin.sym} 2980 -60 0 0 {name=l278 lab=pa}
 C {lab_pin.sym} 3020 -30 0 0 {name=l279 lab=oa3}
 C {lab_pin.sym} 3020 -60 0 0 {name=l280 lab=vdd}
-C {pfet.sym} 3000 40 0 0 {name=MPA34 model=pmos_lvt l=20n nfin=5}
+C {pfet.sym} 3000 40 0 0 {name=MPA34 model=pmos_lvt l=20n nfin=24}
 T {same stack} 3060 -5 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 10 0 0 {name=l281 lab=oa3}
 C {lab_pin.sym} 2980 40 0 0 {name=l282 lab=pa}
 C {lab_pin.sym} 3020 70 0 0 {name=l283 lab=nbias}
 C {lab_pin.sym} 3020 40 0 0 {name=l284 lab=vdd}
-C {pfet.sym} 3300 -260 0 0 {name=MPB31 model=pmos_lvt l=20n nfin=11}
+C {pfet.sym} 3300 -260 0 0 {name=MPB31 model=pmos_lvt l=20n nfin=29}
 T {share of core B, rises with temperature} 3360 -305 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3320 -290 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 3280 -260 0 0 {name=l286 lab=pb}
 C {lab_pin.sym} 3320 -230 0 0 {name=l287 lab=ob1}
 C {lab_pin.sym} 3320 -260 0 0 {name=l288 lab=vdd}
-C {pfet.sym} 3300 -160 0 0 {name=MPB32 model=pmos_lvt l=20n nfin=11}
+C {pfet.sym} 3300 -160 0 0 {name=MPB32 model=pmos_lvt l=20n nfin=29}
 T {same stack} 3360 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3320 -190 0 0 {name=l289 lab=ob1}
 C {lab_pin.sym} 3280 -160 0 0 {name=l290 lab=pb}
 C {lab_pin.sym} 3320 -130 0 0 {name=l291 lab=ob2}
 C {lab_pin.sym} 3320 -160 0 0 {name=l292 lab=vdd}
-C {pfet.sym} 3300 -60 0 0 {name=MPB33 model=pmos_lvt l=20n nfin=11}
+C {pfet.sym} 3300 -60 0 0 {name=MPB33 model=pmos_lvt l=20n nfin=29}
 T {same stack} 3360 -105 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3320 -90 0 0 {name=l293 lab=ob2}
 C {lab_pin.sym} 3280 -60 0 0 {name=l294 lab=pb}
 C {lab_pin.sym} 3320 -30 0 0 {name=l295 lab=ob3}
 C {lab_pin.sym} 3320 -60 0 0 {name=l296 lab=vdd}
-C {pfet.sym} 3300 40 0 0 {name=MPB34 model=pmos_lvt l=20n nfin=11}
+C {pfet.sym} 3300 40 0 0 {name=MPB34 model=pmos_lvt l=20n nfin=29}
 T {same stack} 3360 -5 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3320 10 0 0 {name=l297 lab=ob3}
 C {lab_pin.sym} 3280 40 0 0 {name=l298 lab=pb}
 C {lab_pin.sym} 3320 70 0 0 {name=l299 lab=nbias}
 C {lab_pin.sym} 3320 40 0 0 {name=l300 lab=vdd}
-C {nfet.sym} 3600 -260 0 0 {name=MN31 model=nmos_lvt l=20n nfin=2}
-T {NMOS unit of the bias contract, diode at I_u} 3660 -305 0 0 0.15 0.15 {}
+C {nfet.sym} 3600 -260 0 0 {name=MN31 model=nmos_lvt l=20n nfin=8}
+T {4 NMOS units of the bias contract: 4 I_u charges the DAC's gate filter} 3660 -305 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3620 -290 0 0 {name=l301 lab=nbias}
 C {lab_pin.sym} 3580 -260 0 0 {name=l302 lab=nbias}
 C {lab_pin.sym} 3620 -230 0 0 {name=l303 lab=oc1}
 C {lab_pin.sym} 3620 -260 0 0 {name=l304 lab=vss}
-C {nfet.sym} 3600 -160 0 0 {name=MN32 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 3600 -160 0 0 {name=MN32 model=nmos_lvt l=20n nfin=8}
 T {same stack} 3660 -205 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3620 -190 0 0 {name=l305 lab=oc1}
 C {lab_pin.sym} 3580 -160 0 0 {name=l306 lab=nbias}
 C {lab_pin.sym} 3620 -130 0 0 {name=l307 lab=oc2}
 C {lab_pin.sym} 3620 -160 0 0 {name=l308 lab=vss}
-C {nfet.sym} 3600 -60 0 0 {name=MN33 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 3600 -60 0 0 {name=MN33 model=nmos_lvt l=20n nfin=8}
 T {same stack} 3660 -105 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3620 -90 0 0 {name=l309 lab=oc2}
 C {lab_pin.sym} 3580 -60 0 0 {name=l310 lab=nbias}
 C {lab_pin.sym} 3620 -30 0 0 {name=l311 lab=oc3}
 C {lab_pin.sym} 3620 -60 0 0 {name=l312 lab=vss}
-C {nfet.sym} 3600 40 0 0 {name=MN34 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 3600 40 0 0 {name=MN34 model=nmos_lvt l=20n nfin=8}
 T {same stack} 3660 -5 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3620 10 0 0 {name=l313 lab=oc3}
 C {lab_pin.sym} 3580 40 0 0 {name=l314 lab=nbias}

@@ -22,15 +22,22 @@ and a fine current from vctrl through a degenerated NMOS transconductor (vco_gm,
 R_deg = four 5 kohm units in parallel), which spans about five ring units of 4 I_u over
 vctrl 0.20 to 0.50 V. The ring unit is four bias units so that the ring draws about
 1 mW at 4.0 GHz for its jitter, while the pump LSB, the preset string and V_c keep I_u.
+band_dac builds each bit from unit legs of 4 I_u (one leg for bit 0, eight for bit 3),
+so that no single device sets a carry, and takes its gate line from nbias through a
+160 kohm, 20 pF low-pass (50 kHz). The filter keeps the bias core's noise out of the
+loop's band, and a PMOS switch bypasses it while the loop is open (section 2).
 
 I_u comes from bias_tc, which sums copies of two beta-multiplier cores. Each core is a
-K:1 NMOS pair (K = 4) with a source resistor under a 1:1 PMOS mirror and its own
-start-up device. Core A has a pair eight devices long in strong inversion and its
-current falls with temperature, core B a pair four devices long whose current rises.
-5/16 of core A and 11/16 of core B give an I_u that rises about 6 % from 0 to 100 C at
-tt, ss and ff alike, which cancels the starved ring's own slope at every corner. A
-single core gave slopes of +4.9 %, -0.1 % and +9.1 % at tt, ss and ff, because its
-balance between mobility and the resistor's TC moved with the threshold voltage.
+K:1 NMOS pair with a source resistor under a 1:1 PMOS mirror and its own start-up
+device. Core A has a pair eight devices long with K = 16 and a current that falls with
+temperature, core B a pair four devices long with K = 64 whose current rises. The large
+K, set in fins, puts 0.2 to 0.33 V across each source resistor, so a threshold offset
+moves the cores less than it did at K = 4. Copies of 24/16 of core A and 29/16 of core B
+feed nbias's diode, which carries 4 I_u so that it charges band_dac's gate filter
+quickly, and give an I_u that rises about 6 % from 0 to 100 C at tt, ss and ff alike,
+which cancels the starved ring's own slope at every corner. A single core gave slopes of
++4.9 %, -0.1 % and +9.1 % at tt, ss and ff, because its balance between mobility and
+the resistor's TC moved with the threshold voltage.
 
 The loop is an integer-N charge-pump PLL: a NAND PFD with a reset delay (pfd), a
 current-steering pump with a dummy branch and a 6-bit trim (cp), a series R-C filter
@@ -84,15 +91,17 @@ The analog core (spice/wimtoc_analog.spice) has the ports below. The controller
      - frequency preset k + 16 (0 to 32), level V_c + k I_u R_x/32
    * - bias_en, tune_en, vco_en
      - in
-     - bias, band_dac and vco_gm, ring enables; vco_en low holds the ring stopped with
-       vco_out low and clears out_buf's enable flops
+     - bias, band_dac and vco_gm, ring enables; the controller holds bias_en high
+       whenever the supply is up; vco_en low holds the ring stopped with vco_out low
+       and clears out_buf's enable flops
    * - div_en
      - in
      - dividers run while high; low clears div2_tspc with d2 high and div_prog into
        count M - 1
    * - pfd_en, cp_en
      - in
-     - PFD runs while high (low clears both latches, UP and DN low); pump enable
+     - PFD runs while high (low clears both latches, UP and DN low); pump enable;
+       pfd_en high also puts band_dac's gate filter in
    * - oe
      - in
      - output enable, retimed by out_buf's two falling-edge flops
@@ -115,10 +124,23 @@ cleared while vco_en is low, so at wake the gate opens only after two falling ri
 with oe high, and never with oe low. The same order (gate closed before vco_en falls)
 applies to the ring's stop in the last preset cycle whenever oe is high.
 
+band_dac's gate filter is in only while pfd_en is high, that is while the loop is
+closed. Through reset, calibration, the preset and standby its bypass joins the gate
+line to nbias, so the 20 pF capacitor follows the bias as it starts and stays charged
+through standby, and every count sees the same DC band current as tracking does (the
+filter carries no DC current, and the DAC's gate leakage through 160 kohm moves the band
+current by under 0.02 %). At the release the bypass opens with the capacitor already at
+nbias, so relock needs no recharge. The bias runs whenever the supply is up, reset
+included, because charging 20 pF from nbias takes longer than the controller's 25-cycle
+bias step: rst_n must stay low for the power-up settling time given in section 7 after
+the supply is within range.
+
 Standby holds tune_en, vco_en, div_en, pfd_en, cp_en, pre_en and oe low with bias_en high
-and every code kept. The core then draws 56.5 uA at tt with the reference running (`make standby`,
+and every code kept. The core then draws 81.8 uA at tt with the reference running (`make standby`,
 schematic, the present cells, the bench started from the standby operating point), most
-of it in bias_tc (38 uW at tt, bias bench). Before the release cells it read 64.5 uA. The bench used to start from zero with
+of it in bias_tc (56 uW at tt, bias bench), whose nbias diode now carries 4 I_u to charge
+band_dac's gate filter. With nbias's diode at I_u it read 56.5 uA, and before the release
+cells 64.5 uA. The bench used to start from zero with
 uic: the ring's PMOS diode then kept charging itune through its own subthreshold
 current, with no sink to stop it, and the mirrors copied that tail into the supply, so
 it read 90.7 uA on the ring before the four-fold change and 180.9 uA after it. A chip
@@ -662,11 +684,11 @@ Each block has a short bench, run through `signoff sim signoff/wimtoc.toml BENCH
      - tt
      - ss
      - ff
-   * - bias_tc, I_u / bias power
+   * - bias_tc, I_u / bias power, nbias's stage at 4 I_u
      - bias
-     - 7.37 uA / 38 uW
-     - 6.32 uA / 29 uW
-     - 9.03 uA / 52 uW
+     - 7.45 uA / 56 uW
+     - 6.37 uA / 44 uW
+     - 9.08 uA / 73 uW
    * - ref_buf, delay rising / hysteresis
      - ref_buf
      - 34.3 ps / 141 mV
@@ -931,6 +953,69 @@ simulation of noise; the ISF bench will judge it.
 The plan gives the ring 2.5 ps of the 5 ps budget, and the estimate is inside it at both
 figures of merit. At 0.249 mW the same formula gave 2.0 to 3.5 ps.
 
+The band current carries the bias core's noise into the ring at 4 (2 + code) times I_u.
+band_dac's gate filter (160 kohm, 20 pF, a 50 kHz corner) puts that noise far inside the
+loop's bandwidth, where the loop removes it, and leaves the DAC's own legs and the
+filter's resistor as the band current's noise above the corner. The band_noise bench
+(`make band-noise`, schematic) runs bias_tc and band_dac at code 11, the N = 16 band at
+ss, into the ring's PMOS diode: .noise with the filter in gives the band current's
+noise, a transient from a 1 ns power-up with the filter bypassed gives the time after
+which the band current stays within 0.1 % of its final value, and at tt 24 fixed seeds
+(1 to 24) give every transistor of the two cells a threshold offset of sigma vtsigma,
+10 mV, for the spread of I_u, of the band current's change from 0 to 100 C and of the
+relative step at the DAC's carries. The table below gives the cells before this change
+(commit df8042f, the bench's deck wired to band_dac's former ports, no gate filter) and
+after it, each from one run of the bench at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt / ss / ff
+     - After, tt / ss / ff
+   * - band current at code 11
+     - 368 / 313 / 453 uA
+     - 373 / 315 / 455 uA
+   * - noise at 1 MHz
+     - 160 / 136 / 181 pA/rtHz (435 / 434 / 399 ppb)
+     - 10.8 / 8.3 / 14.7 pA/rtHz (29 / 26 / 32 ppb)
+   * - noise at 10 MHz
+     - 157 / 132 / 177 pA/rtHz (425 / 423 / 392 ppb)
+     - 6.3 / 5.8 / 7.0 pA/rtHz (17 / 19 / 15 ppb)
+   * - share of bias_tc's devices at 1 MHz
+     - 99.8 / 99.8 / 99.8 %
+     - 11.5 / 6.6 / 16.2 %
+   * - power-up settling to 0.1 %
+     - 4.6 / 5.2 / 4.3 ns
+     - 828 / 1130 / 599 ns
+   * - I_u spread, 1 sigma (tt, 24 seeds)
+     - 18.8 %
+     - 12.9 %
+   * - change of the band current from 0 to 100 C: nominal, spread (1 sigma), worst seed
+     - +6.16 %, 6.72 points, 16.1 points
+     - +6.17 %, 4.76 points, 11.9 points
+   * - worst relative step error at the carries 3 to 4 and 7 to 8 (all carries)
+     - 14.9 points at 7 to 8 (14.9)
+     - 6.07 points at 7 to 8 (7.19 at 1 to 2)
+
+The estimate below takes the band current's relative noise at ss from 10 kHz to 100 MHz
+(a one-off .noise deck of the same two cells and load at nine frequencies, within 4 %
+of the bench at 1 and 10 MHz), a sensitivity d ln f / d ln I of 0.55 at 4.0 GHz, and the N = 16
+loop at ss through model/loop_response.py (R1 and the capacitors at the ss corner,
+Icp Kvco for 6.7 MHz, the low end of the model bench's N = 16 bandwidths), and integrates
+the phase noise that the loop leaves from 10 kHz to 100 MHz. It is an estimate from
+simulated device noise and an assumed sensitivity, not the jitter bench's figure. Before
+the change the band current gave some 23 ps, and after it some 1.2 ps, against the 2.0 ps
+that the jitter budget gives the bias, the band DAC and the transconductor together. Above the filter's corner the DAC's own legs and the filter's resistor now
+set the noise.
+
+The bias runs from power-up, and rst_n must stay low for at least 2 us after the supply
+is within range, which covers the 1.13 us settling at ss with margin. The seeded spread
+of the change from 0 to 100 C is still some twice what the drift_mismatch row leaves
+(about 2 points at its worst seed), and it comes from the bias core's PMOS mirrors,
+output copies and nbias's diode (failure note "bias_tc: the temperature balance does
+not survive mismatch"). It stays open on signoff/pending (bias-mismatch).
+
 8 Run cost
 ==========
 
@@ -1163,7 +1248,8 @@ core. Every other controller output drives the analog core input of the same nam
      - Function
    * - rst_n
      - in
-     - asynchronous reset, released synchronously on ref_clk and on fb_clk
+     - asynchronous reset, released synchronously on ref_clk and on fb_clk; after
+       power-up it must stay low for the bias's settling time (section 7)
    * - nsel[1:0]
      - in
      - N = 8, 10, 12, 16; a change clears lock and starts a cold calibration

@@ -766,6 +766,37 @@ The logic, the model and the later benches stand on signoff/pending.
      - CI wall time and the loop bench's CPU a corner in the datasheet,
        section 8; tests/test_loop_bench.py checks that the settling deck has
        no XSPICE element.
+   * - J1
+     - The band current was mirrored straight from nbias, so the bias core's
+       noise reached the ring at 4 (2 + code) times I_u: 136 and 132 pA/rtHz
+       at 1 and 10 MHz at ss, code 11 (band_noise bench on the cells of
+       commit df8042f), some 23 ps through the N = 16 ss loop by estimate,
+       against the 5 ps jitter row.
+     - serious
+     - band_dac's gate line behind 160 kohm and 20 pF (50 kHz), bypassed by a
+       64-fin PMOS while pfd_en is low, so that the capacitor follows nbias
+       through reset, calibration and standby and relock needs no recharge;
+       the bias runs from power-up, with nbias's diode at 4 I_u to charge
+       the line. The DAC's legs keep the bias unit's stack.
+     - band_noise bench (`make band-noise`): 8.3 and 5.8 pA/rtHz at ss,
+       some 1.2 ps by the same estimate; power-up settling 1.13 us at ss,
+       covered by the rst_n hold time (datasheet, sections 2 and 7). The
+       jitter bench is not built yet.
+   * - J8
+     - With 10 mV on every transistor of bias_tc and band_dac (24 seeds, tt,
+       band_noise bench on the cells of commit df8042f), I_u spread 18.8 %,
+       the band current's change from 0 to 100 C 6.72 points (worst 16.1)
+       about +6.2 %, and the carry 7 to 8 took 14.9 points more relative step.
+     - serious
+     - band_dac builds bit k from 2^k unit legs; the cores' K is 16 and 64
+       (fins), which puts 0.2 to 0.33 V across the source resistors, with
+       the resistors and output copies set again for the same I_u and slope
+       at tt, ss and ff. Not yet enough for the slope: a trim per core through
+       the register port, or more instances in the PMOS mirrors, output
+       copies and nbias's diode, is still to come.
+     - band_noise bench at tt: 12.9 %, 4.76 points (worst 11.9), 6.07
+       points at 7 to 8; bands and drift rows in CI; bias-mismatch stays on
+       signoff/pending.
 
 3 Not adopted
 =============

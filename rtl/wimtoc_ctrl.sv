@@ -116,7 +116,10 @@ module wimtoc_ctrl (
         else            pump_on <= released;
 
     // ------------------------------------------------------------ enables
-    assign bias_en = rst_n;
+    // The bias runs whenever the supply is up, reset included, so that the band DAC's
+    // gate filter is charged before the first count; rst_n must be held for the bias's
+    // power-up settling time.
+    assign bias_en = 1'b1;
     assign tune_en = rst_n & (~standby | ring_on);
     assign vco_en  = ring_on & restart;
     assign div_en  = vco_en;

@@ -7,10 +7,13 @@
 * ring alone: the release stops the ring with its diode still carrying the tuning
 * current, so that it restarts at speed on one reference edge. bias_tc stays on in
 * standby for the pump and vc_ref.
+* track puts the band DAC's gate filter in while the loop is closed. While it is
+* low (reset, calibration, standby) the filter is bypassed, so its capacitor is
+* charged before the release and the counts see the same DC as tracking.
 
-.subckt vco vctrl band3 band2 band1 band0 bias_en tune_en vco_en vco_out nbias pbias vdd vss
-xbias  bias_en nbias pbias vdd vss                          bias_tc
-xdac   band0 band1 band2 band3 tune_en nbias itune vdd vss  band_dac
-xgm    vctrl tune_en itune vdd vss                          vco_gm
-xring  itune vco_en vco_out vdd vss                         ring5
+.subckt vco vctrl band3 band2 band1 band0 bias_en tune_en vco_en vco_out nbias pbias track vdd vss
+xbias  bias_en nbias pbias vdd vss                                bias_tc
+xdac   band0 band1 band2 band3 tune_en track nbias itune vdd vss  band_dac
+xgm    vctrl tune_en itune vdd vss                                vco_gm
+xring  itune vco_en vco_out vdd vss                               ring5
 .ends vco

@@ -4,7 +4,8 @@
 * Digital controls come from the logic in the reference domain. The calibration
 * counter clocks on d2; fb_clk clocks the reference watchdog and samples dn for the
 * pump hold. At release vco_en and div_en rise together on one ref_clk edge, and
-* pfd_en and cp_en on the falling edge after it.
+* pfd_en and cp_en on the falling edge after it. pfd_en also puts the band DAC's
+* gate filter in, so the filter is in exactly while the loop is closed.
 
 .subckt wimtoc_analog ref_in ref_clk fb_clk d2 dn ck_out vctrl
 + band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
@@ -22,7 +23,7 @@ xvcref pre_en preset5 preset4 preset3 preset2 preset1 preset0 cp_en vctrl c1top 
 +      vc_ref
 
 * oscillator
-xvco   vctrl band3 band2 band1 band0 bias_en tune_en vco_en vco_out nbias pbias vdd vss vco
+xvco   vctrl band3 band2 band1 band0 bias_en tune_en vco_en vco_out nbias pbias pfd_en vdd vss vco
 
 * dividers and output
 xdiv2  vco_out div_en d2 vdd vss                    div2_tspc

@@ -111,7 +111,7 @@ def test_behavioural_top_writes_the_fit_and_the_latencies(tmp_path):
     text = (tmp_path / "wimtoc_analog_behavioural.spice").read_text()
     line = re.search(r"^xvco (.*) vco_div_twin (.*)$", text, re.M)
     assert line[1].split() == ["vctrl", "band3", "band2", "band1", "band0", "bias_en", "tune_en", "vco_en", "div_en",
-                               "vco_out", "d2", "fb_clk", "nbias", "pbias", "vdd", "vss"]
+                               "vco_out", "d2", "fb_clk", "nbias", "pbias", "pfd_en", "vdd", "vss"]
     values = dict(re.findall(r"(\w+)=(\S+)", line[2]))
     fc, kv, kq, vc = (float(values[key]) for key in ("fc", "kv", "kq", "vc"))
     for v in (CAL["v_c"], CAL["v_preset"], CAL["v_high"]):

@@ -44,7 +44,7 @@ def simulate(folder, modulus, vctrl, restart, step):
 rd2 d2 0 1meg
 rfb fb_clk 0 1meg
 rout vco_out 0 1meg
-x1 vctrl 0 0 0 0 vdd vdd vco_en vco_en vco_out d2 fb_clk nbias pbias vdd 0 vco_div_twin
+x1 vctrl 0 0 0 0 vdd vdd vco_en vco_en vco_out d2 fb_clk nbias pbias 0 vdd 0 vco_div_twin
 + fc={FC} kv={KV} kq=0 vc={VC} restart={restart} modulus={modulus} lat2={LAT2} latp={LATP}
 .save v(x1.phase) v(vco_out) v(d2) v(fb_clk)
 .tran {step} {END} 0 {step}
@@ -115,7 +115,7 @@ def test_twin_stops_and_holds_while_vco_en_is_low(tmp_path):
 def test_twin_operating_point_is_stopped_with_vco_en_high(tmp_path):
     # the operating point finds the restart timer shorted, so the integrator is stopped
     deck = twin_header("settling twin operating point", VC) + f"""ven vco_en 0 {VDD}
-x1 vctrl 0 0 0 0 vdd vdd vco_en vco_en vco_out d2 fb_clk nbias pbias vdd 0 vco_div_twin
+x1 vctrl 0 0 0 0 vdd vdd vco_en vco_en vco_out d2 fb_clk nbias pbias 0 vdd 0 vco_div_twin
 + fc={FC} kv={KV} kq=0 vc={VC} restart=300e-12 modulus=4 lat2={LAT2} latp={LATP}
 .control
 op

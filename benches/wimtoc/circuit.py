@@ -64,7 +64,7 @@ ven      vco_en 0 pwl(0 0 100p 0 120p {{vdd}})
 {source}{code}
 {hold.strip()}
 {bias_core()}
-xdac     band0 band1 band2 band3 vco_en nbias itune vdd 0 band_dac
+xdac     band0 band1 band2 band3 vco_en 0 nbias itune vdd 0 band_dac
 xgm      vctrl vco_en itune vdd 0 vco_gm
 xring    itune {enable} vco_out vdd_ring 0 ring5
 xdiv2    vco_out vco_en d2 vdd 0 div2_tspc

@@ -5,7 +5,8 @@ consumer SoC in heat-generating appliances. It multiplies a 250 MHz reference by
 12 or 16 on ASAP7 lvt FinFETs at 0.70 V +-5 %, 0 to 100 C and three model corners. The
 oscillator is a five-stage current-starved ring whose band current comes from a
 temperature-insensitive beta-multiplier bias, so a band code chosen at one temperature still
-lands near frequency at another. A counter-based band search and a pump trim against the
+lands near frequency at another. The band DAC is built from unit legs and takes its gate
+line through a 50 kHz low-pass, which keeps the bias core's noise inside the loop's band. A counter-based band search and a pump trim against the
 measured fine gain set the loop, which is an integer-N charge-pump PLL with a series R-C
 filter whose resistor follows the square root of N.
 
@@ -35,6 +36,9 @@ prints.
 | drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.52 %, 14.4 %, 8.90 % (missed) | drift at tt, ss, ff | schematic |
 | drift with vctrl frozen at the 25 C V_c (own figure) | | 5.83 % at ff (4.91 % ss, 5.03 % tt) | drift at tt, ss, ff | schematic |
 | pump_match (own row) | at most 2 % | 0.173 % (ss, 100 C), on the pump LSB of I_u/8 | cp at tt, ss, ff, 0 and 100 C | schematic |
+| band current noise at 1 and 10 MHz, code 11 (own figure) | within the jitter budget's 2.0 ps for bias, DAC and transconductor | 8.3 and 5.8 pA/rtHz at ss (136 and 132 before the gate filter); some 1.2 ps through the N = 16 ss loop (23 ps before) | band_noise at tt, ss, ff (`make band-noise`) | schematic; ps an estimate from simulated device noise |
+| band current spread under 10 mV mismatch (own figure) | about 2 points of 0 to 100 C change at the worst seed (drift_mismatch) | change 4.76 points 1 sigma, worst 11.9; I_u 12.9 %; carry 7 to 8 6.07 points (6.72, 16.1, 18.8 % and 14.9 before); open | band_noise at tt, 24 seeds | schematic |
+| bias power-up settling to 0.1 % (own figure) | within the 2 us rst_n hold after power-up | 1.13 us at ss, 828 ns at tt, 599 ns at ff | band_noise at tt, ss, ff | schematic |
 | preset_leakage (own row) | at most 1 nA | 0.275 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
 | divider_release (own row) | no wrong first count | 0 of 32 releases (N = 8 to 16, eight phases) at each corner | div_release at tt, ss, ff | schematic |
 | divider_release_short (own row, the planted divider fault's bench) | no wrong first count | 0 of 2 releases (N = 8 and 16) at each corner | div_release_short at tt, ss, ff | schematic |
@@ -48,7 +52,7 @@ prints.
 | dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
 | divider deck, ideal edges | exact division | exact at every modulus at 4.0 and 7.5 GHz at tt, ss, ff; M = 5 divides up to 14, 12, 14 GHz | make divider | schematic |
 | out_buf, oe at 48 phases | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf | schematic |
-| standby current | | 56.5 uA at tt, from the standby operating point | make standby | schematic |
+| standby current | | 81.8 uA at tt, from the standby operating point (56.5 uA with nbias's diode at I_u) | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
 | whole signoff run | aim of 30 minutes of CI | 87.6 minutes on 8 cores, 596 CPU-minutes, on a slow machine state with the model bench, the model on the loop's phase step and three planted faults (72.3 minutes for commit 820e763, 52.9 minutes for 6bc6547 on a faster state), missed after five recorded attempts | `.ci/run` on a clean clone of commit ccf0de4, passed (datasheet, section 8) | |
@@ -95,7 +99,7 @@ targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole tran
 every corner), `make model-match` (the whole transistor loop at tt with the model on its
 phase step), `make loop-n16` (the two-run form at N = 16, tt), `make release` (the release
 with the pump off at every N and corner), `make out-buf`, `make vco-gain`,
-`make standby`, `make div-top`, `make divider`, `make logic` (the logic bench),
+`make standby`, `make div-top`, `make divider`, `make band-noise` (band current noise, settling and seeded spread), `make logic` (the logic bench),
 `make model-table` (the real-number model's block runs at every corner), `make model` (the
 model bench at every corner) and `make synth`
 (the controller through Yosys).
