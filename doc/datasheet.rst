@@ -162,39 +162,39 @@ without a bench yet stand on signoff/pending.
      - Run
    * - band_low
      - at most 2.0 GHz
-     - 1.157 GHz (ss, rscale 0.85, 100 C)
+     - 1.112 GHz (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - band_high
      - at least 4.0 GHz
-     - 4.236 GHz (ff, rscale 1.15, 0 C)
+     - 4.312 GHz (ff, rscale 1.15, 0 C)
      - bands, tt, ss, ff
    * - band_overlap
      - at least 5 %
-     - 5.85 % (ss, rscale 0.85, 100 C)
+     - 6.34 % (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - band0_reach (own row)
      - at most 2.0 GHz
-     - 1.555 GHz (ss, rscale 0.85, 100 C)
+     - 1.514 GHz (ss, rscale 0.85, 100 C)
      - bands, tt, ss, ff
    * - drift
      - at most 4 %
-     - 2.52 % (ff); 2.21 % at ss, 1.66 % at tt
+     - 2.69 % (ff); 1.90 % at ss, 1.66 % at tt
      - drift, tt, ss, ff
    * - drift_stretch (stretch)
      - at most 2 %
-     - 2.52 % (missed at ss and ff)
+     - 2.69 % (missed at ff, met at tt and ss)
      - drift, tt, ss, ff
    * - drift_tc0, drift_tc2000 (stretch)
      - at most 4 %
-     - 14.4 %, 8.90 % (missed, ff)
+     - 13.6 %, 7.91 % (missed, ff)
      - drift, tt, ss, ff
    * - pump_match (own row)
      - at most 2 %
-     - 0.173 % (ss, 100 C, code 53, 0.50 V)
+     - 0.178 % (ss, 100 C)
      - cp, tt, ss, ff at 0 and 100 C
    * - preset_leakage (own row)
      - at most 1 nA
-     - 0.275 nA (ss, 100 C)
+     - 0.277 nA (ss, 100 C)
      - preset_leak, tt, ss, ff at 0 and 100 C
    * - divider_release (own row)
      - no wrong first count
@@ -242,7 +242,7 @@ without a bench yet stand on signoff/pending.
      - model, tt, ss, ff
    * - model_match
      - at most 20 %
-     - 11.74 % (tt), 2.07 % (ss), 9.34 % (ff)
+     - 11.68 % (tt), 2.59 % (ss), 5.50 % (ff)
      - loop (two-run form), tt, ss, ff (section 10)
    * - logic_cases
      - at least 8
@@ -257,8 +257,8 @@ without a bench yet stand on signoff/pending.
 ================
 
 The band current is 4 I_u (2 + code) and the fine current spans about five ring units over
-vctrl 0.20 to 0.50 V, so adjacent bands share about four units. I_u is 7.37 uA at tt,
-6.32 uA at ss and 9.03 uA at ff (bias bench, `signoff sim signoff/wimtoc.toml bias`,
+vctrl 0.20 to 0.50 V, so adjacent bands share about four units. I_u is 7.45 uA at tt,
+6.37 uA at ss and 9.08 uA at ff (bias bench, `signoff sim signoff/wimtoc.toml bias`,
 schematic). Because I_u follows 1/(K'n R^2), the slow transistor corner with the low
 resistor runs the ring fastest, and ff with the resistor at +15 % is the slowest
 crossing.
@@ -284,28 +284,33 @@ four points (`.ci/run` on a clean clone, section 8, schematic).
      - ff
    * - band 0 at 0.20 V (band_low)
      - at most 2.0 GHz
-     - 1.080 GHz
-     - 1.157 GHz
-     - 0.924 GHz
+     - 1.066 GHz
+     - 1.112 GHz
+     - 0.930 GHz
    * - band 15 at 0.50 V (band_high)
      - at least 4.0 GHz
-     - 4.794 GHz
-     - 4.645 GHz
-     - 4.236 GHz
+     - 4.852 GHz
+     - 4.658 GHz
+     - 4.312 GHz
    * - least overlap of adjacent bands (band_overlap)
      - at least 5 %
-     - 7.31 %
-     - 5.85 %
-     - 9.93 %
+     - 7.51 %
+     - 6.34 %
+     - 9.80 %
    * - band 0 at 0.30 V (band0_reach, own row)
      - at most 2.0 GHz
-     - 1.494 GHz
-     - 1.555 GHz
-     - 1.319 GHz
+     - 1.481 GHz
+     - 1.514 GHz
+     - 1.325 GHz
 
 Against the same runs with nbias held by a source (CI run of commit c9843c5), the band
 ends moved by at most 0.03 % and the least overlaps by at most 0.03 points. The bands bench took 279 to 327 s of CPU a point, against 132 to 168 s
-with nbias held, 59 CPU-minutes over its twelve points.
+with nbias held, 59 CPU-minutes over its twelve points. The figures above come from the
+clean-clone run of commit cd1d32a, the first with band_dac's unit legs and gate filter and
+the bias cores at K = 16 and 64. Against the run of commit ccf0de4 every band end moved
+towards its limit's far side or by under 2 %, and the least overlap at ss rose from 5.85 %
+to 6.34 %, because the band current at the slow crossing fell by about 4 %. The bench took
+283 to 347 s of CPU a point with the DAC's 64 unit devices.
 
 The overlap is least between bands 14 and 15, where the ring's gain per unit of current
 falls. With R_deg at 7 kohm the fine span was about four units and that pair overlapped
@@ -363,33 +368,33 @@ below gives both (`.ci/run` on a clean clone, section 8, schematic, bias_tc in p
      - Limit
    * - 1000 ppm/C (drift)
      - 1.66 %
-     - 2.21 %
-     - 2.52 %
+     - 1.90 %
+     - 2.69 %
      - at most 4 % (stretch 2 %)
    * - 1000 ppm/C, vctrl frozen at the 25 C V_c
-     - 5.03 %
-     - 4.91 %
-     - 5.83 %
+     - 4.97 %
+     - 4.76 %
+     - 5.90 %
      - none (own figure)
    * - 0 ppm/C (drift_tc0, stretch)
-     - 12.5 %
-     - 10.5 %
-     - 14.4 %
+     - 11.3 %
+     - 9.02 %
+     - 13.6 %
      - at most 4 %
    * - 0 ppm/C, vctrl frozen
-     - 14.4 %
      - 13.5 %
-     - 15.7 %
+     - 12.3 %
+     - 15.1 %
      - none (own figure)
    * - 2000 ppm/C (drift_tc2000, stretch)
-     - 8.61 %
-     - 8.78 %
-     - 8.90 %
+     - 7.63 %
+     - 7.88 %
+     - 7.91 %
      - at most 4 %
    * - 2000 ppm/C, vctrl frozen
-     - 6.24 %
-     - 7.39 %
-     - 5.78 %
+     - 5.61 %
+     - 6.43 %
+     - 5.09 %
      - none (own figure)
 
 Without the resistor's TC the drift is five to ten times larger, so the compensation of
@@ -565,6 +570,15 @@ to 1.9 times lower, unchanged decks included (section 8).
      - 4491 s, 111 MB
      - 4326 s, 111 MB
      - 4548 s, 111 MB
+
+The table comes from the run of commit 5e1fdfd. The clean-clone run of commit cd1d32a,
+the first with band_dac's gate filter in the transistor runs (pfd_en high) and the bias
+cores at K = 16 and 64, calibrated to band 2, 2 and 1 with trims 18, 21 and 16 and k = -6,
+-1 and +7 at tt, ss and ff. Its settling runs started from first-pair errors of -192.6,
+-148.1 and -223.9 ps, entered +-50 ps 42.2, 34.2 and 34.2 ns after release and ended at
+-3.6, -6.5 and +0.1 ps. Its transistor runs, displaced +40.5, +42.0 and -39.7 ps, showed
+ten edges each, largest errors +36.9, +35.5 and -39.7 ps, and net charges of +2.47,
++2.39 and -2.83 fC, each of the sign that removes the displacement.
 
 In every transistor run the largest error of the ten cycles was the first, and the
 charge had the sign that removes the displacement. The settling run starts from a
@@ -1224,6 +1238,21 @@ lengthened the wall time by up to some 5 minutes. The machine ran slowly that da
 loop bench at tt took 4152 s of CPU under signoff sim beside a few other runs, against
 2678 s in the CI run of commit 6bc6547.
 
+A clean-clone `.ci/run` of commit cd1d32a, which filters band_dac's gate line, builds its
+bits from unit legs and raises the bias cores' K, passed in 71.5 minutes of wall time
+(4292 s) and 473 CPU-minutes (28336 s user, 48 s system, by `/usr/bin/time`), with an
+empty HOME on this 8-core machine and nothing else running: 472 unit tests, every row met
+before met again, the three planted faults caught in 635 s, and SIGNOFF OPEN with 26 of
+36 spec items passed. The rows took 3643 s. The loop bench took 3320, 3181 and 3370 s of
+CPU at tt, ss and ff (settling runs 1158 to 1193 s, transistor runs 1040 to 1132 s), the
+model bench 1026, 1022 and 1063 s, the bands bench 283 to 347 s a point, the drift bench
+342 to 436 s a point and out_buf 546 to 558 s a corner. band_dac's 64 unit devices sit in
+every oscillator deck, not in the settling run, which carries bias_tc alone, and the
+loop bench took 15 to 17 % less CPU than in the run of commit ccf0de4, so this run's
+shorter wall time comes from a faster machine state rather than from the change. The
+band_noise bench is not in CI (no row uses it yet): under `make band-noise` it took
+165, 29 and 30 s of CPU at tt, ss and ff, most of tt's in the 25 seeded decks.
+
 9 Controller
 ============
 
@@ -1330,7 +1359,7 @@ The cold-start sequence is given below in reference cycles, as built.
 
    * - Step
      - Cycles
-   * - reset release and bias settling, the ring idling at band 0 and k = -16
+   * - reset release and the bias step (the bias itself runs through reset), the ring idling at band 0 and k = -16
      - 2 + 25
    * - band search at V_c: four binary steps and, where needed, the neighbour above,
        each 4 settle + 32 count + 3 read

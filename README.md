@@ -28,25 +28,25 @@ prints.
 
 | Row | Limit | Figure (worst) | Run | Source |
 |---|---|---|---|---|
-| band_low | at most 2.0 GHz | 1.157 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| band_high | at least 4.0 GHz | 4.236 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
-| band_overlap | at least 5 % | 5.85 % (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| band0_reach (own row) | at most 2.0 GHz | 1.555 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| drift | at most 4 % | 2.52 % at ff (2.21 % ss, 1.66 % tt) | drift at tt, ss, ff | schematic |
-| drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.52 %, 14.4 %, 8.90 % (missed) | drift at tt, ss, ff | schematic |
+| band_low | at most 2.0 GHz | 1.112 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| band_high | at least 4.0 GHz | 4.312 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
+| band_overlap | at least 5 % | 6.34 % (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| band0_reach (own row) | at most 2.0 GHz | 1.514 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
+| drift | at most 4 % | 2.69 % at ff (1.90 % ss, 1.66 % tt) | drift at tt, ss, ff | schematic |
+| drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.69 % (met at tt and ss), 13.6 %, 7.91 % (missed) | drift at tt, ss, ff | schematic |
 | drift with vctrl frozen at the 25 C V_c (own figure) | | 5.83 % at ff (4.91 % ss, 5.03 % tt) | drift at tt, ss, ff | schematic |
-| pump_match (own row) | at most 2 % | 0.173 % (ss, 100 C), on the pump LSB of I_u/8 | cp at tt, ss, ff, 0 and 100 C | schematic |
+| pump_match (own row) | at most 2 % | 0.178 % (ss, 100 C), on the pump LSB of I_u/8 | cp at tt, ss, ff, 0 and 100 C | schematic |
 | band current noise at 1 and 10 MHz, code 11 (own figure) | within the jitter budget's 2.0 ps for bias, DAC and transconductor | 8.3 and 5.8 pA/rtHz at ss (136 and 132 before the gate filter); some 1.2 ps through the N = 16 ss loop (23 ps before) | band_noise at tt, ss, ff (`make band-noise`) | schematic; ps an estimate from simulated device noise |
 | band current spread under 10 mV mismatch (own figure) | about 2 points of 0 to 100 C change at the worst seed (drift_mismatch) | change 4.76 points 1 sigma, worst 11.9; I_u 12.9 %; carry 7 to 8 6.07 points (6.72, 16.1, 18.8 % and 14.9 before); open | band_noise at tt, 24 seeds | schematic |
 | bias power-up settling to 0.1 % (own figure) | within the 2 us rst_n hold after power-up | 1.13 us at ss, 828 ns at tt, 599 ns at ff | band_noise at tt, ss, ff | schematic |
-| preset_leakage (own row) | at most 1 nA | 0.275 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
+| preset_leakage (own row) | at most 1 nA | 0.277 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
 | divider_release (own row) | no wrong first count | 0 of 32 releases (N = 8 to 16, eight phases) at each corner | div_release at tt, ss, ff | schematic |
 | divider_release_short (own row, the planted divider fault's bench) | no wrong first count | 0 of 2 releases (N = 8 and 16) at each corner | div_release_short at tt, ss, ff | schematic |
 | pfd_release (own row) | no failing case | 0 of 14 cases at each corner | pfd_release at tt, ss, ff | schematic |
 | standby_runts, standby_edges_oe_low, standby_open_stops (own rows) | none | 0, 0, 0 at each corner | out_buf at tt, ss, ff | schematic |
 | release_step, release_order (own rows) | within +-0.5 mV, at least 0 ps | +0.113 mV, 4.4 ps (ff) | vc_ref at tt, ss, ff | schematic |
-| lock_typical | locked | locked: settling run released as the chip releases (first-pair error -194.2 ps with the 100 ps step), inside +-50 ps 46.2 ns after release, 3 ps step throughout; transistor run started 40.1 ps from the settled phase, largest error +35.9 ps, net charge +2.26 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
-| lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +35.9, +26.8, +38.7 ps | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
+| lock_typical | locked | locked: settling run released as the chip releases (first-pair error -171.3 ps with the 100 ps step), inside +-50 ps 42.2 ns after release, 3 ps step throughout; transistor run started 40.5 ps from the settled phase, largest error +36.9 ps, net charge +2.47 fC | loop (two-run form) at tt | schematic, settling run with behavioural oscillator and dividers |
+| lock_corners | locked | locked at tt, ss and ff; transistor runs' largest errors +36.9, +35.5, -39.7 ps (displacements +40.5, +42.0, -39.7 ps), charges of the right sign | loop (two-run form) at tt, ss, ff | schematic, settling run with behavioural oscillator and dividers |
 | two-run form at N = 16 | locked | locked at tt: settling run inside +-50 ps 74.5 ns after release, transistor run started -41.0 ps from the settled phase, net charge -5.19 fC | make loop-n16 | schematic, settling run with behavioural oscillator and dividers |
 | whole transistor loop, 300 ns, earlier circuit | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full on commit c9843c5, calibrated with nbias held and released the old way; not run on the present circuit | schematic, earlier circuit |
 | dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
@@ -55,20 +55,20 @@ prints.
 | standby current | | 81.8 uA at tt, from the standby operating point (56.5 uA with nbias's diode at I_u) | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
-| whole signoff run | aim of 30 minutes of CI | 87.6 minutes on 8 cores, 596 CPU-minutes, on a slow machine state with the model bench, the model on the loop's phase step and three planted faults (72.3 minutes for commit 820e763, 52.9 minutes for 6bc6547 on a faster state), missed after five recorded attempts | `.ci/run` on a clean clone of commit ccf0de4, passed (datasheet, section 8) | |
+| whole signoff run | aim of 30 minutes of CI | 71.5 minutes on 8 cores, 473 CPU-minutes (87.6 minutes and 596 CPU-minutes for commit ccf0de4 on a slower machine state), missed after six recorded attempts | `.ci/run` on a clean clone of commit cd1d32a, passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
 | cold_start, relock | at most 2.5 us, 0.6 us | 2.164 us, 0.496 us at tt, ss and ff, every N, both temperature swings (relock_stretch, 0.3 us, missed) | model at tt, ss, ff (`make model`, datasheet section 10) | model from the corner's block runs on the schematic |
-| bandwidth, peaking | 6 to 15 MHz, at most 2 dB | 7.06 MHz (ss, N = 16, woken at 100 C), 1.61 dB (ff), on the pump LSB of I_u/8 (trim codes 16 to 41; the former LSB of I_u/12 gave 62 of 63 at ss, N = 16) | model at tt, ss, ff | model from the corner's block runs on the schematic |
+| bandwidth, peaking | 6 to 15 MHz, at most 2 dB | 7.15 MHz (tt), 1.61 dB (ff), on the pump LSB of I_u/8 (trim codes 16 to 41; the former LSB of I_u/12 gave 62 of 63 at ss, N = 16) | model at tt, ss, ff | model from the corner's block runs on the schematic |
 | calibration_failure, invariants | flagged, no assertion failure | flagged, 0 at every corner | model at tt, ss, ff | model from the corner's block runs on the schematic |
 | planted fault pump_trim_mirror_ratio (cp's trim mirror at twice its ratio) | bandwidth row fails | bandwidth 28.0 MHz at tt with the fault planted, beyond 15 MHz; cold start at N = 8 26.8 MHz against 11.5 MHz without | model at tt (`signoff sim`); every corner in CI | model from the patched cell's block runs |
 | band move at wake (own figure) | 0.6 us | 0.660 us at every corner, not needed by any swing case | model at tt, ss, ff | model |
-| model_match | at most 20 % | 11.74 % at tt, 2.07 % at ss, 9.34 % at ff: the model on the settling run's own phase step, started at the transistor ring's frequency at release and at the run's first pair | loop (two-run form) at tt, ss, ff (datasheet, section 10) | model from the loop bench's own block runs, against the schematic settling run |
+| model_match | at most 20 % | 11.68 % at tt, 2.59 % at ss, 5.50 % at ff: the model on the settling run's own phase step, started at the transistor ring's frequency at release and at the run's first pair | loop (two-run form) at tt, ss, ff (datasheet, section 10) | model from the loop bench's own block runs, against the schematic settling run |
 | jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
-The row figures come from the clean-clone `.ci/run` of section 8 of the datasheet (commit 5e1fdfd; the runs of a63ddd7 and 820e763 gave the same worst figure and range for every row met before, and the same lock figures; the model rows, model_match, pump_match and the lock figures on the pump LSB of I_u/8 come from the run of ccf0de4), which
+The row figures come from the clean-clone `.ci/run` of commit cd1d32a (datasheet, section 8), the first on the filtered band DAC and the bias cores with K = 16 and 64; the release, standby, pump and preset rows moved by at most 0.005 in their units. The make-target figures that were not run again (loop-n16, loop-full, div-top, divider, out-buf's 48 phases, vco-gain) come from the cells before that commit. CI
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
