@@ -35,7 +35,9 @@
 * for 2 floor(M/2) of the 2 M ring cycles. Each latency is taken as phase, latency
 * times the present frequency, which is exact while f moves little within it.
 * The dividers count from the ring's restart: the chip raises div_en with vco_en on
-* E0, so div_en is a port of the core that this twin does not need to read.
+* E0, so div_en is a port of the core that this twin does not need to read. track,
+* the band DAC's gate filter switch, is not read either: the filter carries no DC
+* current, and the fit holds the frequency the filter leaves.
 .subckt vco_div_twin vctrl band3 band2 band1 band0 bias_en tune_en vco_en div_en vco_out d2 fb_clk nbias pbias
 + track vdd vss fc=2e9 kv=5e9 kq=0 vc=0.38 restart=300e-12 modulus=4 lat2=30e-12 latp=60e-12
 .param high={2 * floor(modulus / 2) / (2 * modulus)} start={1 - 0.5 / (2 * modulus)} cycle={2 * modulus}
