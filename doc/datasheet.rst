@@ -1028,7 +1028,12 @@ is within range, which covers the 1.13 us settling at ss with margin. The seeded
 of the change from 0 to 100 C is still some twice what the drift_mismatch row leaves
 (about 2 points at its worst seed), and it comes from the bias core's PMOS mirrors,
 output copies and nbias's diode (failure note "bias_tc: the temperature balance does
-not survive mismatch"). It stays open on signoff/pending (bias-mismatch).
+not survive mismatch"). Core A's negative slope comes from a mirror and a K side
+that run with 75 to 110 mV from drain to source, and an offset that frees or squeezes
+them moves that slope. Three attempts are recorded in that note (the larger V_R that is
+built; five sizings of the PMOS mirrors, best 4.27 points; ideal trims per part, best 2.95
+points, in scratch decks at tt with 24 seeds), and the item stays open on signoff/pending
+(bias-mismatch).
 
 8 Run cost
 ==========

@@ -791,9 +791,11 @@ The logic, the model and the later benches stand on signoff/pending.
      - band_dac builds bit k from 2^k unit legs; the cores' K is 16 and 64
        (fins), which puts 0.2 to 0.33 V across the source resistors, with
        the resistors and output copies set again for the same I_u and slope
-       at tt, ss and ff. Not yet enough for the slope: a trim per core through
-       the register port, or more instances in the PMOS mirrors, output
-       copies and nbias's diode, is still to come.
+       at tt, ss and ff. Not enough for the slope: five sizings of the PMOS
+       mirrors (best 4.27 points) and ideal trims per part (best 2.95 points,
+       worst 12.0) were tried in scratch decks and are recorded in the failure
+       note; core A's slope comes from a squeezed operating point, and a new
+       temperature compensation is not built.
      - band_noise bench at tt: 12.9 %, 4.76 points (worst 11.9), 6.07
        points at 7 to 8; bands and drift rows in CI; bias-mismatch stays on
        signoff/pending.

@@ -37,7 +37,7 @@ prints.
 | drift with vctrl frozen at the 25 C V_c (own figure) | | 5.83 % at ff (4.91 % ss, 5.03 % tt) | drift at tt, ss, ff | schematic |
 | pump_match (own row) | at most 2 % | 0.178 % (ss, 100 C), on the pump LSB of I_u/8 | cp at tt, ss, ff, 0 and 100 C | schematic |
 | band current noise at 1 and 10 MHz, code 11 (own figure) | within the jitter budget's 2.0 ps for bias, DAC and transconductor | 8.3 and 5.8 pA/rtHz at ss (136 and 132 before the gate filter); some 1.2 ps through the N = 16 ss loop (23 ps before) | band_noise at tt, ss, ff (`make band-noise`) | schematic; ps an estimate from simulated device noise |
-| band current spread under 10 mV mismatch (own figure) | about 2 points of 0 to 100 C change at the worst seed (drift_mismatch) | change 4.76 points 1 sigma, worst 11.9; I_u 12.9 %; carry 7 to 8 6.07 points (6.72, 16.1, 18.8 % and 14.9 before); open | band_noise at tt, 24 seeds | schematic |
+| band current spread under 10 mV mismatch (own figure) | about 2 points of 0 to 100 C change at the worst seed (drift_mismatch) | change 4.76 points 1 sigma, worst 11.9; I_u 12.9 %; carry 7 to 8 6.07 points (6.72, 16.1, 18.8 % and 14.9 before); open after three recorded attempts | band_noise at tt, 24 seeds | schematic |
 | bias power-up settling to 0.1 % (own figure) | within the 2 us rst_n hold after power-up | 1.13 us at ss, 828 ns at tt, 599 ns at ff | band_noise at tt, ss, ff | schematic |
 | preset_leakage (own row) | at most 1 nA | 0.277 nA (ss, 100 C) | preset_leak at tt, ss, ff, 0 and 100 C | schematic |
 | divider_release (own row) | no wrong first count | 0 of 32 releases (N = 8 to 16, eight phases) at each corner | div_release at tt, ss, ff | schematic |

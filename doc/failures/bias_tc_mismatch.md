@@ -14,6 +14,29 @@ Both cores balance large slopes of opposite sign (at tt core A's current falls a
 - More instances: the offset falls only as the square root of their number. Doubling the output copies and nbias's diode cut the linear estimate by a tenth, and a five-fold cut of the slope spread would need some 25 times the core's devices, far beyond the CPU that the loop bench's settling run, which carries bias_tc, can take.
 - A single trim of the band current at 25 C, as production test could set it through a register: the spread of slope correlates with that of current (-0.9), but no knob tried moves slope against current in the same ratio over enough range. Core A's PMOS mirror ratio came closest and still left 2.74 points (worst 8.2) in a scratch run of the 24 seeds, several of them at the end of its range.
 
-## Next
+## Second attempt: the PMOS mirrors' sizing
 
-A trim per core, with each core's current read at 25 C through a test setting of the register port, left 1.8 points in a linear fit over 40 seeds of the former cell; the rest comes from the output copies and nbias's diode, which more instances can reach because there are few of them. This stays open on signoff/pending (bias-mismatch).
+Five sizings of the cores' PMOS mirrors and output copies were tried in a scratch deck of bias_tc and band_dac into the ring's PMOS diode, each with the source resistors and output copies fitted again (Levenberg-Marquardt over the nine points tt, ss, ff at rscale 0.85, 1.0 and 1.15) so that the band current and its 0 to 100 C change stay those of the present cell, then 24 fixed seeds (10 mV, 1 sigma, every device) at tt. The present cell gives 5.05 points (1 sigma) of change spread with these seeds.
+
+| PMOS mirrors of core A and core B | change spread, 1 sigma | range |
+|---|---|---|
+| two parallel 4-stacks of 8 fins (more instances, same width) | 4.27 points | 0.4 to 16.4 % |
+| 8-stacks of 32 fins (more instances, same W/L) | 4.31 points | -0.5 to 17.8 % |
+| 4-stacks of 64 fins (deeper weak inversion) | 7.62 points | -5.8 to 29.1 % |
+| 8-stacks of 128 fins | 7.03 points | -3.6 to 24.2 % |
+| core A 8 fins, core B 4 fins (stronger inversion) | 4.57 points | 0.2 to 20.7 % |
+
+The seeds at the ends of the range show the cause. In core A the mirror's output device and the K side run with 75 to 110 mV from drain to source at 0.665 to 0.735 V (the diode side's 8-stack sits at 0.58 to 0.62 V), so core A's small negative slope comes from how far those devices are squeezed, and an offset that frees or squeezes them moves core A's own slope by up to some 25 points (at seed 1 core A's source resistor voltage goes from 0.19 V at 0 C to 0.26 V at 100 C, against 0.28 and 0.30 V nominal). Averaging over more instances cannot reach that: the squeeze itself is the sensitivity.
+
+## Third attempt: a trim per part
+
+Two ideal trims were tried in the same scratch deck at tt, each found per seed from that seed's own currents at 25 C, as production test would find it from the ring's counts with one core switched off at a time:
+
+- The ratio of the two cores' shares, core B's output copy scaled continuously until the B-only and A-only band currents stand in the nominal ratio: 4.92 points before and 5.21 after. The spread does not come from the shares (the ratio itself spreads 27 %, 1 sigma, yet moves the slope by under 0.3 points for 9 % of ratio).
+- Each core's own source resistor scaled until that core's own band current at 25 C is nominal: 4.92 points before, 2.95 after (-0.7 to 12.0 %). The trim needs 0.76 to 1.40 times the resistor, and a tester could only set it against an absolute current, which the process corner moves by 15 to 20 % on its own.
+
+Neither reaches the some 2 points that drift_mismatch leaves.
+
+## Where it stands
+
+Three attempts are recorded: the larger V_R that is built, the mirrors' sizing and the trims. The slope balance of two cores whose one slope comes from a squeezed operating point does not survive 10 mV offsets, and a new temperature compensation whose devices all keep their saturation at 0.665 V is the way on; it is not built. This stays open on signoff/pending (bias-mismatch) until the rest of the specification is built.
