@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist synth test logic model-table model loop loop-full model-match loop-n16 release plots out-buf vco-gain standby div-top divider band-noise clean
+.PHONY: all netlist synth test logic model-table model loop loop-full model-match loop-n16 release plots out-buf vco-gain standby div-top divider band-noise jitter clean
 
 all: netlist
 
@@ -74,6 +74,11 @@ loop-n16: netlist
 release: netlist
 	for ratio in 8 10 12 16; do signoff sim $(CONFIG) release_n$$ratio --corner tt,ss,ff -j 3 \
 	    --out $(BUILD)/release_n$$ratio || exit 1; done | tee $(BUILD)/release.log
+
+# The jitter bench at all three corners (the row is judged at ss in CI), with its budget
+# and phase-noise plot in each corner's run folder
+jitter: netlist
+	signoff sim $(CONFIG) jitter --corner tt,ss,ff -j 3 --out $(BUILD)/jitter | tee $(BUILD)/jitter.log
 
 plots:
 	$(PYTHON) doc/plots.py

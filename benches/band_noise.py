@@ -7,7 +7,6 @@ import copy
 import csv
 import os
 import random
-import re
 import sys
 
 from wimtoc import circuit, measure, run, spread
@@ -24,7 +23,6 @@ CELLS         = ("bias_tc", "band_dac")
 COLD, ROOM, HOT = 0, 25, 100
 CARRIES       = (0, 1, 3, 7)
 MAJOR_CARRIES = (3, 7)       # where bit 2 and bit 3 take over from every bit below
-NUMBER        = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 # ---------------------------------------------------------------- decks
@@ -122,14 +120,7 @@ def offset_netlist(text, seed, sigma):
 
 # ---------------------------------------------------------------- runs
 
-def printed(log, name):
-    values = {}
-    for key, text in NUMBER.findall(log):
-        try:
-            values[key] = float(text)
-        except ValueError:
-            raise measure.MeasureError(f"{name}: {key} = {text} is not a number") from None
-    return values
+
 
 
 def working(values, name, tags, vdd):
@@ -144,7 +135,7 @@ def working(values, name, tags, vdd):
 def noise(corner):
     raw = "band_noise.raw"
     log, _ = run.ngspice(corner, "band_noise_noise", noise_deck(corner, raw))
-    values = printed(log, "band_noise_noise")
+    values = measure.printed(log, "band_noise_noise")
     working(values, "band_noise_noise", ["noise"], corner.vdd)
     names, table = spread.read_raw(corner.folder / raw)
     densities = {frequency: spread.device_noise(names, table, frequency) for frequency in NOISE_AT}
@@ -166,7 +157,7 @@ def seed_run(corner, seed, sigma):
         seeded.netlist.write_text(offset_netlist(corner.netlist.read_text(), seed, sigma))
     name = f"band_noise_seed_{seed}" if seed is not None else "band_noise_nominal"
     log, _ = run.ngspice(corner, name, seed_deck(seeded, corner.vdd))
-    values = printed(log, name)
+    values = measure.printed(log, name)
     tags = [f"t{ROOM}_c{code}" for code in range(16)] + [f"t{temp}_c{CODE}" for temp in (COLD, HOT)]
     working(values, name, tags, corner.vdd)
     band = [values[f"band_t{ROOM}_c{code}"] for code in range(16)]

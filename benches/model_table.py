@@ -547,23 +547,30 @@ def restart_stage(corner, band, v_c):
     return (float(after[0] - rises[0]), measure.latency(ring_edges, d2_edges, START)), _spent(before)
 
 
-def edges_stage(corner, v_c, temp=SET_AT, name="edges"):
-    """(ref_buf delay, PFD reset pulse) with two ref_buf cells on one pad driving the PFD
-    aligned, the PFD loading the pump at v_c, at temp, with the CPU seconds."""
-    before = len(run.CPU_SECONDS)
-    body = f"""
+def edges_circuit(v_c, first="xrefa", second="xrefb"):
+    """Two ref_buf cells (instances first and second) on one pad driven by 50 ps edges
+    through 1 kohm, driving the PFD aligned, the PFD loading the pump at v_c and trim
+    MID_CODE; the netlist without its analysis."""
+    return f"""
 vdd      vdd 0 {{vdd}}
 vsrc     src 0 pulse(0 {{vdd}} 1n 50p 50p {EDGE_PERIOD / 2 - 50e-12:.6e} {EDGE_PERIOD:.6e})
 rsrc     src ref_in 1k
 cpad     ref_in 0 {{20f*cscale}}
-xrefa    ref_in ref_clk vdd 0 ref_buf
-xrefb    ref_in fb_clk vdd 0 ref_buf
+{first:8s} ref_in ref_clk vdd 0 ref_buf
+{second:8s} ref_in fb_clk vdd 0 ref_buf
 xpfd     ref_clk fb_clk vdd up upb dn dnb vdd 0 pfd
 {circuit.bias_core()}
 {circuit.bits("trim", MID_CODE, 6)}
 vhold    vctrl 0 {v_c:.6f}
 xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 vdd vctrl nbias pbias vdd 0 cp
-""" + circuit.transient(EDGE_STOP, EDGE_STEP, ["ref_in", "ref_clk", "up", "dn"], f"{name}.txt", uic=True)
+"""
+
+
+def edges_stage(corner, v_c, temp=SET_AT, name="edges"):
+    """(ref_buf delay, PFD reset pulse) with two ref_buf cells on one pad driving the PFD
+    aligned, the PFD loading the pump at v_c, at temp, with the CPU seconds."""
+    before = len(run.CPU_SECONDS)
+    body = edges_circuit(v_c) + circuit.transient(EDGE_STOP, EDGE_STEP, ["ref_in", "ref_clk", "up", "dn"], f"{name}.txt", uic=True)
     # Started from zero, because the PFD's latches have several DC solutions (failure
     # note "pfd: operating point failed at tt 0 C"); the figures come from later cycles.
     run.ngspice(corner, name, run.deck(corner, name, body, levels=(), temp=temp), EDGE_STOP)

@@ -244,6 +244,10 @@ without a bench yet stand on signoff/pending.
      - at most 20 %
      - 11.68 % (tt), 2.59 % (ss), 5.50 % (ff)
      - loop (two-run form), tt, ss, ff (section 10)
+   * - jitter
+     - at most 5 ps rms, 10 kHz to 100 MHz at 4.0 GHz, ss
+     - 3.04 ps, an estimate from the ring's ISF and simulated device noise
+     - jitter, ss (section 7)
    * - logic_cases
      - at least 8
      - 41 of 44 cases pass, three listed misses (model at tt, section 9)
@@ -911,8 +915,8 @@ With the larger release driver, vc_ref's standby current at 100 C rose from 468 
 at tt (330 to 430 nA at ss, 633 to 847 nA at ff). The core's standby current at tt is
 56.5 uA with the present cells (`make standby`).
 
-7 Ring power and first jitter estimate
-======================================
+7 Ring power and random jitter
+==============================
 
 The ring's unit of current is four bias units: band_dac's mirrors and switches and
 vco_gm's stack are four times wider than a copy of I_u would need (I_band = 4 I_u (2 +
@@ -949,7 +953,8 @@ L(df) = FoM - 10 log10(P/1 mW) + 20 log10(f0/df), with f0 = 4.0 GHz and P the le
 power at ss, 0.755 mW, since the jitter row is set at ss. It is integrated from 10 kHz to
 100 MHz through a first-order 8 MHz high-pass (the loop at N = 16) as sigma^2 = 2 x
 integral of L (model/noise_budget.py, `python3 model/noise_budget.py 0.7554`). It is not a
-simulation of noise; the ISF bench will judge it.
+simulation of noise; the jitter bench below gives the estimate from the ring's own ISF
+and device noise, and this first estimate stays beside it for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -1034,6 +1039,135 @@ them moves that slope. Three attempts are recorded in that note (the larger V_R 
 built; five sizings of the PMOS mirrors, best 4.27 points; ideal trims per part, best 2.95
 points, in scratch decks at tt with 24 seeds), and the item stays open on signoff/pending
 (bias-mismatch).
+
+Random jitter from the ISF and device noise
+-------------------------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+random jitter is an estimate from simulated sensitivities and device noise. The jitter
+bench (benches/jitter.py; the row's run is CI's at ss, the other corners `make jitter`)
+calibrates the core for N = 16 as the controller does (band 12, trim 42, preset k = -3 at
+ss), then:
+
+- runs the stage (bias_tc, band_dac, vco_gm, ring5, div2_tspc and out_buf, vctrl held by
+  vc_ref's preset) near 4.0 GHz and puts 20 charge kicks of 0.1 fC, one at each twentieth
+  of the period, on each ring node in one transient a node (trapezoidal, 200 steps a
+  period); each kick's edge shift against a run with the same pulses at zero charge gives
+  the ISF h = -2 pi dt / (T q);
+- pins r1 to r5 at their voltages at 20 equally spaced phases of one settled cycle and runs
+  .noise of the short-circuit current into each pinned node, each stage device's density
+  fitted as W + F/f from 10 kHz and 100 MHz; the white part adds as mean(h^2 W) / (2 pi f)^2
+  and each device's flicker as (mean(h sqrt F))^2 / f / (2 pi f)^2;
+- takes the devices that move every stage at once (bias_tc, band_dac with its gate filter
+  in, vco_gm, and the ring's diode and replica) from the short-circuit current noise into
+  itune and vnr, each pinned at its mean over the cycle with vctrl pinned at its level
+  (vctrl's own noise is the pump group's), times the ring's gain in Hz/A from short runs
+  with 0.5 % of the diode's current drawn from each net;
+- takes vctrl's open-loop noise with the pump idle, vc_ref off and the lpf at rsel 3
+  (R1, the pump with its dummy amplifier, vc_ref's switches), the pump's own noise with UP
+  and DN on for the PFD's reset pulse times its duty, and the white timing noise of the edge
+  stages of ref_buf, the PFD, div2_tspc and div_prog (quasi-static .noise of each stage at
+  its mid-point over its edge's slope; the Schmitt stage, the PFD latch, the TSPC core and
+  the flip-flops' own noise are not in it);
+- shapes each source with the loop's third-order transfer at the corner (model/
+  noise_budget.py and model/loop_response.py): the pump at the calibrated trim from the
+  pump's own run, R1, C1 and C2 of the lpf cell at rsel 3, and the slope of the ring's
+  curve at vctrl through the calibration's three points, as the model takes them; the
+  ring and the bias by 1/(1 + G), vctrl's noise through Kvco / f and 1/(1 + G), the pump's
+  current through the filter's impedance, the in-band sources by N^2 |H|^2; and integrates
+  10 kHz to 100 MHz.
+
+The budget at ss, the row's corner (CI's run of the jitter bench, schematic; estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter at 4.0 GHz, estimate
+     - Share of the variance
+     - Plan (architecture, section 6)
+   * - ring devices, thermal / flicker
+     - 2.26 / 0.20 ps
+     - 55.4 / 0.4 %
+     - 2.5 ps
+   * - bias: the ring's diode and replica / band_dac / vco_gm / bias_tc
+     - 1.63 / 0.90 / 0.34 / 0.14 ps
+     - 28.8 / 8.8 / 1.2 / 0.2 %
+     - 2.0 ps
+   * - pump: R1 / pump's on-time / cp, vc_ref and bias between pulses
+     - 0.60 / 0.28 / under 0.001 ps
+     - 3.8 / 0.8 / 0 %
+     - 1.0 ps
+   * - in-band: PFD / div2_tspc / ref_buf / div_prog
+     - 0.17 / 0.08 / 0.05 / 0.03 ps
+     - 0.3 / 0.1 / 0.0 / 0.0 %
+     - 1.0 ps
+   * - total (RSS), against the 5 ps row
+     - 3.04 ps
+     - 100 %
+     - 3.5 ps
+
+Each group sits inside the plan's share, so the ring's current was not raised. The loop
+at that point has Icp = 31.5 uA, Kvco = 2.01 GHz/V, R1 = 9.14 kohm, C1 = 22.0 pF and
+C2 = 0.440 pF: 8.10 MHz of bandwidth and 0.90 dB of peaking. The free-running ring gives
+L(1 MHz) = -83.1 dBc/Hz at 3.999 GHz and 0.830 mW, a figure of merit of -156.0 dBc/Hz
+(estimate); the first estimate by the formula at -155 dBc/Hz, the same power and a
+first-order 8.1 MHz high-pass gives 1.88 ps for the ring against the bench's 2.27 ps,
+which carries the loop's peaking and the flicker. The ISF's rms, normalised to the
+node's charge swing (28 to 29 fF at 0.665 V), is 0.65 to 0.76; the edge times' numerical
+noise is 0.9 fs against shifts up to 0.38 ps, and half the charge halved the shifts within
+2.5 % of the largest (a scratch run of the same code). The ring's sensitivities are
++5.85 THz/A at itune and -4.99 THz/A at vnr.
+
+.. image:: phase_noise_ss.png
+
+The plot (doc/plots.py, copied from `make jitter`'s ss run) gives the output phase noise by
+group at ss. The bias group dominates below 1 MHz, where the loop suppresses it, and the
+ring's thermal noise near and above the loop's bandwidth. At each corner the same bench,
+run by `make jitter`, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Jitter, estimate
+     - ring / bias / pump / in-band
+     - bias: diode and replica / band_dac / vco_gm / bias_tc
+     - Loop bandwidth, peaking
+     - Ring at 4.0 GHz: power, figure of merit
+     - CPU
+   * - tt
+     - 3.36 ps
+     - 2.26 / 2.35 / 0.82 / 0.13 ps
+     - 2.02 / 1.12 / 0.42 / 0.22 ps
+     - 7.99 MHz, 1.16 dB
+     - 0.943 mW, -155.4 dBc/Hz
+     - 1337 s
+   * - ss
+     - 3.04 ps
+     - 2.27 / 1.90 / 0.66 / 0.20 ps
+     - 1.63 / 0.90 / 0.34 / 0.14 ps
+     - 8.10 MHz, 0.90 dB
+     - 0.830 mW, -156.0 dBc/Hz
+     - 1037 s
+   * - ff
+     - 3.31 ps
+     - 2.16 / 2.37 / 0.84 / 0.09 ps
+     - 2.02 / 1.13 / 0.43 / 0.26 ps
+     - 7.94 MHz, 1.48 dB
+     - 1.192 mW, -154.8 dBc/Hz
+     - 1811 s
+
+The figures come from one `make jitter` run (schematic; estimates from simulated
+sensitivities and device noise), the three corners side by side with two ngspice
+threads each; its ss figures are those of the table above to the last digit. The total
+stays inside the plan's 3.5 ps at every corner, but at tt and ff the bias group, at 2.35
+and 2.37 ps, is over its 2.0 ps share: the ring's own diode and replica carry most of
+it, and the ring's gain from itune is larger there (7.24 and 6.76 THz/A against
+5.85 at ss). The ring's group is under its 2.5 ps share at every corner. In the ff run
+one device of one pinned phase (a stage device near cut-off, some 1e-6 of the largest
+density) fell faster than 1/f between 10 kHz and 100 MHz; such a density is taken as
+flicker through its 10 kHz value, an upper bound.
 
 8 Run cost
 ==========
@@ -1868,7 +2002,7 @@ each band step needs 2.5 ns of settling on the ring.
 
 Everything not yet built or met is on signoff/pending, which CI prints: the band move at
 wake over 0.6 us, the model bench's CPU over its aim, the OpenROAD flow of the
-controller, the jitter, pump, power and mismatch benches, the doubled wire-load study,
+controller, the pump, power and mismatch benches, the doubled wire-load study,
 the crossings run, the layout fault, the run cost and the static phase error. The transistor benches drive the release and the standby entry from kit cells in
 the order that the controller gives them; no bench runs the RTL beside the transistors.
 The logic bench's cold-start and relock figures are model figures at tt from a typed

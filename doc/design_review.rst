@@ -346,7 +346,10 @@ The logic, the model and the later benches stand on signoff/pending.
        each the less of the two vctrl ends at its point (C7). The estimate by
        the figure-of-merit formula at the least of these, 0.755 mW at ss, is
        1.1 to 2.0 ps (FoM -160 to -155 dBc/Hz), inside the ring's 2.5 ps
-       share. Jitter row (ISF bench) and power row not built yet.
+       share. The jitter bench (ISF and .noise at the cycle's bias points,
+       schematic; an estimate) gives the ring 2.27 ps at ss, 2.26 at tt and
+       2.16 at ff, and the jitter row 3.04 ps at ss (3.36 and 3.31 ps at tt
+       and ff, `make jitter`). The power row is not built yet.
    * - P1
      - k = 16 (C_target - C_c)/(C_high - C_low) mixed 32-cycle and 64-cycle
        counts. At ss, N = 8, band 1 (2.045 GHz at V_c, difference 73, C_c = 130)
@@ -781,7 +784,12 @@ The logic, the model and the later benches stand on signoff/pending.
      - band_noise bench (`make band-noise`): 8.3 and 5.8 pA/rtHz at ss,
        some 1.2 ps by the same estimate; power-up settling 1.13 us at ss,
        covered by the rst_n hold time (datasheet, sections 2 and 7). The
-       jitter bench is not built yet.
+       jitter bench (CI, ss; an estimate from the ring's ISF and device
+       noise through the loop's third-order transfer): 3.04 ps in all,
+       the bias group 1.90 ps (band_dac 0.90, bias_tc 0.14, vco_gm 0.34,
+       the ring's own diode and replica 1.63), the ring 2.27 ps; at tt and ff
+       (`make jitter`) 3.36 and 3.31 ps, the bias group 2.35 and 2.37 ps,
+       over its 2.0 ps share, the total inside the plan's 3.5 ps.
    * - J8
      - With 10 mV on every transistor of bias_tc and band_dac (24 seeds, tt,
        band_noise bench on the cells of commit df8042f), I_u spread 18.8 %,

@@ -5,11 +5,14 @@
 # Writes doc/tuning_tt.png and doc/lock_tt.png from the outputs of
 # `signoff sim signoff/wimtoc.toml bands --corner tt`, `... vco_gain --corner tt`
 # and `... loop --corner tt`, in their default folders or in the run folders given as
-# --bands, --gain and --loop. The PNG files are generated; rerun this script after
-# those runs to renew them.
+# --bands, --gain and --loop, and copies doc/phase_noise_ss.png from the ss run of
+# `make jitter` (the jitter bench draws it with model/noise_budget.py's
+# plot_phase_noise). The PNG files are generated; rerun this script after those runs
+# to renew them, or name the plots to renew with --only.
 
 import argparse
 import csv
+import shutil
 import sys
 from pathlib import Path
 
@@ -76,11 +79,25 @@ def lock(folder):
     figure.savefig(ROOT / "doc/lock_tt.png")
 
 
+def phase_noise(folder):
+    source = folder / "phase_noise_ss.png"
+    if not source.is_file():
+        sys.exit(f"plots: no {source}; run make jitter first")
+    shutil.copyfile(source, ROOT / "doc/phase_noise_ss.png")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--bands", type=Path, default=SIM / "wimtoc.sim.bands/spec/bands")
     parser.add_argument("--gain", type=Path, default=SIM / "wimtoc.sim.vco_gain/spec/vco_gain")
     parser.add_argument("--loop", type=Path, default=SIM / "wimtoc.sim.loop/spec/loop/tt")
+    parser.add_argument("--jitter", type=Path, default=ROOT / "build/jitter/spec/jitter/ss")
+    parser.add_argument("--only", nargs="+", choices=("tuning", "lock", "phase_noise"),
+                        default=("tuning", "lock", "phase_noise"))
     args = parser.parse_args()
-    tuning(args.bands, args.gain)
-    lock(args.loop)
+    if "tuning" in args.only:
+        tuning(args.bands, args.gain)
+    if "lock" in args.only:
+        lock(args.loop)
+    if "phase_noise" in args.only:
+        phase_noise(args.jitter)

@@ -106,7 +106,7 @@ def test_missing_or_short_step_lists_fail(samples):
 def test_shares_of_two_devices_add_as_powers():
     names, values = read_raw(CASES / "band_noise_two_devices.raw")
     density, powers = device_noise(names, values, 1e6)
-    assert density == pytest.approx(5e-12)
+    assert density == pytest.approx(5e-12, rel=1e-9, abs=0)
     assert powers == pytest.approx({"r.xbias.rsa": 9e-24, "n.xdac.nmu0_0_1": 16e-24})
     assert share_pct(powers, "xbias") == pytest.approx(36.0)
     assert share_pct(powers, "xdac") == pytest.approx(64.0)

@@ -71,7 +71,7 @@ def test_filter_charge_weighs_each_plate_by_its_capacitor():
     waves = {"xcore.c1top": top, "vctrl": vctrl}
     charge = loop.filter_charge(reference, time, waves, 40e-9, 10, 1.1, 0.15e-15)
     expected = (22e-12 + 0.15e-15) * 0.5e-3 + (0.44e-12 + 0.15e-15) * -2e-3
-    assert charge == pytest.approx(expected, rel=0.01)
+    assert charge == pytest.approx(expected, rel=0.01, abs=0)
     swapped = loop.filter_charge(reference, time, {"xcore.c1top": vctrl, "vctrl": top}, 40e-9, 10, 1.1, 0.15e-15)
     assert swapped < 0 < charge
 
@@ -116,7 +116,7 @@ def test_behavioural_top_writes_the_fit_and_the_latencies(tmp_path):
     fc, kv, kq, vc = (float(values[key]) for key in ("fc", "kv", "kq", "vc"))
     for v in (CAL["v_c"], CAL["v_preset"], CAL["v_high"]):
         assert fc + kv * (v - vc) + kq * (v - vc) ** 2 == pytest.approx(loop.fitted_frequency(fit, v), rel=1e-6)
-    assert float(values["restart"]) == pytest.approx(372e-12, rel=1e-4)
+    assert float(values["restart"]) == pytest.approx(372e-12, rel=1e-4, abs=0)
     assert (values["modulus"], values["lat2"], values["latp"]) == ("5", "3.1000e-11", "6.4000e-11")
     assert not re.search(r"\s(div2_tspc|div_prog)\s*$", text, re.M)
     assert re.search(r"^xcp .* cp\s*$", text, re.M) and not re.search(r"\bm=", text)
@@ -343,7 +343,7 @@ def test_settled_state_fails_without_a_phase_error():
 @pytest.mark.parametrize("settled, start", [(-20e-12, 20e-12), (-2e-12, 38e-12), (0.0, 40e-12), (9e-12, -31e-12)])
 def test_displacement_crosses_zero_by_the_stated_step(settled, start):
     assert loop.displaced(settled) == pytest.approx(start, abs=1e-15)
-    assert abs(loop.displaced(settled) - settled) == pytest.approx(loop.DISPLACEMENT)
+    assert abs(loop.displaced(settled) - settled) == pytest.approx(loop.DISPLACEMENT, rel=1e-9, abs=0)
 
 
 # ---------------------------------------------------------------- transistor run length

@@ -50,14 +50,14 @@ def test_unknown_edge_kind_fails():
 
 def test_wrdata_reads_two_signals():
     time, (first, second) = read_wrdata(CASES / "wrdata_two.txt", 2)
-    assert time == pytest.approx([0.0, 1e-12, 2e-12])
+    assert time == pytest.approx([0.0, 1e-12, 2e-12], rel=1e-9, abs=0)
     assert first == pytest.approx([0.0, 0.35, 0.7])
     assert second == pytest.approx([0.7, 0.35, 0.0])
 
 
 def test_wrdata_keeps_the_last_value_of_a_repeated_time():
     time, (first, _) = read_wrdata(CASES / "wrdata_repeated.txt", 2)
-    assert time == pytest.approx([0.0, 1e-12, 2e-12])
+    assert time == pytest.approx([0.0, 1e-12, 2e-12], rel=1e-9, abs=0)
     assert first == pytest.approx([0.0, 0.5, 0.7])
 
 
@@ -79,7 +79,7 @@ def test_missing_feedback_edge_gives_nan():
     reference = np.arange(10) * 4e-9
     feedback = np.delete(reference, 5) + 5e-12
     errors = phase_errors(reference, feedback)
-    assert math.isnan(errors[5]) and errors[4] == pytest.approx(5e-12)
+    assert math.isnan(errors[5]) and errors[4] == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 def test_counts_disagree_after_a_slip():
@@ -164,7 +164,7 @@ def test_negative_step_settling_to_a_negative_error_is_locked():
     # and negative at edge 74, every error of the last window inside +-50 ps
     reference = np.arange(75) * 4e-9
     errors = -7.5e-12 - 92.5e-12 * np.exp(-reference / 100e-9) * np.cos(2 * np.pi * reference / 150e-9)
-    assert errors[0] == pytest.approx(-100e-12) and errors[58] > 0 > errors[74]
+    assert errors[0] == pytest.approx(-100e-12, rel=1e-9, abs=0) and errors[58] > 0 > errors[74]
     verdict = lock_verdict(reference, reference + errors, 0.0, 50e-12)
     assert verdict["locked"] == 1 and verdict["final_ps"] == pytest.approx(-7.4, abs=0.1)
 

@@ -170,7 +170,7 @@ def test_filter_step_matches_the_node_equations(simulation, check, rsel, current
     vctrl, c1top = plates(*start, current, seconds, R1[rsel])
     assert float(found["vctrl_v"]) == pytest.approx(vctrl, abs=2e-6)
     assert float(found["c1top_v"]) == pytest.approx(c1top, abs=2e-6)
-    assert (C1 * (c1top - start[1]) + C2 * (vctrl - start[0])) == pytest.approx(current * seconds, rel=1e-6)
+    assert (C1 * (c1top - start[1]) + C2 * (vctrl - start[0])) == pytest.approx(current * seconds, rel=1e-6, abs=0)
 
 
 def test_preset_ends_are_16_steps_either_side_of_v_c(simulation):

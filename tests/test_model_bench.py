@@ -48,8 +48,8 @@ def test_filter_values_recover_a_series_r_c_with_its_ripple_capacitor():
     for code in model_table.RSEL_CODES:
         r1, c1, c2 = found[code]
         assert r1 == pytest.approx(R1 * (1 + 0.1 * code), rel=1e-4)
-        assert c1 == pytest.approx(C1, rel=1e-4)
-        assert c2 == pytest.approx(C2, rel=1e-4)
+        assert c1 == pytest.approx(C1, rel=1e-4, abs=0)
+        assert c2 == pytest.approx(C2, rel=1e-4, abs=0)
 
 
 def test_filter_values_fail_on_a_missing_point():

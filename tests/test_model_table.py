@@ -280,7 +280,7 @@ def test_the_table_reads_back_with_every_key():
         assert values[f"f_c@{temp}", 7] == pytest.approx(found["f_c"][7], rel=1e-6)
         assert values[f"f_high@{temp}", 3] == pytest.approx(found["f_high"][3], rel=1e-6)
     assert set(values) == expected
-    assert values["restart_s", 0] == pytest.approx(273e-12, rel=1e-6)
+    assert values["restart_s", 0] == pytest.approx(273e-12, rel=1e-6, abs=0)
 
 
 def test_the_table_says_which_timing_figures_are_typed():

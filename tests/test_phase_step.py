@@ -72,7 +72,7 @@ def test_a_comparison_that_cannot_be_made_fails(run, model):
 def test_first_pair_is_f1_less_e1():
     reference = np.array([3.0, 7.0, 11.1, 15.1]) * 1e-9
     feedback = np.array([10.9, 14.95]) * 1e-9
-    assert loop.first_pair(reference, feedback, 7.0e-9, 9.0e-9) == pytest.approx(-0.2e-9)
+    assert loop.first_pair(reference, feedback, 7.0e-9, 9.0e-9) == pytest.approx(-0.2e-9, rel=1e-9, abs=0)
     # a divider edge before E0 is not F1
     assert loop.first_pair(reference, np.array([6.5, 11.3]) * 1e-9, 7.0e-9, 9.0e-9) == pytest.approx(0.2e-9)
 
@@ -131,7 +131,7 @@ def test_the_table_reads_back():
     assert values["f_c@25", 2] == pytest.approx(CAL["f_vc"], rel=1e-6)
     assert values["pump_mismatch@25", 0] == pytest.approx(0.013, rel=1e-6)
     assert values["r1_ohm@25", 3] == pytest.approx(7.39e3, rel=1e-6)
-    assert values["restart_s", 0] == pytest.approx(287e-12, rel=1e-6)
+    assert values["restart_s", 0] == pytest.approx(287e-12, rel=1e-6, abs=0)
     assert ("f_c@25", 3) not in values
 
 

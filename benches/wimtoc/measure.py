@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 
@@ -44,8 +45,9 @@ def read_wrdata(path, columns):
     return time[keep], [table[keep, 2 * k + 1] for k in range(columns)]
 
 
-def crossings(time, value, level, edge="rise"):
-    """Times at which value crosses level, linearly interpolated."""
+def crossing_samples(time, value, level, edge="rise"):
+    """(time, value, index) of a waveform as arrays, index the samples after which value
+    crosses level on the edge kind."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or time.size < 2:
         raise MeasureError("a waveform needs two or more points and one value for each time")
@@ -56,6 +58,12 @@ def crossings(time, value, level, edge="rise"):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     else:
         raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    return time, value, index
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value, index = crossing_samples(time, value, level, edge)
     v0, v1 = value[index], value[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
@@ -230,3 +238,21 @@ def lock_verdict(reference, feedback, release, window, cycles=16, windows=2, fin
         return (times[index] - release) * 1e9 if index < times.size else math.nan
 
     return {"locked": int(bool(inside and agree)), "final_ps": final * 1e12, "settle_ns": since(first), "settle_fine_ns": since(steady)}
+
+
+NUMBER = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def printed(log, name, keys=()):
+    """{key: value} of the 'key = value' lines of an ngspice log; a value that is not a
+    number fails, and so does any of keys that is missing or not finite."""
+    values = {}
+    for key, text in NUMBER.findall(log):
+        try:
+            values[key] = float(text)
+        except ValueError:
+            raise MeasureError(f"{name}: {key} = {text} is not a number") from None
+    missing = [key for key in keys if key not in values or not math.isfinite(values[key])]
+    if missing:
+        raise MeasureError(f"{name}: no finite {', '.join(missing)} in the log")
+    return values

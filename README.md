@@ -54,7 +54,7 @@ prints.
 | out_buf, oe at 48 phases | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf | schematic |
 | standby current | | 81.8 uA at tt, from the standby operating point (56.5 uA with nbias's diode at I_u) | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
-| ring jitter, first estimate | 2.5 ps share of the plan | 1.1 to 2.0 ps at 0.755 mW (FoM -160 to -155 dBc/Hz) | model/noise_budget.py | estimate by formula |
+| jitter | at most 5 ps | 3.04 ps at ss, the row's corner (ring 2.27, bias 1.90, pump 0.66, in-band 0.20 ps); 3.36 ps at tt and 3.31 ps at ff; ring L(1 MHz) -83.1 dBc/Hz, figure of merit -156.0 dBc/Hz at ss (first estimate by the formula 1.88 ps for the ring) | jitter at ss; tt and ff by `make jitter` (datasheet, section 7) | schematic; an estimate from the ring's simulated ISF and device noise through the loop's third-order transfer |
 | whole signoff run | aim of 30 minutes of CI | 71.5 minutes on 8 cores, 473 CPU-minutes (87.6 minutes and 596 CPU-minutes for commit ccf0de4 on a slower machine state), missed after six recorded attempts | `.ci/run` on a clean clone of commit cd1d32a, passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
@@ -65,7 +65,7 @@ prints.
 | planted fault pump_trim_mirror_ratio (cp's trim mirror at twice its ratio) | bandwidth row fails | bandwidth 28.0 MHz at tt with the fault planted, beyond 15 MHz; cold start at N = 8 26.8 MHz against 11.5 MHz without | model at tt (`signoff sim`); every corner in CI | model from the patched cell's block runs |
 | band move at wake (own figure) | 0.6 us | 0.660 us at every corner, not needed by any swing case | model at tt, ss, ff | model |
 | model_match | at most 20 % | 11.68 % at tt, 2.59 % at ss, 5.50 % at ff: the model on the settling run's own phase step, started at the transistor ring's frequency at release and at the run's first pair | loop (two-run form) at tt, ss, ff (datasheet, section 10) | model from the loop bench's own block runs, against the schematic settling run |
-| jitter, spur, power, mismatch rows | | not built (no bench yet) | | |
+| spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
 The row figures come from the clean-clone `.ci/run` of commit cd1d32a (datasheet, section 8), the first on the filtered band DAC and the bias cores with K = 16 and 64; the release, standby, pump and preset rows moved by at most 0.005 in their units. The make-target figures that were not run again (loop-n16, loop-full, div-top, divider, out-buf's 48 phases, vco-gain) come from the cells before that commit. CI
@@ -99,7 +99,7 @@ targets: `make loop` (the CI loop bench at tt), `make loop-full` (the whole tran
 every corner), `make model-match` (the whole transistor loop at tt with the model on its
 phase step), `make loop-n16` (the two-run form at N = 16, tt), `make release` (the release
 with the pump off at every N and corner), `make out-buf`, `make vco-gain`,
-`make standby`, `make div-top`, `make divider`, `make band-noise` (band current noise, settling and seeded spread), `make logic` (the logic bench),
+`make standby`, `make div-top`, `make divider`, `make band-noise` (band current noise, settling and seeded spread), `make jitter` (the jitter bench and its budget at every corner), `make logic` (the logic bench),
 `make model-table` (the real-number model's block runs at every corner), `make model` (the
 model bench at every corner) and `make synth`
 (the controller through Yosys).
@@ -109,7 +109,7 @@ model bench at every corner) and `make synth`
 The project needs these tools on the PATH: `signoff` (the sign-off command), `xschem`,
 `ngspice` with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, Icarus Verilog
 (`iverilog`, `vvp`), Yosys with read_slang, `make` and Python 3 with NumPy and pytest
-(matplotlib for the datasheet plots). The controller's benches run in Icarus Verilog,
+(matplotlib for the datasheet plots and the jitter bench's phase-noise plot). The controller's benches run in Icarus Verilog,
 not Verilator, because the reset test needs a four-state simulator in which an unknown
 stays unknown, and the real-number core's real-valued delays need event timing, which
 Icarus takes as written. `signoff run` judges every row of
