@@ -1285,7 +1285,7 @@ cells: `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a co
 `make out-buf` 338 to 359 s a corner, `make vco-gain` 143 to 159 s a corner and
 `make loop-n16` 2596 s at tt.
 
-Five attempts have been made on the cost, each recorded in the failure notes:
+Six attempts have been made on the cost, each recorded in the failure notes:
 
 1. Longer steps on the oscillator deck ("Oscillator benches: trap integration lost the
    bias at a longer step", section 4): limits of 6, 8 and 12 ps stalled at the ring's
@@ -1312,6 +1312,13 @@ Five attempts have been made on the cost, each recorded in the failure notes:
    bench started 28 s into CI instead of 11 to 13 minutes, no settling run stalled, and
    the faults took 75 s instead of 588 s, but CI took 78.7 minutes on a machine state on
    which the unchanged benches ran 1.45 to 1.8 times slower than in the d451abf run.
+6. Longer steps again on the core with the filtered band DAC ("Oscillator benches: trap
+   integration lost the bias at a longer step", section 5, and "Closed loop: the
+   behavioural settling run stalled at a longer step", section 4): the bands bench at
+   tt, rscale 0.85, 0 C at a 3 ps limit ran without a stall and cut its CPU from 343.8
+   to 288.8 s, but moved bands 10 to 15 down by up to 0.117 % against the 2 ps run, over
+   the 0.05 % allowed; the loop bench's settling run at a 4 ps limit stalled at 33.1 ns
+   at tt. Both steps stay: 2 ps on the oscillator decks, 3 ps on the settling run.
 
 What is left is the loop: ten reference cycles on the whole transistor core cost 520 to
 600 s a corner in the CI run of commit 988a428 (1079 to 1171 s in that of 7e1007a, with

@@ -11,3 +11,7 @@ The same pad node stalled the transistor loop at ff with trap integration, and t
 ## 3 Fix
 
 The settling run uses a 3 ps limit, which ran the 232 ns settling deck at tt to its end with the lock verdict, settle time and final phase error of the 2 ps run (20.95 ns both, -5.3 against -5.9 ps). At ff the 3 ps settling run stopped the same way at 68.3 ns, so a run that stalls is repeated once at the transistor runs' 2 ps, and the step used is printed with the figures (settle_step_ps).
+
+## 4 A 4 ps limit on the core with the filtered band DAC
+
+On the core with band_dac's gate filter and unit legs, whose settling run has held its 3 ps limit at every corner since the twin's analog timer, the loop bench ran once at tt with `--settle-step-ps 4` (`signoff sim signoff/wimtoc.toml loop --corner tt` in a scratch copy, schematic, one thread). The settling run stopped on "Timestep too small" at 33.1 ns, on the branch current of the twin's output source (v.xcore.xvco.vout), after some 13 minutes, and the bench went on to run it again at 2 ps, which was stopped, as it could only cost more than the 3 ps run. The limit stays at 3 ps: its tt settling run entered the +-50 ps window 42.2 ns after release and ended at -3.6 ps in the CI run of commit cd1d32a.
