@@ -1077,7 +1077,8 @@ ss), then:
   current through the filter's impedance, the in-band sources by N^2 |H|^2; and integrates
   10 kHz to 100 MHz.
 
-The budget at ss, the row's corner (CI's run of the jitter bench, schematic; estimate):
+The budget at ss, the row's corner (the jitter bench in the clean-clone CI run of commit
+4d26e6c, section 8, schematic; estimate):
 
 .. list-table::
    :header-rows: 1
@@ -1172,117 +1173,93 @@ flicker through its 10 kHz value, an upper bound.
 8 Run cost
 ==========
 
-CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests. It runs only the
-benches that rows use, at every point of those rows, and then the planted faults. The
-table below gives the CPU of each bench in one `.ci/run` on a clean clone of commit
-5e1fdfd with an empty HOME, on this 8-core machine with nothing else running, beside
-the CI run of commit d451abf. The command benches give their own cpu_s figures; for the
-decks the wall time of each run is given, one run a core.
+CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests: the benches that
+rows use, at every point of those rows, started in the order of the rows (the loop's
+first), and then the planted faults. The table gives each bench's CPU in the clean-clone
+`.ci/run` of commit 4d26e6c, with an empty HOME on this 8-core machine and nothing else
+running. The command benches give their own cpu_s figures; for the decks the wall time
+of each run is given, one run a core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
-     - CPU a point, 5e1fdfd
-     - CPU a point, d451abf
+     - CPU a point
    * - loop, two-run form
      - 3
-     - 4491 s (tt), 4326 s (ss), 4548 s (ff)
-     - 2521 s (tt), 2443 s (ss), 3282 s (ff)
+     - 3957 s (tt), 3783 s (ss), 4100 s (ff); settling runs 1465 to 1503 s, transistor
+       runs 1227 to 1391 s
+   * - model, three simulations at a time
+     - 3
+     - 1020 s (tt), 1005 s (ss), 1066 s (ff)
+   * - jitter, two simulations at a time
+     - 1 (ss)
+     - 1045 s
    * - bands
      - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
-     - 458 to 546 s
-     - 293 to 350 s
+     - 325 to 377 s
    * - drift
      - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
-     - 501 to 648 s
-     - 361 to 432 s
+     - 395 to 435 s
    * - out_buf, with its standby case
      - 3
-     - 853 to 908 s
-     - 525 to 560 s (standby case 205 to 247 s)
+     - 631 to 688 s
    * - div_release (wall time)
      - 3
-     - 1297 to 1399 s
-     - 747 to 762 s
+     - 996 to 1049 s
    * - pfd_release (wall time)
      - 3
-     - 572 to 609 s
-     - 370 to 381 s
-   * - vc_ref (wall time)
-     - 3
-     - 88 to 94 s
-     - 54 s
+     - 407 to 415 s
    * - div_release_short (wall time)
      - 3
-     - 76 to 82 s
-     - not built
+     - 65 to 82 s
+   * - vc_ref (wall time)
+     - 3
+     - 56 to 60 s
    * - logic (Icarus, no corners)
      - 1
-     - 123.8 s (44 cases)
-     - 32.5 s (26 cases)
-   * - faults div_prog_terminal_clear (div_release_short at 3 corners in 5e1fdfd,
-       div_release in d451abf) and logic_hold_bit_reset (logic)
-     - 4
-     - 75 s in all, wall time
-     - 588 s in all, wall time
-   * - cp and preset_leak, unit tests, netlists
+     - 59 s (44 cases)
+   * - cp and preset_leak (wall time)
      - 6 each
-     - a few s to 24 s
-     - a few s to 20 s
+     - 12 to 24 s and 3 to 5 s
+   * - faults div_prog_terminal_clear (div_release_short at 3 corners),
+       logic_hold_bit_reset (logic) and pump_trim_mirror_ratio (model at 3 corners)
+     - 3
+     - 738 s in all, wall time
 
-The whole `.ci/run` of commit 5e1fdfd took 78.7 minutes of wall time (4721 s) and
-passed. The unit tests (299) passed, every row met before was met again, the new row
-divider_release_short was met at every corner, both planted faults were caught, and the
-last line was SIGNOFF OPEN, with only the items of signoff/pending open (19 of 36 spec
-items passed). The loop bench started 28 s after CI did, first of all the benches, and
-its corners ended at 73.7 (ss), 76.5 (tt) and 77.4 (ff) minutes. The faults' runs
-followed and took 75 s, against 588 s when the divider fault reran div_release. The
-CPU of the run was not taken by `time` this once. Summed from the benches' own cpu_s
-figures and the decks' wall times it is about 563 CPU-minutes (33753 s), against 376 for
-commit d451abf.
+The whole `.ci/run` of commit 4d26e6c took 87.6 minutes of wall time (5256 s) and 564
+CPU-minutes (33756 s user, 80 s system, by `/usr/bin/time`) and passed: 633 unit tests,
+every row met before met again, the jitter row met at 3.04 ps, the three planted faults
+caught, and SIGNOFF OPEN with 27 of 36 spec items passed and only the items of
+signoff/pending open. The rows took 4502 s; the loop bench's corners ended 70 to 75
+minutes into CI and the faults' runs followed. Against the run of commit cd1d32a
+(71.5 minutes, 473 CPU-minutes) the jitter bench added 17 CPU-minutes on two threads in
+the first 17 minutes, and the loop bench took 19 to 22 % more CPU; the unchanged
+out_buf bench took 18 % more and the bands bench up to 10 % more, so the machine ran
+slower as well, and the two causes were not separated.
 
-The benches that this change leaves alone (bands, drift, out_buf, div_release's
-circuit and pfd_release) took 1.45 to 1.8 times their CPU of the d451abf run, so the
-machine ran markedly slower during this run than during that one, and the two wall
-times cannot be compared directly. The loop bench's corners took 1.39 to 1.78 times
-their earlier CPU. Its settling runs now go through at 3 ps at every corner (2018 to
-2037 s), where the ff one had stalled and run again at 2 ps, and ff is no longer the
-longest corner. At tt and ss the settling run took 1.9 times its earlier CPU, a little
-more than the unchanged benches, so the timer twin may cost some 5 to 25 % more a step
-than the XSPICE restart there. That was not measured on one machine state. The aim of
-under 60 minutes for this change was not met: the loop bench alone now runs for some
-75 minutes on this machine state, and it sets the wall time from the start of CI.
+The specification's aim is 30 minutes of CI, and CI's limit is 120 minutes. The aim is
+missed and stays on signoff/pending (run-cost). At 564 CPU-minutes the eight cores need
+at least 71 minutes at full use, and the loop bench sets the wall time: ten reference
+cycles on the whole transistor core cost some 11 to 12.5 s of CPU per simulated ns on
+its 923 transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the settling
+run its 250 ns on the blocks outside the oscillator and dividers, all on transistors. A
+run's CPU follows its time steps times its devices: the Sparse and KLU solvers, gear or
+trap and a looser reltol cost the same on the oscillator deck, so the device model
+dominates, and fewer devices in vc_ref's preset tree, div_prog's kit flip-flops and the
+stacks would be the next lever. The same unchanged benches have run up to 1.8 times
+slower from one machine state to another, so two CI runs compare only through the
+benches that both ran unchanged; the earlier clean-clone runs are listed in the failure
+note "Closed loop: CI did not finish within its 120 minutes", section 4. A 2-core
+machine would need over 4.5 hours at full use, so CI would not finish in 120 minutes
+there.
 
-The whole `.ci/run` of commit d451abf took 77.3 minutes of wall time and 376
-CPU-minutes (22546 s user, 31 s system), against the specification's aim of 30 minutes
-of CI and CI's limit of 120 minutes. It passed: every row met before was met again,
-both planted faults were caught, and the last line was SIGNOFF OPEN, with only the
-items of signoff/pending open. The loop bench sets the wall time: it started 11 to
-13 minutes into the sign-off run, after the oscillator benches had taken their cores,
-its ff corner ended at 67 minutes, and the faults' runs followed it. The settling run
-gave the loop bench its saving: one twin for the oscillator and dividers with vco_out
-held low, and 250 ns instead of 300 ns (section 5; failure note "Closed loop: CI did not
-finish within its 120 minutes"). At ff it still stalled at its 3 ps step, at 55.1 ns, and
-ran again at 2 ps.
-
-The earlier runs took 53 to 65 minutes (commits 988a428 to 99a54e2), 111.1 minutes
-(commit 7e1007a) and 110.0 minutes and 456 CPU-minutes (commit bea8be2). A clean-clone
-`.ci/run` on commit bca0611, whose controller behaves as that of bea8be2, took 124.6
-minutes of wall time and 512 CPU-minutes, the loop bench alone 4348, 3868 and 5909 s at
-tt, ss and ff, so the same benches varied by over 20 % between runs here, and CI on the
-next commit, fb78d71, was stopped at its 120 minutes.
-
-A scratch run of the ff settling deck of the d451abf run with the twin's XSPICE restart
-replaced by an analog timer (no XSPICE element left in the deck, so ngspice keeps its
-default trtol) ran the whole 250 ns at a 3 ps step in 1134 s without a stall, with the
-settle time of the 2 ps run and a final error 0.12 ps from it. The twin was changed on
-it in commit 3e61475 (section 5).
-
-Outside CI the make targets cost the following, each on this machine and the present
-cells: `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a corner,
-`make out-buf` 338 to 359 s a corner, `make vco-gain` 143 to 159 s a corner and
+Outside CI the make targets cost the following on this machine: `make jitter` 1337,
+1037 and 1811 s of CPU at tt, ss and ff (the three side by side, two ngspice threads
+each) and `make band-noise` 165, 29 and 30 s on the present cells; on the cells before
+commit cd1d32a, `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a
+corner, `make out-buf` 338 to 359 s a corner, `make vco-gain` 143 to 159 s a corner and
 `make loop-n16` 2596 s at tt.
 
 Six attempts have been made on the cost, each recorded in the failure notes:
@@ -1319,85 +1296,6 @@ Six attempts have been made on the cost, each recorded in the failure notes:
    to 288.8 s, but moved bands 10 to 15 down by up to 0.117 % against the 2 ps run, over
    the 0.05 % allowed; the loop bench's settling run at a 4 ps limit stalled at 33.1 ns
    at tt. Both steps stay: 2 ps on the oscillator decks, 3 ps on the settling run.
-
-What is left is the loop: ten reference cycles on the whole transistor core cost 520 to
-600 s a corner in the CI run of commit 988a428 (1079 to 1171 s in that of 7e1007a, with
-other runs on the machine) for some 48 ns, about 11 to 12.5 s of CPU per simulated ns on its 923 transistors (vc_ref
-221, div_prog 218, cp 141, bias_tc 89), and the settling run 890 to 1300 s on the blocks
-outside the oscillator and dividers, all on transistors. The CPU of a run follows its
-time steps times its devices, and the Sparse and KLU solvers, gear or trap and a looser
-reltol all cost the same on the oscillator deck, so the device model dominates. The
-two-run form at three corners therefore cannot fit 30 minutes of CI on these cells;
-fewer devices in vc_ref's preset tree, div_prog's kit flip-flops and the stacks would be
-the next lever. The run cost stays on signoff/pending (run-cost). At 376 CPU-minutes a
-2-core machine would need over 3 hours at full use, so CI would not finish in
-120 minutes there.
-
-CI's own run of commit d7513fb, on the same benches and rows as the clean-clone run of
-5e1fdfd above, took 5303 s and failed at the spec check; the part of its output that is
-kept does not name the row (failure note "CI: the sign-off's spec check failed on commit
-d7513fb"). The likely cause is a run past its time-out: div_release had used 78 % of its
-30 minutes in the run above, and has run 1.8 times slower from one machine state to
-another. The time-outs of div_release, out_buf and pfd_release are now 60, 45 and
-30 minutes, 2.5 to 3 times their longest corner above; no row, limit or deck changed.
-
-A clean-clone `.ci/run` of commit a63ddd7, which carries those time-outs, passed in
-82.9 minutes of wall time (4971 s) and 611 CPU-minutes (36603 s user, 55 s system, by
-`/usr/bin/time`), with an empty HOME on this 8-core machine and nothing else running:
-299 unit tests, every row met before met again, both planted faults caught in 66 s, and
-SIGNOFF OPEN with 19 of 36 spec items passed. On that machine state div_release's
-corners took 1776 (tt), 1853 (ss) and 1839 s (ff) of wall time, so at ss and ff they
-passed the former 30 minutes; out_buf took 1060 to 1225 s and pfd_release 668 to
-705 s. The loop bench gave the same lock figures as the run of 5e1fdfd at every corner
-(largest errors +35.8, +26.7 and +38.5 ps, settling end errors -4.3, -14.5 and
--1.5 ps at tt, ss and ff) for 4775, 4480 and 4867 s of CPU, every settling run at 3 ps.
-
-A clean-clone `.ci/run` of commit 820e763, which adds the model bench at every corner,
-passed in 72.3 minutes of wall time (4340 s) and 543 CPU-minutes (32538 s user, 42 s
-system, by `/usr/bin/time`), with an empty HOME on this 8-core machine: 398 unit tests,
-every row met before met again, the model rows met at tt, ss and ff, both planted faults
-caught in 55 s, and SIGNOFF OPEN with 25 of 36 spec items passed. The model bench took
-1110, 1183 and 1192 s of CPU at tt, ss and ff, and the loop bench 3800, 3648 and 3763 s
-with the same lock figures as the run of a63ddd7. The unchanged benches ran faster than in
-that run, so the model bench's 58 CPU-minutes did not lengthen CI on this machine state.
-Between its 5th and 20th minutes the unit tests, the logic bench and the model's cases
-on the test table ran beside it for the commit after it (a5b04cf, which moves one
-latency function and one testbench task), on up to two cores for a few minutes. A second
-clean-clone `.ci/run`, of commit 6bc6547 with that change, passed in 52.9 minutes
-(3173 s) and 396 CPU-minutes with nothing else running, on a faster machine state: the
-same 398 unit tests, 25 of 36 spec items, both faults caught in 45 s, the model rows with
-the same figures on 897 to 954 s of CPU a corner, and the loop locked at every corner.
-
-A clean-clone `.ci/run` of commit ccf0de4, which adds the model on the loop bench's
-phase step, the pump LSB of I_u/8 and the planted pump fault, passed in 87.6 minutes of
-wall time (5258 s) and 596 CPU-minutes (35693 s user, 49 s system, by `/usr/bin/time`),
-with an empty HOME on this 8-core machine: 441 unit tests, every row met before met
-again, model_match met at tt, ss and ff, the three planted faults caught in 644 s, and
-SIGNOFF OPEN with 26 of 36 spec items passed. The rows took 4593 s. The loop bench took
-3987, 3840 and 3984 s of CPU at tt, ss and ff (settling runs 1643 to 1651 s; the model's
-block runs took 42 s at tt in a trial run), and the model bench 1273, 1351 and 1359 s with three
-simulations at a time. Most of the faults' 644 s went to pump_trim_mirror_ratio, which
-reran the model bench at every corner (bandwidth 28.0 to 31.5 MHz). For the first
-45 minutes a `make model-match` run shared the machine on one core at normal priority,
-and at the lowest priority after that. Neither figure counts it, but by estimate it
-lengthened the wall time by up to some 5 minutes. The machine ran slowly that day: the
-loop bench at tt took 4152 s of CPU under signoff sim beside a few other runs, against
-2678 s in the CI run of commit 6bc6547.
-
-A clean-clone `.ci/run` of commit cd1d32a, which filters band_dac's gate line, builds its
-bits from unit legs and raises the bias cores' K, passed in 71.5 minutes of wall time
-(4292 s) and 473 CPU-minutes (28336 s user, 48 s system, by `/usr/bin/time`), with an
-empty HOME on this 8-core machine and nothing else running: 472 unit tests, every row met
-before met again, the three planted faults caught in 635 s, and SIGNOFF OPEN with 26 of
-36 spec items passed. The rows took 3643 s. The loop bench took 3320, 3181 and 3370 s of
-CPU at tt, ss and ff (settling runs 1158 to 1193 s, transistor runs 1040 to 1132 s), the
-model bench 1026, 1022 and 1063 s, the bands bench 283 to 347 s a point, the drift bench
-342 to 436 s a point and out_buf 546 to 558 s a corner. band_dac's 64 unit devices sit in
-every oscillator deck, not in the settling run, which carries bias_tc alone, and the
-loop bench took 15 to 17 % less CPU than in the run of commit ccf0de4, so this run's
-shorter wall time comes from a faster machine state rather than from the change. The
-band_noise bench is not in CI (no row uses it yet): under `make band-noise` it took
-165, 29 and 30 s of CPU at tt, ss and ff, most of tt's in the 25 seeded decks.
 
 9 Controller
 ============

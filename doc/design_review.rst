@@ -784,7 +784,7 @@ The logic, the model and the later benches stand on signoff/pending.
      - band_noise bench (`make band-noise`): 8.3 and 5.8 pA/rtHz at ss,
        some 1.2 ps by the same estimate; power-up settling 1.13 us at ss,
        covered by the rst_n hold time (datasheet, sections 2 and 7). The
-       jitter bench (CI, ss; an estimate from the ring's ISF and device
+       jitter bench (CI run of commit 4d26e6c, ss; an estimate from the ring's ISF and device
        noise through the loop's third-order transfer): 3.04 ps in all,
        the bias group 1.90 ps (band_dac 0.90, bias_tc 0.14, vco_gm 0.34,
        the ring's own diode and replica 1.63), the ring 2.27 ps; at tt and ff

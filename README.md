@@ -54,8 +54,8 @@ prints.
 | out_buf, oe at 48 phases | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf | schematic |
 | standby current | | 81.8 uA at tt, from the standby operating point (56.5 uA with nbias's diode at I_u) | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
-| jitter | at most 5 ps | 3.04 ps at ss, the row's corner (ring 2.27, bias 1.90, pump 0.66, in-band 0.20 ps); 3.36 ps at tt and 3.31 ps at ff; ring L(1 MHz) -83.1 dBc/Hz, figure of merit -156.0 dBc/Hz at ss (first estimate by the formula 1.88 ps for the ring) | jitter at ss; tt and ff by `make jitter` (datasheet, section 7) | schematic; an estimate from the ring's simulated ISF and device noise through the loop's third-order transfer |
-| whole signoff run | aim of 30 minutes of CI | 71.5 minutes on 8 cores, 473 CPU-minutes (87.6 minutes and 596 CPU-minutes for commit ccf0de4 on a slower machine state), missed after six recorded attempts | `.ci/run` on a clean clone of commit cd1d32a, passed (datasheet, section 8) | |
+| jitter | at most 5 ps | 3.04 ps at ss, the row's corner (ring 2.27, bias 1.90, pump 0.66, in-band 0.20 ps); 3.36 ps at tt and 3.31 ps at ff; ring L(1 MHz) -83.1 dBc/Hz, figure of merit -156.0 dBc/Hz at ss (first estimate by the formula 1.88 ps for the ring) | jitter at ss (CI run of commit 4d26e6c); tt and ff by `make jitter` (datasheet, section 7) | schematic; an estimate from the ring's simulated ISF and device noise through the loop's third-order transfer |
+| whole signoff run | aim of 30 minutes of CI | 87.6 minutes on 8 cores, 564 CPU-minutes, with the jitter bench (71.5 minutes and 473 CPU-minutes for commit cd1d32a without it, on a faster machine state), missed after six recorded attempts | `.ci/run` on a clean clone of commit 4d26e6c, passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 41 of 44 cases pass; ring_slip_0p1_n8, ring_slip_0p2_n8 and ref_125mhz_n16 are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
@@ -68,7 +68,7 @@ prints.
 | spur, power, mismatch rows | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
-The row figures come from the clean-clone `.ci/run` of commit cd1d32a (datasheet, section 8), the first on the filtered band DAC and the bias cores with K = 16 and 64; the release, standby, pump and preset rows moved by at most 0.005 in their units. The make-target figures that were not run again (loop-n16, loop-full, div-top, divider, out-buf's 48 phases, vco-gain) come from the cells before that commit. CI
+The row figures come from the clean-clone `.ci/run` of commit 4d26e6c (datasheet, section 8), which gave every row of the run of commit cd1d32a, the first on the filtered band DAC and the bias cores with K = 16 and 64, again to its last printed digit, and the jitter row. The make-target figures that were not run again (loop-n16, loop-full, div-top, divider, out-buf's 48 phases, vco-gain) come from the cells before that commit. CI
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
