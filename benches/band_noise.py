@@ -120,9 +120,6 @@ def offset_netlist(text, seed, sigma):
 
 # ---------------------------------------------------------------- runs
 
-
-
-
 def working(values, name, tags, vdd):
     """Fail unless every operating point of tags was printed with the bias core working."""
     for tag in tags:

@@ -86,10 +86,9 @@ def pump_and_in_band(corner, cal):
     return vctrl_sources + [pump_on] + in_band, figures
 
 
-def ring_sources(corner, cal, ring):
+def ring_sources(ring, offsets):
     """The ring's own devices through the ISF as one vco_phase source each for white and
-    flicker noise, on the budget's grid, and the shared bias's sources of ring_noise."""
-    offsets = loop_noise.grid()
+    flicker noise at offsets, and the shared bias's sources of ring_noise."""
     white, flicker = isf.ring_phase_noise(ring["isf"], ring["noise"], offsets)
     own = [{"name": "ring thermal", "group": "ring", "kind": "vco_phase", "f": offsets, "psd": white},
            {"name": "ring flicker", "group": "ring", "kind": "vco_phase", "f": offsets, "psd": flicker}]
@@ -114,7 +113,8 @@ def main():
     f_out = RATIO * F_REF
 
     ring = ring_noise.estimate(corner, cal["band"], cal["k"], RSEL, cal["f_preset"], processes=JOBS)
-    ring_list, ring_phase = ring_sources(corner, cal, ring)
+    offsets = loop_noise.grid()
+    ring_list, ring_phase = ring_sources(ring, offsets)
     pump_list, pump_figures = pump_and_in_band(corner, cal)
     try:
         result = noise_budget.budget(ring_list + pump_list, lock, f_out)
@@ -123,7 +123,7 @@ def main():
 
     period = ring["cycle"]["period"]
     power = ring["cycle"]["ring_power_w"]
-    offsets = loop_noise.grid()
+    bandwidth = lock.bandwidth()
     at_1mhz = float(noise_budget.interpolate(offsets, ring_phase, [1e6])[0])
     fom = isf.figure_of_merit(at_1mhz, 1e6, 1 / period, power)
 
@@ -137,8 +137,8 @@ def main():
     print(f"ring_fom_dbc = {fom:.2f}")
     print(f"ring_power_mw = {power * 1e3:.4f}")
     print(f"ring_ghz = {1e-9 / period:.4f}")
-    print(f"fom_first_estimate_ps = {noise_budget.ring_jitter(FOM_FIRST, power * 1e3, f_out, lock.bandwidth()) * 1e12:.4f}")
-    print(f"bandwidth_mhz = {lock.bandwidth() / 1e6:.3f}")
+    print(f"fom_first_estimate_ps = {noise_budget.ring_jitter(FOM_FIRST, power * 1e3, f_out, bandwidth) * 1e12:.4f}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {lock.peaking_db():.3f}")
     for key, value in values.items():
         print(f"loop_{key} = {value:.6g}")

@@ -45,7 +45,6 @@ RING_STOPPED   = 2.0e-9
 RESTART_TAIL   = 1.5e-9
 STOP_SETTLE    = 0.5e-9      # no ring edge may follow the stop by more than this
 RESTART_RATIO  = 8
-D2_LOADS       = 4           # div_prog's flip-flops clocked by d2
 
 # With kit flip-flops on d2 the operating point takes 8 s of CPU at tt through gmin
 # stepping against 1.5 s through source stepping, so source stepping goes first.
@@ -523,8 +522,7 @@ def restart_stage(corner, band, v_c):
     stop = restart_at + RESTART_TAIL
     enable = _pwl([(0, 0), (100e-12, 0), (120e-12, "{vdd}"), (RING_STOP, "{vdd}"), (RING_STOP + 20e-12, 0),
                    (restart_at, 0), (restart_at + 20e-12, "{vdd}")])
-    loads = "\n".join(f"xd2load{index} 0 vdd d2 0 vdd vdd d2_q{index} DFFASRHQNx1_ASAP7_75t_L" for index in range(D2_LOADS))
-    body = (circuit.vco_stage(band, f"vctrl    vctrl 0 {v_c:.6f}", enable) + loads + "\n"
+    body = (circuit.vco_stage(band, f"vctrl    vctrl 0 {v_c:.6f}", enable) + circuit.d2_loads() + "\n"
             + circuit.transient(stop, RESTART_STEP, ["vco_out", "d2", "ring_en", "nbias"], f"{name}.txt"))
     run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", temp=SET_AT),
                           RESTART_AIDS, stop)

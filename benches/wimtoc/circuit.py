@@ -89,6 +89,14 @@ echo ENDTIME = $&endtime
 """
 
 
+D2_LOADS = 4    # div_prog's flip-flops clocked by d2
+
+
+def d2_loads():
+    """Kit flip-flops whose clock pins stand for div_prog's load on d2."""
+    return "\n".join(f"xd2load{index} 0 vdd d2 0 vdd vdd d2_q{index} DFFASRHQNx1_ASAP7_75t_L" for index in range(D2_LOADS))
+
+
 def bias_core():
     """bias_tc enabled, its outputs on nbias and pbias, started near its working state."""
     return f"""vbias    bias_en 0 {{vdd}}

@@ -36,7 +36,6 @@ DIV_STOP      = 5.0e-9             # the first fb_clk edge at N = 16 from the cl
 DIV_FIRST     = 1.0e-9             # d2 edges after div_en and the first count
 VCO_HZ        = 16 * F_REF
 DIV_MODULUS   = 8                  # div_prog counts 8 d2 periods at N = 16
-D2_LOADS      = 4                  # div_prog's flip-flops clocked by d2
 
 # The stages of each block on the edge that the loop uses, after the block's regenerative
 # or state-holding core: (net held quiet at the stage's input, stage output, output edge).
@@ -80,25 +79,30 @@ def white_phase(sigma_t, f_ref=F_REF, f=None):
     return np.full(f.shape, 2 * (2 * math.pi * f_ref * sigma_t) ** 2 / f_ref)
 
 
-def integrate_psd(f, psd):
-    """Integral of a density over f, each segment a power law between its end points
-    (exact for white and 1/f stretches), or the trapezoid where a value is zero."""
+def segment_integrals(f, psd):
+    """Integral of a density over each interval of f, the interval a power law between its
+    end points (exact for white and 1/f stretches), or the trapezoid where a value is zero."""
     f, psd = np.asarray(f, float), np.asarray(psd, float)
     if f.ndim != 1 or f.shape != psd.shape or f.size < 2 or not (np.all(np.isfinite(f)) and np.all(np.isfinite(psd))):
         raise measure.MeasureError("a density needs two or more finite points with one value each")
     if np.any(np.diff(f) <= 0) or f[0] <= 0 or np.any(psd < 0):
         raise measure.MeasureError("a density needs rising positive offsets and no negative values")
-    total = 0.0
+    parts = []
     for f0, f1, s0, s1 in zip(f[:-1], f[1:], psd[:-1], psd[1:]):
         if s0 == 0 or s1 == 0:
-            total += (s0 + s1) / 2 * (f1 - f0)
+            parts.append((s0 + s1) / 2 * (f1 - f0))
             continue
         slope = math.log(s1 / s0) / math.log(f1 / f0)
         if abs(slope + 1) < 1e-9:
-            total += s0 * f0 * math.log(f1 / f0)
+            parts.append(s0 * f0 * math.log(f1 / f0))
         else:
-            total += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
-    return total
+            parts.append(s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1))
+    return np.array(parts)
+
+
+def integrate_psd(f, psd):
+    """Integral of a density over f, as segment_integrals takes each interval."""
+    return float(np.sum(segment_integrals(f, psd)))
 
 
 def switching_sigma(f, density, floor=BAND_FLOOR):
@@ -110,8 +114,8 @@ def switching_sigma(f, density, floor=BAND_FLOOR):
         raise measure.MeasureError("a switching noise sweep needs two or more finite points")
     if not power[-1] < floor * power.max():
         raise measure.MeasureError(f"the noise at {f[-1]:g} Hz is still {power[-1] / power.max():.2g} of its largest: the sweep ends inside the band")
-    total = integrate_psd(f, power)
-    cumulative = np.array([integrate_psd(f[:k + 1], power[:k + 1]) if k else 0.0 for k in range(f.size)])
+    cumulative = np.concatenate(([0.0], np.cumsum(segment_integrals(f, power))))
+    total = float(cumulative[-1])
     return math.sqrt(total), float(f[np.searchsorted(cumulative, 0.99 * total)])
 
 
@@ -356,7 +360,7 @@ xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 vdd vctrl nbias pbias
 """
     if block == "div2_tspc":
         # vco_out high, in which q falls; d2 carries div_prog's four flip-flop clocks
-        loads = "\n".join(f"xd2load{index} 0 vdd d2 0 vdd vdd d2_q{index} DFFASRHQNx1_ASAP7_75t_L" for index in range(D2_LOADS))
+        loads = circuit.d2_loads()
         return f"""
 vclk     ck_src 0 {high}
 rclk     ck_src vco_out 200

@@ -137,9 +137,6 @@ def _deck(corner, name, body):
     return lambda aid: run.deck(corner, name, f"{aid}\n{body}")
 
 
-
-
-
 def working(nbias, name, vdd):
     """Fail unless nbias shows the bias core's working state."""
     if not NBIAS_LEAST < nbias < vdd:
