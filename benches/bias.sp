@@ -35,7 +35,9 @@ let bias_power_uw = -i(vdd)*v(vdd)*1e6 - (iu_ua + ip_ua)*v(vdd)
 print iu_ua ip_ua vnbias vpbias bias_power_uw
 
 * ---------------------------------------------------------------- start-up and standby
-tran 0.1n 700n uic
+* The step is held to 50 ps: at ss, 0.665 V, 0 C the free step stopped at 315.6 ns on
+* the falling bias_en edge (time step too small at core A's xbias.apa1).
+tran 0.1n 700n 0 0.05n uic
 meas tran start_a find i(vnp) at=290n
 meas tran off_a find i(vnp) at=390n
 meas tran restart_a find i(vnp) at=690n

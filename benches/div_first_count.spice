@@ -6,7 +6,9 @@
 
 .csparam vhalf = {vdd/2}
 
-* Trapezoidal integration rings on the kit cells' input nets at time steps above 1 ps.
+* Gear, because trapezoidal integration rings on the kit cells' input nets at time steps
+* above 1 ps. Sparse, because with KLU the operating point failed at ff for N = 16 even
+* with the shunt.
 .options method=gear rshunt=1e10
 
 vdd    vdd       0  {vdd}

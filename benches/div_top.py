@@ -16,6 +16,7 @@ DIV_ENABLE = 1e-9
 SETTLE = 3e-9
 STOP = 18e-9             # the judged edges fit down to a 4.3 GHz ring
 STEP = 2e-12
+NBIAS_LEAST = 0.25       # the working bias core holds nbias at 0.4 to 0.5 V, its zero-current state near 0
 
 
 # ---------------------------------------------------------------- measure
@@ -62,6 +63,8 @@ xvco     vctrl band3 band2 band1 band0 bias_en vco_en vco_en vco_out nbias pbias
 xdiv2    vco_out div_en d2 vdd 0 div2_tspc
 xout     vco_out vdd vco_en ck_out vdd 0 out_buf
 cload    ck_out 0 {{50f*cscale}}
+{circuit.bias_nodeset()}
+{circuit.KIT_SOLVER}
 """]
     for modulus in PERIODS:
         lines.append(f"""
@@ -70,8 +73,7 @@ xprog{modulus}   d2 m{modulus}_mod2 m{modulus}_mod1 m{modulus}_mod0 div_en fb{mo
 xpfd{modulus}    0 vdd fb{modulus} fb{modulus}_b INVx1_ASAP7_75t_L
 cfb{modulus}     fb{modulus} 0 {{1f*cscale}}
 """)
-    signals = ["vco_out"] + [f"fb{modulus}" for modulus in PERIODS]
-    lines.append(".save " + " ".join(f"v({signal})" for signal in signals))
+    signals = ["vco_out", "nbias"] + [f"fb{modulus}" for modulus in PERIODS]
     return "\n".join(line.strip() for line in lines), signals
 
 
@@ -80,16 +82,24 @@ cfb{modulus}     fb{modulus} 0 {{1f*cscale}}
 def main():
     corner = run.Corner()
     text, signals = body()
-    # From zero with uic, because the kit flip-flops of div_prog have no operating point
-    # at every corner. div_en is low until 1 ns, so both dividers start in reset.
-    deck = run.deck(corner, "div_top", text + circuit.transient(STOP, STEP, signals, "div_top.txt", True))
-    run.ngspice(corner, "div_top", deck, STOP)
+    # From the operating point with the ring stopped, as the chip holds it before vco_en:
+    # bias_tc takes 0.6 to 1.1 us to settle from power-up, far longer than this run, so a
+    # start from zero leaves the band current short. The kit flip-flops of div_prog have
+    # no operating point of their own at every corner, so a failed one is run with the
+    # next aid. div_en is low until 1 ns, so both dividers start in reset.
+    run.ngspice_with_aids(corner, "div_top",
+                          lambda aid: run.deck(corner, "div_top", f"{aid}\n{text}"
+                                               + circuit.transient(STOP, STEP, signals, "div_top.txt")),
+                          circuit.OPERATING_POINT_AIDS, STOP)
     time, waves = measure.read_wrdata(corner.folder / "div_top.txt", len(signals))
+    lowest = float(waves[1][time >= SETTLE].min())
+    if not NBIAS_LEAST < lowest < corner.vdd:
+        raise measure.MeasureError(f"nbias falls to {lowest:.3f} V, not the bias core's working state")
 
     level = corner.vdd / 2
     ring = measure.crossings(time, waves[0], level)
     errors = judged = 0
-    for (modulus, periods), wave in zip(PERIODS.items(), waves[1:]):
+    for (modulus, periods), wave in zip(PERIODS.items(), waves[2:]):
         wrong, count = ratio_errors(ring, measure.crossings(time, wave, level), 2 * modulus, SETTLE, periods)
         print(f"errors_m{modulus} = {wrong}")
         errors += wrong

@@ -40,7 +40,7 @@ RATIO      = 16              # 4.0 GHz, the jitter row's output
 F_REF      = 250e6
 RSEL       = loop.RSEL[RATIO]
 FOM_FIRST  = -155.0          # the figure of merit the first estimate assumed, dBc/Hz
-JOBS       = int(os.environ.get("JITTER_JOBS", "2"))   # ngspice runs at a time
+JOBS       = int(os.environ.get("JITTER_JOBS", "1"))   # ngspice runs at a time
 
 
 class BenchError(Exception):

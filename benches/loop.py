@@ -10,6 +10,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -35,7 +36,7 @@ DISPLACEMENT = 40e-12        # reference edge moved from the settled phase in th
 LEAST_DISPLACEMENT = 30e-12  # least displacement that the transistor run may start with
 TRANSISTOR_CYCLES = 10       # reference cycles of the two-run form's transistor run
 PUMP_IDLE    = 20e-12        # plates read this long before a reference edge
-MODULUS      = {8: 4, 10: 5, 12: 6, 16: 8}
+MODULUS      = model_table.MODULUS
 RSEL         = {8: 0, 10: 1, 12: 2, 16: 3}
 LEVELS       = ("spice/vco.spice", "spice/wimtoc_analog.spice")
 TWINS        = "benches/settling_twins.spice"
@@ -86,19 +87,23 @@ def calibrate(corner, ratio):
 
 
 def divider_latencies(corner, cal, ratio):
-    """(div2_tspc, div_prog) latencies of the transistor dividers at the calibrated band
-    and preset, each from its rising input crossing to its rising output crossing."""
-    stop = START + 3 * ratio / cal["f_preset"]
-    body = (circuit.vco_stage(cal["band"], f"vctrl    vctrl 0 {cal['v_preset']:.6f}") + f"""
-{circuit.bits("mod", MODULUS[ratio] - 1, 3)}
-xdivp    d2 mod2 mod1 mod0 vco_en fb_clk vdd 0 div_prog
-xfb      0 vdd fb_clk fb_b INVx1_ASAP7_75t_L
-""" + circuit.transient(stop, STEP, ["vco_out", "d2", "fb_clk"], "latency.txt"))
-    run.ngspice_with_aids(corner, "latency", lambda aid: run.deck(corner, "latency", f"{aid}\n{body}"),
-                          circuit.OPERATING_POINT_AIDS, stop)
-    time, waves = measure.read_wrdata(corner.folder / "latency.txt", 3)
-    ring, d2, feedback = (measure.crossings(time, wave, corner.vdd / 2) for wave in waves)
-    return measure.latency(ring, d2, START), measure.latency(d2, feedback, START)
+    """((div2_tspc, div_prog) latencies, CPU seconds) of the transistor dividers at the
+    calibrated band and preset, each from its rising input crossing to its rising output
+    crossing."""
+    return model_table.divider_latencies(corner, cal["band"], cal["v_preset"], cal["f_preset"], ratio, STEP,
+                                         periods=3)
+
+
+def latencies_beside(corner, cal, ratio, then):
+    """(divider latencies, their CPU seconds, then()) with the latency run in a process
+    of its own beside then, which starts the loop bench's chain of runs."""
+    # A process rather than a thread, so that each side's CPU is read from its own
+    # children alone.
+    with ProcessPoolExecutor(max_workers=1) as pool:
+        future = pool.submit(divider_latencies, corner, cal, ratio)
+        found = then()
+        latencies, seconds = future.result()
+    return latencies, seconds, found
 
 
 # ---------------------------------------------------------------- loop runs
@@ -190,7 +195,7 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
     # for as long as its logic keeps it there: every node is a DC solution of the
     # circuit, none is set by hand. Started from zero, the bias and vc_ref took 13 ns
     # of 2 ps steps on the whole core to bring the filter up. The operating point of
-    # vc_ref's amplifier converges or fails by chance (circuit.OPERATING_POINT_AIDS), so
+    # vc_ref's amplifier converges or fails by chance (circuit.LOOP_AIDS), so
     # a failed one is run once more with the next aid. Gear integration, because trap
     # rings on the kit cells' extracted input nets and stalled the ff run at a 2 ps step.
     # A held run's plates are set by .ic, which the simulator's last operating point
@@ -200,7 +205,7 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
     signals = ["ref_clk", "fb_clk", "vctrl", *extra]
     if held and "xcore.c1top" not in signals:
         signals.append("xcore.c1top")
-    body = (loop_body(cal, ratio, delay, closed, held, stop) + ".option method=gear\n"
+    body = (loop_body(cal, ratio, delay, closed, held, stop) + f".option method=gear\n{circuit.KIT_SOLVER}\n"
             + circuit.transient(stop, step, signals, f"{name}.txt"))
 
     def start_held():
@@ -208,7 +213,7 @@ def loop_run(corner, name, cal, ratio, delay, closed, stop, levels=LEVELS, step=
         return plates_lost(dict(zip(signals, waves)), held)
 
     _, seconds = run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", levels),
-                                       circuit.OPERATING_POINT_AIDS, stop, start_held if held else None)
+                                       circuit.LOOP_AIDS, stop, start_held if held else None)
     time, waves = measure.read_wrdata(corner.folder / f"{name}.txt", len(signals))
     level = corner.vdd / 2
     return (measure.crossings(time, waves[0], level), measure.crossings(time, waves[1], level), time,
@@ -482,6 +487,66 @@ def model_run(corner, image, table, cal, ratio, ring_scale, step, closed, end, n
         raise measure.MeasureError(f"{name}: {error}; see {corner.folder / name}.log") from None
 
 
+def model_held_run(corner, image, table, cal, ratio, ring_scale, plates, first_edge, closed, end, name):
+    """model_edges of the model started as the two-run form's transistor run: plates
+    held at their settled levels, the ring on RING_ON before release, the dividers from
+    RELEASE and the first reference source edge at first_edge."""
+    arguments = [f"+table={table}", f"+temp_c={corner.temp:g}", f"+band={cal['band']}", f"+trim={cal['trim']}",
+                 f"+preset={circuit.preset_code(cal['k'])}", f"+mod={MODULUS[ratio] - 1}", f"+rsel={RSEL[ratio]}",
+                 f"+ring_scale={ring_scale:.9f}", "+step_ps=0", f"+closed={int(closed)}",
+                 f"+end_ns={end * 1e9:.4f}", f"+held_vctrl={plates['vctrl']:.6f}",
+                 f"+held_c1top={plates['c1top']:.6f}", f"+ring_on_ns={RING_ON * 1e9:.4f}",
+                 f"+release_ns={RELEASE * 1e9:.4f}", f"+first_edge_ns={first_edge * 1e9:.4f}"]
+    try:
+        return model_edges(logic.simulate(corner.folder, image, name, arguments))
+    except logic.BenchError as error:
+        raise measure.MeasureError(f"{name}: {error}; see {corner.folder / name}.log") from None
+
+
+def model_held_comparison(corner, cal, ratio, blocks, timing, plates, ring_hz, first_edge, reference, feedback):
+    """Figures of the model on the transistor run: started on the same plates, its ring
+    scaled to the transistor ring's frequency at the start (ring_hz, from d2 in the open
+    run), its first reference edge moved until its first phase error is the run's, and
+    compared edge by edge over the run's reference cycles."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = corner.folder / "loop_model_table.txt"
+    if not table.exists():
+        table.write_text(model_table_text(corner.name, corner.temp, cal, blocks, timing))
+    _, model = logic.design_sources()
+    image = logic.compile_bench(corner.folder, "phase_step", model + [logic.ROOT / PHASE_STEP])
+    run_errors = errors_after(reference, feedback, RELEASE)
+    wanted = float(run_errors[0])
+    end = np.asarray(reference, float)[-1] - RELEASE + 1.5 / F_REF
+
+    # The plates relax towards each other through R1 before release, as the transistor
+    # run's do, so the ring is scaled at the model's vctrl at release, where ring_hz
+    # was taken; that vctrl does not depend on the scale while the pump is off.
+    probe = model_held_run(corner, image, table, cal, ratio, 1.0, plates, first_edge, False, 0.1e-9,
+                           "model_held_probe")
+    ring_scale = ring_hz / model_curve(cal, probe["vctrl"])
+    opened = model_held_run(corner, image, table, cal, ratio, ring_scale, plates, first_edge, False,
+                            first_edge - RELEASE + 1.5 / F_REF, "model_held_open")
+    open_error = float(errors_after(opened["reference"], opened["feedback"], opened["release"], 1)[0])
+    moved = first_edge + open_error - wanted
+    if not abs(moved - first_edge) < 0.25 / F_REF:
+        raise measure.MeasureError(f"the held model would need its first edge moved {(moved - first_edge) * 1e12:.1f} ps, "
+                                   "beyond a quarter period")
+    closed = model_held_run(corner, image, table, cal, ratio, ring_scale, plates, moved, True, end, "model_held")
+    model_errors = errors_after(closed["reference"], closed["feedback"], closed["release"], run_errors.size)
+    if not abs(model_errors[0] - wanted) <= FIRST_PAIR_AGREEMENT:
+        raise measure.MeasureError(f"the held model's first phase error is {model_errors[0] * 1e12:.2f} ps, not the "
+                                   f"run's {wanted * 1e12:.2f} ps")
+    error_pct = model_error_pct(run_errors, model_errors)
+    (corner.folder / "model_held_comparison.csv").write_text(
+        "edge,run_ps,model_ps\n" + "".join(f"{index},{a * 1e12:.3f},{b * 1e12:.3f}\n"
+                                           for index, (a, b) in enumerate(zip(run_errors, model_errors))))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"model_held_error_pct": error_pct, "model_held_ring_scale": ring_scale,
+            "model_held_worst_edge": int(np.argmax(np.abs(model_errors - run_errors))),
+            "model_held_first_edge_ps": (moved - first_edge) * 1e12,
+            "model_held_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)}
+
+
 def model_comparison(corner, cal, ratio, blocks, timing, ring_hz, reference, feedback):
     """Figures of the model run on the same phase step as a run whose edges are given,
     started at the transistor ring's frequency at release (ring_hz) and at the run's own
@@ -684,8 +749,8 @@ def two_run(corner, args, cal, step):
     # edge before the first pair, because with the pump enabled at release the filter
     # lost some 2 fC over the first four cycles, where it should have gained as much,
     # and the error grew to 56 ps at tt.
-    latencies = divider_latencies(corner, cal, args.ratio)
-    anchor, anchor_seconds = release_open(corner, cal, args.ratio, step=step)
+    latencies, latency_seconds, (anchor, anchor_seconds) = latencies_beside(
+        corner, cal, args.ratio, lambda: release_open(corner, cal, args.ratio, step=step))
     fit = oscillator_fit(cal, anchor["ring_ghz"] * 1e9)
     levels = behavioural_top(fit, args.ratio, latencies, anchor["restart_ps"] * 1e-12, corner.folder)
     stop = RELEASE + args.ns * 1e-9
@@ -714,7 +779,7 @@ def two_run(corner, args, cal, step):
                "restart_ps": anchor["restart_ps"], "first_pair_error_ps": anchor["first_pair_error_ps"],
                "release_offset_ps": anchor["release_offset_ps"],
                "twin_anchor_offset_mhz": (anchor["ring_ghz"] * 1e9 - cal["f_preset"]) / 1e6,
-               "anchor_open_cpu_s": anchor_seconds,
+               "anchor_open_cpu_s": anchor_seconds, "latency_cpu_s": latency_seconds,
                "settle_initial_error_ps": settle_initial * 1e12,
                "settle_phase_error_ps": verdict["final_ps"], "settle_ns": verdict["settle_ns"],
                "settle_vctrl": plates["vctrl"], "settle_c1top": plates["c1top"], "settle_end_error_ps": settled * 1e12,
@@ -728,6 +793,12 @@ def two_run(corner, args, cal, step):
                "transistor_charge_fc": charge * 1e15, "transistor_sign_ok": checks["sign_ok"],
                "transistor_open_cpu_s": open_seconds, "transistor_cpu_s": seconds}
     figures.update(compared)
+    held = model_held_comparison(corner, cal, args.ratio, blocks, timing, plates, ring, delay, reference, feedback)
+    figures.update(held)
+    # The row's figure is the larger of the model's two comparisons: on the settling
+    # run's phase step, and on the transistor run, whose ring and dividers are the chip's
+    figures["model_settle_error_pct"] = figures["model_error_pct"]
+    figures["model_error_pct"] = max(figures["model_settle_error_pct"], held["model_held_error_pct"])
     figures["locked"] = int(verdict["locked"] and checks["locked"])
     return figures
 
@@ -737,7 +808,7 @@ def two_run(corner, args, cal, step):
 def full(corner, args, cal, step):
     """The whole transistor loop released from the preset as the chip releases."""
     stop = RELEASE + args.ns * 1e-9
-    latencies = divider_latencies(corner, cal, args.ratio)
+    latencies, _ = divider_latencies(corner, cal, args.ratio)
     reference, feedback, time, waves, seconds = loop_run(corner, "loop", cal, args.ratio, None, True, stop, step=step,
                                                          extra=("vco_en", "xcore.vco_out"))
     blocks = model_blocks(corner, cal)
@@ -790,7 +861,7 @@ def main():
     calibration_seconds = sum(run.CPU_SECONDS)
     figures = {"full": full, "two-run": two_run, "release": release_only}[args.form](corner, args, cal, step)
     figures["calibration_cpu_s"] = calibration_seconds
-    figures["cpu_bench_s"] = sum(run.CPU_SECONDS)
+    figures["cpu_bench_s"] = sum(run.CPU_SECONDS) + figures.get("latency_cpu_s", 0.0)
     figures["peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     (corner.folder / "loop.json").write_text(json.dumps(cal | figures, indent=1))
 

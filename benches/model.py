@@ -43,7 +43,13 @@ CASES = {
     "swing_down_open_window_n16": 6,
     "band_move_n8":               7,
     "ref_outside_bands":          6,
+    "trim_override_63":           5,
 }
+# The short bench (--short): cold start at N = 8 and 16 at 25 C from the block runs of 25 C
+# alone, the row that the pump's ratio moves, for the planted pump fault
+SHORT_CASES  = {"cold_n8": 4, "cold_n16": 4}
+SHORT_TEMPERATURES = (25,)
+SHORT_RATIOS = (8, 16)
 # The open-window cases enter standby before their first lock
 COLD_CASES   = [name for name in CASES if name.startswith(("cold_", "swing_", "band_move_"))
                 and "open_window" not in name]
@@ -82,11 +88,11 @@ def table_values(text):
 
 # ---------------------------------------------------------------- filter
 
-def filter_lines(corner, values):
+def filter_lines(corner, values, temps=TEMPERATURES):
     lines = ["", "# " + "-" * 64 + " filter",
              "# R1, C1 and C2 from the lpf cell's admittance at 1 kHz, 10 MHz and 100 GHz,",
              "# vctrl at V_c, at each temperature (schematic)."]
-    for temp in TEMPERATURES:
+    for temp in temps:
         lines += model_table.filter_rows(temp, model_table.filter_run(corner, temp, values["v_c@" + str(temp), 0]))
     return lines
 
@@ -153,7 +159,7 @@ def figures(results):
     if missing:
         raise BenchError(f"cases not run: {', '.join(missing)}")
 
-    cold, relock, moves, loops, violations = [], [], [], [], 0
+    cold, relock, moves, loops, margins, violations = [], [], [], [], [], 0
     for name, (passed, reason, notes) in results.items():
         violations += int(single(notes, "VIOLATIONS", name))
         if name in COLD_CASES:
@@ -169,6 +175,8 @@ def figures(results):
             moves.append((single(notes, "BAND_MOVE_RELOCK_US", name), name))
         for label, point in loop_points(notes, name):
             loops.append((name, label, point) + response(point))
+        if "WINDOW_MARGIN_PS" in notes or name in COLD_CASES + RELOCK_CASES:
+            margins.append((single(notes, "WINDOW_MARGIN_PS", name), name))
 
     if not loops:
         raise BenchError("no loop was noted at lock")
@@ -177,22 +185,42 @@ def figures(results):
     return dict(cold=max(cold), relock=max(relock), moves=moves, loops=loops,
                 bandwidth=nearest_limit(bandwidths, *BW_LIMITS),
                 peaking=max(peaking for *_, peaking in loops),
-                flagged=1 if fail_passed else 0, violations=violations)
+                flagged=1 if fail_passed else 0, violations=violations, margin=min(margins))
 
 
 # ---------------------------------------------------------------- run
 
-def run_case(out, image, table, name):
-    text = logic.simulate(out, image, name, [f"+case={name}", f"+table={table}", f"+end_us={CASES[name]}"])
+def run_case(out, image, table, name, cases=CASES):
+    text = logic.simulate(out, image, name, [f"+case={name}", f"+table={table}", f"+end_us={cases[name]}"])
     passed, reason = logic.parse_verdict(text, name)
     return name, (passed, reason, case_notes(text))
 
 
-def model_runs(out, table, jobs):
+def model_runs(out, table, jobs, cases=CASES):
     rtl, model = logic.design_sources()
     image = logic.compile_bench(out, "closed_loop", rtl + model + [logic.ROOT / logic.CLOSED])
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return dict(pool.map(lambda name: run_case(out, image, table, name), CASES))
+        return dict(pool.map(lambda name: run_case(out, image, table, name, cases), cases))
+
+
+def short_figures(results):
+    """Row figures of the short bench from {case: (passed, reason, notes)}: the bandwidth
+    nearest a limit and the largest peaking over the loops noted at lock, and the cold
+    start; every case of SHORT_CASES must have locked."""
+    missing = [name for name in SHORT_CASES if name not in results]
+    if missing:
+        raise BenchError(f"cases not run: {', '.join(missing)}")
+    cold, loops = [], []
+    for name, (passed, reason, notes) in results.items():
+        if "LOCK_TIME_US" not in notes:
+            raise BenchError(f"{name} never locked from cold: {reason}")
+        cold.append((single(notes, "LOCK_TIME_US", name), name))
+        for label, point in loop_points(notes, name):
+            loops.append((name, label, point) + response(point))
+    if not loops:
+        raise BenchError("no loop was noted at lock")
+    return dict(cold=max(cold), loops=loops, bandwidth=nearest_limit([bw for *_, bw, _ in loops], *BW_LIMITS),
+                peaking=max(peaking for *_, peaking in loops))
 
 
 def report(found, results):
@@ -215,10 +243,12 @@ def report(found, results):
             print(f"band move at wake, {name}: no relock after a band move, so no time (model)")
     print(f"cold start, worst: {found['cold'][1]} (model)")
     print(f"relock, worst: {found['relock'][1]} (model)")
+    print(f"window margin, least: {found['margin'][1]} (model, the kit's flip-flop timing)")
     print(f"cold_lock_us = {found['cold'][0]:.4f}")
     print(f"relock_us = {found['relock'][0]:.4f}")
     print(f"bw_mhz = {found['bandwidth']:.3f}")
     print(f"peaking_db = {found['peaking']:.3f}")
+    print(f"window_margin_ps = {found['margin'][0]:.1f}")
     print(f"cal_fail_flagged = {found['flagged']}")
     print(f"assertion_failures = {found['violations']}")
     if found["moves"]:
@@ -230,7 +260,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     parser.add_argument("--table", help="a table already written, in place of the block runs")
+    parser.add_argument("--short", action="store_true", help="cold start at N = 8 and 16 at 25 C alone")
     arguments = parser.parse_args()
+    temps, ratios, cases = ((SHORT_TEMPERATURES, SHORT_RATIOS, SHORT_CASES) if arguments.short
+                            else (TEMPERATURES, calibration.RATIOS, CASES))
 
     if arguments.table:
         out = Path(os.environ.get("SIGNOFF_DIR") or "build/model").resolve()
@@ -240,17 +273,33 @@ def main():
     else:
         corner = run.Corner()
         out = corner.folder
-        text, stages = model_table.characterise(corner, arguments.jobs)
+        text, stages = model_table.characterise(corner, arguments.jobs, temps, ratios)
         before = len(run.CPU_SECONDS)
-        text = text.rstrip("\n") + "\n" + "\n".join(filter_lines(corner, table_values(text))) + "\n"
+        text = text.rstrip("\n") + "\n" + "\n".join(filter_lines(corner, table_values(text), temps)) + "\n"
         stages["filter"] = sum(run.CPU_SECONDS[before:])
         block_seconds = sum(stages.values())
         table = out / "model_table.txt"
         table.write_text(text)
-    table_values(table.read_text())
+    values = table_values(table.read_text())
+    for (key, index), value in sorted(values.items()):
+        if key.startswith("restart_s@"):
+            print(f"restart_t{key.split('@')[1]}_b{index}_ps = {value * 1e12:.2f}")
+    if ("div_prog_latency_s", 0) in values:
+        print(f"div_prog_latency_ps = {values['div_prog_latency_s', 0] * 1e12:.2f}")
 
-    results = model_runs(out, table, arguments.jobs)
-    report(figures(results), results)
+    results = model_runs(out, table, arguments.jobs, cases)
+    if arguments.short:
+        found = short_figures(results)
+        for name, (passed, reason, _) in results.items():
+            print(f"case {name} {'PASS' if passed else 'FAIL ' + reason}")
+        for name, label, point, bandwidth, peaking in found["loops"]:
+            print(f"  {name} {label}: N {point['RATIO']:.0f}, band {point['BAND']:.0f}, trim {point['TRIM']:.0f}, "
+                  f"{bandwidth:.2f} MHz, {peaking:.2f} dB")
+        print(f"cold_lock_us = {found['cold'][0]:.4f}")
+        print(f"bw_mhz = {found['bandwidth']:.3f}")
+        print(f"peaking_db = {found['peaking']:.3f}")
+    else:
+        report(figures(results), results)
     spent = os.times()
     for stage, seconds in stages.items():
         print(f"cpu_{stage}_s = {seconds:.1f}")

@@ -12,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from wimtoc import calibration, circuit, measure, run
+from wimtoc import calibration, circuit, liberty, measure, run
 from wimtoc.oscillator import FINE_UNITS, NBIAS_LEAST, START, preset_levels, sweep
 
 TEMPERATURES   = (0, 25, 100)
@@ -35,25 +35,44 @@ CENTRE_GUESS   = (1.47e9, 1.80e9, 2.11e9, 2.40e9, 2.67e9, 2.93e9, 3.18e9, 3.42e9
                   3.64e9, 3.86e9, 4.06e9, 4.26e9, 4.45e9, 4.63e9, 4.80e9, 4.96e9)
 CENTRE_MARGIN  = 0.8
 
+# The table's sweeps step one band at a fixed vctrl. At tt, 25 C, 1.0 ns after each band
+# step gave every f_c within 0.012 % of the 2.5 ns that the other benches keep, for 71 %
+# of the CPU, some 3 % of one count of the N = 16 search's 32-cycle windows.
+TABLE_BAND_SETTLE = 1.0e-9
+
 # The curve guesses scale f_c along the ring's current scale, which at v_high ran up to
 # 3 % above the ring at tt, 100 C.
 CURVE_MARGIN   = 0.9
 
 RESTART_STEP   = 2e-12
 RING_STOP      = 5.0e-9      # the ring enable falls after START and some five periods
-RING_STOPPED   = 2.0e-9
+RING_STOP_SHORT = 1.5e-9     # a restart run that gives no div2 latency: on ff's N = 8 and 16
+                             # bands at 0, 25 and 100 C a stop at 2.5 ns gave the restart of
+                             # RING_STOP within 0.5 ps, and at tt on the N = 8 and 16 bands
+                             # 1.5 ns gave that of 2.5 ns within 0.06 ps
+RING_STOPPED   = 2.0e-9      # the restart lengthens with the stop as slow nodes settle: at tt
+                             # on the N = 8 and 16 bands by 2.3 and 1.1 ps after 4 ns, 4.2 and
+                             # 1.9 ps after 8 ns
 RESTART_TAIL   = 1.5e-9
 STOP_SETTLE    = 0.5e-9      # no ring edge may follow the stop by more than this
 RESTART_RATIO  = 8
 
 # With kit flip-flops on d2 the operating point takes 8 s of CPU at tt through gmin
-# stepping against 1.5 s through source stepping, so source stepping goes first.
-RESTART_AIDS   = (".option gminsteps=0", "")
+# stepping against 1.5 s through source stepping, so source stepping goes first. At ss,
+# 0 C on band 2 neither found one, and a shunt of 1e10 ohm on every node did (restart
+# 289.8 ps, 289.7 ps with 1e9 ohm).
+RESTART_AIDS   = (".option gminsteps=0", "", ".option rshunt=1e10", ".option rshunt=1e9")
 
-# The whole div_prog on d2 costs some 7 s of CPU a simulated ns, so d2 carries its
-# flip-flops' clock pins alone and div_prog's latency is typed. At tt, 25 C that load
-# gave the div2 latency of the whole div_prog within 0.01 ps, and div_prog 53.11 ps.
-TYPED          = {"div_prog_latency_s": (53.1e-12, "the loop bench at tt (tests/cases/logic_table_tt.txt)")}
+# The whole div_prog on d2 costs some 7 s of CPU a simulated ns, so the restart run's d2
+# carries its flip-flops' clock pins alone (at tt, 25 C that load gave the div2 latency
+# of the whole div_prog within 0.01 ps), and div_prog's latency comes from a short run of
+# its own: the ring on the N = 16 band, where the count windows have least margin, with
+# the whole div_prog at N = 8. At tt that latency was 53.09 ps on the N = 8 band at N = 8
+# and 53.16 ps on the N = 16 band at N = 16.
+LATENCY_STEP   = 2e-12
+LATENCY_PERIODS = 2          # divider periods after START: two fb_clk edges for the median
+                             # (the loop bench keeps 3)
+MODULUS        = {8: 4, 10: 5, 12: 6, 16: 8}
 
 EDGE_PERIOD    = 2e-9        # twice the reference rate, to reach the later cycles sooner
 EDGE_FIRST     = 2.5e-9      # figures from the second cycle on, after the start from zero
@@ -75,7 +94,7 @@ OP_STATES      = STATES + ("both",)            # operating points; both is the P
 SCALARS        = ("v_low", "v_c", "v_high", "pump_step_a", "vctrl_min_v", "vctrl_max_v", "pump_mismatch")
 CURVES         = ("f_low", "f_high")
 TIMING         = ("restart_s", "div2_latency_s", "div_prog_latency_s", "pfd_reset_s", "ref_buf_delay_s",
-                  "preset_tau_s")
+                  "preset_tau_s", "window_clock_to_out_s", "window_setup_s", "window_hold_s")
 
 
 # ---------------------------------------------------------------- pure figures
@@ -241,14 +260,13 @@ def _curve(figures, key, temp, bands):
     return [(band, _number(found[band], f"{key}@{temp} band {band}")) for band in bands]
 
 
-def write_table(corner_name, seconds, temperatures, timing, notes=(), typed=None):
-    """Text of the model table from the figures of each temperature and the timing at
-    SET_AT, with {key: source} of the timing figures typed and not run; a figure missing
-    or not a number raises."""
-    typed = typed or {}
-    if sorted(temperatures) != sorted(TEMPERATURES):
-        raise measure.MeasureError(f"the table needs {list(TEMPERATURES)} C, not {sorted(temperatures)}")
-    first = temperatures[TEMPERATURES[0]]
+def write_table(corner_name, seconds, temperatures, timing, notes=(), temps=TEMPERATURES):
+    """Text of the model table from the figures of each temperature of temps (TEMPERATURES,
+    or a short bench's part of them) and the timing at SET_AT, every one run at the
+    corner; a figure missing or not a number raises."""
+    if not set(temps) <= set(TEMPERATURES) or sorted(temperatures) != sorted(temps):
+        raise measure.MeasureError(f"the table needs {list(temps)} C of {list(TEMPERATURES)}, not {sorted(temperatures)}")
+    first = temperatures[temps[0]]
     bands = sorted(first.get(CURVES[0]) or ())
     if not bands:
         raise measure.MeasureError("the table needs one or more curve bands")
@@ -261,9 +279,9 @@ def write_table(corner_name, seconds, temperatures, timing, notes=(), typed=None
              f"# it in its key (v_c@25), and the timing figures are at {SET_AT} C."]
     lines += [f"# {note}" for note in notes]
     lines += ["", "# " + "-" * 16 + " temperature", ""]
-    lines += [_row("temperature", index, f"{temp:d}") for index, temp in enumerate(TEMPERATURES)]
+    lines += [_row("temperature", index, f"{temp:d}") for index, temp in enumerate(temps)]
 
-    for temp in TEMPERATURES:
+    for temp in temps:
         figures = temperatures[temp]
         values = {key: _number(figures.get(key), f"{key}@{temp}") for key in SCALARS}
         if not values["v_low"] < values["v_c"] < values["v_high"]:
@@ -280,9 +298,13 @@ def write_table(corner_name, seconds, temperatures, timing, notes=(), typed=None
             lines += [_row(f"{key}@{temp}", band, f"{value:.6e}") for band, value in _curve(figures, key, temp, bands)]
 
     lines += ["", "# " + "-" * 16 + " timing", ""]
-    for key in TIMING:
-        if key in typed:
-            lines.append(f"# {key} is typed from {typed[key]}, not run at this corner")
+    restart = timing.get("restart_s")
+    if not isinstance(restart, dict) or sorted(restart) != sorted(temps) or not all(restart.values()):
+        raise measure.MeasureError(f"restart_s needs one or more bands at each of {list(temps)} C")
+    for temp in temps:
+        lines += [_row(f"restart_s@{temp}", band, f"{_number(value, f'restart_s@{temp} band {band}'):.6e}")
+                  for band, value in sorted(restart[temp].items())]
+    for key in TIMING[1:]:
         lines.append(_row(key, 0, f"{_number(timing.get(key), key):.6e}"))
     return "\n".join(lines) + "\n"
 
@@ -492,7 +514,7 @@ def temperature_stage(corner, temp):
     settings = centre_settings(levels)
     expected = [CENTRE_GUESS[band] * _units(band, vctrl) / _units(band, levels["v_c"]) for band, _, vctrl in settings]
     found = sweep(corner, f"ring_vc_t{temp}", [(band, vctrl) for band, _, vctrl in settings], temp, expected,
-                  CENTRE_MARGIN)
+                  CENTRE_MARGIN, band_settle=TABLE_BAND_SETTLE)
     figures = dict(levels, pump_step_a=step, pump_mismatch=mismatch, vctrl_min_v=low, vctrl_max_v=high,
                    **_sorted(settings, found))
     return figures, notes, _spent(before)
@@ -504,7 +526,7 @@ def curve_stage(corner, temp, bands, figures):
     settings = curve_settings(bands, figures)
     expected = [figures["f_c"][band] * _units(band, vctrl) / _units(band, figures["v_c"]) for band, _, vctrl in settings]
     found = sweep(corner, f"ring_curve_t{temp}", [(band, vctrl) for band, _, vctrl in settings], temp, expected,
-                  CURVE_MARGIN)
+                  CURVE_MARGIN, band_settle=TABLE_BAND_SETTLE)
     return _sorted(settings, found), _spent(before)
 
 
@@ -514,17 +536,27 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
 
 
-def restart_stage(corner, band, v_c):
-    """(restart, div2 latency) of the ring on band at v_c, its enable low for
-    RING_STOPPED while band_dac and vco_gm stay on, with the CPU seconds."""
-    before, name = len(run.CPU_SECONDS), "restart"
-    restart_at = RING_STOP + RING_STOPPED
+def ratio_bands(temperatures, ratios=calibration.RATIOS):
+    """{temp: {N: band}}: the band search's choice for each N on each temperature's f_c."""
+    return {temp: {ratio: calibration.band_search(
+                lambda band: calibration.vco2_count(figures["f_c"][band], calibration.SEARCH_CYCLES), ratio)[0]
+                   for ratio in ratios}
+            for temp, figures in temperatures.items()}
+
+
+def restart_stage(corner, band, v_c, temp=SET_AT, div2=True):
+    """(restart, div2 latency or None) of the ring on band at v_c and temp, its enable low
+    for RING_STOPPED while band_dac and vco_gm stay on, with the CPU seconds. Without div2
+    the ring stops at RING_STOP_SHORT, which leaves too few d2 edges for the latency."""
+    before, name = len(run.CPU_SECONDS), f"restart_t{temp}_b{band:02d}"
+    ring_stop = RING_STOP if div2 else RING_STOP_SHORT
+    restart_at = ring_stop + RING_STOPPED
     stop = restart_at + RESTART_TAIL
-    enable = _pwl([(0, 0), (100e-12, 0), (120e-12, "{vdd}"), (RING_STOP, "{vdd}"), (RING_STOP + 20e-12, 0),
+    enable = _pwl([(0, 0), (100e-12, 0), (120e-12, "{vdd}"), (ring_stop, "{vdd}"), (ring_stop + 20e-12, 0),
                    (restart_at, 0), (restart_at + 20e-12, "{vdd}")])
     body = (circuit.vco_stage(band, f"vctrl    vctrl 0 {v_c:.6f}", enable) + circuit.d2_loads() + "\n"
             + circuit.transient(stop, RESTART_STEP, ["vco_out", "d2", "ring_en", "nbias"], f"{name}.txt"))
-    run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", temp=SET_AT),
+    run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", temp=temp),
                           RESTART_AIDS, stop)
 
     time, (ring, d2, enable_wave, nbias) = measure.read_wrdata(corner.folder / f"{name}.txt", 4)
@@ -534,15 +566,36 @@ def restart_stage(corner, band, v_c):
     level = corner.vdd / 2
     ring_edges, d2_edges = (measure.crossings(time, wave, level) for wave in (ring, d2))
     rises = measure.crossings(time, enable_wave, level)
-    rises = rises[rises > RING_STOP]
+    rises = rises[rises > ring_stop]
     if rises.size != 1:
         raise measure.MeasureError(f"{name}: {rises.size} rising ring enable crossings after the stop, 1 needed")
-    if np.any((ring_edges > RING_STOP + STOP_SETTLE) & (ring_edges < rises[0])):
+    if np.any((ring_edges > ring_stop + STOP_SETTLE) & (ring_edges < rises[0])):
         raise measure.MeasureError(f"{name}: the ring ran on with its enable low")
     after = ring_edges[ring_edges > rises[0]]
     if after.size < 2:
         raise measure.MeasureError(f"{name}: {after.size} ring edges after the restart, 2 needed")
-    return (float(after[0] - rises[0]), measure.latency(ring_edges, d2_edges, START)), _spent(before)
+    latency = measure.latency(ring_edges, d2_edges, START) if div2 else None
+    return (float(after[0] - rises[0]), latency), _spent(before)
+
+
+def divider_latencies(corner, band, vctrl, f_ring, ratio, step=LATENCY_STEP, temp=None, name="latency",
+                      periods=LATENCY_PERIODS):
+    """(div2_tspc, div_prog) latencies of the transistor dividers with the ring on band at
+    vctrl (running near f_ring) and div_prog at ratio, each from its rising input crossing
+    to its rising output crossing, at temp or the corner's; with the CPU seconds."""
+    before = len(run.CPU_SECONDS)
+    stop = START + periods * ratio / f_ring
+    body = (circuit.vco_stage(band, f"vctrl    vctrl 0 {vctrl:.6f}") + f"""
+{circuit.bits("mod", MODULUS[ratio] - 1, 3)}
+xdivp    d2 mod2 mod1 mod0 vco_en fb_clk vdd 0 div_prog
+xfb      0 vdd fb_clk fb_b INVx1_ASAP7_75t_L
+{circuit.KIT_SOLVER}
+""" + circuit.transient(stop, step, ["vco_out", "d2", "fb_clk"], f"{name}.txt"))
+    run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", temp=temp),
+                          circuit.OPERATING_POINT_AIDS, stop)
+    time, waves = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
+    ring, d2, feedback = (measure.crossings(time, wave, corner.vdd / 2) for wave in waves)
+    return (measure.latency(ring, d2, START), measure.latency(d2, feedback, START)), _spent(before)
 
 
 def edges_circuit(v_c, first="xrefa", second="xrefb"):
@@ -629,38 +682,52 @@ xcp      up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 cp_en vctrl nbias pbi
 
 # ---------------------------------------------------------------- corner
 
-def measure_corner(corner, jobs):
+def measure_corner(corner, jobs, temps=TEMPERATURES, ratios=calibration.RATIOS):
     """({temp: figures}, {timing key: seconds}, notes, curve bands, {stage: CPU seconds}) at
-    the corner.
+    the corner, at temps (SET_AT among them) for ratios (RESTART_RATIO among them).
 
     The end bands take their curves in the first sweep of each temperature, the other
     curve bands in a second sweep once every temperature's f_c is known."""
+    if SET_AT not in temps or RESTART_RATIO not in ratios or not set(temps) <= set(TEMPERATURES):
+        raise measure.MeasureError(f"the table needs {SET_AT} C and N = {RESTART_RATIO} among {list(TEMPERATURES)} C")
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         try:
-            staged = [pool.submit(temperature_stage, corner, temp) for temp in TEMPERATURES]
+            staged = [pool.submit(temperature_stage, corner, temp) for temp in temps]
             temperatures, notes, cpu = {}, [], dict.fromkeys(("first", "curves", "timing"), 0.0)
-            for temp, future in zip(TEMPERATURES, staged):
+            for temp, future in zip(temps, staged):
                 figures, found, spent = future.result()
                 temperatures[temp] = figures
                 notes += found
                 cpu["first"] += spent
 
-            bands = curve_bands({temp: [figures["f_c"][band] for band in BANDS] for temp, figures in temperatures.items()})
+            bands = curve_bands({temp: [figures["f_c"][band] for band in BANDS] for temp, figures in temperatures.items()},
+                                ratios)
             inner = [band for band in bands if band not in END_BANDS]
             centre = temperatures[SET_AT]
-            restart_band, _ = calibration.band_search(
-                lambda band: calibration.vco2_count(centre["f_c"][band], calibration.SEARCH_CYCLES), RESTART_RATIO)
-            curves = [pool.submit(curve_stage, corner, temp, inner, temperatures[temp]) for temp in TEMPERATURES if inner]
-            restart = pool.submit(restart_stage, corner, restart_band, centre["v_c"])
+            restart_bands = ratio_bands(temperatures, ratios)
+            restart_band = restart_bands[SET_AT][RESTART_RATIO]
+            curves = [pool.submit(curve_stage, corner, temp, inner, temperatures[temp]) for temp in temps if inner]
+            restarts = {(temp, band): pool.submit(restart_stage, corner, band, temperatures[temp]["v_c"], temp,
+                                                  temp == SET_AT and band == restart_band)
+                        for temp in temps for band in sorted(set(restart_bands[temp].values()))}
+            top_band = restart_bands[SET_AT][max(ratios)]
+            latency = pool.submit(divider_latencies, corner, top_band, centre["v_c"], centre["f_c"][top_band],
+                                  RESTART_RATIO, temp=SET_AT)
             edges = pool.submit(edges_stage, corner, centre["v_c"])
             tau = pool.submit(preset_tau_stage, corner, centre)
 
-            for temp, future in zip(TEMPERATURES, curves):
+            for temp, future in zip(temps, curves):
                 found, spent = future.result()
                 for key, values in found.items():
                     temperatures[temp][key].update(values)
                 cpu["curves"] += spent
-            (restart_s, div2), spent = restart.result()
+            restart_s = {temp: {} for temp in temps}
+            for (temp, band), future in restarts.items():
+                (restart_s[temp][band], latency_2), spent = future.result()
+                cpu["timing"] += spent
+                if temp == SET_AT and band == restart_band:
+                    div2 = latency_2
+            (_, div_prog), spent = latency.result()
             cpu["timing"] += spent
             (ref_buf_delay, pfd_reset), spent = edges.result()
             cpu["timing"] += spent
@@ -669,25 +736,26 @@ def measure_corner(corner, jobs):
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
-    timing = {key: value for key, (value, _) in TYPED.items()}
-    timing.update(restart_s=restart_s, div2_latency_s=div2, pfd_reset_s=pfd_reset, ref_buf_delay_s=ref_buf_delay,
-                  preset_tau_s=tau_s)
+    clock_to_out, setup, hold = liberty.window_timing(liberty.corner_library(corner.name))
+    timing = dict(restart_s=restart_s, div2_latency_s=div2, div_prog_latency_s=div_prog, pfd_reset_s=pfd_reset,
+                  ref_buf_delay_s=ref_buf_delay, preset_tau_s=tau_s, window_clock_to_out_s=clock_to_out,
+                  window_setup_s=setup, window_hold_s=hold)
     listed = ", ".join(str(band) for band in bands)
     notes += [f"Curve bands {listed}: the two bands around each N's target at each temperature, the band"
               f" above the N = {RESTART_RATIO} pair at {SET_AT} C and the end bands.",
-              f"Restart and div2 latency on band {restart_band}, the search's choice for N = {RESTART_RATIO} "
-              f"at {SET_AT} C."]
+              "Restart latency on each N's band at each temperature, the search's choice there; div2 latency "
+              f"on band {restart_band}, the choice for N = {RESTART_RATIO} at {SET_AT} C, and div_prog's latency at "
+              f"N = {RESTART_RATIO} on band {top_band}, the choice for N = {max(ratios)}, with the ring.",
+              f"Window bits' clock to output and setup from the kit's {liberty.LIBRARY.format(corner=liberty.CORNERS[corner.name])}"
+              f" ({liberty.LAUNCH} CLK to QN, {liberty.CAPTURE} D setup and hold), at {liberty.TRANSITION:g} ps"
+              f" edges and {liberty.LOAD:g} fF."]
     return temperatures, timing, notes, bands, cpu
 
 
-def _typed():
-    return {key: source for key, (_, source) in TYPED.items()}
-
-
-def characterise(corner, jobs):
-    """(table text, {stage: CPU seconds}) of the corner."""
-    temperatures, timing, notes, _, cpu = measure_corner(corner, jobs)
-    return write_table(corner.name, sum(cpu.values()), temperatures, timing, notes, _typed()), cpu
+def characterise(corner, jobs, temps=TEMPERATURES, ratios=calibration.RATIOS):
+    """(table text, {stage: CPU seconds}) of the corner at temps for ratios."""
+    temperatures, timing, notes, _, cpu = measure_corner(corner, jobs, temps, ratios)
+    return write_table(corner.name, sum(cpu.values()), temperatures, timing, notes, temps), cpu
 
 
 def main():
@@ -699,7 +767,7 @@ def main():
     temperatures, timing, notes, bands, cpu = measure_corner(corner, args.jobs)
     seconds = sum(cpu.values())
     path = corner.folder / "model_table.txt"
-    path.write_text(write_table(corner.name, seconds, temperatures, timing, notes, _typed()))
+    path.write_text(write_table(corner.name, seconds, temperatures, timing, notes))
 
     for note in notes:
         print(f"note: {note}")
@@ -721,7 +789,9 @@ def main():
                  if all(figures["f_low"][band] <= target <= figures["f_high"][band] for figures in temperatures.values())]
         print(f"reach n{ratio}: bands {' '.join(str(band) for band in reach) or 'none'}")
         print(f"reach_bands_n{ratio} = {len(reach)}")
-    print(f"restart_ps = {timing['restart_s'] * 1e12:.2f}")
+    for temp, chosen in ratio_bands(temperatures).items():
+        for ratio, band in chosen.items():
+            print(f"restart_n{ratio}_t{temp}_ps = {timing['restart_s'][temp][band] * 1e12:.2f}")
     print(f"div2_latency_ps = {timing['div2_latency_s'] * 1e12:.2f}")
     print(f"div_prog_latency_ps = {timing['div_prog_latency_s'] * 1e12:.2f}")
     print(f"pfd_reset_ps = {timing['pfd_reset_s'] * 1e12:.2f}")

@@ -272,7 +272,7 @@ def standby_case(corner, label, reference):
     """Figures of one standby deck: runts, oe-low edges, open stops, stop cycles, restarts."""
     name = f"standby_{label}"
     data = corner.folder / f"{name}.txt"
-    text = standby_lines(reference) + circuit.transient(STANDBY_STOP_S, STANDBY_STEP_S, STANDBY_SIGNALS, data.name)
+    text = standby_lines(reference) + f"\n{circuit.KIT_SOLVER}\n" + circuit.transient(STANDBY_STOP_S, STANDBY_STEP_S, STANDBY_SIGNALS, data.name)
 
     def start_held():
         _, waves = measure.read_wrdata(data, len(STANDBY_SIGNALS))

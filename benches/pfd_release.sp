@@ -9,8 +9,14 @@
 .param tedge = 15p
 .param tb    = 53p
 .func restart(k) {9n + 25p + tb + 12n*k}
-.func before(t) {t - tedge/2}
-.func after(t)  {t + tedge/2}
+
+* The request, divider and set sources are B-sources of tanh edges centred on
+* their times, with the 10 to 90 % time of a 15 ps ramp. They set no breakpoints:
+* on PWL sources the run stopped at a corner of a request edge (26.07 ns, on a
+* time step below one unit in the last place) at ss with twice the wire load.
+.param tau = {0.8*tedge/2.197}
+.func rise(t0) {0.5*(1 + tanh((time - t0)/tau))}
+.func high(t0, t1) {rise(t0) - rise(t1)}
 
 * ---------------------------------------------------------------- supplies and bias
 vdd  vdd  0 {vdd}
@@ -29,21 +35,14 @@ cwref ref_clk 0 {cwire}
 * +100 ps, cases 7 and 8 take -100 and 0 ps, and cases 9 to 13 add stale edges.
 * The request is dropped 1 ns after E1, so the PFD is cleared again before the
 * next case. It stays high after case 13.
-vreq sreq 0 pwl(0 0
-+ {before(restart(0)-300p)}  0 {after(restart(0)-300p)}  {vdd} {before(restart(0)+5n)}  {vdd} {after(restart(0)+5n)}  0
-+ {before(restart(1)-200p)}  0 {after(restart(1)-200p)}  {vdd} {before(restart(1)+5n)}  {vdd} {after(restart(1)+5n)}  0
-+ {before(restart(2)-100p)}  0 {after(restart(2)-100p)}  {vdd} {before(restart(2)+5n)}  {vdd} {after(restart(2)+5n)}  0
-+ {before(restart(3))}       0 {after(restart(3))}       {vdd} {before(restart(3)+5n)}  {vdd} {after(restart(3)+5n)}  0
-+ {before(restart(4)+100p)}  0 {after(restart(4)+100p)}  {vdd} {before(restart(4)+5n)}  {vdd} {after(restart(4)+5n)}  0
-+ {before(restart(5)+200p)}  0 {after(restart(5)+200p)}  {vdd} {before(restart(5)+5n)}  {vdd} {after(restart(5)+5n)}  0
-+ {before(restart(6)+300p)}  0 {after(restart(6)+300p)}  {vdd} {before(restart(6)+5n)}  {vdd} {after(restart(6)+5n)}  0
-+ {before(restart(7)+50p)}   0 {after(restart(7)+50p)}   {vdd} {before(restart(7)+5n)}  {vdd} {after(restart(7)+5n)}  0
-+ {before(restart(8)+50p)}   0 {after(restart(8)+50p)}   {vdd} {before(restart(8)+5n)}  {vdd} {after(restart(8)+5n)}  0
-+ {before(restart(9)+50p)}   0 {after(restart(9)+50p)}   {vdd} {before(restart(9)+5n)}  {vdd} {after(restart(9)+5n)}  0
-+ {before(restart(10)+50p)}  0 {after(restart(10)+50p)}  {vdd} {before(restart(10)+5n)} {vdd} {after(restart(10)+5n)} 0
-+ {before(restart(11)+50p)}  0 {after(restart(11)+50p)}  {vdd} {before(restart(11)+5n)} {vdd} {after(restart(11)+5n)} 0
-+ {before(restart(12)+50p)}  0 {after(restart(12)+50p)}  {vdd} {before(restart(12)+5n)} {vdd} {after(restart(12)+5n)} 0
-+ {before(restart(13)+50p)}  0 {after(restart(13)+50p)}  {vdd})
+breq sreq 0 v = {vdd} * (
++   high(restart(0)-300p, restart(0)+5n)  + high(restart(1)-200p, restart(1)+5n)
++ + high(restart(2)-100p, restart(2)+5n)  + high(restart(3), restart(3)+5n)
++ + high(restart(4)+100p, restart(4)+5n)  + high(restart(5)+200p, restart(5)+5n)
++ + high(restart(6)+300p, restart(6)+5n)  + high(restart(7)+50p, restart(7)+5n)
++ + high(restart(8)+50p, restart(8)+5n)   + high(restart(9)+50p, restart(9)+5n)
++ + high(restart(10)+50p, restart(10)+5n) + high(restart(11)+50p, restart(11)+5n)
++ + high(restart(12)+50p, restart(12)+5n) + rise(restart(13)+50p))
 rreq sreq req 200
 cwreq req 0 {cwire}
 
@@ -51,35 +50,25 @@ cwreq req 0 {cwire}
 * F1 sits at E1 plus the case's offset. The stale edges F0 of cases 9 to 13 lie
 * between E0 and the release, across the release, or just before E0. The last
 * two edges follow E1 of case 13 in phase and give the steady reset pulse.
-vfb sfb 0 pwl(0 0
-+ {before(restart(0)+4.1n)}  0     {after(restart(0)+4.1n)}  {vdd} {before(restart(0)+5.1n)}  {vdd} {after(restart(0)+5.1n)}  0
-+ {before(restart(1)+4.1n)}  0     {after(restart(1)+4.1n)}  {vdd} {before(restart(1)+5.1n)}  {vdd} {after(restart(1)+5.1n)}  0
-+ {before(restart(2)+4.1n)}  0     {after(restart(2)+4.1n)}  {vdd} {before(restart(2)+5.1n)}  {vdd} {after(restart(2)+5.1n)}  0
-+ {before(restart(3)+4.1n)}  0     {after(restart(3)+4.1n)}  {vdd} {before(restart(3)+5.1n)}  {vdd} {after(restart(3)+5.1n)}  0
-+ {before(restart(4)+4.1n)}  0     {after(restart(4)+4.1n)}  {vdd} {before(restart(4)+5.1n)}  {vdd} {after(restart(4)+5.1n)}  0
-+ {before(restart(5)+4.1n)}  0     {after(restart(5)+4.1n)}  {vdd} {before(restart(5)+5.1n)}  {vdd} {after(restart(5)+5.1n)}  0
-+ {before(restart(6)+4.1n)}  0     {after(restart(6)+4.1n)}  {vdd} {before(restart(6)+5.1n)}  {vdd} {after(restart(6)+5.1n)}  0
-+ {before(restart(7)+3.9n)}  0     {after(restart(7)+3.9n)}  {vdd} {before(restart(7)+4.9n)}  {vdd} {after(restart(7)+4.9n)}  0
-+ {before(restart(8)+4n)}    0     {after(restart(8)+4n)}    {vdd} {before(restart(8)+5n)}    {vdd} {after(restart(8)+5n)}    0
-+ {before(restart(9)+1n)}    0     {after(restart(9)+1n)}    {vdd} {before(restart(9)+1.5n)}  {vdd} {after(restart(9)+1.5n)}  0
-+ {before(restart(9)+4.1n)}  0     {after(restart(9)+4.1n)}  {vdd} {before(restart(9)+5.1n)}  {vdd} {after(restart(9)+5.1n)}  0
-+ {before(restart(10)+1n)}   0     {after(restart(10)+1n)}   {vdd} {before(restart(10)+1.5n)} {vdd} {after(restart(10)+1.5n)} 0
-+ {before(restart(10)+3.9n)} 0     {after(restart(10)+3.9n)} {vdd} {before(restart(10)+4.9n)} {vdd} {after(restart(10)+4.9n)} 0
-+ {before(restart(11)+1.8n)} 0     {after(restart(11)+1.8n)} {vdd} {before(restart(11)+2.4n)} {vdd} {after(restart(11)+2.4n)} 0
-+ {before(restart(11)+4.1n)} 0     {after(restart(11)+4.1n)} {vdd} {before(restart(11)+5.1n)} {vdd} {after(restart(11)+5.1n)} 0
-+ {before(restart(12)-100p)} 0     {after(restart(12)-100p)} {vdd} {before(restart(12)+400p)} {vdd} {after(restart(12)+400p)} 0
-+ {before(restart(12)+4.1n)} 0     {after(restart(12)+4.1n)} {vdd} {before(restart(12)+5.1n)} {vdd} {after(restart(12)+5.1n)} 0
-+ {before(restart(13)-100p)} 0     {after(restart(13)-100p)} {vdd} {before(restart(13)+400p)} {vdd} {after(restart(13)+400p)} 0
-+ {before(restart(13)+3.9n)} 0     {after(restart(13)+3.9n)} {vdd} {before(restart(13)+4.9n)} {vdd} {after(restart(13)+4.9n)} 0
-+ {before(restart(13)+8n)}   0     {after(restart(13)+8n)}   {vdd} {before(restart(13)+9n)}   {vdd} {after(restart(13)+9n)}   0
-+ {before(restart(13)+12n)}  0     {after(restart(13)+12n)}  {vdd} {before(restart(13)+13n)}  {vdd} {after(restart(13)+13n)}  0)
+bfb sfb 0 v = {vdd} * (
++   high(restart(0)+4.1n, restart(0)+5.1n)   + high(restart(1)+4.1n, restart(1)+5.1n)
++ + high(restart(2)+4.1n, restart(2)+5.1n)   + high(restart(3)+4.1n, restart(3)+5.1n)
++ + high(restart(4)+4.1n, restart(4)+5.1n)   + high(restart(5)+4.1n, restart(5)+5.1n)
++ + high(restart(6)+4.1n, restart(6)+5.1n)   + high(restart(7)+3.9n, restart(7)+4.9n)
++ + high(restart(8)+4n, restart(8)+5n)
++ + high(restart(9)+1n, restart(9)+1.5n)    + high(restart(9)+4.1n, restart(9)+5.1n)
++ + high(restart(10)+1n, restart(10)+1.5n)  + high(restart(10)+3.9n, restart(10)+4.9n)
++ + high(restart(11)+1.8n, restart(11)+2.4n) + high(restart(11)+4.1n, restart(11)+5.1n)
++ + high(restart(12)-100p, restart(12)+400p) + high(restart(12)+4.1n, restart(12)+5.1n)
++ + high(restart(13)-100p, restart(13)+400p) + high(restart(13)+3.9n, restart(13)+4.9n)
++ + high(restart(13)+8n, restart(13)+9n)    + high(restart(13)+12n, restart(13)+13n))
 rfb sfb fb 200
 cwfb fb 0 {cwire}
 
 * ---------------------------------------------------------------- release flop on the falling edge
 * D takes the inverted request, so QN is the released enable. SETN holds the
 * flop at pfd_en low until the first reference cycle.
-vset sset 0 pwl(0 0 {before(0.5n)} 0 {after(0.5n)} {vdd})
+bset sset 0 v = {vdd} * rise(0.5n)
 rset sset set_n 200
 xrefi  0 vdd ref_clk ref_clk_b INVx1_ASAP7_75t_L
 xreqi  0 vdd req req_b INVx1_ASAP7_75t_L

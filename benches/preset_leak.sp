@@ -19,6 +19,12 @@ vb1   preset1 0 0
 vb0   preset0 0 0
 xref pre_en preset5 preset4 preset3 preset2 preset1 preset0 cp_en vctrl c1top nbias pbias vddr 0 vc_ref
 
+* ---------------------------------------------------------------- wire loads between blocks
+cwnb  nbias  0 {cwire}
+cwpb  pbias  0 {cwire}
+cwpre pre_en 0 {cwire}
+cwcp  cp_en  0 {cwire}
+
 * ---------------------------------------------------------------- plates held by the filter
 * vsplit sets vctrl against c1top, as during a pump pulse.
 vtop   c1top 0     0.37

@@ -11,6 +11,9 @@ vdd  vdd  0 {vdd}
 vddr vddr 0 {vdd}
 ven  en   0 {vdd}
 xbias en nbias pbias vdd 0 bias_tc
+* The operating point starts near the bias core's working state, away from its
+* zero-current one: at ss, 0.665 V, 0 C neither gmin nor source stepping found it.
+.nodeset v(nbias)=0.47 v(pbias)=0.38
 
 * ---------------------------------------------------------------- I_u and I_u R_x/32
 * fiu copies the current of a unit NMOS into R_x/32.
@@ -63,6 +66,15 @@ rt3   trim3 vdd 200
 rt2   trim2 vdd 200
 rt1   trim1 0   200
 rt0   trim0 0   200
+
+* ---------------------------------------------------------------- wire loads between blocks
+* Each net that runs from one block to another carries one estimated wire load.
+cwnb  nbias  0 {cwire}
+cwpb  pbias  0 {cwire}
+cwvc  vctrl  0 {cwire}
+cwc1  c1top  0 {cwire}
+cwpre pre_en 0 {cwire}
+cwcp  cp_en  0 {cwire}
 
 .save v(vctrl) v(c1top) v(vddr) v(xref.vc) v(xref.tap0) v(xref.tap32) v(step_ref) i(viu) i(vddr)
 .save v(xref.close) v(xref.close_b) v(xref.pre) v(xref.preb)

@@ -68,9 +68,10 @@ The analog core (spice/wimtoc_analog.spice) has the ports below. The controller
    * - ref_clk, fb_clk, d2
      - out
      - buffered reference, divider output, VCO/2 for the calibration counter
-   * - dn
+   * - up, dn
      - out
-     - the PFD's DN, sampled on fb_clk by the controller's pump hold
+     - the PFD's UP and DN, sampled on falling d2 by the controller's phase check;
+       DN also on fb_clk by the pump hold (the transistor core brings out dn alone so far)
    * - ck_out
      - out
      - output clock, 50 fF load
@@ -150,8 +151,9 @@ that enters standby from running sees the same tail once, decaying as itune sett
 =========
 
 The table below sums up every row of the specification and of the project's own that
-has been run. Each figure is the worst over the row's corners and conditions. The rows
-without a bench yet stand on signoff/pending.
+has been run. Each figure is the worst over the row's corners and conditions, from the
+clean-clone `.ci/run` of commit 0167491 (section 8) on the schematic netlists, and from the
+model where the run says so. The rows without a bench yet stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -178,11 +180,11 @@ without a bench yet stand on signoff/pending.
      - bands, tt, ss, ff
    * - drift
      - at most 4 %
-     - 2.69 % (ff); 1.90 % at ss, 1.66 % at tt
+     - 2.70 % (ff); 1.90 % at ss, 1.67 % at tt
      - drift, tt, ss, ff
    * - drift_stretch (stretch)
      - at most 2 %
-     - 2.69 % (missed at ff, met at tt and ss)
+     - 2.70 % (missed at ff, met at tt and ss)
      - drift, tt, ss, ff
    * - drift_tc0, drift_tc2000 (stretch)
      - at most 4 %
@@ -222,11 +224,14 @@ without a bench yet stand on signoff/pending.
      - vc_ref, tt, ss, ff
    * - lock_typical
      - locked
-     - locked (two-run form released as the chip releases, transistor run started 40.1 ps from the settled phase)
+     - locked (two-run form released as the chip releases, settling run inside +-50 ps
+       42.2 ns after release, transistor run started 40.5 ps from the settled phase,
+       largest error +36.9 ps)
      - loop (two-run form), tt
    * - lock_corners
      - locked
-     - locked at tt, ss and ff (two-run form, CI run of commit ccf0de4)
+     - locked at tt, ss and ff (two-run form; transistor runs' largest errors +36.9,
+       +35.6 and +40.6 ps)
      - loop (two-run form), tt, ss, ff
    * - cold_start, relock
      - at most 2.5 us, 0.6 us
@@ -234,7 +239,7 @@ without a bench yet stand on signoff/pending.
      - model, tt, ss, ff (section 10)
    * - bandwidth, peaking
      - 6 to 15 MHz, at most 2 dB
-     - 7.06 MHz (ss, N = 16, 100 C), 1.61 dB (ff)
+     - 7.14 MHz (tt, N = 16, 100 C), 1.61 dB (ff)
      - model, tt, ss, ff
    * - calibration_failure, invariants
      - flagged, no assertion failure
@@ -242,7 +247,8 @@ without a bench yet stand on signoff/pending.
      - model, tt, ss, ff
    * - model_match
      - at most 20 %
-     - 11.68 % (tt), 2.59 % (ss), 5.50 % (ff)
+     - 11.77 % (tt), 3.80 % (ss), 5.55 % (ff), the larger of the settling and the
+       transistor run's comparisons
      - loop (two-run form), tt, ss, ff (section 10)
    * - jitter
      - at most 5 ps rms, 10 kHz to 100 MHz at 4.0 GHz, ss
@@ -250,7 +256,7 @@ without a bench yet stand on signoff/pending.
      - jitter, ss (section 7)
    * - logic_cases
      - at least 8
-     - 41 of 44 cases pass, three listed misses (model at tt, section 9)
+     - 57 of 61 cases pass, four listed misses (model at tt, section 9)
      - logic
    * - reset_unknowns
      - at most 0
@@ -357,10 +363,13 @@ each temperature, and gives the worst spread over the four ratios as a share of 
 25 C frequency. vctrl is held at each temperature's own V_c because that is what the
 chip does: every release, cold start or relock, is made from vc_ref's preset, and
 vc_ref's replica of vco_gm sets V_c where the transconductor carries 2 I_u at that
-temperature. That tracking carries part of the compensation. The bench therefore also
-prints the drift with vctrl frozen at the 25 C V_c at every temperature, as
-drift_frozen_vctrl_pct, a figure of the project's own that no row judges. The table
-below gives both (`.ci/run` on a clean clone, section 8, schematic, bias_tc in place).
+temperature. That tracking carries part of the compensation. The same bench run as
+`make drift-frozen` therefore also gives the drift with vctrl frozen at the 25 C V_c at
+every temperature, as drift_frozen_vctrl_pct, a figure of the project's own that no row
+judges. The table below gives both, from the clean-clone CI run of commit cd1d32a
+(schematic, bias_tc in place), when CI still ran the frozen settings. CI has run the
+drift rows alone since commit ddecb37, which halves the runs away from 25 C, and
+`make drift-frozen` has not been run since.
 
 .. list-table::
    :header-rows: 1
@@ -789,6 +798,13 @@ make target and not a CI row.
      - 18, 0 at each
      - 724 / 722 s
 
+Those runs started from zero with uic, on the cells before commit cd1d32a. On the
+present cells a start from zero left the bias short of its current for the whole run,
+so since commit e833f8b the bench starts from its operating point with the ring stopped
+(failure note "div_top: the ring ran near band 0's frequency"). At tt, 25 C it then gave
+the ring at 5.404 GHz and no wrong period (`signoff sim`, schematic); its runs at
+0.30 fF are in section 11.
+
 The divider deck (benches/divider.sp, ideal edges through 200 ohm, `make divider`,
 present cells) divided exactly at every modulus at 4.0 and 7.5 GHz, at M = 4 at
 2.0 GHz, and with div2_tspc alone at 1.0 GHz, at tt, ss and ff. Its step of the
@@ -1175,85 +1191,128 @@ flicker through its 10 kHz value, an upper bound.
 
 CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests: the benches that
 rows use, at every point of those rows, started in the order of the rows (the loop's
-first), and then the planted faults. The table gives each bench's CPU in the clean-clone
-`.ci/run` of commit 4d26e6c, with an empty HOME on this 8-core machine and nothing else
-running. The command benches give their own cpu_s figures; for the decks the wall time
-of each run is given, one run a core.
+first), and then the planted faults. Sign-off starts eight jobs on this 8-core machine,
+and every bench of a row runs one simulation at a time, so the jobs are the machine's
+threads (model_pump keeps three, because the pump fault's run of it ends CI). The
+decks of the loop bench, the divider latency run and out_buf's standby case use the
+KLU solver, which the kit cells' extracted nets favour, and the loop bench runs its
+divider latency run beside its release run.
+
+The table below gives each bench's CPU in two clean-clone `.ci/run` runs with an empty
+HOME on this machine with nothing else running: that of commit 4d26e6c, before the model
+bench's restart runs, and that of commit 0167491, the present benches. Both passed. The
+command benches give their own cpu_s figures; for the decks the wall time of each run is
+given, one run a core. The two runs were made on machine states some 2.1 times apart:
+vc_ref and the bands bench, unchanged, took 2.0 to 2.7 times as long in the run of
+0167491.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
-     - CPU a point
+     - CPU a point, 4d26e6c
+     - CPU a point, 0167491
    * - loop, two-run form
      - 3
-     - 3957 s (tt), 3783 s (ss), 4100 s (ff); settling runs 1465 to 1503 s, transistor
-       runs 1227 to 1391 s
-   * - model, three simulations at a time
+     - 3957 s (tt), 3783 s (ss), 4100 s (ff)
+     - 4380 s (tt), 4344 s (ss), 4457 s (ff); settling runs 1945 to 2010 s,
+       transistor runs 1136 to 1202 s, the divider latency run (198 to 207 s) beside
+       the release run
+   * - model
      - 3
-     - 1020 s (tt), 1005 s (ss), 1066 s (ff)
-   * - jitter, two simulations at a time
-     - 1 (ss)
-     - 1045 s
+     - 1005 to 1066 s, three simulations at a time
+     - 2527 s (tt), 2748 s (ss), 2815 s (ff), one at a time, with the restart runs on
+       each N's band and div_prog's latency run since commit ec24dbf (first sweep 992 to
+       1123 s, curves 568 to 616 s, timing runs 890 to 1118 s)
+   * - jitter (ss)
+     - 1
+     - 1045 s, two simulations at a time
+     - 2412 s, one at a time
    * - bands
-     - 12 (3 corners, 0 and 100 C, rscale 0.85 and 1.15)
+     - 12
      - 325 to 377 s
+     - 655 to 773 s
    * - drift
-     - 9 (3 corners, rtc1 1e-3, 0 and 2e-3)
-     - 395 to 435 s
+     - 9
+     - 395 to 435 s, with the frozen settings
+     - 671 to 786 s, without them
    * - out_buf, with its standby case
      - 3
      - 631 to 688 s
+     - 1090 to 1127 s, the standby case on KLU
    * - div_release (wall time)
      - 3
      - 996 to 1049 s
+     - 2085 to 2223 s, on Sparse
    * - pfd_release (wall time)
      - 3
      - 407 to 415 s
+     - 982 to 1170 s, tanh-edged sources
    * - div_release_short (wall time)
      - 3
      - 65 to 82 s
-   * - vc_ref (wall time)
-     - 3
-     - 56 to 60 s
+     - 161 to 169 s, on Sparse
+   * - model_pump (tt)
+     - 1
+     - not in CI
+     - 977 s, three simulations at a time
+   * - vc_ref, cp, preset_leak (wall time)
+     - 3, 6, 6
+     - 56 to 60 s, 12 to 24 s, 3 to 5 s
+     - 131 to 157 s, 30 to 57 s, 13 to 22 s
    * - logic (Icarus, no corners)
      - 1
      - 59 s (44 cases)
-   * - cp and preset_leak (wall time)
-     - 6 each
-     - 12 to 24 s and 3 to 5 s
-   * - faults div_prog_terminal_clear (div_release_short at 3 corners),
-       logic_hold_bit_reset (logic) and pump_trim_mirror_ratio (model at 3 corners)
+     - 210 s (61 cases)
+   * - faults
      - 3
-     - 738 s in all, wall time
+     - 738 s wall
+     - 554 s wall
 
-The whole `.ci/run` of commit 4d26e6c took 87.6 minutes of wall time (5256 s) and 564
-CPU-minutes (33756 s user, 80 s system, by `/usr/bin/time`) and passed: 633 unit tests,
-every row met before met again, the jitter row met at 3.04 ps, the three planted faults
-caught, and SIGNOFF OPEN with 27 of 36 spec items passed and only the items of
-signoff/pending open. The rows took 4502 s; the loop bench's corners ended 70 to 75
-minutes into CI and the faults' runs followed. Against the run of commit cd1d32a
-(71.5 minutes, 473 CPU-minutes) the jitter bench added 17 CPU-minutes on two threads in
-the first 17 minutes, and the loop bench took 19 to 22 % more CPU; the unchanged
-out_buf bench took 18 % more and the bands bench up to 10 % more, so the machine ran
-slower as well, and the two causes were not separated.
+The run of commit 4d26e6c took 87.6 minutes of wall time (5256 s) and 564 CPU-minutes
+(33756 s user, 80 s system, by `/usr/bin/time`). The run of commit 0167491 took 130.9
+minutes of wall time and 924 CPU-minutes (55278 s user, 146 s system), the rows 7229 s
+and the faults 554 s, and passed (SIGNOFF OPEN: the spec items open are the nine rows
+without a bench, on signoff/pending). Every row met before was met again: every figure
+but model_match gave that of the clean-clone run of commit dbc4eb5 to its last printed
+digit, and model_match moved with the loop decks' 1 Tohm shunt (section 10). The eight
+cores were full for the first 100 minutes; the loop bench ended 73 minutes into the run
+and the last row, pfd_release at ff, at 120 minutes. Scaled by the 2.1 times between the
+two machine states, an estimate and not a run, the run of 0167491 would take some 62
+minutes and 440 CPU-minutes on the usual state. On the slow state itself it took longer
+than CI's 120 minutes; CI's own machine ran the commits of its last five passing runs in
+69 to 94 minutes.
+
+The run of commit dbc4eb5, the first with the measures of attempt 7 below, took 123.2
+minutes and 867 CPU-minutes on the same slow state and failed: div_release and
+div_release_short lost their operating point at ff on KLU for N = 16 (failure note
+"Divider release: KLU lost the operating point at ff"), so the divider fault could catch
+nothing. Commit b98d759 put the divider release decks back on Sparse, which costs them
+some 1.5 times KLU's CPU.
+
+CI's own run of commit 5546a21, with the benches of ec24dbf, was stopped at its
+7200 s (failure note "Closed loop: CI did not finish within its 120 minutes",
+section 5). In the clean-clone run A of ec24dbf the model bench had taken 1759 to
+1941 s a corner, three simulations at a time at each corner, which with the jitter
+bench's two put fifteen ngspice runs on the eight cores in CI's first half hour.
 
 The specification's aim is 30 minutes of CI, and CI's limit is 120 minutes. The aim is
-missed and stays on signoff/pending (run-cost). At 564 CPU-minutes the eight cores need
-at least 71 minutes at full use, and the loop bench sets the wall time: ten reference
-cycles on the whole transistor core cost some 11 to 12.5 s of CPU per simulated ns on
-its 923 transistors (vc_ref 221, div_prog 218, cp 141, bias_tc 89), and the settling
-run its 250 ns on the blocks outside the oscillator and dividers, all on transistors. A
-run's CPU follows its time steps times its devices: the Sparse and KLU solvers, gear or
-trap and a looser reltol cost the same on the oscillator deck, so the device model
-dominates, and fewer devices in vc_ref's preset tree, div_prog's kit flip-flops and the
-stacks would be the next lever. The same unchanged benches have run up to 1.8 times
-slower from one machine state to another, so two CI runs compare only through the
-benches that both ran unchanged; the earlier clean-clone runs are listed in the failure
-note "Closed loop: CI did not finish within its 120 minutes", section 4. A 2-core
-machine would need over 4.5 hours at full use, so CI would not finish in 120 minutes
-there.
+missed and stays on signoff/pending (run-cost). The rows' CPU sets the wall time: it
+fills the eight cores for most of the run, while the loop bench's chain of calibration,
+release, settling and transistor runs took 73 minutes at ff on the slow state (some 35
+minutes of the usual state, scaled).
+A run's CPU follows its time steps times its devices. On the oscillator decks the
+Sparse and KLU solvers, gear or trap and a looser reltol cost the same, so the device
+model dominates there. On decks with many kit cells, whose extracted nets give a deck
+of the dividers some 4500 equations, KLU took 0.55 to 0.7 of Sparse's CPU with the same
+figures, but its operating point needs the aids. Fewer devices in vc_ref's preset tree, div_prog's
+kit flip-flops and the stacks would be the next lever. The same unchanged benches have
+run up to 2.4 times slower from one machine state to another, so two CI runs compare
+only through the benches that both ran unchanged; the earlier clean-clone runs are
+listed in the failure note "Closed loop: CI did not finish within its 120 minutes",
+section 4. A 2-core machine would need over 3 hours at full use, so CI would not
+finish in 120 minutes there.
 
 Outside CI the make targets cost the following on this machine: `make jitter` 1337,
 1037 and 1811 s of CPU at tt, ss and ff (the three side by side, two ngspice threads
@@ -1262,7 +1321,7 @@ commit cd1d32a, `make div-top` 611 to 724 s a point, `make divider` 20 to 21 min
 corner, `make out-buf` 338 to 359 s a corner, `make vco-gain` 143 to 159 s a corner and
 `make loop-n16` 2596 s at tt.
 
-Six attempts have been made on the cost, each recorded in the failure notes:
+Seven attempts have been made on the cost, each recorded in the failure notes:
 
 1. Longer steps on the oscillator deck ("Oscillator benches: trap integration lost the
    bias at a longer step", section 4): limits of 6, 8 and 12 ps stalled at the ring's
@@ -1296,6 +1355,14 @@ Six attempts have been made on the cost, each recorded in the failure notes:
    to 288.8 s, but moved bands 10 to 15 down by up to 0.117 % against the 2 ps run, over
    the 0.05 % allowed; the loop bench's settling run at a 4 ps limit stalled at 33.1 ns
    at tt. Both steps stay: 2 ps on the oscillator decks, 3 ps on the settling run.
+7. KLU on the decks with many kit cells, one simulation at a time in every bench of a
+   row, the loop's divider latency run beside its release run, and the frozen drift
+   settings left to `make drift-frozen` ("Closed loop: CI did not finish within its 120
+   minutes", section 5): the loop's settling runs took 1937 to 1989 s of CPU on a
+   machine state on which unchanged decks ran 2.0 to 2.5 times slower than in the run of
+   4d26e6c, where they had taken 1465 to 1503 s. The divider release decks went back
+   to Sparse, and the run of commit 0167491 took 130.9 minutes on the slow state, some
+   62 minutes of the usual state (scaled, an estimate).
 
 9 Controller
 ============
@@ -1305,7 +1372,8 @@ wimtoc_ctrl.sv on top. The sequencer, the register block and the lock flag run o
 ref_clk. The reference watchdog and the pump hold run on fb_clk, which leaves reset on
 its own clock, so both work with no reference. Two gated ripple counters on d2 take
 every count, and a small block clocked by d2 stops the ring and opens the output gate.
-Yosys (read_slang, `make synth`) maps it to 3264 generic cells, 319 of them flip-flops,
+A third block on d2 samples the PFD's UP and DN on its falling edge for the phase check.
+Yosys (read_slang, `make synth`) maps it to 3312 generic cells, 330 of them flip-flops,
 with no latch. tests/test_rtl.py compiles it in Icarus and fails on a latch or an
 asynchronous-load flip-flop. It has not been through the OpenROAD flow yet.
 
@@ -1337,11 +1405,12 @@ core. Every other controller output drives the analog core input of the same nam
      - register port, written on rising ref_clk, read combinationally
    * - lock
      - out
-     - lock flag (lock_q), cleared at once by lor, standby and the pump hold
+     - lock flag (lock_q), cleared at once by lor, standby, the pump hold and the phase
+       check
    * - lor
      - out
      - loss of reference
-   * - ref_clk, fb_clk, d2, dn
+   * - ref_clk, fb_clk, d2, up, dn
      - in
      - from the analog core
 
@@ -1430,7 +1499,8 @@ from the restart flip-flop. The falling ref_clk edge after E0 raises pfd_en and 
 and lowers pre_en.
 
 Lock is set on the second of two consecutive 32-cycle windows that each read exactly
-16 N, with the phase walk since the release at zero. The windows alternate between the
+16 N, with the phase walk since the release at zero and no clear of lock in either.
+The windows alternate between the
 two counters, so that one closes on the d2 edge that opens the other, and they start at
 the release. Because they lose no d2 edge and count none twice, the signed sum of
 (window count - 16 N) since the release is the ring's phase against the reference in d2
@@ -1439,16 +1509,23 @@ until the next release. A window that is not exact, or that leaves the sum non-z
 is wrong and clears lock. The count of wrong windows is cleared only by a release and
 when lock is set. The sixteenth ends tracking in calibration failure (parked at V_c
 with the pump off) after a cold release that never locked, and in a new cold
-calibration otherwise. A loop that slips by less than a count a window therefore leaves
+calibration otherwise. Once lock has been set after a release, a slip (a short
+reference gap, a jump of the reference's phase) leaves the sum off zero although the
+loop comes back in phase, so two exact windows in a row with no clear of lock then
+re-anchor the sum at zero
+and may set lock again. A window that is not exact within 16 windows of a re-anchor is a
+second slip and starts a new cold calibration at once, so a ring that slips steadily is
+still caught. A loop that slips by less than a count a window therefore leaves
 tracking within 16 windows of its first whole count of slip. Lock is also cleared at
-once by lor, standby and the pump hold, and on the cycle where a recalibrate or a change
+once by lor, standby, the pump hold and the phase check, and on the cycle where a recalibrate or a change
 of nsel is seen.
 
 A count cannot show less than about half a d2 period of phase walk. A ring held 0.1 %
 below the target at N = 8 walks 0.13 counts a window, so its first whole count of slip
 comes 0.69 us after the release, well after the two windows of qualification (0.27 us).
-Such a loop shows lock for a few windows before the slip clears it (ring_slip_0p1_n8
-and ring_slip_0p2_n8 below). Qualifying until 0.69 us would put cold start at about
+Such a loop shows lock from its second window until the phase check clears it, 22 and
+10 ns before the first whole count of slip at 0.1 and 0.2 % (ring_slip_0p1_n8 and
+ring_slip_0p2_n8 below). Qualifying until 0.69 us would put cold start at about
 2.59 us against 2.5 us and relock at about 0.92 us against 0.6 us, so the two windows
 are kept. At every window read that leaves lock high, the VCO/2 count since the release
 is within a count of the windows times 16 N, as the standing check below confirms in
@@ -1457,9 +1534,57 @@ every case.
 The pump hold is sampled on the falling fb_clk edge, one d2 period (0.5 ns at 4.0 GHz)
 after the rising edge that raises DN, when a locked DN pulse has long ended. While
 locked, DN still high there means that no reference edge came, and the hold turns the
-pump off and clears lock at once. It stays while DN stays high, so it spans a missing
-reference edge until lor takes over, and it lifts on the falling edge after a reference
-edge has reset the PFD. Lock high with lor low therefore always has cp_en high.
+pump off and clears lock at once. It stays while DN stays high and no reference edge has been seen
+in the last fb_clk cycle, so it spans a missing reference edge until lor takes over, and
+it lifts on the first falling edge after a returning reference edge. After a short gap
+the PFD pairs each returning reference edge with the divider edge before it, and the
+pump, slipping the PFD by a cycle, brings the loop back. Lock high with lor low therefore
+always has cp_en high.
+
+The phase check samples the PFD's UP and DN, through two flip-flops each, on the
+falling d2 edges. The falling d2 edges next to the divider edge lie half a d2 period
+before and after it, shifted by div_prog's latency, and the window counters take the
+reference on those same edges. A pulse that covers one has moved the reference edge out
+of its d2 cell, so a window ending on that edge counts 16 N +-1. One such pulse clears
+lock at once, and every clear of lock marks the window in which it falls. A window read
+with the mark set neither qualifies, re-anchors nor opens a pair, so lock returns only
+after two whole windows that follow the last wide pulse. The pulse widths that cover a
+falling d2 edge are listed below at tt (div_prog latency 53.1 ps, PFD reset 46.8 ps),
+against the widest pulses in steady lock through a -0.2 % step of the reference period
+(logic bench on commit a814763, model at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - DN wider than
+     - UP wider than
+     - widest DN, UP in lock
+   * - 8
+     - 446.9 ps
+     - 599.9 ps
+     - 52.8, 79.1 ps
+   * - 10
+     - 346.9 ps
+     - 499.9 ps
+     - 53.3, 80.1 ps
+   * - 12
+     - 280.2 ps
+     - 433.2 ps
+     - 48.1, 82.9 ps
+   * - 16
+     - 196.9 ps
+     - 349.9 ps
+     - 54.0, 90.9 ps
+
+Through such a relock lock falls 3.5 to 5.6 ns after the hit, and 1.3 ns after an early
+reference edge that carries it. It returns from the stored codes 0.390 to 0.392 us
+after phase jumps of 0.3 to 1 ns at N = 8 and +0.3 to +0.7 ns at N = 16, 0.522 us after
+a -1 ns jump at N = 16, and 0.403 and 0.531 us after gaps of three periods. ck_out
+follows ck_oe. With CONTROL bit 3 set (its reset value) ck_out stops low while lock is
+low, 0.386 to 0.528 us in these cases, and restarts with lock. Its shortest high pulse
+in the N = 8 jump cases is 47 % of the ring period. With bit 3 clear it runs on through
+the relock at the ring's frequency.
 
 The watchdog compares a Gray count of reference edges, carried to fb_clk by two flip-
 flops. The Gray count leaves reset on rst_n itself, so the first reference edge after
@@ -1526,7 +1651,7 @@ because the same four-state simulator runs the reset test, where an unknown must
 unknown, and its event timing takes the core's real-valued delays directly.
 
 The logic bench (python3 benches/logic.py, run as `signoff sim signoff/wimtoc.toml
-logic` on the tree of this commit, two Icarus workers, 126.6 s of CPU) simulates the RTL
+logic` on commit a814763, two Icarus workers, 90.6 s of CPU) simulates the RTL
 around the real-number core on the typed tt table, so its figures are model figures at
 tt. Every case also runs standing checks: lock never standing at a window read while the
 ring's VCO/2 count accumulated since the release differs by a whole count or more from
@@ -1580,10 +1705,46 @@ bandwidth of at most fref/10 for the applied trim. The results are listed below.
    * - ring 0.1 % and 0.2 % low from the release at N = 8 (ring_slip_0p1_n8,
        ring_slip_0p2_n8)
      - miss
-     - lock rose once, since the first whole count of slip (0.692 and 0.360 us after
-       the release) comes after the two windows; tracking left 501 and 488 cycles after
-       it, the new calibration failed on the fine gain (C_high - C_low = 1) and
-       calibration failure came 4.180 and 3.796 us after the release
+     - lock rose once, on the two windows after the release; the phase check clears it
+       22 and 10 ns before the first whole count of slip and it never rises again;
+       tracking left 501 and 488 cycles after the slip, calibration failure 4.180 and
+       3.796 us after the release
+   * - reference stopped for three periods while locked at N = 8 and 16 (ref_gap_3_n8,
+       ref_gap_3_n16)
+     - pass
+     - lock falls 4.1 and 3.5 ns after the gap starts, relock from the stored codes
+       0.403 and 0.531 us after it, no new calibration
+   * - reference phase jumps of +1 ns at N = 8 and -1 ns at N = 16 while locked
+       (ref_jump_late_n8, ref_jump_early_n16)
+     - pass
+     - lock falls 4.1 and 3.5 ns after the jump, relock 0.392 and 0.522 us after it,
+       no new calibration
+   * - reference phase jump of -0.4 ns at N = 8, and reference frequency steps of
+       +0.2 % at N = 8 and -0.2 % at N = 16 from a source that keeps its phase
+       (ref_jump_small_n8, ref_step_up_n8, ref_step_down_n16)
+     - pass
+     - lock kept throughout, no count wrong
+   * - reference phase jumps of +0.3 and +0.7 ns at N = 16 and of +0.8 and -0.8 ns at
+       N = 8 (ref_jump_small_n16, ref_jump_mid_late_n16, ref_jump_mid_late_n8,
+       ref_jump_mid_early_n8)
+     - pass
+     - lock falls 4.2, 3.5, 5.6 and 4.4 ns after the jump and returns from the stored
+       codes 0.391, 0.392, 0.392 and 0.390 us after it, with no new calibration; ck_out
+       is stopped for 0.386 to 0.389 us with no runt
+   * - reference phase jump of -0.6 ns at N = 16 (ref_jump_mid_early_n16)
+     - miss
+     - the 32-cycle count reads 254.80 at the early reference edge itself, which
+       carries the jump, so lock is high there; the phase check clears it 1.3 ns later,
+       every later count is within a count of 256, and the loop relocks from the
+       stored codes 0.390 us after the hit
+   * - reference phase jump of -0.15 ns at N = 16, inside the d2 cell
+       (ref_jump_inside_n16)
+     - pass
+     - lock kept
+   * - steady lock at N = 8, 10, 12 and 16 for 2 us, through a -0.2 % step of the
+       reference period and 2 us more (steady_lock_n8 to steady_lock_n16)
+     - pass
+     - lock kept, phase check never raised
    * - watchdog clock 10 ps late at N = 8 and 16 (watchdog_skew_n8, watchdog_skew_n16)
      - pass
      - lock 2.164 us after rst_n, pump hold never raised
@@ -1636,8 +1797,10 @@ The cold start at N = 16 reads C_high - C_low = 53. The case figures above are f
 of 1438, with the typed table's pump step raised to I_u/8 to match; the trims are
 two thirds of those on the former LSB and the pump currents the same within a code.
 
-Of the 44 cases 41 pass, against the row logic_cases (at least 8). The three misses are
-listed above with their reasons and stay in the bench. The planted fault
+Of the 61 cases 57 pass (the logic bench on the controller with the re-anchor, the pump
+hold's lift and the phase check, RTL around the real-number core at tt, in the
+clean-clone CI run A of commit ec24dbf, section 8, as on commit a814763), against the row logic_cases
+(at least 8). The four misses are listed above with their reasons and stay in the bench. The planted fault
 logic_hold_bit_reset leaves the CONTROL register's hold bit without its reset. With it
 the reset test counts 4527 unknown bits (3019 and 1508 on the two power-ups) and no case
 passes, so it fails the row reset_unknowns. On the earlier bench of 26 cases, a variant
@@ -1696,9 +1859,10 @@ factor on the ring that only the band-move case sets.
      - vc_ref operating points at k = -16, 0, +16; tau_p from a k = 0 to -16 step
    * - release
      - ring restart latency, div2 and div_prog latencies, PFD reset pulse, ref_buf delay
-     - ring restart with the DAC and transconductor on, a d2 edge into div_prog, ref_buf and
-       pfd driven from one pad (div_prog's latency is the loop bench's figure at tt, typed
-       at every corner, not run)
+     - ring restart with the DAC and transconductor on, on each N's band at 0, 25 and
+       100 C (the model takes the nearest band's, linear in temperature); the ring with
+       the whole div_prog at N = 8 for div_prog's latency; ref_buf and pfd driven from
+       one pad
    * - loop
      - G(s) = I_cp K_vco Z(s) exp(-s T_ref/2) / (N s), Z(s) = (1 + s R1 C1) / (s (C1 + C2)
        (1 + s R1 C1 C2 / (C1 + C2))); bandwidth where |G/(1+G)| falls to 1/sqrt(2),
@@ -1742,7 +1906,8 @@ pump LSB of I_u/8. The pump's mismatch m lies within 0.002 to 0.006 % everywhere
      - 4.33 and 6.12 kohm at 0 C, 4.77 and 6.75 kohm at 100 C
      - 18.01 pF, 0.360 pF
 
-The restart latency at 25 C is 273, 291 and 303 ps at tt, ss and ff, the PFD reset pulse
+The restart latency at 25 C on the N = 8 band was 273, 291 and 303 ps at tt, ss and ff
+in that run, which took it on that band alone; the PFD reset pulse
 46.5, 60.2 and 37.0 ps, and the preset's time constant 1.44, 2.02 and 1.00 ns. The pump
 step rises 6.8 %, 5.8 % and 7.2 % from 0 to 100 C at tt, ss and ff, as bias_tc's I_u
 does by design, so a trim stored at one end gives another pump current at the other.
@@ -1753,7 +1918,79 @@ the same swings at N = 8 and 16 with standby entered while a lock window is open
 the first window straddles the release, a band move at wake at N = 8 with the ring held
 slow enough that no preset on the stored band reaches the target, and a reference outside
 every band. The logic bench's standing checks run in every case and count as model
-assertions. The rows are listed below, from the same CI run.
+assertions. A nineteenth case, trim_override_63,
+overrides the trim with 63 while locked at N = 8, where the clamp binds, and the
+standing check holds the clamped loop's third-order bandwidth (model/loop_response.sv)
+to fref/10.
+
+The model bench's table holds the ring's restart latency from a run on each N's band,
+the search's choice, at 0, 25 and 100 C (the model takes the nearest band's at each
+table temperature, linear in temperature between them), div_prog's latency from a run
+of the ring on the N = 16 band with the whole div_prog at N = 8, and the window bits'
+clock-to-out with the d2 flip-flop's setup and hold from the kit's Liberty at the corner
+(the SEQ LVT libraries at 0.70 V and 25 C, 0.63 V and 100 C, and 0.77 V and 0 C for tt,
+ss and ff, so the ss figures err long). The testbench takes the counters' first sample
+with that timing and measures every boundary of a lock window against the setup before
+the falling d2 edge that takes it and the hold after the one before. The least of these
+over the cases is the row window_margin of the project's own (at least 0 ps). The table
+below gives these figures from the clean-clone CI runs A and B of commit ec24dbf (section
+8; neither finished, and the model bench gave the same figures in both; schematic, model
+from the bench's own block runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - restart at 25 C on the N = 8, 10, 12, 16 bands
+     - 270.9, 239.6, 197.8, 144.8 ps (bands 2, 3, 5, 10)
+     - 288.8, 232.1, 197.8, 151.7 ps (bands 2, 4, 6, 11)
+     - 301.1, 228.2, 187.4, 142.8 ps (bands 1, 3, 5, 9)
+   * - div_prog latency (N = 16 band)
+     - 53.14 ps
+     - 70.04 ps
+     - 41.77 ps
+   * - window bits' clock-to-out, setup, hold (Liberty)
+     - 47.6, 6.3, 17.2 ps
+     - 66.1, 9.7, 22.2 ps
+     - 35.7, 4.5, 15.3 ps
+   * - least window margin
+     - 106.0 ps
+     - 93.6 ps
+     - 123.3 ps
+
+Every least margin falls at N = 16, where half a d2 period is 250 ps, so the window
+enable stays on the falling d2 edge. Against the release benches, whose transistor core
+restarts on its own calibrated band (section 5), the model's restart at 25 C is listed
+below by N, each as band and latency. The release benches carry the whole div_prog and
+out_buf on the ring and release from their own preset, while the model's runs hold vctrl
+at V_c, stop the ring for 2 ns and load d2 with div_prog's clock pins alone; the restart
+grows by a few picoseconds with a longer stop (failure note "Model: restart latency from
+one band, div_prog's latency typed from tt", section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - release bench, tt / ss / ff
+     - model at 25 C, tt / ss / ff
+   * - 8
+     - 2, 287 ps / 2, 281 ps / 2, 284 ps
+     - 2, 270.9 ps / 2, 288.8 ps / 1, 301.1 ps
+   * - 10
+     - 3, 232 ps / 4, 227 ps / 3, 229 ps
+     - 3, 239.6 ps / 4, 232.1 ps / 3, 228.2 ps
+   * - 12
+     - 5, 195 ps / 6, 190 ps / 5, 193 ps
+     - 5, 197.8 ps / 6, 197.8 ps / 5, 187.4 ps
+   * - 16
+     - 10, 147 ps / 12, 143 ps / 9, 146 ps
+     - 10, 144.8 ps / 11, 151.7 ps / 9, 142.8 ps
+
+The rows of the 19 cases are listed below, from the clean-clone CI runs A and B of commit
+ec24dbf (section 8), which gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -1780,9 +2017,9 @@ assertions. The rows are listed below, from the same CI run.
      - 0.496 us, missed
    * - bandwidth (value nearest a limit)
      - 6 to 15 MHz
-     - 7.12 MHz (N = 16, 100 C)
-     - 7.06 MHz (N = 16, 100 C)
-     - 7.55 MHz (N = 16, 100 C)
+     - 7.14 MHz (N = 16, 100 C)
+     - 7.32 MHz (N = 16, 100 C)
+     - 7.56 MHz (N = 16, 100 C)
    * - peaking
      - at most 2 dB
      - 1.40 dB
@@ -1798,16 +2035,21 @@ assertions. The rows are listed below, from the same CI run.
      - 0
      - 0
      - 0
+   * - window_margin (own row)
+     - at least 0 ps
+     - 106.0 ps (swing_up_n16)
+     - 93.6 ps (swing_up_n16)
+     - 123.3 ps (cold_n16)
 
 Every relock across the swing stays on the stored band. The preset step after the wake
-count lies within -10 to +13 (ss), -8 to +11 (ff) and -7 to +7 (tt), inside the preset's
+count lies within -14 to +11 (ss), -10 to +10 (ff) and -8 to +6 (tt), inside the preset's
 range of -16 to +16, so no band move is needed, although the search still takes the
 band nearest the target at V_c and keeps no margin from the band's ends. The band move,
 the fallback, relocks in 0.660 us at every corner, over the 0.6 us limit. After the move
-the trim stored for the old band stays, and the bandwidth falls from 11.49 to 9.10 MHz
+the trim stored for the old band stays, and the bandwidth falls from 11.63 to 9.10 MHz
 at tt. That case also gives the largest peaking at every corner (1.40, 1.09 and
-1.61 dB); without it the largest is 1.22, 1.00 and 1.49 dB. The largest bandwidth is
-11.5, 13.2 and 13.3 MHz at tt, ss and ff (N = 8).
+1.61 dB); without it the largest is 1.22, 1.02 and 1.49 dB. The largest bandwidth is
+11.95, 12.03 and 13.39 MHz at tt, ss and ff (N = 8).
 
 The trim code is printed beside each bandwidth. On the former pump LSB of I_u/12 and
 T = 2157, at ss, N = 16, calibrated at 100 C, the search picked band 12, whose 64-cycle
@@ -1816,8 +2058,8 @@ band 15 gives 28 there, which would have saturated the trim. The least differenc
 band that the search picks was 49 (tt), 35 (ss) and 63 (ff), and band 15 gives 36, 28
 and 44. The LSB is now I_u/8 (cp's diode stack of 16 fins) and T = 1438, the same loop
 gain on every difference, so a difference of 28 takes code 51 and the trim saturates
-only below 23. On the new LSB the cases use codes 18 to 29 at tt, 21 to 41 at ss and 16
-to 23 at ff, and the ss case above takes code 41. On the former LSB the bandwidth nearest
+only below 23. On the new LSB the cases use codes 18 to 29 at tt, 20 to 42 at ss and 16
+to 22 at ff, and the ss case above takes code 42 (clean-clone CI runs A and B of commit ec24dbf). On the former LSB the bandwidth nearest
 a limit was 7.18, 7.13 and 13.40 MHz and the peaking 1.40, 1.10 and 1.61 dB, with the
 same lock times.
 
@@ -1827,9 +2069,15 @@ pump current doubles at every code while the calibration, which reads counts alo
 keeps its codes. With it planted, the model bench at tt (`signoff sim`, schematic) gave
 a bandwidth of 28.0 MHz as the value beyond a limit (cold start at N = 8 26.8 MHz
 against 11.5 MHz without the fault, at N = 16 17.6 MHz against 7.9 MHz) and a peaking of
-0.87 dB, with the lock times unchanged, so it fails the row bandwidth. It reruns the
-model bench at every corner after the rows, which is why that bench runs three
-simulations at a time.
+0.87 dB, with the lock times unchanged, so it fails the row bandwidth. The fault now
+reruns only the model bench's short form (model_pump, `benches/model.py --short`): cold
+start at N = 8 and 16 at 25 C from the block runs of 25 C alone, judged by the row
+pump_bandwidth of the project's own (6 to 15 MHz at tt). At tt (`signoff sim
+signoff/wimtoc.toml model_pump --corner tt`, schematic, model from the block runs) it
+gave 7.96 MHz, and 27.21 MHz with the fault planted in a copy, for 594 s of CPU each,
+against the whole model bench at three corners before; the full model bench and its rows
+are unchanged. In the clean-clone CI run of commit 0167491 model_pump gave 7.98 MHz at tt
+and the fault's run 27.21 MHz.
 
 The loop bench runs the model on its own phase step (row model_match). It writes a
 table of one temperature, the corner's, from its own runs: the calibration's preset
@@ -1847,9 +2095,52 @@ equals that of the run it is compared with, from an open model run at the bench'
 at the same reference edges after release, in % of the run's largest phase error. In CI
 the run compared is the two-run form's settling run, whose oscillator and dividers are
 behavioural and every other block is on transistors; `make model-match` compares the
-model with the whole transistor loop at tt. That target has no result yet. Its one run,
-started beside the CI run of commit ccf0de4 and starved by it for an hour, stopped at the
-bench's time-out of 180 minutes after 2 h 16 min of CPU in the 300 ns transistor run.
+model with the whole transistor loop at tt (below).
+
+The loop bench also runs the model on the two-run form's transistor run (the held form
+of the phase-step testbench): the model starts on the same settled plates with the preset
+off, its ring on 6.5 ns before release and scaled to the transistor ring's frequency
+there, its dividers from release, and its first reference edge moved until its first
+phase error is the run's; the two are compared edge by edge over the run's eleven
+reference edges. loop.model_error_pct is the larger of the two comparisons, and both are
+printed (model_settle_error_pct, model_held_error_pct). On the recorded transistor runs
+of the CI run of commit 4d26e6c, with the model from that run's own tables, the held
+comparison gave 5.45, 3.93 and 7.54 % at tt, ss and ff (largest difference at the
+seventh, sixth and seventh edge, 2.0, 1.4 and 3.0 ps), so the row's figure would be
+11.68, 3.93 and 7.54 %. The bench itself has run both comparisons end to end in
+`make wire-load` at twice the wire load on commit 0167491: 10.61, 10.87 and 3.33 % on
+the transistor runs and 13.17, 6.13 and 6.08 % on the settling runs at tt, ss and ff,
+locked at each (section 11). In the clean-clone CI run of commit
+dbc4eb5 (section 8), the first to reach them at every corner, the settling run gave
+15.95, 4.57 and 7.52 % and the transistor run 4.91, 5.34 and 7.38 % at tt, ss and ff,
+so the row stood at 15.95, 5.34 and 7.52 %, against 20 %. The settling run's comparison
+at tt grew from 11.68 %; between the two runs the model took the restart on each N's
+band, div_prog's latency at the corner and the window timing (commit ec24dbf), and the
+loop's decks moved to KLU with the 10 Gohm shunt that its operating point needed, which
+moved the settling run's first three errors by 1.0 to 3.2 ps and its entry into
++-50 ps from 38.2 to 30.2 ns at tt. Since commit bb14b21 the loop's decks on KLU start
+from a 1 Tohm shunt. On it the tt settling deck of that CI run gave the figures of
+Sparse without a shunt within 0.05 ps (first three errors) and 0.02 ps (end error), and
+the loop bench at tt (`signoff sim`, commit bb14b21, schematic) locked with the row at
+11.77 % (settling run 11.77 %, transistor run 5.40 %), its settling run inside +-50 ps
+42.2 ns after release and its transistor run's largest error +36.9 ps with a net charge
+of +2.47 fC, the figures of the CI run of commit cd1d32a. So the shunt, and not the
+model's changes, had grown the tt figure. In the clean-clone CI run of commit 0167491,
+on the 1 Tohm shunt, the loop bench locked at every corner and the settling runs gave
+11.77, 2.61 and 5.55 % and the transistor runs 5.40, 3.80 and 2.83 % at tt, ss and ff,
+so the row stands at 11.77, 3.80 and 5.55 %, against 20 % (schematic runs against the
+model from the bench's own block runs).
+
+`make model-match` has no figure yet. Its first run, started beside the CI run of commit
+ccf0de4 and starved by it for an hour, stopped at the bench's time-out of 180 minutes
+after 2 h 16 min of CPU in the 300 ns transistor run. Its second run, on commit 44eb426
+beside at most four other simulations on the eight cores, was stopped by hand after 2 h
+49 min, 11 minutes before the time-out, so that CI could run alone after it. The
+calibration and divider latency runs had finished, and the 300 ns transistor run had
+taken 2 h 40 min of CPU without ending. At the 9.3 s of CPU per simulated ns of the ten
+locked cycles it would have needed some 47 minutes, so the released loop costs over
+three times more per ns while it acquires, and the target needs a time-out of some five
+hours or a shorter run.
 
 The figures below are from the clean-clone CI run of commit ccf0de4 (schematic, model
 from the bench's own block runs). Before the pump LSB change, the same comparison on the
@@ -1894,21 +2185,123 @@ with a pulse that starts alone, so the transistor loop corrects harder than the 
 while the pulses are unequal. The model's pump carries no such charge. The comparison
 costs 42 s of CPU of block runs at tt and under a second of Icarus.
 
-The block runs took 1044, 1066 and 1108 s of CPU at tt, ss and ff, and the whole bench
-1078 to 1152 s, with the three corners run at once under signoff sim on the code of
-commit 820e763 (1110 to 1192 s in its CI run, section 8). On the present code, with three
-simulations at a time, the bench took 1158 s of CPU and 7.1 minutes of wall time at tt
-(first sweep 677 s, curves 328 s, timing 113 s). That is over the aim of 15 minutes a
-corner. Some 60 % of it goes to the sixteen bands at V_c at each temperature, because
-each band step needs 2.5 ns of settling on the ring.
+In run A of the clean-clone CI of commit ec24dbf (section 8) the bench took 1759, 1941
+and 1843 s of CPU at tt, ss and ff, three simulations at a time beside the rest of CI:
+618 to 630 s in the first sweep, 321 to 374 s in the curves and 766 to 981 s in the
+timing runs, against 1005 to 1066 s a corner in that of commit 4d26e6c. In run B, on a
+machine state 1.6 to 1.8 times slower, it took 2964, 3195 and 3180 s (first sweep 1153
+to 1215 s, curves 555 to 606 s, timing runs 1113 to 1414 s), the same shares. That is over the aim of 15 minutes a
+corner, and it stays on signoff/pending (model-cpu). The twelve restart runs, one on
+each N's band at each temperature, take most of the timing runs, and an operating point that source stepping
+misses costs a second attempt on eight of them at ss (0 and 25 C) and four at ff (0 C).
+The table's sweeps wait 1.0 ns after each band step instead of the 2.5 ns that the other
+oscillator benches keep: one temperature's first sweep at tt took 163 s of CPU against
+229 s (the two run side by side), and every frequency of the table moved by at most
+0.012 % at tt and 0.010 % at ss. The restart runs that give no div2 latency stop the
+ring after 1.5 ns instead of 2.5 ns, for a restart within 0.06 ps. The pump fault no
+longer reruns the whole bench at three corners (some 65 CPU-minutes in the CI run of
+commit ccf0de4) but the short form at tt.
 
-11 Open items
+11 Margins at twice the wire load
+=================================
+
+Nothing analog is drawn on ASAP7, and an extracted ring can run well below its bare
+schematic, so twice the estimated wire load of every net (0.30 fF against the corners'
+0.15 fF) stands in for layout. `make -j 4 wire-load` runs every bench of a row at
+`--at cwire=0.30e-15`, at each row's corners and points, from signoff/wire_load.toml
+(the sign-off configuration with its time-outs tripled, since the runs share the
+machine): the loop bench on three cores at normal priority and the other benches beside
+it at nice 10, the bands, model, release and drift groups one after another and the
+jitter and div_top benches beside them. The model bench takes every block run at the
+same load, so the model's oscillator, pump and latencies are those of the loaded cells,
+and the loop's band and trim come from the calibration counts at that load, as the
+chip's would. The logic bench simulates the RTL around a real-number core with a typed
+table, which no wire load bears on, and is not run again.
+
+The table below is generated by doc/margins.py from two runs of commit 0167491
+(schematic; model figures are the model's from block runs at the stated load): the
+clean-clone CI run (section 8) at the corners' 0.15 fF, and `make -j 4 wire-load` at
+0.30 fF. In that run the drift group came first in the chain and the model and bands
+groups ran beside it rather than after it, with the same commands, so that the run
+could end in the time at hand; the benches shared the eight cores at nice 10 beside the
+loop bench. Where a row has several points at a corner, its least margin at 0.30 fF
+stands, the 0.15 fF figure is taken at the same point, and the points are named. Only
+the logic rows read "not run" at 0.30 fF, for the reason above.
+
+Every row run at 0.30 fF is met. The loop bench locked at tt, ss and ff on the same bands
+and trims as at 0.15 fF (bands 2, 2 and 1, trims 18, 21 and 16), its settling runs inside
++-50 ps 34.2, 22.2 and 34.2 ns after release, its transistor runs' largest errors +36.1,
++37.8 and +39.2 ps with net charges +2.60, +3.10 and +2.58 fC, of the sign that removes
+the displacement. model_match rose to 13.17, 10.87 and 6.08 % (11.77, 3.80 and 5.55 % at
+0.15 fF), still inside 20 %. The largest move is at ss on the transistor run: there the
+model's phase error falls more slowly than the transistor loop's from the second edge
+on, at most 4.1 ps behind (eighth edge after the start) of a 37.8 ps displacement, where
+at 0.15 fF it was at most 1.4 ps behind; why the model's loop is slower at that load has not been analysed. The
+drift rows gave 1.58, 1.95 and 2.61 % at tt, ss and ff (1.67, 1.90 and 2.70 %), and the
+stretch rows at resistor TCs of 0 and 2000 ppm/C 13.5 and 8.01 % at their worst, as
+missed as at 0.15 fF. The model bench, on block runs at 0.30 fF, met every row at every
+corner: bandwidth 7.108 to 7.551 MHz (7.143 to 7.565 MHz), peaking at most 1.614 dB,
+cold start 2.164 us and relock 0.496 us as before, window_margin 121.3, 92.8 and 126.7 ps
+(106.0, 93.6 and 123.3 ps), div_prog's latency 1.2 to 2.5 ps longer and the restart at
+25 C 1.3 to 2.5 ps longer; pump_bandwidth gave 7.92 MHz at tt (7.98 MHz). The jitter
+bench at ss gave 3.03 ps (3.04 ps; an estimate from the ring's simulated ISF and device
+noise through the loop's transfer, as in section 7). pump_match (at most 0.178 %),
+preset_leakage (at most 0.277 nA), release_step (at most 0.112 mV) and release_order
+(at least 4.7 ps) gave their 0.15 fF figures within 0.5 ps and 0.001 mV; out_buf's
+standby rows, div_release_short's first counts at N = 8 and 16, div_release's full sweep
+(no wrong first count in its 32 releases at any corner) and pfd_release (no failing
+case, on the tanh-edged sources of commit de4ee53, which mended the stop at ss on a PWL
+breakpoint, failure note "pfd_release: transient stopped at ss with twice the wire
+load") were met at every corner. The top band's divider run (div_top at
+rscale 0.85, 0 C, from its operating point since commit e833f8b) gave the ring at
+5.974, 5.544 and 5.795 GHz at tt, ss and ff, every one of its 18 divider periods exactly
+2M ring periods.
+
+The ring hardly moves with the wire load: its nodes are loaded by the stacked fins far
+more than by 0.15 fF. The least top frequency is 4.306 GHz at ff, rscale 1.15, 0 C
+(4.312 GHz at 0.15 fF), band 15's least falls by 6 to 19 MHz at the corners, and the
+least overlap is 6.305 % at ss, rscale 0.85, 100 C (6.337 %); band_low and band0_reach
+move by 2 MHz at most.
+
+The runs took 4474, 4440 and 4674 s of CPU for the loop bench at tt, ss and ff, 727 to
+861 s a drift point, 2555 to 2870 s a corner for the model bench, 2366 s for jitter,
+1228 to 1262 s a corner for out_buf, 870 to 944 s a point for div_top and 857 to 1031 s
+a band point, and the decks 4441 to 4597 s of wall time a corner for div_release and
+1993 to 2364 s for pfd_release, sharing the cores at nice 10, on a machine state some 2.1
+times slower than the usual one.
+
+.. include:: margins_table.rst
+
+12 Crossings
+============
+
+The specification's ranges allow corners that the three model corners do not hold:
+slow transistors cold, fast transistors hot at the low supply, and the resistors and
+capacitors at the end opposite each corner's own. `make crossings` runs each block's
+shortest bench once at each of these four points, side by side on the machine's cores,
+outside CI (signoff/crossings.toml gives them as corners, since `signoff sim --at`
+does not accept rscale or cscale on a deck whose own text never names them). The table
+below is generated from those runs by doc/crossings.py (schematic). In the first run
+two decks with bias_tc stopped at ss_cold, vc_ref without an operating point and the
+bias deck on a time step at bias_en's falling edge; with a nodeset on vc_ref's bias
+nodes and a 50 ps step on the bias deck both ran at every crossing, and the table gives
+those runs (failure note "Crossings: the bias core's operating point and disable edge at
+ss, 0 C"). Every block works at every crossing, and every row that these benches carry
+is met there: the nearest to its limit is preset_leakage, 0.606 nA at ff_hot_low and
+100 C against 1 nA (0.277 nA at ss, 100 C in CI). The band rows run both resistor
+extremes at 0 and 100 C of every corner in CI already (section 4). The first run took 42
+minutes of wall time on the eight cores beside the loop bench's wire-load run, out_buf
+the longest point at 1478 to 1731 s of CPU and vco_gain 308 to 354 s, on the machine
+state of run B (section 8); the rerun of bias and vc_ref took 4 minutes.
+
+.. include:: crossings_table.rst
+
+13 Open items
 =============
 
 Everything not yet built or met is on signoff/pending, which CI prints: the band move at
 wake over 0.6 us, the model bench's CPU over its aim, the OpenROAD flow of the
-controller, the pump, power and mismatch benches, the doubled wire-load study,
-the crossings run, the layout fault, the run cost and the static phase error. The transistor benches drive the release and the standby entry from kit cells in
+controller, the pump, power and mismatch benches, the layout fault, the run cost and the static phase error. The transistor benches drive the release and the standby entry from kit cells in
 the order that the controller gives them; no bench runs the RTL beside the transistors.
 The logic bench's cold-start and relock figures are model figures at tt from a typed
 table. The model rows come from the model bench at every corner (section 10).

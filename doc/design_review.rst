@@ -22,7 +22,12 @@ standby plan against the specification, with cases worked through on the measure
 loop figures, added A1 to A5. The controller RTL, the real-number model, the logic
 bench, the release path and a clean-clone CI run's cost were then read as a design
 review, with extra Icarus cases run on copies, which added D1 to D6. Each fault below
-was shown with a failing case, and no limit was eased to remove it.
+was shown with a failing case, and no limit was eased to remove it. The crossings of
+the specification's ranges and twice the wire load were then run on the schematic
+(datasheet, sections 11 and 12): every block worked at the crossings once two benches
+were mended (failure note "Crossings: the bias core's operating point and disable edge
+at ss, 0 C"), and no row that ran at 0.30 fF lost its margin by more than the
+datasheet states; they added no fault to the list below.
 
 2 Faults and fixes
 ==================
@@ -790,6 +795,98 @@ The logic, the model and the later benches stand on signoff/pending.
        the ring's own diode and replica 1.63), the ring 2.27 ps; at tt and ff
        (`make jitter`) 3.36 and 3.31 ps, the bias group 2.35 and 2.37 ps,
        over its 2.0 ps share, the total inside the plan's 3.5 ps.
+   * - J2
+     - model_match compared the model only with the settling run, whose ring
+       is a fit through the calibration points that the model's ring
+       interpolates, with the same latencies and the first pair forced
+       equal.
+     - serious
+     - The phase-step testbench's held form starts the model on the
+       transistor run's settled plates, its ring scaled to the transistor
+       ring's frequency and its first phase error the run's; the loop bench
+       compares it edge by edge, and loop.model_error_pct is the larger of
+       the two comparisons (failure note "Model: model_match compared the
+       model only with the settling run").
+     - The model on the recorded transistor runs of the CI run of commit
+       4d26e6c: 5.45, 3.93 and 7.54 % at tt, ss and ff (11.68, 2.59 and
+       5.50 % on the settling runs). In the clean-clone CI run of commit
+       dbc4eb5 the loop bench locked at every corner and gave 4.91, 5.34
+       and 7.38 % on the transistor runs and 15.95, 4.57 and 7.52 % on the
+       settling runs, so the row stood at 15.95, 5.34 and 7.52 % (that CI
+       run failed on the divider release decks, datasheet section 8). Its
+       loop decks carried a 10 Gohm shunt; on the 1 Tohm shunt of commit
+       bb14b21 the bench at tt gave 11.77 % (5.40 % on the transistor run,
+       signoff sim), and the clean-clone CI run of commit 0167491 gave
+       5.40, 3.80 and 2.83 % on the transistor runs and 11.77, 2.61 and
+       5.55 % on the settling runs, the row at 11.77, 3.80 and 5.55 %. In
+       make wire-load on commit 0167491 (0.30 fF) it gave 10.61, 10.87
+       and 3.33 % on the transistor runs and 13.17, 6.13 and 6.08 % on the
+       settling runs at tt, ss and ff (datasheet, section 11). make
+       model-match has no figure after two runs (datasheet, section 10).
+   * - J3
+     - Any slip in tracking ended in a new calibration, and a short gap
+       kept the pump held with the loop open.
+     - serious (mode change)
+     - Two exact windows re-anchor the phase sum once lock has been set; a
+       second slip within 16 windows, or 16 wrong windows, still
+       recalibrates. The pump hold lifts once a reference edge returns.
+       A phase check samples the PFD's UP and DN on the falling d2 edges
+       and clears lock at once when a pulse covers one; a window with any
+       clear of lock neither qualifies nor re-anchors (failure notes
+       "Controller: any slip in tracking ended in a new calibration",
+       "Controller: the pump hold stayed on after a short reference gap"
+       and "Controller: lock stood high for up to a window after a phase
+       hit").
+     - Logic bench 57 of 61 (commit a814763): ref_gap_3_n8 and
+       ref_gap_3_n16 relock in 0.403 and 0.531 us, ref_jump_late_n8 and
+       ref_jump_early_n16 (1 ns) in 0.392 and 0.522 us,
+       ref_jump_mid_late_n16 (+0.7 ns) now passes and relocks in 0.392
+       us, +-0.8 ns jumps at N = 8 clear lock within 6 ns and relock in
+       0.390 and 0.392 us, all from the stored codes; steady lock at
+       every N and -0.2 % period steps keep lock; ref_jump_mid_early_n16
+       fails only at the jumped edge itself (listed miss); the ring_slip
+       cases still end in a calibration failure.
+   * - J4, J5
+     - The model's restart latency came from the N = 8 band at 25 C alone,
+       and div_prog's latency was typed from tt at every corner.
+     - moderate
+     - Restart runs on each N's band at 0, 25 and 100 C, the nearest band's
+       latency in the model; div_prog's latency from a short run at the
+       corner (failure note "Model: restart latency from one band,
+       div_prog's latency typed from tt").
+     - Model bench in the clean-clone CI run of commit 0167491 (passed),
+       the same figures as in runs A and B of commit ec24dbf, which did
+       not finish (datasheet, section 8): restart at 25 C from 270.9, 288.8 and 301.1 ps on the N = 8 band to 144.8,
+       151.7 and 142.8 ps on the N = 16 band at tt, ss and ff, div_prog
+       53.14, 70.04 and 41.77 ps, every model row met at every corner;
+       the release benches' restarts beside the model's in the datasheet,
+       section 10.
+   * - J6
+     - The model's count windows are looser than the chip's at N = 16.
+     - moderate
+     - The model bench's table carries the window bits' clock-to-out and
+       the d2 flip-flop's setup and hold from the kit's Liberty at the
+       corner, and the testbench takes the counters' first sample with
+       them; the bench prints the least margin over its cases as row
+       window_margin (failure note "Model: count windows looser than the
+       chip's"). The window enable stays on the falling d2 edge.
+     - Row window_margin in the clean-clone CI run of commit 0167491
+       (passed; the same figures in runs A and B of commit ec24dbf, which
+       did not finish; datasheet, section 8): 106.0, 93.6 and 123.3 ps at tt, ss and ff, each at N = 16, with
+       relock at N = 16 with both swings 0.496 us at every corner.
+   * - J7
+     - The invariants row's fref/10 check used a single-pole estimate, and
+       no case reached the trim clamp.
+     - moderate
+     - The check uses the third-order bandwidth of the applied trim
+       (model/loop_response.sv), and trim_override_63 runs in the model
+       bench at every corner (failure note "Model: the fref/10 invariant
+       read a single-pole bandwidth").
+     - tests/test_loop_response_sv.py against model/loop_response.py;
+       trim_override_63 passed with no assertion at tt, ss and ff in the
+       clean-clone CI run of commit 0167491, as in runs A and B of commit
+       ec24dbf, which did not finish (datasheet, section 8); at ff the override clamped to 24 from a
+       calibrated 16.
    * - J8
      - With 10 mV on every transistor of bias_tc and band_dac (24 seeds, tt,
        band_noise bench on the cells of commit df8042f), I_u spread 18.8 %,

@@ -80,6 +80,14 @@ module lpf (
     held_level   = level;
   endtask
 
+  // Both plates set at once, for a bench that starts the filter in a settled state, as
+  // the loop bench's transistor run starts from the settling run's plates
+  task automatic start_plates(real top, real bottom);
+    advance();
+    vctrl = top;
+    c1top = bottom;
+  endtask
+
   // Inputs set by initialisers raise no event, so they are also taken at time zero
   initial capture();
 

@@ -38,8 +38,15 @@ module vco (
           points[code]++;
         end
     end
-    restart_ps = table_value("restart_s") * 1e12;
   endtask
+
+  // Restart latency on the band at temp_c: the model bench's table holds it for each N's
+  // band at each temperature, the loop bench's for its one band and temperature
+  function automatic real restart_latency_ps(int code, real celsius);
+    if (has_value("restart_s", 0))
+      return table_value("restart_s") * 1e12;
+    return nearest_at("restart_s", code, celsius) * 1e12;
+  endfunction
 
   task automatic settle(real celsius);
     int at;
@@ -116,6 +123,7 @@ module vco (
       frequency = 0.0;
       wait (running);
       begin : oscillating
+        restart_ps = restart_latency_ps(band, temp_c);
         #(restart_ps);
         forever begin
           if (points[band] == 0)

@@ -9,6 +9,7 @@ module wimtoc_core (
   output logic       fb_clk,
   output logic       d2,
   output logic       ck_out,
+  output logic       up,
   output logic       dn,
   output real        vctrl,
   input  logic [3:0] band,
@@ -30,7 +31,7 @@ module wimtoc_core (
   output real        frequency
 );
 
-  logic vco_out, up;
+  logic vco_out;
   real  current, level, c1top;
 
   // bias_tc feeds the band DAC, vco_gm and the pump, so none runs without it

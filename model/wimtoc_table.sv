@@ -113,6 +113,14 @@ package wimtoc_table;
     return $sformatf("%s@%0d", key, $rtoi(temperatures[index]));
   endfunction
 
+  // Linear from the value at table temperature below to the next one's, or held past
+  // the last
+  function automatic real between(real low, real high, int below, real temp_c);
+    if (below == temperature_count() - 1)
+      return low;
+    return low + (high - low) * (temp_c - temperatures[below]) / (temperatures[below + 1] - temperatures[below]);
+  endfunction
+
   // Linear in temperature between the two table temperatures around temp_c. Every
   // temperature of the table is read, so that a key missing at any of them fails.
   function automatic real value_at(string key, int index, real temp_c);
@@ -136,10 +144,34 @@ package wimtoc_table;
       if (temperatures[i] <= temp_c)
         below = i;
     end
-    if (below == count - 1)
-      return each[below];
-    return each[below] + (each[below + 1] - each[below]) * (temp_c - temperatures[below])
-           / (temperatures[below + 1] - temperatures[below]);
+    return between(each[below], each[below == count - 1 ? below : below + 1], below, temp_c);
+  endfunction
+
+  // A key held for some bands only at each temperature (restart_s@25 on each N's band):
+  // at each table temperature the row of the band nearest code, the lower band on a tie,
+  // then linear in temperature as value_at
+  function automatic real nearest_at(string key, int code, real temp_c);
+    int  count, below, best;
+    real each [$];
+
+    count = temperature_count();
+    if (count == 0 || temp_c < temperatures[0] || temp_c > temperatures[count - 1])
+      $fatal(1, "wimtoc_table: %g C is outside %s's temperatures for %s", temp_c, path, key);
+    below = 0;
+    for (int i = 0; i < count; i++) begin
+      best = -1;
+      foreach (names[position])
+        if (names[position] == at_temperature(key, i)
+            && (best < 0 || (indices[position] - code) ** 2 < (indices[best] - code) ** 2
+                || ((indices[position] - code) ** 2 == (indices[best] - code) ** 2 && indices[position] < indices[best])))
+          best = position;
+      if (best < 0)
+        $fatal(1, "wimtoc_table: %s has no %s", path, at_temperature(key, i));
+      each.push_back(values[best]);
+      if (temperatures[i] <= temp_c)
+        below = i;
+    end
+    return between(each[below], each[below == count - 1 ? below : below + 1], below, temp_c);
   endfunction
 
   // ---------------------------------------------------------------- band curve points

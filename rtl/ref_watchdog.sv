@@ -83,9 +83,12 @@ module ref_watchdog (
 
     // Pump hold, sampled on the falling fb_clk edge, one d2 period after the rising edge
     // that raises DN, by which time a locked DN pulse has ended. It then holds while DN
-    // stays high, so that it spans a missing reference edge until lor.
+    // stays high and no reference edge has come, so that it spans a missing reference
+    // edge until lor. A reference edge seen in the last fb_clk cycle lifts it: after a
+    // short gap the PFD pairs each returning reference edge with the divider edge before
+    // it, and only the pump, slipping the PFD by one cycle, brings the loop back.
     always_ff @(negedge fb_clk or negedge fb_rst_n)
         if (!fb_rst_n) pump_hold <= 1'b0;
-        else           pump_hold <= (fb_locked | pump_hold) & dn;
+        else           pump_hold <= (fb_locked | (pump_hold & seen_gray == last_gray)) & dn;
 
 endmodule

@@ -7,7 +7,7 @@
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        lock_rst_n,      // cleared at once by lor and standby
+    input  logic        lock_rst_n,      // cleared at once by lor, standby, the pump hold and a phase hit
 
     // pins and flags, already in this domain
     input  logic [1:0]  nsel,
@@ -130,7 +130,8 @@ module sequencer (
     logic signed [7:0]  phase_sum, phase_next;
     logic signed [10:0] window_error;
     logic signed [11:0] phase_wide;
-    logic        window_qualified, window_wrong;
+    logic        window_qualified, window_wrong, reanchor, window_hit;
+    logic [4:0]  anchor_age;
 
     // mode changes
     logic        cold_pending;
@@ -198,8 +199,15 @@ module sequencer (
         else if (phase_wide <= -12'(PHASE_LIMIT))                         phase_next = -8'(PHASE_LIMIT);
         else                                                               phase_next = 8'(phase_wide);
 
-    assign window_qualified = window_good && good_before && phase_next == 8'sd0;
-    assign window_wrong     = !window_good || phase_next != 8'sd0;
+    // Re-anchor. Once lock has been set after a release, a slip (a reference gap, a phase
+    // hit) leaves the sum off zero for good although the loop is back in phase. Two exact
+    // windows in a row with no hit then re-anchor the sum at zero and may set lock again;
+    // a wrong window within FAIL_WINDOWS of a re-anchor is a second slip and ends in a new
+    // calibration, so a ring that slips steadily is still caught.
+    assign reanchor         = ever_locked && window_good && good_before && !window_hit && phase_next != 8'sd0
+                              && anchor_age == 5'(FAIL_WINDOWS);
+    assign window_qualified = window_good && good_before && !window_hit && (phase_next == 8'sd0 || reanchor);
+    assign window_wrong     = !window_qualified && (!window_good || window_hit || phase_next != 8'sd0);
 
     // ------------------------------------------------------------ relock step
     // k moves by 64 e / difference for a 32-cycle count error e, from the reciprocal
@@ -252,6 +260,7 @@ module sequencer (
             band_moved    <= 1'b0;
             wrong_windows <= '0;
             phase_sum     <= '0;
+            anchor_age    <= 5'(FAIL_WINDOWS);
             cold_pending  <= 1'b0;
             stop_request  <= 1'b0;
             restart       <= 1'b1;
@@ -426,6 +435,7 @@ module sequencer (
                             ever_locked   <= 1'b0;
                             wrong_windows <= '0;
                             phase_sum     <= '0;
+                            anchor_age    <= 5'(FAIL_WINDOWS);
                         end
                     end
 
@@ -440,14 +450,20 @@ module sequencer (
                         end
                         if (timer == 7'(READ_CYCLES - 1) && window_seen) begin
                             count_last  <= window_count;
-                            good_before <= window_good;
-                            phase_sum   <= phase_next;
+                            good_before <= window_good && !window_hit;
+                            phase_sum   <= reanchor ? 8'sd0 : phase_next;
+                            if (reanchor)
+                                anchor_age <= '0;
+                            else if (anchor_age != 5'(FAIL_WINDOWS))
+                                anchor_age <= anchor_age + 5'd1;
                             if (window_qualified) begin
                                 wrong_windows <= '0;
                                 ever_locked   <= 1'b1;
                             end else if (window_wrong) begin
                                 wrong_windows <= wrong_windows + 5'd1;
-                                if (wrong_windows == 5'(FAIL_WINDOWS - 1)) begin
+                                if (!window_good && anchor_age != 5'(FAIL_WINDOWS))
+                                    start_cold();
+                                else if (wrong_windows == 5'(FAIL_WINDOWS - 1)) begin
                                     if (from_cold && !ever_locked) fail();
                                     else start_cold();
                                 end
@@ -617,15 +633,24 @@ module sequencer (
     endtask
 
     // ------------------------------------------------------------ lock
-    // Set on the second of two consecutive windows that each read exactly 16 N with the
-    // phase walk since the release at zero. Cleared by any other window, by a mode change,
-    // and at once by lor, standby or the pump hold through lock_rst_n.
+    // Set on the second of two consecutive windows that each read exactly 16 N with no
+    // hit and the phase walk since the release at zero. Cleared by any other window, by a
+    // mode change, and at once through lock_rst_n by lor, standby, the pump hold or a
+    // phase hit.
     logic lock_read, lock_set, lock_clear, mode_change;
 
     assign mode_change = recalibrate || cold_pending || nsel != nsel_applied;
     assign lock_read   = state == S_TRACK && timer == 7'(READ_CYCLES - 1) && window_seen;
     assign lock_set    = lock_read && window_qualified && !mode_change;
     assign lock_clear  = state != S_TRACK || (lock_read && window_wrong) || mode_change;
+
+    // Hit in the window. lock_rst_n sets it whenever it clears lock, and each window read
+    // clears it, as does every cycle out of tracking. A window read with it set neither
+    // qualifies nor opens a pair, so lock waits for two whole windows after the last wide
+    // PFD pulse, by which time every 32-cycle count lies inside the settled phase.
+    always_ff @(posedge clk or negedge lock_rst_n)
+        if (!lock_rst_n)                          window_hit <= 1'b1;
+        else if (lock_read || state != S_TRACK)  window_hit <= 1'b0;
 
     always_ff @(posedge clk or negedge lock_rst_n)
         if (!lock_rst_n)     lock <= 1'b0;

@@ -8,6 +8,7 @@ module wimtoc_ctrl (
     input  logic       ref_clk,
     input  logic       fb_clk,
     input  logic       d2,
+    input  logic       up,
     input  logic       dn,
 
     input  logic       rst_n,
@@ -49,15 +50,15 @@ module wimtoc_ctrl (
     logic [9:0] count_a, count_b, count_last, difference;
     logic       overflow_a, overflow_b;
     logic       stop_request, restart, released, pump_on;
-    logic       cal_fail, calibrated, pump_hold;
+    logic       cal_fail, calibrated, pump_hold, hit;
     logic [4:0] state_code;
     logic       go, ring_on, awake;
 
     // ------------------------------------------------------------ resets and pins
     reset_sync ref_reset (.clk(ref_clk), .arst_n(rst_n), .rst_n(ref_rst_n));
 
-    // lor, standby and the pump hold clear lock at once; the clear lifts on ref_clk
-    reset_sync lock_reset (.clk(ref_clk), .arst_n(rst_n & ~lor & ~standby & ~pump_hold), .rst_n(lock_rst_n));
+    // lor, standby, the pump hold and a phase hit clear lock at once; the clear lifts on ref_clk
+    reset_sync lock_reset (.clk(ref_clk), .arst_n(rst_n & ~lor & ~standby & ~pump_hold & ~hit), .rst_n(lock_rst_n));
 
     sync_bits #(.WIDTH(4)) pin_sync (
         .clk(ref_clk), .rst_n(ref_rst_n),
@@ -97,6 +98,9 @@ module wimtoc_ctrl (
         .d2(d2), .rst_n(rst_n), .run(window_run), .select(window_select),
         .clear_a(clear_a), .clear_b(clear_b), .count_a(count_a), .count_b(count_b),
         .overflow_a(overflow_a), .overflow_b(overflow_b));
+
+    // ------------------------------------------------------------ phase check on d2
+    phase_hit pulse_check (.d2(d2), .rst_n(rst_n), .up(up), .dn(dn), .hit(hit));
 
     // ------------------------------------------------------------ watchdog on fb_clk
     ref_watchdog watchdog (

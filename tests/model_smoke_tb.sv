@@ -99,6 +99,16 @@ module model_smoke_tb;
     ring_count();
   endtask
 
+  // Restart latency: from the enable to the ring's first rising edge
+  task automatic restart_latency;
+    real enabled;
+    #40000;
+    vco_en = 1'b1;
+    enabled = $realtime;
+    @(posedge core.vco_out);
+    $display("restart_ps = %.3f", $realtime - enabled);
+  endtask
+
   // The preset follows V_c, the ring its band curve and the pump its step when the
   // temperature moves
   task automatic temperature_step;
@@ -275,6 +285,7 @@ module model_smoke_tb;
       $fatal(1, "no +check=NAME given");
     if      (check == "ring")      ring_frequency();
     else if (check == "warming")   temperature_step();
+    else if (check == "restart")   restart_latency();
     else if (check == "divider8")  divider(3'd3);
     else if (check == "divider16") divider(3'd7);
     else if (check == "pfd_late")  pulse_widths(100.0);

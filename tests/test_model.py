@@ -308,3 +308,34 @@ def test_band_table_is_monotonic_in_band_and_vctrl():
         if band:
             assert all(values[level, band] > values[level, band - 1] for level in levels)
     assert 0.20 < values["v_low@25", 0] < values["v_c@25", 0] < values["v_high@25", 0] < 0.50
+
+
+# ---------------------------------------------------------------- restart latency
+
+RESTART_ROWS = ["restart_s@0 5 300e-12", "restart_s@0 12 150e-12", "restart_s@25 6 310e-12",
+                "restart_s@25 11 160e-12", "restart_s@100 7 320e-12", "restart_s@100 9 170e-12"]
+
+
+def test_a_single_restart_figure_holds_on_every_band(simulation):
+    found = figures(simulation, "restart", TABLE, 25)
+    assert float(found["restart_ps"]) == pytest.approx(table()["restart_s", 0] * 1e12, abs=0.01)
+
+
+@pytest.mark.parametrize("celsius, expected", [
+    (25, 310.0),                          # band 8: band 6 is nearer than band 11
+    (100, 320.0),                         # bands 7 and 9 tie: the lower one
+    (50, 310.0 + 10.0 * 25 / 75),         # linear between 25 and 100 C
+    (0, 300.0),                           # band 5 (3 away) before band 12 (4 away)
+])
+def test_the_restart_comes_from_the_nearest_band_at_each_temperature(simulation, tmp_path, celsius, expected):
+    path = derived(tmp_path, "restart_rows.txt", lambda key, index: key != "restart_s", extra=RESTART_ROWS)
+    found = figures(simulation, "restart", path, celsius)
+    assert float(found["restart_ps"]) == pytest.approx(expected, abs=0.01)
+
+
+def test_a_temperature_without_restart_rows_fails(simulation, tmp_path):
+    path = derived(tmp_path, "restart_gap.txt", lambda key, index: key != "restart_s",
+                   extra=[row for row in RESTART_ROWS if not row.startswith("restart_s@100")])
+    code, log = run(simulation, "restart", path, 25)
+    assert code != 0 or "has no restart_s@100" in log
+    assert "has no restart_s@100" in log

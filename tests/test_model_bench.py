@@ -68,9 +68,9 @@ LOOP_TEXT = ("INFO LOOP cold TEMP_C 0 RATIO 8 BAND 2 TRIM 27 DIFF 80 RSEL 0 VCTR
              "KVCO_HZ_PER_V 2.6e9 ICP_A 3.0e-5 R1_OHM 5230 C1_F 2e-11 C2_F 4e-13 FREF_HZ 2.5e8")
 
 
-def case_text(cold=1.9, relock=0.45, violations=0, loop=LOOP_TEXT, extra=""):
+def case_text(cold=1.9, relock=0.45, violations=0, loop=LOOP_TEXT, extra="", margin=150.0):
     return "\n".join([f"INFO COLD_LOCK_US {cold}", f"INFO LOCK_TIME_US {cold}", f"INFO RELOCK_TIME_US {relock}",
-                      loop, f"INFO VIOLATIONS {violations}", extra])
+                      loop, f"INFO VIOLATIONS {violations}", f"INFO WINDOW_MARGIN_PS {margin}", extra])
 
 
 def test_loop_points_read_every_field():
@@ -120,6 +120,22 @@ def test_figures_take_the_worst_times_in_both_orders():
         assert found["relock"][0] == 0.58
 
 
+def test_figures_take_the_least_window_margin_in_both_orders():
+    first = results(cold_n8=case_text(margin=93.8), swing_up_n16=case_text(margin=-12.5))
+    second = results(cold_n8=case_text(margin=-12.5), swing_up_n16=case_text(margin=93.8))
+    assert model.figures(first)["margin"] == (-12.5, "swing_up_n16")
+    assert model.figures(second)["margin"] == (-12.5, "cold_n8")
+
+
+def test_a_lock_case_without_a_window_margin_fails():
+    with pytest.raises(model.BenchError, match="WINDOW_MARGIN_PS"):
+        model.figures(results(swing_down_n8=case_text().replace("INFO WINDOW_MARGIN_PS 150.0", "")))
+    with pytest.raises(model.BenchError, match="WINDOW_MARGIN_PS"):
+        model.figures(results(cold_n16=case_text(margin="150 ps")))
+    untimed = results(ref_outside_bands=case_text().replace("INFO WINDOW_MARGIN_PS 150.0", ""))
+    assert model.figures(untimed)["margin"][0] == 150.0
+
+
 def test_figures_sum_violations_and_read_the_failure_case():
     found = results(cold_n8=case_text(violations=2), swing_up_n16=case_text(violations=1))
     found[model.FAIL_CASE] = (False, "no calibration failure flagged", found[model.FAIL_CASE][2])
@@ -159,3 +175,33 @@ def test_the_report_says_plainly_when_the_band_move_never_relocked(capsys):
     model.report(model.figures(timed), timed)
     out = capsys.readouterr().out
     assert "relock in 0.6600 us, beyond the 0.6 us relock limit" in out and "band_move_relock_us = 0.6600" in out
+
+
+# ---------------------------------------------------------------- short bench
+
+def short_results(**changes):
+    return {name: (True, "", model.case_notes(changes.get(name, case_text()))) for name in model.SHORT_CASES}
+
+
+def test_the_short_bench_takes_the_bandwidth_nearest_a_limit_in_both_orders():
+    doubled = LOOP_TEXT.replace("ICP_A 3.0e-5", "ICP_A 6.0e-5")
+    doubled_bandwidth = model.response(model.loop_points(model.case_notes(doubled), "c")[0][1])[0]
+    plan_bandwidth = model.response(model.loop_points(model.case_notes(LOOP_TEXT), "c")[0][1])[0]
+    assert doubled_bandwidth > 15 > plan_bandwidth > 6
+    for order in ((doubled, LOOP_TEXT), (LOOP_TEXT, doubled)):
+        found = model.short_figures(short_results(cold_n8=case_text(loop=order[0]), cold_n16=case_text(loop=order[1])))
+        assert found["bandwidth"] == pytest.approx(doubled_bandwidth)
+
+
+def test_the_short_bench_takes_the_later_cold_start():
+    found = model.short_figures(short_results(cold_n8=case_text(cold=2.3), cold_n16=case_text(cold=1.7)))
+    assert found["cold"] == (2.3, "cold_n8")
+
+
+def test_the_short_bench_fails_without_a_case_or_a_lock():
+    found = short_results()
+    del found["cold_n16"]
+    with pytest.raises(model.BenchError, match="not run"):
+        model.short_figures(found)
+    with pytest.raises(model.BenchError, match="never locked"):
+        model.short_figures(short_results(cold_n16="INFO VIOLATIONS 0"))

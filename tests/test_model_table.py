@@ -237,8 +237,10 @@ def figures():
             "f_low": {band: scale * (1.13e9 + 0.23e9 * band) for band in CURVE_BANDS},
             "f_high": {band: scale * (1.83e9 + 0.22e9 * band) for band in CURVE_BANDS},
         }
-    timing = {"restart_s": 273e-12, "div2_latency_s": 24.5e-12, "div_prog_latency_s": 53.1e-12,
-              "pfd_reset_s": 46.6e-12, "ref_buf_delay_s": 33.5e-12, "preset_tau_s": 1.44e-9}
+    restart = {0: {2: 268e-12, 12: 141e-12}, 25: {2: 273e-12, 5: 201e-12, 12: 145e-12}, 100: {3: 280e-12, 13: 150e-12}}
+    timing = {"restart_s": restart, "div2_latency_s": 24.5e-12, "div_prog_latency_s": 53.1e-12,
+              "pfd_reset_s": 46.6e-12, "ref_buf_delay_s": 33.5e-12, "preset_tau_s": 1.44e-9,
+              "window_clock_to_out_s": 47.6e-12, "window_setup_s": 6.3e-12, "window_hold_s": 17.2e-12}
     return temperatures, timing
 
 
@@ -267,7 +269,8 @@ def test_the_table_reads_back_with_every_key():
 
     values = parse(text)
     assert [values["temperature", index] for index in range(3)] == [0, 25, 100]
-    expected = {("temperature", index) for index in range(3)} | {(key, 0) for key in model_table.TIMING}
+    expected = {("temperature", index) for index in range(3)} | {(key, 0) for key in model_table.TIMING[1:]}
+    expected |= {(f"restart_s@{temp}", band) for temp, bands in timing["restart_s"].items() for band in bands}
     for temp, found in temperatures.items():
         for key in ("v_low", "v_c", "v_high", "preset_step_v", "pump_step_a", "vctrl_min_v", "vctrl_max_v",
                     "pump_mismatch"):
@@ -280,16 +283,8 @@ def test_the_table_reads_back_with_every_key():
         assert values[f"f_c@{temp}", 7] == pytest.approx(found["f_c"][7], rel=1e-6)
         assert values[f"f_high@{temp}", 3] == pytest.approx(found["f_high"][3], rel=1e-6)
     assert set(values) == expected
-    assert values["restart_s", 0] == pytest.approx(273e-12, rel=1e-6, abs=0)
-
-
-def test_the_table_says_which_timing_figures_are_typed():
-    temperatures, timing = figures()
-    text = model_table.write_table("tt", 1.0, temperatures, timing, typed={"div_prog_latency_s": "the loop bench"})
-    lines = text.splitlines()
-    row = next(index for index, line in enumerate(lines) if line.startswith("div_prog_latency_s"))
-    assert lines[row - 1] == "# div_prog_latency_s is typed from the loop bench, not run at this corner"
-    assert sum("typed" in line for line in lines) == 1
+    assert values["restart_s@25", 5] == pytest.approx(201e-12, rel=1e-6, abs=0)
+    assert values["restart_s@100", 13] == pytest.approx(150e-12, rel=1e-6, abs=0)
 
 
 def broken(change):
@@ -307,6 +302,10 @@ def broken(change):
     lambda temperatures, timing: temperatures[25]["f_high"].update({4: 3.0e9}),
     lambda temperatures, timing: timing.pop("preset_tau_s"),
     lambda temperatures, timing: timing.update(pfd_reset_s=math.nan),
+    lambda temperatures, timing: timing["restart_s"].pop(100),
+    lambda temperatures, timing: timing["restart_s"].update({0: {}}),
+    lambda temperatures, timing: timing["restart_s"][25].update({5: math.nan}),
+    lambda temperatures, timing: timing.update(restart_s=273e-12),
     lambda temperatures, timing: temperatures[25].update(v_c="0.35 V"),
     lambda temperatures, timing: temperatures[25].update(v_c=0.42),
     lambda temperatures, timing: temperatures[0]["f_c"].update({5: 1.0e9}),
@@ -323,3 +322,14 @@ def test_the_writer_leaves_its_inputs_alone():
     before = copy.deepcopy((temperatures, timing))
     model_table.write_table("tt", 1.0, temperatures, timing)
     assert (temperatures, timing) == before
+
+
+def test_each_ratio_takes_the_search_s_band_at_each_temperature():
+    # f_c rising 230 MHz a band from 1.47 GHz: 2.0 GHz (N = 8) is band 2 at 25 C
+    temperatures, _ = figures()
+    chosen = model_table.ratio_bands(temperatures)
+    assert sorted(chosen) == [0, 25, 100]
+    assert all(sorted(bands) == [8, 10, 12, 16] for bands in chosen.values())
+    assert chosen[25][8] < chosen[25][10] < chosen[25][12] < chosen[25][16]
+    # 1 % slower at 100 C and 1 % faster at 0 C: never a lower band when hot
+    assert all(chosen[100][ratio] >= chosen[0][ratio] for ratio in (8, 10, 12, 16))

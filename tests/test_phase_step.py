@@ -6,6 +6,7 @@ import math
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -231,3 +232,78 @@ def test_the_bench_refuses_a_missing_setting(image):
     folder, target = image
     done = subprocess.run(["vvp", "-n", str(target), "+temp_c=25"], capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "no +ring_scale given" in done.stdout + done.stderr
+
+
+# ---------------------------------------------------------------- held start, as the transistor run
+
+HELD = {"vctrl": 0.3400, "c1top": 0.3300}
+
+
+def held_run(image, name, first_edge, closed=False, end=2e-9, ring_scale=1.0, plates=HELD):
+    folder, target = image
+    table = folder / f"{name}.txt"
+    table.write_text(loop.model_table_text("tt", 25.0, CAL, BLOCKS, TIMING))
+    arguments = [f"+table={table}", "+temp_c=25", f"+band={CAL['band']}", f"+trim={CAL['trim']}",
+                 f"+preset={CAL['k'] + 16}", "+mod=3", "+rsel=0", f"+ring_scale={ring_scale}", "+step_ps=0",
+                 f"+closed={int(closed)}", f"+end_ns={end * 1e9}", f"+held_vctrl={plates['vctrl']}",
+                 f"+held_c1top={plates['c1top']}", f"+ring_on_ns={loop.RING_ON * 1e9}",
+                 f"+release_ns={loop.RELEASE * 1e9}", f"+first_edge_ns={first_edge * 1e9}"]
+    return loop.model_edges(logic.simulate(folder, target, name, arguments))
+
+
+def test_held_plates_relax_through_r1_until_release(image):
+    # Charge C1 c1top + C2 vctrl is kept and the difference decays with R1 C1 C2 / (C1 + C2)
+    r1, c1, c2 = FILTER[0]
+    tau = r1 * c1 * c2 / (c1 + c2)
+    charge = c1 * HELD["c1top"] + c2 * HELD["vctrl"]
+    left = (HELD["vctrl"] - HELD["c1top"]) * math.exp(-(loop.RELEASE - 1e-12) / tau)
+    found = held_run(image, "held_relax", loop.RELEASE + 1e-9)
+    assert found["vctrl"] == pytest.approx((charge + c1 * left) / (c1 + c2), abs=2e-5)
+    # the plates the other way round: the mean follows C1's plate, the rest of the
+    # difference sits on the other side of it
+    swapped = held_run(image, "held_relax_swapped", loop.RELEASE + 1e-9,
+                       plates={"vctrl": HELD["c1top"], "c1top": HELD["vctrl"]})
+    charge = c1 * HELD["vctrl"] + c2 * HELD["c1top"]
+    assert swapped["vctrl"] == pytest.approx((charge - c1 * left) / (c1 + c2), abs=2e-5)
+
+
+def test_a_held_run_starts_its_ring_and_dividers_on_time(image):
+    found = held_run(image, "held_times", loop.RELEASE + 1e-9, end=6e-9)
+    assert found["e0"] == pytest.approx(loop.RELEASE - loop.RING_ON, abs=1e-15)
+    assert found["release"] == pytest.approx(loop.RELEASE, abs=1e-15)
+    assert found["feedback"].size >= 1 and found["feedback"][0] > loop.RELEASE
+
+
+def test_a_later_first_edge_makes_the_held_first_error_smaller_by_as_much(image):
+    errors = []
+    for first in (loop.RELEASE + 3.90e-9, loop.RELEASE + 3.97e-9):
+        found = held_run(image, f"held_{first * 1e12:.0f}", first, end=first - loop.RELEASE + 6e-9)
+        errors.append(loop.errors_after(found["reference"], found["feedback"], found["release"], 1)[0])
+    assert errors[1] - errors[0] == pytest.approx(-70e-12, abs=0.01e-12)
+
+
+def test_a_held_run_without_its_settings_fails(image):
+    folder, target = image
+    table = folder / "held_missing.txt"
+    table.write_text(loop.model_table_text("tt", 25.0, CAL, BLOCKS, TIMING))
+    arguments = [f"+table={table}", "+temp_c=25", f"+band={CAL['band']}", f"+trim={CAL['trim']}",
+                 f"+preset={CAL['k'] + 16}", "+mod=3", "+rsel=0", "+ring_scale=1", "+step_ps=0", "+closed=0",
+                 "+end_ns=2", "+held_vctrl=0.34", "+held_c1top=0.33", "+release_ns=7", "+first_edge_ns=8"]
+    done = subprocess.run(["vvp", "-n", str(target), *arguments], capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "a held run needs" in done.stdout + done.stderr
+
+
+def test_the_model_on_its_own_held_run_differs_by_almost_nothing(image, tmp_path):
+    # A "transistor run" made by the model itself: the comparison must find it again,
+    # first edge, ring and all, and its figure must be near zero
+    first = loop.RELEASE + 3.93e-9
+    end = first - loop.RELEASE + 10 / loop.F_REF
+    made = held_run(image, "held_made", first, closed=True, end=end, ring_scale=1.004)
+    reference = made["reference"][made["reference"] < made["release"] + 10 / loop.F_REF]
+    probe = held_run(image, "held_made_probe", first, ring_scale=1.004)
+    corner = SimpleNamespace(folder=tmp_path, temp=25.0, name="tt")
+    found = loop.model_held_comparison(corner, CAL, 8, BLOCKS, TIMING, HELD, probe["ring_hz"], first + 20e-12,
+                                       reference, made["feedback"])
+    assert found["model_held_ring_scale"] == pytest.approx(1.004, rel=2e-4)
+    assert found["model_held_first_edge_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert found["model_held_error_pct"] < 1.0

@@ -89,7 +89,7 @@ module closed_loop_tb;
   wire  [7:0] reg_wdata = case_wdata;
   wire  [7:0] reg_rdata;
 
-  wire        ref_in, ref_clk, fb_clk, d2, ck_out, dn;
+  wire        ref_in, ref_clk, fb_clk, d2, ck_out, up, dn;
   logic       fb_late = 1'b0;
   wire  [3:0] band;
   wire  [5:0] trim;
@@ -102,7 +102,7 @@ module closed_loop_tb;
   ref_source source (.run(ref_run), .period(ref_period), .delay(ref_delay), .ref_clk(ref_in));
 
   wimtoc_core core (
-    .ref_in(ref_in), .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .ck_out(ck_out), .dn(dn),
+    .ref_in(ref_in), .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .ck_out(ck_out), .up(up), .dn(dn),
     .vctrl(vctrl), .band(band), .trim(trim), .mod(mod), .rsel(rsel),
     .pre_en(pre_en), .preset(preset), .bias_en(bias_en), .tune_en(tune_en), .vco_en(vco_en),
     .div_en(div_en), .pfd_en(pfd_en), .cp_en(cp_en), .oe(ck_oe),
@@ -115,7 +115,7 @@ module closed_loop_tb;
   wire fb_watchdog = watchdog_skew > 0.0 ? fb_late : fb_clk;
 
   wimtoc_ctrl ctrl (
-    .ref_clk(ref_clk), .fb_clk(fb_watchdog), .d2(d2), .dn(dn),
+    .ref_clk(ref_clk), .fb_clk(fb_watchdog), .d2(d2), .up(up), .dn(dn),
     .rst_n(rst_n), .standby(standby), .oe(oe), .nsel(nsel),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .mod(mod), .rsel(rsel),
@@ -215,6 +215,7 @@ module closed_loop_tb;
     note("LOCK_RISES", $sformatf("%0d", lock_rises));
     note("LOR_RISES", $sformatf("%0d", lor_rises));
     note("VIOLATIONS", $sformatf("%0d", violations));
+    note_window_margin();
     note("END_US", $sformatf("%0.4f", $realtime / 1e6));
     foreach (notes[i]) $display("INFO %s", notes[i]);
     if (reason == "") $display("CASE %s PASS", case_name);
@@ -251,6 +252,7 @@ module closed_loop_tb;
   real walk = 0.0, walk_at_window = 0.0;
   int  walk_windows = 0;
   real first_slip_at = -1.0;
+  real anchor_walk = 0.0;
 
   function automatic real phase_walk();
     return (phase_now() - release_phase) / 2.0 - since_release * ratio(mod) / 2.0;
@@ -277,10 +279,15 @@ module closed_loop_tb;
       walk_at_window = walk;
       walk_windows   = since_release / WINDOW_CYCLES;
     end
+    // After a slip in tracking the controller re-anchors its sum on two exact windows,
+    // and from that window's end the walk is counted from there: the bench takes the
+    // re-anchor from the controller and checks everything after it the same way.
+    if (ctrl.control.lock_read && ctrl.control.reanchor)
+      anchor_walk = walk_at_window;
     if (lock === 1'b1 && since_release == walk_windows * WINDOW_CYCLES + 4 && walk_windows > 0
-        && (walk_at_window >= 1.0 || walk_at_window <= -1.0))
-      violate($sformatf("lock high with the phase since the release %0.2f VCO/2 counts off after %0d windows",
-                        walk_at_window, walk_windows));
+        && (walk_at_window - anchor_walk >= 1.0 || walk_at_window - anchor_walk <= -1.0))
+      violate($sformatf("lock high with the phase since the release or re-anchor %0.2f VCO/2 counts off after %0d windows",
+                        walk_at_window - anchor_walk, walk_windows));
 
     // Nor while its count over the last 32 cycles is a whole count or more from 16 N,
     // whatever the phase of the window ends.
@@ -322,6 +329,7 @@ module closed_loop_tb;
     release_phase  = phase_now();
     walk_windows   = 0;
     first_slip_at  = -1.0;
+    anchor_walk    = 0.0;
   end
 
   // cp_en must be high whenever lock is high and lor low; the delay passes only a state
@@ -337,7 +345,11 @@ module closed_loop_tb;
       violate($sformatf("lock %0d reference cycles after the release", since_release));
   end
 
-  always @(negedge lock) lock_falls++;
+  real lock_fall_at = -1.0;
+  always @(negedge lock) begin
+    lock_falls++;
+    lock_fall_at = $realtime;
+  end
 
   // The core's own assertions count with the testbench's
   always @(core.ring.uncovered) violate(core.ring.uncovered_message);
@@ -391,6 +403,75 @@ module closed_loop_tb;
     string list = "";
     foreach (first_pairs[i]) list = {list, i == 0 ? "" : " ", $sformatf("%0.1f", first_pairs[i])};
     if (first_pairs.size() > 0) note("FIRST_PAIR_PS", list);
+  endtask
+
+  // ---------------------------------------------------------------- window timing
+
+  // The window bits leave a reference-domain flip-flop a clock-to-out after ref_clk and
+  // must stand a setup before the falling d2 edge that takes them, which the RTL's zero
+  // delays do not show. Where the table gives the kit's figures at the corner, the bench
+  // takes that sample itself and holds it on the counters' first stage.
+  localparam logic [4:0] TRACK_STATE = 5'd7;    // sequencer's S_TRACK
+
+  real        window_clock_to_out_ps = 0.0, window_setup_ps = 0.0, window_hold_ps = 0.0;
+  bit         window_timed = 1'b0;
+  logic [1:0] window_bits_seen = 2'b00, window_sample = 2'b00;
+  real        bits_changed_at = -1.0, last_d2_fall = -1.0;
+  real        window_margin_ps = 1.0e9;
+  int         window_boundaries = 0;
+
+  initial begin
+    #0;
+    if (has_value("window_clock_to_out_s") && has_value("window_setup_s") && has_value("window_hold_s")) begin
+      window_clock_to_out_ps = table_value("window_clock_to_out_s") * 1e12;
+      window_setup_ps        = table_value("window_setup_s") * 1e12;
+      window_hold_ps         = table_value("window_hold_s") * 1e12;
+      window_timed           = 1'b1;
+      force ctrl.counters.first = window_sample;
+    end
+  end
+
+  // the bits as the capture flip-flop's D pin sees them, a setup early
+  always @(ctrl.window_run or ctrl.window_select)
+    if (window_timed)
+      window_bits_seen <= #(window_clock_to_out_ps + window_setup_ps) {ctrl.window_run, ctrl.window_select};
+
+  always @(negedge d2 or negedge rst_n)
+    if (!rst_n) window_sample <= 2'b00;
+    else        window_sample <= window_bits_seen;
+
+  // Margin of each boundary of a lock window: past the hold after the last falling d2
+  // edge before the bits change, and to the setup before the one that takes them
+  real prior_fall = -1.0;
+
+  always @(ctrl.window_run or ctrl.window_select)
+    if (window_timed && ctrl.state_code == TRACK_STATE && rst_n === 1'b1) begin
+      bits_changed_at = $realtime + window_clock_to_out_ps;
+      prior_fall      = last_d2_fall;
+    end
+
+  always @(negedge d2) begin
+    if (bits_changed_at >= 0.0) begin
+      if ($realtime <= bits_changed_at)
+        prior_fall = $realtime;
+      else begin
+        window_margin_ps = min_real(window_margin_ps, $realtime - window_setup_ps - bits_changed_at);
+        if (prior_fall >= 0.0)
+          window_margin_ps = min_real(window_margin_ps, bits_changed_at - prior_fall - window_hold_ps);
+        window_boundaries++;
+        bits_changed_at = -1.0;
+      end
+    end
+    last_d2_fall = $realtime;
+  end
+
+  function automatic real min_real(real a, real b);
+    return a < b ? a : b;
+  endfunction
+
+  task automatic note_window_margin();
+    if (window_timed && window_boundaries > 0)
+      note("WINDOW_MARGIN_PS", $sformatf("%0.1f", window_margin_ps));
   endtask
 
   // ---------------------------------------------------------------- register probe
@@ -450,12 +531,34 @@ module closed_loop_tb;
       violate($sformatf("TRIM register %0d above the clamp %0.1f", trim_q, clamp));
   endtask
 
-  // Single-pole estimate Icp Kvco R1 / (2 pi N); the third-order loop's own peak sits
-  // somewhat higher, which the model bench's bandwidth row covers.
+  // Third-order bandwidth of the applied trim and band (model/loop_response.sv, the
+  // equations of model/loop_response.py), worked out again only when an input moves
+  real  bandwidth_last = 0.0;
+  real  bandwidth_inputs [0:6];
+  bit   bandwidth_known = 1'b0;
+
   task automatic check_bandwidth();
     real bandwidth;
+    real inputs [0:6];
+    bit  moved;
     if (cp_en !== 1'b1) return;
-    bandwidth = trim * pump_step * kvco(band) * r1_ohms(rsel) / (2.0 * PI * ratio(mod));
+    inputs[0] = trim * pump_step;
+    inputs[1] = kvco(band);
+    inputs[2] = r1_ohms(rsel);
+    inputs[3] = core.filter.C1;
+    inputs[4] = core.filter.C2;
+    inputs[5] = ratio(mod);
+    inputs[6] = 1.0 / ref_period;
+    moved = !bandwidth_known;
+    for (int i = 0; i < 7; i++)
+      if (inputs[i] != bandwidth_inputs[i]) moved = 1'b1;
+    if (moved) begin
+      for (int i = 0; i < 7; i++) bandwidth_inputs[i] = inputs[i];
+      bandwidth_known = 1'b1;
+      bandwidth_last = loop_response::bandwidth(inputs[0], inputs[1], inputs[2], inputs[3], inputs[4],
+                                                inputs[5], inputs[6]);
+    end
+    bandwidth = bandwidth_last;
     if (bandwidth > bandwidth_most) bandwidth_most = bandwidth;
     if (bandwidth > 0.1 / ref_period)
       violate($sformatf("bandwidth %0.2f MHz over fref/10 (trim %0d, band %0d)", bandwidth / 1e6, trim, band));
@@ -855,8 +958,11 @@ module closed_loop_tb;
     note_codes();
   endtask
 
+  // A trim override of 63 while locked at N = 8, where the clamp binds: the sequencer
+  // applies its ceiling, and the invariants' fref/10 check sees the clamped loop
   task automatic trim_forced();
     real taken;
+    int  ceiling;
     power_up(0, REF_PERIOD_S);
     lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
     if (taken < 0.0) return;
@@ -864,8 +970,14 @@ module closed_loop_tb;
     write_register(4'd2, 8'd63);
     write_register(4'd0, TRIM_FORCED);
     wait_for(0.6e-6);
+    // The sequencer's ceiling: the default code plus half of it, rounded down, at most 63
+    ceiling = $rtoi(real'(TARGET_DEFAULT) / diff_q + 0.5);
+    ceiling = ceiling + ceiling / 2;
     note("CLAMP", $sformatf("%0.1f", 1.5 * $rtoi(real'(TARGET_DEFAULT) / diff_q + 0.5)));
-    if (trim_q == 8'd63) fail("trim override of 63 applied unclamped");
+    note("TRIM_APPLIED", $sformatf("%0d", trim_q));
+    if (ceiling >= 63) fail($sformatf("the clamp %0d does not bind below the override of 63", ceiling));
+    else if (trim_q == 8'd63) fail("trim override of 63 applied unclamped");
+    else if (trim_q != ceiling) fail($sformatf("trim %0d applied, not the clamp %0d", trim_q, ceiling));
     note_codes();
   endtask
 
@@ -992,6 +1104,156 @@ module closed_loop_tb;
     if (status_q[2] !== 1'b1) fail("no calibration failure flagged");
     else note("FAIL_US", $sformatf("%0.4f after the release", ($realtime - released_at) / 1e6));
     if (lock_rises != 0) fail($sformatf("lock rose %0d times", lock_rises));
+    note_codes();
+  endtask
+
+  // ---------------------------------------------------------------- hits while locked
+
+  int calibrations = 0;
+  bit searching    = 1'b0;
+  always @(posedge ref_clk) begin
+    if (state_q == 8'd1 && !searching) calibrations++;
+    searching = state_q == 8'd1;
+  end
+
+  localparam int HIT_GAP = 0, HIT_JUMP = 1, HIT_STEP = 2;
+
+  // The phase check's own cases ask for lock to fall within three reference periods of
+  // the hit and for no runt on ck_out through the relock, or, for a hit that leaves the
+  // reference inside its d2 cell, for lock kept
+  localparam real HIT_CLEAR_S = 3 * REF_PERIOD_S;
+  bit hit_must_clear = 1'b0;
+  bit hit_must_keep  = 1'b0;
+
+  // ck_out through a relock: its longest pause and its shortest high pulse from the hit on
+  real relock_rise_at = -1.0, relock_pause = 0.0, relock_shortest = 1e9;
+  bit  watch_relock = 1'b0;
+
+  always @(posedge ck_out) begin
+    if (watch_relock && relock_rise_at >= 0.0 && $realtime - relock_rise_at > relock_pause)
+      relock_pause = $realtime - relock_rise_at;
+    relock_rise_at = $realtime;
+  end
+
+  always @(negedge ck_out)
+    if (watch_relock && relock_rise_at >= 0.0 && $realtime - relock_rise_at < relock_shortest)
+      relock_shortest = $realtime - relock_rise_at;
+
+  // A hit while locked at the ratio of select: a reference gap of size seconds on the
+  // same grid, a jump of its phase by size seconds, or a step of its frequency by size
+  // (relative) from a source that keeps its phase. Lock may fall, and must come back
+  // from the stored codes within the relock limit with no new calibration and its band
+  // and trim kept; the standing checks keep lock low while a count is wrong.
+  task automatic locked_hit(int select, int kind, real size);
+    real taken, hit_at, back_at, vco_period;
+    int  searches, falls;
+    logic [7:0] band_before, trim_before;
+    power_up(select, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    wait_for(0.5e-6);
+    @(posedge ref_in);
+    #1000;
+    band_before = band_q;
+    trim_before = trim_q;
+    searches = calibrations;
+    falls  = lock_falls;
+    vco_period = 1e12 / frequency;
+    relock_pause = 0.0;
+    relock_shortest = 1e9;
+    watch_relock = 1'b1;
+    hit_at = $realtime;
+    case (kind)
+      HIT_GAP:  begin
+                  ref_run = 1'b0;
+                  #(size * 1e12);
+                  ref_run = 1'b1;
+                end
+      HIT_JUMP: ref_delay = ref_delay + size;
+      default:  begin
+                  ref_delay  = last_ref_rise * 1e-12;
+                  ref_period = ref_period * (1.0 + size);
+                end
+    endcase
+    if (hit_must_clear) begin
+      wait_for(HIT_CLEAR_S);
+      if (lock_falls == falls)
+        fail($sformatf("lock still high %0.1f ns after the hit", HIT_CLEAR_S * 1e9));
+      wait_for(0.1e-6 - HIT_CLEAR_S);
+    end else begin
+      wait_for(0.1e-6);
+    end
+    while (lock !== 1'b1 && $realtime < hit_at + RELOCK_LIMIT_S * 1e12 * 2.0)
+      #1000;
+    if (lock_falls == falls) note("LOCK_KEPT", "1");
+    else begin
+      note("LOCK_FALL_NS", $sformatf("%0.1f after the hit", (lock_fall_at - hit_at) / 1e3));
+      if (hit_must_keep) fail("lock fell after a hit inside the d2 cell");
+      if (lock !== 1'b1) fail($sformatf("no relock within %0.2f us of the hit", 2.0 * RELOCK_LIMIT_S * 1e6));
+      else begin
+        back_at = lock_rise_at;
+        note("RELOCK_TIME_US", $sformatf("%0.4f", (back_at - hit_at) / 1e6));
+        if (back_at - hit_at > RELOCK_LIMIT_S * 1e12)
+          fail($sformatf("relock %0.4f us after the hit, over %0.2f us", (back_at - hit_at) / 1e6, RELOCK_LIMIT_S * 1e6));
+      end
+    end
+    if (calibrations != searches) fail($sformatf("%0d new calibrations after the hit", calibrations - searches));
+    if (band_q !== band_before || trim_q !== trim_before)
+      fail($sformatf("codes moved: band %0d trim %0d from %0d %0d", band_q, trim_q, band_before, trim_before));
+    if (lock === 1'b1) hold_lock(0.3e-6);
+    watch_relock = 1'b0;
+    note("CK_OUT_PAUSE_US", $sformatf("%0.4f", relock_pause / 1e6));
+    note("CK_OUT_SHORTEST_PS", $sformatf("%0.1f of %0.1f", relock_shortest, vco_period));
+    if (hit_must_clear && relock_shortest < RUNT_FRACTION * vco_period)
+      fail($sformatf("a %0.1f ps runt on ck_out through the relock", relock_shortest));
+    note_codes();
+  endtask
+
+  // ---------------------------------------------------------------- steady lock
+
+  localparam real STEADY_S  = 2.0e-6;
+  localparam real SLOW_STEP = -0.002;
+
+  // Widest PFD pulses while locked, and phase hits raised with lock high
+  real up_rise_at = 0.0, dn_rise_at = 0.0, widest_up = 0.0, widest_dn = 0.0;
+  int  locked_hits = 0;
+
+  always @(posedge up) up_rise_at = $realtime;
+  always @(posedge dn) dn_rise_at = $realtime;
+  always @(negedge up) if (lock === 1'b1 && $realtime - up_rise_at > widest_up) widest_up = $realtime - up_rise_at;
+  always @(negedge dn) if (lock === 1'b1 && $realtime - dn_rise_at > widest_dn) widest_dn = $realtime - dn_rise_at;
+  always @(posedge ctrl.hit) if (lock === 1'b1) locked_hits++;
+
+  task automatic note_widest(string when);
+    note({"WIDEST_PULSES_PS_", when}, $sformatf("up %0.1f dn %0.1f", widest_up, widest_dn));
+    widest_up = 0.0;
+    widest_dn = 0.0;
+  endtask
+
+  // Lock held for STEADY_S, then through a step of the reference period by SLOW_STEP from
+  // a source that keeps its phase, and STEADY_S more: lock must never fall
+  task automatic steady_lock(int select);
+    real taken, edge_at;
+    int  falls;
+    power_up(select, REF_PERIOD_S);
+    lock_or_fail("lock", reset_at, COLD_LIMIT_S, taken);
+    if (taken < 0.0) return;
+    falls = lock_falls;
+    widest_up = 0.0;
+    widest_dn = 0.0;
+    wait_for(STEADY_S);
+    note_widest("STEADY");
+
+    @(posedge ref_in);
+    edge_at = $realtime;
+    #1000;
+    ref_delay  = edge_at * 1e-12;
+    ref_period = ref_period * (1.0 + SLOW_STEP);
+    wait_for(STEADY_S);
+    note_widest("STEP");
+    note("LOCKED_HITS", $sformatf("%0d", locked_hits));
+    if (lock_falls != falls || lock !== 1'b1)
+      fail($sformatf("lock fell %0d times in steady lock", lock_falls - falls));
     note_codes();
   endtask
 
@@ -1380,6 +1642,23 @@ module closed_loop_tb;
     else if (case_name == "swing_down_open_window_n8")  temperature_swing_open(0, HOT_END_C, COLD_END_C);
     else if (case_name == "swing_down_open_window_n16") temperature_swing_open(3, HOT_END_C, COLD_END_C);
     else if (case_name == "band_move_n8")            band_move(0);
+    else if (case_name == "ref_gap_3_n8")            locked_hit(0, HIT_GAP, 3.0 * REF_PERIOD_S);
+    else if (case_name == "ref_gap_3_n16")           locked_hit(3, HIT_GAP, 3.0 * REF_PERIOD_S);
+    else if (case_name == "ref_jump_late_n8")        locked_hit(0, HIT_JUMP, 1.0e-9);
+    else if (case_name == "ref_jump_early_n16")      locked_hit(3, HIT_JUMP, -1.0e-9);
+    else if (case_name == "ref_jump_small_n16")      locked_hit(3, HIT_JUMP, 0.3e-9);
+    else if (case_name == "ref_jump_small_n8")       locked_hit(0, HIT_JUMP, -0.4e-9);
+    else if (case_name == "ref_jump_mid_late_n16")   locked_hit(3, HIT_JUMP, 0.7e-9);
+    else if (case_name == "ref_jump_mid_early_n16")  locked_hit(3, HIT_JUMP, -0.6e-9);
+    else if (case_name == "ref_jump_mid_late_n8")    begin hit_must_clear = 1'b1; locked_hit(0, HIT_JUMP, 0.8e-9); end
+    else if (case_name == "ref_jump_mid_early_n8")   begin hit_must_clear = 1'b1; locked_hit(0, HIT_JUMP, -0.8e-9); end
+    else if (case_name == "ref_jump_inside_n16")     begin hit_must_keep = 1'b1; locked_hit(3, HIT_JUMP, -0.15e-9); end
+    else if (case_name == "steady_lock_n8")          steady_lock(0);
+    else if (case_name == "steady_lock_n10")         steady_lock(1);
+    else if (case_name == "steady_lock_n12")         steady_lock(2);
+    else if (case_name == "steady_lock_n16")         steady_lock(3);
+    else if (case_name == "ref_step_up_n8")          locked_hit(0, HIT_STEP, -0.002);
+    else if (case_name == "ref_step_down_n16")       locked_hit(3, HIT_STEP, 0.002);
     else $fatal(1, "closed_loop_tb: unknown case %s", case_name);
     finish();
   end

@@ -12,6 +12,12 @@
 // Plusargs: table, temp_c, band, trim, preset, mod, rsel, ring_scale, step_ps,
 // closed (0 holds the pump off and the preset on, as the loop bench's open release
 // does), end_ns (after the release).
+//
+// With +held_vctrl and +held_c1top the bench is instead the two-run form's transistor
+// run: the plates start at those levels with the preset off, the PFD and, in a closed
+// run, the pump are on from the start, the ring starts ring_on_ns before release_ns,
+// the dividers run from release_ns, and the reference's first rising edge comes at
+// first_edge_ns with none before it (step_ps is then unused). E0 is the ring's start.
 
 `timescale 1ps/1fs
 
@@ -36,6 +42,8 @@ module phase_step_tb;
   logic [2:0] mod = 3'(setting_int("mod", 3, 7));
   logic [1:0] rsel = 2'(setting_int("rsel", 0, 3));
   bit         closed = setting_int("closed", 0, 1) == 1;
+  real        held_vctrl, held_c1top, ring_on_ns, release_ns, first_edge_ns;
+  bit         held = $value$plusargs("held_vctrl=%f", held_vctrl);
 
   function automatic real setting_real(string name);
     real value;
@@ -58,6 +66,7 @@ module phase_step_tb;
   logic ref_in  = 1'b0;
   logic pre_en  = 1'b1;
   logic vco_en  = 1'b0;
+  logic div_en  = 1'b0;
   logic pfd_en  = 1'b0;
   logic cp_en   = 1'b0;
   wire  ref_clk, fb_clk, d2, ck_out, dn;
@@ -67,12 +76,25 @@ module phase_step_tb;
     .ref_in(ref_in), .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .ck_out(ck_out), .dn(dn),
     .vctrl(vctrl), .band(band), .trim(trim), .mod(mod), .rsel(rsel),
     .pre_en(pre_en), .preset(preset), .bias_en(1'b1), .tune_en(1'b1), .vco_en(vco_en),
-    .div_en(vco_en), .pfd_en(pfd_en), .cp_en(cp_en), .oe(1'b1),
+    .div_en(div_en), .pfd_en(pfd_en), .cp_en(cp_en), .oe(1'b1),
     .ceiling(0.0), .temp_c(temp_c), .ring_scale(ring_scale), .frequency(frequency));
 
   // ---------------------------------------------------------------- reference
 
   initial begin
+    if (held) begin
+      if (!$value$plusargs("held_c1top=%f", held_c1top) || !$value$plusargs("ring_on_ns=%f", ring_on_ns)
+          || !$value$plusargs("release_ns=%f", release_ns) || !$value$plusargs("first_edge_ns=%f", first_edge_ns))
+        $fatal(1, "phase_step_tb: a held run needs +held_c1top, +ring_on_ns, +release_ns and +first_edge_ns");
+      if (!(ring_on_ns > 0.0 && ring_on_ns < release_ns && first_edge_ns > release_ns) || end_ns <= 0.0)
+        $fatal(1, "phase_step_tb: a held run needs 0 < ring_on_ns < release_ns < first_edge_ns and end_ns > 0");
+      for (int index = 0; ; index++) begin
+        #(first_edge_ns * 1e3 + index * REF_PERIOD_PS - $realtime);
+        ref_in = 1'b1;
+        #(REF_PERIOD_PS / 2);
+        ref_in = 1'b0;
+      end
+    end
     if (step_ps < -REF_PERIOD_PS / 4 || step_ps > REF_PERIOD_PS / 4)
       $fatal(1, "phase_step_tb: a step of %g ps is beyond a quarter period", step_ps);
     if (end_ns <= 0.0)
@@ -90,20 +112,44 @@ module phase_step_tb;
   int  ref_edges = 0;
   real release_ps = -1.0;
 
+  // ---------------------------------------------------------------- held start
+
+  initial
+    if (held) begin
+      pre_en = 1'b0;
+      pfd_en = 1'b1;
+      cp_en  = closed;
+      #1;
+      core.filter.start_plates(held_vctrl, held_c1top);
+      #((release_ns - ring_on_ns) * 1e3 - $realtime);
+      vco_en = 1'b1;
+      $display("E0 %0.4f", $realtime);
+      #(release_ns * 1e3 - $realtime);
+      div_en = 1'b1;
+      release_ps = $realtime;
+      $display("VCTRL_AT_RELEASE %0.6f", vctrl);
+      $display("RING_HZ %0.6e", frequency);
+      $display("RELEASE %0.4f", release_ps);
+      #(end_ns * 1e3);
+      $display("END %0.4f", $realtime);
+      $finish;
+    end
+
   always @(posedge ref_clk) begin
     ref_edges++;
-    if (ref_edges - 1 == E0_INDEX) begin
+    if (!held && ref_edges - 1 == E0_INDEX) begin
       vco_en = 1'b1;
+      div_en = 1'b1;
       $display("E0 %0.4f", $realtime);
     end
     if (release_ps >= 0.0)
       $display("REF %0.4f", $realtime);
-    if (ref_edges - 1 == E0_INDEX + 1)
+    if (!held && ref_edges - 1 == E0_INDEX + 1)
       $display("RING_HZ %0.6e", frequency);
   end
 
   always @(negedge ref_clk)
-    if (vco_en && release_ps < 0.0) begin
+    if (!held && vco_en && release_ps < 0.0) begin
       release_ps = $realtime;
       $display("VCTRL_AT_RELEASE %0.6f", vctrl);
       $display("RELEASE %0.4f", release_ps);

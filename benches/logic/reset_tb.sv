@@ -21,6 +21,7 @@ module reset_tb;
   localparam int  OFFENDERS    = 8;
 
   logic       ref_clk = 1'b0;
+  logic       up      = 1'b0;
   logic       dn      = 1'b0;
   bit         standby_power_up = 1'b0;
   logic       rst_n;
@@ -43,7 +44,7 @@ module reset_tb;
   wire       d2, fb_clk;
 
   wimtoc_ctrl dut (
-    .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .dn(dn),
+    .ref_clk(ref_clk), .fb_clk(fb_clk), .d2(d2), .up(up), .dn(dn),
     .rst_n(rst_n), .standby(standby), .oe(oe), .nsel(nsel),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .band(band), .trim(trim), .mod(mod), .rsel(rsel),

@@ -44,6 +44,22 @@ xlpf     vctrl c1top rsel1 rsel0 vdd 0 lpf
 OPERATING_POINT_AIDS = ("", ".option rshunt=1e10", ".option rshunt=1e9",
                         ".option rshunt=1e10 gmin=1e-11", ".option rshunt=1e9\n.nodeset v(vctrl)=0.3 v(c1top)=0.3")
 
+# The loop's decks on KLU start with a 1 Tohm shunt on every node, which its operating
+# point needs and which leaks some 0.3 pA from each filter plate. With the 10 Gohm shunt
+# of the first aid above the tt settling run entered +-50 ps 30.2 ns after release, against
+# 38.2 ns on Sparse without a shunt, and with 1 Tohm its first three errors were within
+# 0.05 ps of Sparse's.
+LOOP_AIDS = (".option rshunt=1e12",) + OPERATING_POINT_AIDS[1:]
+
+# KLU for the loop's decks, the divider latency run, the top band's divider run and the
+# standby case: the kit cells' extracted nets give them thousands of equations, which
+# KLU solves in 0.55 to 0.7 of the CPU of the default Sparse solver. The oscillator decks
+# and the out_buf sweep ran no faster on it, the PFD release deck stopped on a time step,
+# and the divider release deck lost its operating point at ff. Its operating point failed
+# without aid where Sparse's had converged (the settling run at every corner, release_open
+# at tt and ff), so every deck that takes it runs with operating point aids.
+KIT_SOLVER = ".option klu"
+
 
 def vco_stage(band, hold, ring_enable=None):
     """The oscillator with its bias core, loaded by its next stages, with the band code

@@ -36,7 +36,7 @@ NBIAS_LEAST     = 0.25       # the working bias core holds nbias at 0.4 to 0.5 V
 
 # ---------------------------------------------------------------- schedule
 
-def _segments(settings, windows):
+def _segments(settings, windows, band_settle=BAND_SETTLE):
     """(step time, window start, window stop) of each setting."""
     spans, stop = [], 0.0
     for index, window in enumerate(windows):
@@ -46,7 +46,7 @@ def _segments(settings, windows):
         elif band == last_band and abs(vctrl - last_vctrl) <= SMALL_STEP:
             settle = SETTLE
         else:
-            settle = BAND_SETTLE
+            settle = band_settle
         spans.append((stop, stop + settle, stop + settle + window))
         stop += settle + window
     return spans
@@ -73,9 +73,9 @@ def _body(settings, spans):
 
 # ---------------------------------------------------------------- runs
 
-def _run(corner, name, settings, temp, windows, step, least):
+def _run(corner, name, settings, temp, windows, step, least, band_settle=BAND_SETTLE):
     """(frequency, edges, ring power) of each setting's window."""
-    spans = _segments(settings, windows)
+    spans = _segments(settings, windows, band_settle)
     stop = spans[-1][2]
     # Trap integration can stall ("Timestep too small") on the kit cells' nets at a band
     # step: a drift run at ff did so at 17.6 ns. A stalled run is repeated at a shorter
@@ -147,7 +147,7 @@ def _settled(edges):
     return 1 / periods[0], 1 / periods[last]
 
 
-def sweep(corner, name, settings, temp=None, expected=None, margin=MARGIN, power=False):
+def sweep(corner, name, settings, temp=None, expected=None, margin=MARGIN, power=False, band_settle=BAND_SETTLE):
     """Frequency at each (band, vctrl) setting, stepped through one transient with vctrl
     from a source.
 
@@ -158,13 +158,14 @@ def sweep(corner, name, settings, temp=None, expected=None, margin=MARGIN, power
     is run once more on what it saw. The first and last periods of each window must
     agree within SETTLED, which shows that the step before the window has settled.
     With power, the ring's power in each window comes back beside the frequencies.
+    band_settle follows each band step.
     """
     if expected is None:
         expected = _probe(corner, name, settings, temp)
     for _ in range(2):
         windows = [(PERIODS + 1) / (margin * frequency) for frequency in expected]
         step = min(STEP_LIMIT, 1 / (STEPS_PER_CYCLE * FAST_MARGIN * max(expected)))
-        frequencies, inside, powers = _run(corner, name, settings, temp, windows, step, PERIODS + 1)
+        frequencies, inside, powers = _run(corner, name, settings, temp, windows, step, PERIODS + 1, band_settle)
         if all(math.isfinite(frequency) for frequency in frequencies) and step * STEPS_PER_CYCLE * max(frequencies) <= 1:
             break
         expected = [frequency if math.isfinite(frequency) else 0.6 * guess for frequency, guess in zip(frequencies, expected)]

@@ -1,0 +1,2 @@
+* a deck whose run left no log
+.end

@@ -34,3 +34,36 @@ Each run is a `.ci/run` on a clean clone with an empty HOME on this 8-core machi
 | ccf0de4 | model on the phase step, pump LSB I_u/8, pump fault | 87.6 min | 596 CPU-min | 3987, 3840, 3984 s | passed, a `make model-match` run beside it |
 | cd1d32a | filtered band DAC, bias cores' K raised | 71.5 min | 473 CPU-min | 3320, 3181, 3370 s | passed |
 | 4d26e6c | jitter bench at ss | 87.6 min | 564 CPU-min | 3957, 3783, 4100 s | passed; the jitter bench took 1045 s of CPU on two threads in the first 17 minutes, and the unchanged out_buf bench 18 % more CPU than in the run of cd1d32a |
+| ec24dbf, run A | model on the transistor run, restart on each N's band, div_prog latency at the corner, Liberty window timing, phase check in the controller | not known | not taken | not taken | cut off by a machine shutdown some 76 minutes in, with the loop's transistor runs under way; the model bench took 1759 to 1941 s a corner, 1.7 to 1.8 times that of 4d26e6c, and unchanged benches 1.25 to 1.4 times more |
+| ec24dbf, run B | as run A | stopped by hand at 84 minutes | not taken | settling runs over 40 minutes each | the same benches 1.6 to 1.8 times slower than in run A (vc_ref alone 104 s against 56 to 60 s), so the loop's transistor runs at tt and ff could not end inside the bench's 120-minute time-out |
+| dbc4eb5 | KLU on the kit-cell decks, one thread a bench, latency run beside release, drift without the frozen settings | 123.2 min | 867 CPU-min | 4454, 4229, 5769 s | failed: divider release decks lost their operating point at ff on KLU; unchanged benches 2.0 to 2.5 times slower than in the run of 4d26e6c |
+| 0167491 | divider release decks back on Sparse, the loop's KLU decks from a 1 Tohm shunt, pfd_release on tanh-edged sources | 130.9 min | 924 CPU-min | 4380, 4344, 4457 s | passed; the same slow state (vc_ref 131 to 157 s, bands 655 to 773 s a point), some 62 minutes of the usual state (scaled, an estimate) |
+
+## 5 CI's own run of commit 5546a21
+
+### 5.1 Failure
+
+CI's own run of commit 5546a21, whose benches were those of ec24dbf, printed the lock item and nothing more before it was stopped at its 7200 s. Its unit tests took 46.2 s, against 46 to 65 s for the same tests on this machine on the same day, so the test time does not tell how fast that machine ran the benches.
+
+### 5.2 Cause
+
+Three things added up. The model bench of ec24dbf took 1.7 to 1.8 times the CPU of 4d26e6c's (restart runs on each N's band at each temperature, div_prog's latency run). Sign-off starts eight jobs, but the model bench ran three simulations at a time at each of its three corners and the jitter bench two, so in the first half hour fifteen ngspice runs shared the eight cores with the three loop corners among them, and the loop's chain of runs, which sets the wall time, ran at about half speed while they lasted. And on every deck with kit cells ngspice's default Sparse solver spent much of the run on the matrix: the kit cells' extracted nets make a deck of the dividers some 4500 equations for about 100 transistors, and on one release of div_release_short at tt the matrix factor took 11.1 s and the load 23.0 s of a 41.9 s run.
+
+### 5.3 Fix
+
+Commit ddecb37:
+
+- KLU (`.option klu`) on the decks with many kit cells. One release of div_release_short at tt took 23.6 s against 41.9 s with the same figures, the bench at tt 63 s against 111 s, the loop's release_open run at tt 398 s against 684 s (with KLU its first operating point failed without aid and converged with the next one, counted in its 398 s; restart 287.38 against 287.32 ps, first-pair error -170.28 against -171.26 ps), and out_buf's standby case at tt 355 s against 508 s with the same figures. The oscillator decks ran no faster (bands at tt, four points at once, 807 to 986 s against 778 to 877 s, and the figures moved by up to 0.05 points of overlap through another path of time steps), nor did out_buf's sweep (814 against 832 s), so they stay on Sparse. pfd_release on KLU stopped on a time step at 26.07 ns at tt (failure note "pfd_release: transient stopped at ss with twice the wire load") and stays on Sparse.
+- One thread a bench: the model bench runs one simulation at a time, and the jitter bench one (JITTER_JOBS=2 for `make jitter`), so sign-off's eight jobs are the machine's eight threads. model_pump keeps three, since the pump fault's run of it ends CI.
+- The loop bench's divider latency run, some 230 s of CPU a corner, runs in a process of its own beside the release_open run instead of before it.
+- The drift bench no longer holds vctrl frozen at 25 C's V_c in CI, which halved its runs away from 25 C; `make drift-frozen` gives that figure.
+
+These runs were made one bench at one corner on a machine state on which vc_ref alone took 114 to 132 s, against 56 to 60 s in the CI run of 4d26e6c.
+
+### 5.4 The clean-clone run of dbc4eb5
+
+It took 123.2 minutes of wall time and 867 CPU-minutes on a machine state on which the unchanged vc_ref, pfd_release and bands benches took 2.0 to 2.5 times as long as in the run of 4d26e6c, and failed on one change of ddecb37: the divider release decks lost their operating point at ff on KLU (failure note "Divider release: KLU lost the operating point at ff"). They went back to Sparse in commit b98d759. Every loop corner locked, the loop bench's settling runs took 1937 to 1989 s of CPU, and at ff the bench took 5769 s, four of its operating points failing once without aid on KLU. With the rshunt aid that KLU's operating point needs, a copy of the tt settling deck cut at 20 ns gave first errors of -190.653, -159.602 and -126.018 ps on KLU and -190.655, -159.602 and -126.016 ps on Sparse, and -191.626, -161.489 and -129.174 ps on Sparse without the shunt, so the shunt and not the solver moves the settling run's first cycles, by 1 to 3 ps. Over the whole 250 ns the same tt deck on Sparse without the shunt entered +-50 ps 38.2 ns after release and ended at -3.06 ps, against 30.2 ns and -2.18 ps in the CI run. Since commit bb14b21 the loop's decks start from a 1 Tohm shunt instead (circuit.LOOP_AIDS), on which KLU's operating point converged and the cut tt deck's first errors were -191.617, -161.469 and -129.125 ps, within 0.05 ps of Sparse without a shunt. Over the whole 250 ns that deck entered +-50 ps 38.2 ns after release and ended at -3.04 ps, as on Sparse without a shunt (-3.06 ps), and its mean error of the last 16 cycles was -3.79 ps against -3.80 ps. The whole loop bench at tt on bb14b21 (`signoff sim`, beside up to seven other runs) locked with model_match 11.77 % against 15.95 % in the CI run, its settling run inside +-50 ps 42.2 ns after release, in 3872 s of CPU (settling run 1731 s, transistor run 1053 s), with no operating point failing.
+
+### 5.5 The clean-clone run of 0167491
+
+It passed in 130.9 minutes of wall time and 924 CPU-minutes on the same slow state (vc_ref 131 to 157 s against 56 to 60 s in the run of 4d26e6c), the rows 7229 s and the faults 554 s. The loop bench locked at every corner with no operating point failing, its settling runs took 1945 to 2010 s of CPU and the bench 4344 to 4457 s a corner, and it ended 73 minutes into the run; the rows' CPU kept the eight cores full for some 100 minutes. div_release on Sparse took 2085 to 2223 s a corner and was with pfd_release at ff (1170 s) the last of the rows. On this state the run is over CI's 120 minutes; CI's own machine ran the commits of its last five passing runs in 69 to 94 minutes, and the run scaled to the usual state by 2.1 is some 62 minutes, an estimate.
