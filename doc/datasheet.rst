@@ -180,11 +180,11 @@ model where the run says so. The rows without a bench yet stand on signoff/pendi
      - bands, tt, ss, ff
    * - drift
      - at most 4 %
-     - 2.70 % (ff); 1.90 % at ss, 1.67 % at tt
+     - 2.70 % (ff); 1.90 % at ss, 1.67 % at tt, with vctrl at V_c (k = 0)
      - drift, tt, ss, ff
    * - drift_stretch (stretch)
      - at most 2 %
-     - 2.70 % (missed at ff, met at tt and ss)
+     - 2.70 % with vctrl at V_c (k = 0): missed at ff, and at ss from the stored preset; met at tt
      - drift, tt, ss, ff
    * - drift_tc0, drift_tc2000 (stretch)
      - at most 4 %
@@ -360,10 +360,11 @@ measures it at the lock region, so the loop gain does not depend on it.
 The drift bench picks each N's band at 25 C with vctrl at the V_c that vc_ref holds,
 then runs the oscillator at 0, 25, 50, 75 and 100 C at that band with vctrl at V_c of
 each temperature, and gives the worst spread over the four ratios as a share of the
-25 C frequency. vctrl is held at each temperature's own V_c because that is what the
-chip does: every release, cold start or relock, is made from vc_ref's preset, and
-vc_ref's replica of vco_gm sets V_c where the transconductor carries 2 I_u at that
-temperature. That tracking carries part of the compensation. The same bench run as
+25 C frequency. vctrl is held at V_c of each temperature (k = 0). The chip wakes at
+V_c + k step with the k that its calibration stored, which is generally not zero, and
+from that preset the stretch limit of 2 % is missed at ss (N = 16); the bench does not
+run the stored preset. vc_ref's replica of vco_gm sets V_c where the transconductor
+carries 2 I_u at that temperature. That tracking carries part of the compensation. The same bench run as
 `make drift-frozen` therefore also gives the drift with vctrl frozen at the 25 C V_c at
 every temperature, as drift_frozen_vctrl_pct, a figure of the project's own that no row
 judges. The table below gives both, from the clean-clone CI run of commit cd1d32a
@@ -379,7 +380,7 @@ drift rows alone since commit ddecb37, which halves the runs away from 25 C, and
      - ss
      - ff
      - Limit
-   * - 1000 ppm/C (drift)
+   * - 1000 ppm/C (drift), vctrl at V_c (k = 0)
      - 1.66 %
      - 1.90 %
      - 2.69 %
@@ -2301,7 +2302,11 @@ state of run B (section 8); the rerun of bias and vc_ref took 4 minutes.
 
 Everything not yet built or met is on signoff/pending, which CI prints: the band move at
 wake over 0.6 us, the model bench's CPU over its aim, the OpenROAD flow of the
-controller, the pump, power and mismatch benches, the layout fault, the run cost and the static phase error. The transistor benches drive the release and the standby entry from kit cells in
+controller, the pump, power and mismatch benches, the layout fault, the run cost and the static phase error.
+The drift_mismatch row is missed by the bias chain alone, before any mismatch bench: the
+band_noise bench at tt over 24 seeds spreads the band current's change from 0 to 100 C by
+4.76 points at 1 sigma (worst seed 11.9), against some 2 points that the row leaves
+(section 7 and signoff/pending, bias-mismatch). The transistor benches drive the release and the standby entry from kit cells in
 the order that the controller gives them; no bench runs the RTL beside the transistors.
 The logic bench's cold-start and relock figures are model figures at tt from a typed
 table. The model rows come from the model bench at every corner (section 10).

@@ -32,8 +32,8 @@ prints.
 | band_high | at least 4.0 GHz | 4.312 GHz (ff, rscale 1.15, 0 C) | bands at tt, ss, ff | schematic |
 | band_overlap | at least 5 % | 6.34 % (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
 | band0_reach (own row) | at most 2.0 GHz | 1.514 GHz (ss, rscale 0.85, 100 C) | bands at tt, ss, ff | schematic |
-| drift | at most 4 % | 2.70 % at ff (1.90 % ss, 1.67 % tt) | drift at tt, ss, ff | schematic |
-| drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.70 % (met at tt and ss), 13.6 %, 7.91 % (missed) | drift at tt, ss, ff | schematic |
+| drift | at most 4 % | 2.70 % at ff (1.90 % ss, 1.67 % tt), with vctrl at V_c (k = 0) | drift at tt, ss, ff | schematic |
+| drift_stretch, drift_tc0, drift_tc2000 (stretch) | 2 %, 4 %, 4 % | 2.70 % with vctrl at V_c (k = 0) (drift_stretch missed at ff, and at ss from the stored preset; met at tt), 13.6 %, 7.91 % (missed) | drift at tt, ss, ff | schematic |
 | drift with vctrl frozen at the 25 C V_c (own figure) | | 5.83 % at ff (4.91 % ss, 5.03 % tt) | drift at tt, ss, ff in CI before commit ddecb37, now `make drift-frozen` | schematic |
 | pump_match (own row) | at most 2 % | 0.178 % (ss, 100 C), on the pump LSB of I_u/8 | cp at tt, ss, ff, 0 and 100 C | schematic |
 | band current noise at 1 and 10 MHz, code 11 (own figure) | within the jitter budget's 2.0 ps for bias, DAC and transconductor | 8.3 and 5.8 pA/rtHz at ss (136 and 132 before the gate filter); some 1.2 ps through the N = 16 ss loop (23 ps before) | band_noise at tt, ss, ff (`make band-noise`) | schematic; ps an estimate from simulated device noise |
@@ -69,7 +69,8 @@ prints.
 | pump_bandwidth (own row, the pump fault's row on the model bench's short form) | 6 to 15 MHz | 7.98 MHz at tt; 27.21 MHz with the pump fault planted | model_pump at tt, and the pump fault's run, in the clean-clone CI run of commit 0167491 | model from the block runs of 25 C |
 | band move at wake (own figure) | 0.6 us | 0.660 us at every corner, not needed by any swing case | model at tt, ss, ff | model |
 | model_match | at most 20 % | 11.77 % at tt, 3.80 % at ss, 5.55 % at ff, the larger of the model's two comparisons: on the settling run's own phase step (11.77, 2.61, 5.55 %) and on the transistor run (5.40, 3.80, 2.83 %) | loop (two-run form) at tt, ss, ff, clean-clone CI run of commit 0167491 (datasheet, section 10) | model from the loop bench's own block runs, against the schematic settling and transistor runs |
-| spur, power, mismatch rows | | not built (no bench yet) | | |
+| drift_mismatch | at most 4 % | missed by the bias alone (bias-mismatch: the band current's 0 to 100 C change spreads 4.76 points 1 sigma, worst seed 11.9, against some 2 points); no mismatch bench yet | band_noise at tt, 24 seeds | schematic |
+| spur, power, overlap_mismatch, spur_mismatch | | not built (no bench yet) | | |
 | setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
 
 The row figures come from the clean-clone `.ci/run` of commit 0167491 (datasheet, section 8), which passed with every row met before met again. Every row but model_match gave the figures of the clean-clone run of commit dbc4eb5 to the last printed digit, and the divider release rows, which that run failed at ff on KLU, are met at every corner on Sparse; model_match moved with the loop decks' 1 Tohm shunt of commit bb14b21 (15.95, 5.34 and 7.52 % on the 10 Gohm shunt of that run). The make-target figures that were not run again (loop-n16, loop-full, div-top, divider, out-buf's 48 phases, vco-gain) come from the cells before commit cd1d32a. CI
