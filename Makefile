@@ -84,7 +84,8 @@ plots:
 	$(PYTHON) doc/plots.py
 
 out-buf: netlist
-	signoff sim $(CONFIG) out_buf --corner tt,ss,ff | tee $(BUILD)/out_buf.log
+	signoff sim $(CONFIG) out_buf_phases --corner tt,ss,ff | tee $(BUILD)/out_buf.log
+	signoff sim $(CONFIG) out_buf --corner tt,ss,ff | tee -a $(BUILD)/out_buf.log
 
 vco-gain: netlist
 	signoff sim $(CONFIG) vco_gain --corner tt,ss,ff | tee $(BUILD)/vco_gain.log

@@ -7,9 +7,13 @@
 .csparam vhalf = {vdd/2}
 
 * Gear, because trapezoidal integration rings on the kit cells' input nets at time steps
-* above 1 ps. Sparse, because with KLU the operating point failed at ff for N = 16 even
-* with the shunt.
-.options method=gear rshunt=1e10
+* above 1 ps. Each release's operating point goes straight to source stepping (noopiter,
+* gminsteps=0): the direct solve and both gmin stepping forms fail on div_prog's kit
+* cells, and at ff an operating point took 14.3 s of CPU with them and 0.6 s without,
+* with node voltages within 51 uV of each other. With gmin stepping, KLU lost the
+* operating point at ff for N = 16; from source stepping it gives Sparse's figures to the
+* last digit at ff for N = 8 and 16, in 0.8 of the CPU.
+.options method=gear rshunt=1e10 noopiter gminsteps=0 klu
 
 vdd    vdd       0  {vdd}
 

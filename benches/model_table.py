@@ -592,7 +592,7 @@ xfb      0 vdd fb_clk fb_b INVx1_ASAP7_75t_L
 {circuit.KIT_SOLVER}
 """ + circuit.transient(stop, step, ["vco_out", "d2", "fb_clk"], f"{name}.txt"))
     run.ngspice_with_aids(corner, name, lambda aid: run.deck(corner, name, f"{aid}\n{body}", temp=temp),
-                          circuit.OPERATING_POINT_AIDS, stop)
+                          circuit.LATENCY_AIDS, stop)
     time, waves = measure.read_wrdata(corner.folder / f"{name}.txt", 3)
     ring, d2, feedback = (measure.crossings(time, wave, corner.vdd / 2) for wave in waves)
     return (measure.latency(ring, d2, START), measure.latency(d2, feedback, START)), _spent(before)

@@ -51,6 +51,11 @@ OPERATING_POINT_AIDS = ("", ".option rshunt=1e10", ".option rshunt=1e9",
 # 0.05 ps of Sparse's.
 LOOP_AIDS = (".option rshunt=1e12",) + OPERATING_POINT_AIDS[1:]
 
+# The divider latency runs (the ring, div2_tspc and the whole div_prog on KLU): gmin
+# stepping failed on div_prog's kit cells at tt, where an operating point took 23 s of
+# CPU through it and 2 s by source stepping alone, so source stepping goes first.
+LATENCY_AIDS = (".option gminsteps=0",) + OPERATING_POINT_AIDS
+
 # KLU for the loop's decks, the divider latency run, the top band's divider run and the
 # standby case: the kit cells' extracted nets give them thousands of equations, which
 # KLU solves in 0.55 to 0.7 of the CPU of the default Sparse solver. The oscillator decks
