@@ -821,7 +821,9 @@ alone, the sweep stopped at its first failure).
 The output buffer bench toggles oe at 48 phases of a 4.0 GHz and of a 6.5 GHz clock,
 above band 15's highest measured frequency (6.02 GHz), each through 200 ohm into
 50 fF (`make out-buf`, present cells). No pulse shorter than 0.8 of the half period
-left ck_out at either frequency.
+left ck_out at either frequency. No row reads this sweep, so CI runs the bench's standby
+part alone; `signoff sim` of the sweep at tt on commit 70def34 gave the tt figures below
+again.
 
 .. list-table::
    :header-rows: 1

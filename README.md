@@ -51,7 +51,7 @@ prints.
 | whole transistor loop, 300 ns, earlier circuit | locked | locked at tt, ss and ff; -8.0, -21.7, -2.2 ps at 300 ns, still moving | make loop-full on commit c9843c5, calibrated with nbias held and released the old way; not run on the present circuit | schematic, earlier circuit |
 | dividers driven by the ring at band 15, every modulus | no wrong period | none at tt, ss, ff, 0 and 100 C, rscale 0.85 (ring up to 6.02 GHz) | make div-top | schematic |
 | divider deck, ideal edges | exact division | exact at every modulus at 4.0 and 7.5 GHz at tt, ss, ff; M = 5 divides up to 14, 12, 14 GHz | make divider | schematic |
-| out_buf, oe at 48 phases | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf | schematic |
+| out_buf, oe at 48 phases (own figure, not in CI) | no runt pulse | none at 4.0 and 6.5 GHz at tt, ss, ff; shortest pulse 65.4 ps at 6.5 GHz, ss | make out-buf (tt rerun on commit 70def34 with the same figures) | schematic |
 | standby current | | 81.8 uA at tt, from the standby operating point (56.5 uA with nbias's diode at I_u) | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | jitter | at most 5 ps | 3.04 ps at ss, the row's corner (ring 2.27, bias 1.90, pump 0.66, in-band 0.20 ps); 3.36 ps at tt and 3.31 ps at ff; ring L(1 MHz) -83.1 dBc/Hz, figure of merit -156.0 dBc/Hz at ss (first estimate by the formula 1.88 ps for the ring) | jitter at ss (CI run of commit 4d26e6c); tt and ff by `make jitter` (datasheet, section 7) | schematic; an estimate from the ring's simulated ISF and device noise through the loop's third-order transfer |
