@@ -25,15 +25,20 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # ---------------------------------------------------------------- floorplan and placement
-export CORE_UTILIZATION  = 40
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export CORE_UTILIZATION       = 40
+export CORE_ASPECT_RATIO      = 1
+export CORE_MARGIN            = 2
+export PLACE_DENSITY_LB_ADDON = 0.30
+
+# Congestion goes on to the detailed router, whose violations are the route row's figure,
+# in place of stopping the flow in global routing.
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion -verbose
 
 # ---------------------------------------------------------------- repair and run
-export HOLD_SLACK_MARGIN = 10
-export OR_SEED           = 7
-export NUM_CORES        ?= 2
+export SETUP_SLACK_MARGIN = 10
+export HOLD_SLACK_MARGIN  = 10
+export OR_SEED            = 7
+export NUM_CORES         ?= 2
 
 # per-corner slack, window path and derate in reports/6_figures.rpt
 export POST_FINAL_REPORT_TCL = $(FLOW_ROOT)/flow/figures.tcl
