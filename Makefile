@@ -13,7 +13,7 @@ LEAVES := ref_buf pfd cp lpf vc_ref bias_tc band_dac vco_gm ring5 div2_tspc div_
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLIST_FILES := $(LEAVES:%=$(NETLISTS)/%.spice)
 
-.PHONY: all netlist synth test logic model-table model loop loop-full model-match loop-n16 release plots out-buf vco-gain standby div-top divider band-noise drift-frozen jitter wire-load wire-load-loop wire-load-chain wire-load-group crossings clean
+.PHONY: all netlist synth test logic model-table model loop loop-full model-match loop-n16 release plots out-buf vco-gain standby div-top divider band-noise drift-frozen jitter wire-load wire-load-loop wire-load-chain wire-load-group crossings flow flow-picture clean
 
 all: netlist
 
@@ -151,6 +151,16 @@ CROSSINGS     := ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
 crossings: netlist
 	set -o pipefail; signoff sim signoff/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --corner $(CROSSINGS) \
 	    --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
+
+# ---------------------------------------------------------------- controller layout
+flow:
+	@mkdir -p $(BUILD)
+	set -o pipefail; signoff sim $(CONFIG) flow --out $(BUILD)/flow_bench 2>&1 | tee $(BUILD)/flow.log
+
+# doc/flow_routed.png from the routed block of make flow
+flow-picture:
+	klayout -zz -r flow/picture.py -rd gds=$(BUILD)/flow_bench/spec/flow/tt/orfs/results/asap7/wimtoc_ctrl/base/6_final.gds \
+	    -rd lyp=$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp -rd png=doc/flow_routed.png
 
 clean:
 	rm -rf $(BUILD)
