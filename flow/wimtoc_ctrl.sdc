@@ -21,20 +21,17 @@ set_input_delay  800 -clock ref_clk $register_inputs
 set_output_delay 800 -clock ref_clk [get_ports {reg_rdata[*]}]
 
 # ---------------------------------------------------------------- asynchronous pins
-# Each of these goes through two flip-flops or a reset synchroniser before it is used.
+# rst_n, standby and nsel are synchronised, up and dn timed by the analog core, oe gates ck_oe
 set_false_path -from [get_ports {rst_n standby oe nsel[*] up dn}]
 
 # ---------------------------------------------------------------- crossings
-# The watchdog takes the reference as a Gray count and lock through two flip-flops, and
-# lor and the pump hold reach the reference side through synchronisers.
+# Gray count, lock and lor cross through two flip-flops, the pump hold through a reset synchroniser
 set_clock_groups -asynchronous -group fb_clk -group {ref_clk d2}
 
-# Counts are read only after their window has shut, and a phase hit clears lock through
-# a reset synchroniser.
+# Counts are read after their window has shut, a phase hit clears lock through a reset synchroniser
 set_false_path -from [get_clocks d2] -to [get_clocks ref_clk]
 
-# The counter clears are raised only while the gate is shut, and go stops the ring
-# asynchronously by design.
+# Counter clears rise only while the gate is shut, and go stops the ring asynchronously
 set_false_path -from [get_clocks ref_clk] -to [get_cells {counters.counter_?.count?0?* ring_domain.*}]
 
 # ---------------------------------------------------------------- window path
