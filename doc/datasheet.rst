@@ -1271,6 +1271,10 @@ vc_ref and the bands bench, unchanged, took 2.0 to 2.7 times as long in the run 
      - 738 s wall
      - 554 s wall
 
+The flow bench is in neither run. On two cores it took 594 to 680 s of wall time and
+957 to 1103 s of CPU (`signoff sim`, section 9.1), and its planted fault runs the flow
+once more (636 s, 1082 s of CPU).
+
 The run of commit 4d26e6c took 87.6 minutes of wall time (5256 s) and 564 CPU-minutes
 (33756 s user, 80 s system, by `/usr/bin/time`). The run of commit 0167491 took 130.9
 minutes of wall time and 924 CPU-minutes (55278 s user, 146 s system), the rows 7229 s
@@ -1376,7 +1380,8 @@ every count, and a small block clocked by d2 stops the ring and opens the output
 A third block on d2 samples the PFD's UP and DN on its falling edge for the phase check.
 Yosys (read_slang, `make synth`) maps it to 3312 generic cells, 330 of them flip-flops,
 with no latch. tests/test_rtl.py compiles it in Icarus and fails on a latch or an
-asynchronous-load flip-flop. It has not been through the OpenROAD flow yet.
+asynchronous-load flip-flop. Its layout is made by the stock OpenROAD flow on asap7
+(section 9.1).
 
 The IP's pins are the controller's pins below, with ref_in and ck_out on the analog
 core. Every other controller output drives the analog core input of the same name
@@ -1819,6 +1824,107 @@ answers, and checks the RTL alone on overflowed counts and on a fine gain of one
 The Python search fails a band only where C_high <= C_low, so the two would differ on a
 difference of exactly 1, which no case reaches with a real tuning curve (53 to 80 counts
 in the cold cases at tt).
+
+
+9.1 Layout
+----------
+
+flow/run.sh takes the controller from rtl/ to GDS with the kit's ORFS flow
+(flow/config.mk, constraints in flow/wimtoc_ctrl.sdc), in a work folder outside the
+flow's own tree. Synthesis maps to the slow library. Placement, clock-tree synthesis,
+routing and every repair then see the slow and fast corners of the kit's Liberty, with
+hold repaired to 10 ps and setup to 10 ps of margin. The cells are lvt, as in the analog
+core, and the repair may swap a cell to slvt. The seed is fixed (OR_SEED = 7), and the
+flow runs on two cores unless NUM_CORES says otherwise. The flow bench (`make flow`)
+runs the script and reads its final reports. Its figures are given below, from
+`signoff sim signoff/wimtoc.toml flow`.
+
+The constraints are in ps. The clocks are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Basis
+   * - ref_clk
+     - 4000 ps
+     - 250 MHz reference
+   * - fb_clk
+     - 1328 ps
+     - band search, 6.02 GHz ring over N = 8
+   * - d2
+     - 332 ps
+     - the same ring over 2 (3.01 GHz)
+
+fb_clk is asynchronous to ref_clk and d2. Every signal between them passes a
+two-flip-flop synchroniser, a Gray count or a reset synchroniser. Paths from d2 to
+ref_clk are false, because counts are read only after their window has shut and a phase
+hit clears lock through a reset synchroniser. From ref_clk to d2 the counter clears and
+the ring's go are false, because a clear is raised only while the gate is shut and go
+stops the ring asynchronously. The asynchronous pins (rst_n, standby, oe, nsel, up, dn)
+are false paths. The register port has 800 ps of input and output delay on ref_clk.
+
+The window request is the one timed crossing. At lock the divider edge meets the
+reference edge, and the falling d2 edge that samples a window boundary comes half a d2
+period after the rising d2 edge behind the divider edge. At N = 16 (ring 4.0 GHz) with
+div_prog's slow latency of 73 ps that falling edge is 177 ps after ref_clk, which is the
+window path's maximum delay, and the falling edge before it, 323 ps ahead of ref_clk,
+sets its minimum. Both are measured from the clock pins, so the two clock trees count.
+A 5 % derate (set_timing_derate, early and late) applies to every cell and net. The
+bench reads it back from the timing: the arrival of the slow corner's worst setup path
+from ref_clk, and that of the fast corner's worst hold path, rise by 5.000 % and fall by
+5.000 % against the same paths without derating.
+
+The routed block's figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack
+     - 15.9 ps
+     - 88.2 ps
+   * - worst hold slack
+     - 27.7 ps
+     - 13.6 ps
+   * - window path setup slack
+     - 24.4 ps
+     - 95.3 ps
+   * - power (ORFS's activity defaults)
+     - 0.767 mW
+     - 1.061 mW
+   * - cell area, utilisation
+     - 446 um^2, 43.0 %
+     -
+   * - standard cells (ORFS count)
+     - 3969
+     -
+   * - violations after detailed routing
+     - 0
+     -
+
+The worst setup path at both corners is the d2 counter's gate, from
+counters.window[1] on the falling d2 edge to the first stage of counter A on the rising
+one, half a d2 period. With rvt cells it missed by 75 ps at the slow corner and with
+lvt alone by 14 ps, before routing. The worst hold path is the standby flag's
+synchroniser (flag_sync). The window path's slack at the slow corner, 24 ps, is well
+under the some 100 ps estimated from div_prog's latency and the logic's clock-to-out
+and setup alone, because the ref_clk tree takes some 104 ps to the launching
+flip-flop against some 62 ps of the d2 tree to the window flip-flops. Two runs of
+the flow took 594 and 680 s of wall time and 957 and 1103 s of CPU on two cores, with
+the same figures.
+The routed block is shown below (M2 and above, `make flow-picture` after `make flow`).
+
+.. image:: flow_routed.png
+   :width: 320
+
+The planted fault flow_lvt_only leaves the flow's cell list at lvt alone. With no slvt
+cell to swap onto the d2 counters' gate path, that path misses setup by 11.3 ps at the
+slow corner (setup_slack -0.0112 ns, `signoff sim` on a patched copy), so the fault fails
+the row setup_slack. Hold, the derate and the routing were met in that run.
 
 10 Real-number model
 ====================
@@ -2301,8 +2407,8 @@ state of run B (section 8); the rerun of bias and vc_ref took 4 minutes.
 =============
 
 Everything not yet built or met is on signoff/pending, which CI prints: the band move at
-wake over 0.6 us, the model bench's CPU over its aim, the OpenROAD flow of the
-controller, the pump, power and mismatch benches, the layout fault, the run cost and the static phase error.
+wake over 0.6 us, the model bench's CPU over its aim, the pump, power and mismatch
+benches, the run cost and the static phase error.
 The drift_mismatch row is missed by the bias chain alone, before any mismatch bench: the
 band_noise bench at tt over 24 seeds spreads the band current's change from 0 to 100 C by
 4.76 points at 1 sigma (worst seed 11.9), against some 2 points that the row leaves
