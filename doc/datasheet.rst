@@ -152,8 +152,10 @@ that enters standby from running sees the same tail once, decaying as itune sett
 
 The table below sums up every row of the specification and of the project's own that
 has been run. Each figure is the worst over the row's corners and conditions, from the
-clean-clone `.ci/run` of commit 0167491 (section 8) on the schematic netlists, and from the
-model where the run says so. The rows without a bench yet stand on signoff/pending.
+clean-clone `.ci/run` of commit a4dcd89 (section 8) on the schematic netlists, which gave
+the figures of the run of commit 0167491 for every row that both ran, from the model
+where the run says so, and from the routed layout for the flow rows. The rows without a
+bench yet stand on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +264,14 @@ model where the run says so. The rows without a bench yet stand on signoff/pendi
      - at most 0
      - 0 unknown output bits
      - logic (Icarus reset test)
+   * - setup_slack, hold_slack
+     - at least 0 ns at the slow and fast corners, 5 % derate
+     - 15.9 ps setup (slow), 13.6 ps hold (fast)
+     - flow (section 9.1)
+   * - timing_derate, route_violations
+     - at least 5 %, none
+     - 5.000 %, 0
+     - flow
 
 4 Frequency plan
 ================
@@ -1196,119 +1206,115 @@ CI runs `signoff run signoff/wimtoc.toml` whole after the unit tests: the benche
 rows use, at every point of those rows, started in the order of the rows (the loop's
 first), and then the planted faults. Sign-off starts eight jobs on this 8-core machine,
 and every bench of a row runs one simulation at a time, so the jobs are the machine's
-threads (model_pump keeps three, because the pump fault's run of it ends CI). The
-decks of the loop bench, the divider latency run and out_buf's standby case use the
-KLU solver, which the kit cells' extracted nets favour, and the loop bench runs its
-divider latency run beside its release run.
+threads (model_pump keeps three, because the pump fault's run of it ends CI, and the
+flow runs on two cores). The decks of the loop bench, the divider release and latency
+runs and out_buf's standby case use the KLU solver, which the kit cells' extracted nets
+favour, and the loop bench runs its divider latency run beside its release run. The
+divider release decks and the latency runs go straight to source stepping for their
+operating points, since the direct solve and gmin stepping fail on div_prog's kit cells
+and cost some 14 s of CPU each time. out_buf's 48-phase sweep, which no row reads, is
+left to `make out-buf`, and CI runs the bench's standby part alone.
 
 The table below gives each bench's CPU in two clean-clone `.ci/run` runs with an empty
-HOME on this machine with nothing else running: that of commit 4d26e6c, before the model
-bench's restart runs, and that of commit 0167491, the present benches. Both passed. The
-command benches give their own cpu_s figures; for the decks the wall time of each run is
-given, one run a core. The two runs were made on machine states some 2.1 times apart:
-vc_ref and the bands bench, unchanged, took 2.0 to 2.7 times as long in the run of
-0167491.
+HOME on this machine with nothing else running: that of commit 0167491 and that of
+commit a4dcd89, the present benches. Both passed, with the same figures for every row
+that both ran. The command benches give their own cpu_s figures; for the decks and the
+flow the wall time of each run is given, one run a core (two for the flow). The two
+runs were made on machine states some two times apart: the unchanged benches took 1.8
+to 2.4 times as long in the run of 0167491.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Points
-     - CPU a point, 4d26e6c
      - CPU a point, 0167491
+     - CPU a point, a4dcd89
    * - loop, two-run form
      - 3
-     - 3957 s (tt), 3783 s (ss), 4100 s (ff)
-     - 4380 s (tt), 4344 s (ss), 4457 s (ff); settling runs 1945 to 2010 s,
-       transistor runs 1136 to 1202 s, the divider latency run (198 to 207 s) beside
-       the release run
+     - 4380 s (tt), 4344 s (ss), 4457 s (ff)
+     - 2160 s (tt), 2163 s (ss), 2172 s (ff); settling runs 888 to 951 s, transistor
+       runs 657 to 692 s, calibration 121 to 125 s
    * - model
      - 3
-     - 1005 to 1066 s, three simulations at a time
-     - 2527 s (tt), 2748 s (ss), 2815 s (ff), one at a time, with the restart runs on
-       each N's band and div_prog's latency run since commit ec24dbf (first sweep 992 to
-       1123 s, curves 568 to 616 s, timing runs 890 to 1118 s)
+     - 2527 s (tt), 2748 s (ss), 2815 s (ff)
+     - 1077 s (tt), 1153 s (ss), 1152 s (ff)
    * - jitter (ss)
      - 1
-     - 1045 s, two simulations at a time
-     - 2412 s, one at a time
+     - 2412 s
+     - 994 s
    * - bands
      - 12
-     - 325 to 377 s
      - 655 to 773 s
+     - 357 to 428 s
    * - drift
      - 9
-     - 395 to 435 s, with the frozen settings
-     - 671 to 786 s, without them
-   * - out_buf, with its standby case
+     - 671 to 786 s
+     - 337 to 358 s
+   * - out_buf
      - 3
-     - 631 to 688 s
-     - 1090 to 1127 s, the standby case on KLU
+     - 1090 to 1127 s, the 48-phase sweep and the standby case
+     - 143 to 165 s, the standby case alone
    * - div_release (wall time)
      - 3
-     - 996 to 1049 s
-     - 2085 to 2223 s, on Sparse
+     - 2085 to 2223 s, Sparse with gmin stepping
+     - 397 to 463 s, KLU from source stepping
    * - pfd_release (wall time)
      - 3
-     - 407 to 415 s
-     - 982 to 1170 s, tanh-edged sources
+     - 982 to 1170 s
+     - 411 to 462 s
    * - div_release_short (wall time)
      - 3
-     - 65 to 82 s
-     - 161 to 169 s, on Sparse
+     - 161 to 169 s
+     - 21 to 28 s
    * - model_pump (tt)
      - 1
-     - not in CI
      - 977 s, three simulations at a time
+     - 325 s, three simulations at a time
    * - vc_ref, cp, preset_leak (wall time)
      - 3, 6, 6
-     - 56 to 60 s, 12 to 24 s, 3 to 5 s
      - 131 to 157 s, 30 to 57 s, 13 to 22 s
+     - 62 to 66 s, 14 to 25 s, 4 to 6 s
    * - logic (Icarus, no corners)
      - 1
-     - 59 s (44 cases)
      - 210 s (61 cases)
+     - 105 s (61 cases)
+   * - flow (ORFS, no corners)
+     - 1
+     - not built
+     - 946 s on two cores, 647 s of wall time
    * - faults
-     - 3
-     - 738 s wall
+     - 3, then 4
      - 554 s wall
+     - 532 s wall, with the flow fault
 
-The flow bench is in neither run. On two cores it took 594 to 680 s of wall time and
-957 to 1103 s of CPU (`signoff sim`, section 9.1), and its planted fault runs the flow
-once more (636 s, 1082 s of CPU).
+The run of commit a4dcd89 took 60.0 minutes of wall time and 411 CPU-minutes (24517 s
+user, 159 s system, by `/usr/bin/time`), the rows 3041 s and the faults 532 s, and passed
+(SIGNOFF OPEN: the spec items open are the five rows without a bench, on
+signoff/pending). Every row met before gave the figures of the run of 0167491 to its
+last printed digit, the flow rows were met, and the four planted faults were caught. The
+loop bench ended 35 minutes into the run, and the rows' CPU, not the loop's chain, set
+the wall time: the last rows (pfd_release, the flow and model_pump) ended at 47 to 51
+minutes. The run of commit 0167491 had taken 130.9 minutes and 924 CPU-minutes on the
+slow state, and CI's own run of the same benches was stopped at its 7200 s.
 
-The run of commit 4d26e6c took 87.6 minutes of wall time (5256 s) and 564 CPU-minutes
-(33756 s user, 80 s system, by `/usr/bin/time`). The run of commit 0167491 took 130.9
-minutes of wall time and 924 CPU-minutes (55278 s user, 146 s system), the rows 7229 s
-and the faults 554 s, and passed (SIGNOFF OPEN: the spec items open are the nine rows
-without a bench, on signoff/pending). Every row met before was met again: every figure
-but model_match gave that of the clean-clone run of commit dbc4eb5 to its last printed
-digit, and model_match moved with the loop decks' 1 Tohm shunt (section 10). The eight
-cores were full for the first 100 minutes; the loop bench ended 73 minutes into the run
-and the last row, pfd_release at ff, at 120 minutes. Scaled by the 2.1 times between the
-two machine states, an estimate and not a run, the run of 0167491 would take some 62
-minutes and 440 CPU-minutes on the usual state. On the slow state itself it took longer
-than CI's 120 minutes; CI's own machine ran the commits of its last five passing runs in
-69 to 94 minutes.
-
-The run of commit dbc4eb5, the first with the measures of attempt 7 below, took 123.2
-minutes and 867 CPU-minutes on the same slow state and failed: div_release and
-div_release_short lost their operating point at ff on KLU for N = 16 (failure note
-"Divider release: KLU lost the operating point at ff"), so the divider fault could catch
-nothing. Commit b98d759 put the divider release decks back on Sparse, which costs them
-some 1.5 times KLU's CPU.
+Most of the gain is the machine state: the unchanged benches (loop, model, jitter,
+bands, drift, vc_ref) took 1.8 to 2.4 times as long in the run of 0167491. The measures
+of attempt 8 below saved some 3300 s of CPU, about an eighth of the run of 0167491
+scaled to this state, an estimate from the two runs' bench figures: out_buf's standby
+part alone is some 0.3 of the whole bench (262 of 908 s at tt in one `signoff sim`), and
+the divider release decks took some 0.4 of their former CPU.
 
 CI's own run of commit 5546a21, with the benches of ec24dbf, was stopped at its
 7200 s (failure note "Closed loop: CI did not finish within its 120 minutes",
-section 5). In the clean-clone run A of ec24dbf the model bench had taken 1759 to
-1941 s a corner, three simulations at a time at each corner, which with the jitter
-bench's two put fifteen ngspice runs on the eight cores in CI's first half hour.
+section 5).
 
 The specification's aim is 30 minutes of CI, and CI's limit is 120 minutes. The aim is
 missed and stays on signoff/pending (run-cost). The rows' CPU sets the wall time: it
 fills the eight cores for most of the run, while the loop bench's chain of calibration,
-release, settling and transistor runs took 73 minutes at ff on the slow state (some 35
-minutes of the usual state, scaled).
+release, settling and transistor runs took 35 minutes in the run of a4dcd89 and 73
+minutes at ff on the slow state of the run of 0167491. On that slow state the run of
+a4dcd89 would take some two hours, an estimate, which is CI's limit.
 A run's CPU follows its time steps times its devices. On the oscillator decks the
 Sparse and KLU solvers, gear or trap and a looser reltol cost the same, so the device
 model dominates there. On decks with many kit cells, whose extracted nets give a deck
@@ -1325,10 +1331,11 @@ Outside CI the make targets cost the following on this machine: `make jitter` 13
 1037 and 1811 s of CPU at tt, ss and ff (the three side by side, two ngspice threads
 each) and `make band-noise` 165, 29 and 30 s on the present cells; on the cells before
 commit cd1d32a, `make div-top` 611 to 724 s a point, `make divider` 20 to 21 minutes a
-corner, `make out-buf` 338 to 359 s a corner, `make vco-gain` 143 to 159 s a corner and
+corner, `make out-buf` 338 to 359 s a corner (908 s at tt with the standby case, `signoff
+sim` on commit 70def34), `make vco-gain` 143 to 159 s a corner and
 `make loop-n16` 2596 s at tt.
 
-Seven attempts have been made on the cost, each recorded in the failure notes:
+Eight attempts have been made on the cost, each recorded in the failure notes:
 
 1. Longer steps on the oscillator deck ("Oscillator benches: trap integration lost the
    bias at a longer step", section 4): limits of 6, 8 and 12 ps stalled at the ring's
@@ -1369,7 +1376,16 @@ Seven attempts have been made on the cost, each recorded in the failure notes:
    machine state on which unchanged decks ran 2.0 to 2.5 times slower than in the run of
    4d26e6c, where they had taken 1465 to 1503 s. The divider release decks went back
    to Sparse, and the run of commit 0167491 took 130.9 minutes on the slow state, some
-   62 minutes of the usual state (scaled, an estimate).
+   62 minutes of the usual state (scaled, an estimate). CI's own run of that work was
+   stopped at its 7200 s.
+8. The divider release decks on KLU from source stepping, the divider latency runs from
+   source stepping first, out_buf's 48-phase sweep out of CI and pfd_release started
+   before the standby rows ("Closed loop: CI did not finish within its 120 minutes",
+   section 5.6): the direct solve and gmin stepping failed on div_prog's kit cells at
+   every release, an operating point taking 14.3 s of CPU at ff against 0.6 s by source
+   stepping alone. The run of commit a4dcd89 took 60.0 minutes and 411 CPU-minutes.
+   Source stepping first on the loop's own decks saved some 9 s an operating point at tt
+   (16 s against 7 s on release_open) and was not kept.
 
 9 Controller
 ============
@@ -1835,11 +1851,14 @@ flow/run.sh takes the controller from rtl/ to GDS with the kit's ORFS flow
 (flow/config.mk, constraints in flow/wimtoc_ctrl.sdc), in a work folder outside the
 flow's own tree. Synthesis maps to the slow library. Placement, clock-tree synthesis,
 routing and every repair then see the slow and fast corners of the kit's Liberty, with
-hold repaired to 10 ps and setup to 10 ps of margin. The cells are lvt, as in the analog
-core, and the repair may swap a cell to slvt. The seed is fixed (OR_SEED = 7), and the
+hold repaired to 10 ps and setup to 10 ps of margin. Synthesis and the repair choose
+from the kit's lvt and slvt cells: in the routed netlist of the clean-clone CI run of
+commit a4dcd89, 414 cells are slvt and 3257 lvt, apart from tap and filler cells. The
+slvt cells leak more, and their share is in the flow's power figure below. The seed is fixed (OR_SEED = 7), and the
 flow runs on two cores unless NUM_CORES says otherwise. The flow bench (`make flow`)
 runs the script and reads its final reports. Its figures are given below, from
-`signoff sim signoff/wimtoc.toml flow`.
+`signoff sim signoff/wimtoc.toml flow` and, the same to the last printed digit, from the
+clean-clone CI run of commit a4dcd89 (647 s of wall time and 946 s of CPU on two cores).
 
 The constraints are in ps. The clocks are given below.
 

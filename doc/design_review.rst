@@ -27,7 +27,9 @@ the specification's ranges and twice the wire load were then run on the schemati
 (datasheet, sections 11 and 12): every block worked at the crossings once two benches
 were mended (failure note "Crossings: the bias core's operating point and disable edge
 at ss, 0 C"), and no row that ran at 0.30 fF lost its margin by more than the
-datasheet states; they added no fault to the list below.
+datasheet states; they added no fault to the list below. The controller's routed
+layout added J9, and a reading of the drift bench against the chip's wake sequence
+added J10.
 
 2 Faults and fixes
 ==================
@@ -904,6 +906,27 @@ The logic, the model and the later benches stand on signoff/pending.
      - band_noise bench at tt: 12.9 %, 4.76 points (worst 11.9), 6.07
        points at 7 to 8; bands and drift rows in CI; bias-mismatch stays on
        signoff/pending.
+
+   * - J9
+     - After layout the window path keeps 24 ps at the slow corner, not the
+       some 100 ps estimated from div_prog's latency and the logic's
+       clock-to-out and setup, because the ref_clk tree reaches the launching
+       flip-flop some 42 ps later than the d2 tree reaches the window
+       flip-flops.
+     - moderate
+     - The flow constrains the path from the clock pins (177 ps maximum,
+       -323 ps minimum at N = 16) and prints its slack; no change to the
+       clock trees yet.
+     - Flow bench (`signoff sim`, datasheet section 9.1): window path setup
+       slack 24.4 ps at the slow corner and 95.3 ps at the fast one.
+   * - J10
+     - The drift bench holds vctrl at V_c (k = 0), while the chip wakes at
+       V_c + k step with its stored k, so the stretch figure at ss does not
+       hold from the stored preset.
+     - minor (records)
+     - The datasheet and signoff/pending say the figures are at k = 0 and
+       that drift_stretch is missed at ss from the stored preset.
+     - Drift bench in CI, unchanged.
 
 3 Not adopted
 =============

@@ -13,9 +13,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_ROOT)/flow/wimtoc_ctrl.sdc
 
 # ---------------------------------------------------------------- library and corners
-# lvt, as in the analog core, with slvt for the repair's swaps. The d2 counters' gate
-# has half a 3.01 GHz d2 period, which rvt misses by 75 ps and lvt alone by 14 ps at
-# the slow corner.
+# lvt and slvt cells, which synthesis and the repair both choose from. The d2 counters'
+# gate has half a 3.01 GHz d2 period, which rvt misses by 75 ps and lvt alone by 14 ps
+# at the slow corner.
 export ASAP7_USE_VT   = LVT SLVT
 
 # Synthesis maps to the slow library. Every later repair and report sees both corners.

@@ -55,7 +55,7 @@ prints.
 | standby current | | 81.8 uA at tt, from the standby operating point (56.5 uA with nbias's diode at I_u) | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | jitter | at most 5 ps | 3.04 ps at ss, the row's corner (ring 2.27, bias 1.90, pump 0.66, in-band 0.20 ps); 3.36 ps at tt and 3.31 ps at ff; ring L(1 MHz) -83.1 dBc/Hz, figure of merit -156.0 dBc/Hz at ss (first estimate by the formula 1.88 ps for the ring) | jitter at ss (CI run of commit 4d26e6c); tt and ff by `make jitter` (datasheet, section 7) | schematic; an estimate from the ring's simulated ISF and device noise through the loop's third-order transfer |
-| whole signoff run | aim of 30 minutes of CI | 130.9 minutes and 924 CPU-minutes on 8 cores for commit 0167491, passed, on a machine state on which unchanged benches ran 2.0 to 2.7 times slower than in the run of commit 4d26e6c (87.6 minutes, 564 CPU-minutes), so some 62 minutes on the usual state (scaled by 2.1, an estimate); the aim missed after seven recorded attempts, and over CI's 120 minutes on this slow state | `.ci/run` on clean clones of commits 4d26e6c and 0167491, both passed (datasheet, section 8) | |
+| whole signoff run | aim of 30 minutes of CI | 60.0 minutes and 411 CPU-minutes on 8 cores for commit a4dcd89, passed (rows 3041 s, faults 532 s); 130.9 minutes and 924 CPU-minutes for commit 0167491 on a machine state on which unchanged benches ran 1.9 to 2.1 times slower; the aim missed after eight recorded attempts | `.ci/run` on clean clones of commits 0167491 and a4dcd89, both passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 57 of 61 cases pass on the controller with the re-anchor, the pump hold's lift and the phase check; a phase hit that moves the reference out of its d2 cell clears lock within 6 ns, and the loop relocks from the stored codes in 0.390 to 0.392 us after jumps of +0.7 ns at N = 16 and +-0.8 ns at N = 8, 0.403 and 0.531 us after gaps of three periods, 0.392 and 0.522 us after 1 ns jumps; lock holds at every N through a -0.2 % period step; ring_slip_0p1_n8, ring_slip_0p2_n8, ref_125mhz_n16 and ref_jump_mid_early_n16 (lock high only at the jumped edge itself) are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
@@ -71,9 +71,11 @@ prints.
 | model_match | at most 20 % | 11.77 % at tt, 3.80 % at ss, 5.55 % at ff, the larger of the model's two comparisons: on the settling run's own phase step (11.77, 2.61, 5.55 %) and on the transistor run (5.40, 3.80, 2.83 %) | loop (two-run form) at tt, ss, ff, clean-clone CI run of commit 0167491 (datasheet, section 10) | model from the loop bench's own block runs, against the schematic settling and transistor runs |
 | drift_mismatch | at most 4 % | missed by the bias alone (bias-mismatch: the band current's 0 to 100 C change spreads 4.76 points 1 sigma, worst seed 11.9, against some 2 points); no mismatch bench yet | band_noise at tt, 24 seeds | schematic |
 | spur, power, overlap_mismatch, spur_mismatch | | not built (no bench yet) | | |
-| setup_slack, hold_slack, timing_derate, route_violations | | not built (no flow yet) | | |
+| setup_slack, hold_slack | at least 0 ns | 15.9 ps setup at the slow corner (88.2 ps fast), 13.6 ps hold at the fast corner (27.7 ps slow); window path 24.4 ps at the slow corner | flow (ORFS on asap7, slow and fast Liberty) in the clean-clone CI run of commit a4dcd89 | routed layout, the flow's own timing |
+| timing_derate, route_violations | at least 5 %, none | 5.000 % read back from the timing, 0 violations; 446 um^2 of cells, 3969 cells, 43.0 % utilisation | flow, clean-clone CI run of commit a4dcd89 | routed layout |
+| planted fault flow_lvt_only (the flow's cell list left at lvt alone) | setup_slack row fails | setup_slack -0.0112 ns | the fault's run in the clean-clone CI run of commit a4dcd89 | routed layout |
 
-The row figures come from the clean-clone `.ci/run` of commit 0167491 (datasheet, section 8), which passed with every row met before met again. Every row but model_match gave the figures of the clean-clone run of commit dbc4eb5 to the last printed digit, and the divider release rows, which that run failed at ff on KLU, are met at every corner on Sparse; model_match moved with the loop decks' 1 Tohm shunt of commit bb14b21 (15.95, 5.34 and 7.52 % on the 10 Gohm shunt of that run). The make-target figures that were not run again (loop-n16, loop-full, div-top, divider, out-buf's 48 phases, vco-gain) come from the cells before commit cd1d32a. CI
+The row figures come from the clean-clone `.ci/run` of commit a4dcd89 (datasheet, section 8), which passed with every row met before met again, each to the last printed digit of the clean-clone run of commit 0167491, and with the flow rows met for the first time. The make-target figures that were not run again (loop-n16, loop-full, div-top, divider, vco-gain) come from the cells before commit cd1d32a. CI
 runs `signoff run` on the schematic netlists; the others from the make targets named. The whole transistor loop takes over
 30 minutes a corner on the 20 nm stacks, so CI takes the specification's two-run form for
 the lock rows: a settling run with a behavioural oscillator and dividers fitted at the
@@ -106,14 +108,17 @@ phase step), `make loop-n16` (the two-run form at N = 16, tt), `make release` (t
 with the pump off at every N and corner), `make out-buf`, `make vco-gain`,
 `make standby`, `make div-top`, `make divider`, `make band-noise` (band current noise, settling and seeded spread), `make drift-frozen` (the drift bench with vctrl also frozen at 25 C's V_c), `make jitter` (the jitter bench and its budget at every corner), `make logic` (the logic bench),
 `make model-table` (the real-number model's block runs at every corner), `make model` (the
-model bench at every corner) and `make synth`
-(the controller through Yosys).
+model bench at every corner), `make synth`
+(the controller through Yosys), `make flow` (the controller's layout, the CI flow bench) and
+`make flow-picture` (doc/flow_routed.png from that layout). `make out-buf` runs the 48-phase
+sweep, which CI leaves out, and the standby case.
 
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), `xschem`,
 `ngspice` with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT`, Icarus Verilog
-(`iverilog`, `vvp`), Yosys with read_slang, `make` and Python 3 with NumPy and pytest
+(`iverilog`, `vvp`), Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts with the
+asap7 platform in `$FLOW_HOME`, KLayout, `make` and Python 3 with NumPy and pytest
 (matplotlib for the datasheet plots and the jitter bench's phase-noise plot). The controller's benches run in Icarus Verilog,
 not Verilator, because the reset test needs a four-state simulator in which an unknown
 stays unknown, and the real-number core's real-valued delays need event timing, which

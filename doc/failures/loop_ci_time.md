@@ -38,6 +38,7 @@ Each run is a `.ci/run` on a clean clone with an empty HOME on this 8-core machi
 | ec24dbf, run B | as run A | stopped by hand at 84 minutes | not taken | settling runs over 40 minutes each | the same benches 1.6 to 1.8 times slower than in run A (vc_ref alone 104 s against 56 to 60 s), so the loop's transistor runs at tt and ff could not end inside the bench's 120-minute time-out |
 | dbc4eb5 | KLU on the kit-cell decks, one thread a bench, latency run beside release, drift without the frozen settings | 123.2 min | 867 CPU-min | 4454, 4229, 5769 s | failed: divider release decks lost their operating point at ff on KLU; unchanged benches 2.0 to 2.5 times slower than in the run of 4d26e6c |
 | 0167491 | divider release decks back on Sparse, the loop's KLU decks from a 1 Tohm shunt, pfd_release on tanh-edged sources | 130.9 min | 924 CPU-min | 4380, 4344, 4457 s | passed; the same slow state (vc_ref 131 to 157 s, bands 655 to 773 s a point), some 62 minutes of the usual state (scaled, an estimate) |
+| a4dcd89 | divider release decks on KLU from source stepping, latency runs from source stepping, out_buf's sweep out of CI, the flow bench and its fault | 60.0 min | 411 CPU-min | 2160, 2163, 2172 s | passed; unchanged benches 1.8 to 2.4 times faster than in the run of 0167491 |
 
 ## 5 CI's own run of commit 5546a21
 
@@ -67,3 +68,11 @@ It took 123.2 minutes of wall time and 867 CPU-minutes on a machine state on whi
 ### 5.5 The clean-clone run of 0167491
 
 It passed in 130.9 minutes of wall time and 924 CPU-minutes on the same slow state (vc_ref 131 to 157 s against 56 to 60 s in the run of 4d26e6c), the rows 7229 s and the faults 554 s. The loop bench locked at every corner with no operating point failing, its settling runs took 1945 to 2010 s of CPU and the bench 4344 to 4457 s a corner, and it ended 73 minutes into the run; the rows' CPU kept the eight cores full for some 100 minutes. div_release on Sparse took 2085 to 2223 s a corner and was with pfd_release at ff (1170 s) the last of the rows. On this state the run is over CI's 120 minutes; CI's own machine ran the commits of its last five passing runs in 69 to 94 minutes, and the run scaled to the usual state by 2.1 is some 62 minutes, an estimate.
+
+### 5.6 CI's own run of the work of 0167491
+
+CI's own run of the commits after 9a80d43, whose benches were those of 0167491, printed the lock item and nothing more before it was stopped at its 7200 s, so those commits did not land. The clean-clone run of 0167491 here had taken 130.9 minutes on a machine state on which unchanged benches ran 2.0 to 2.7 times slower than in the run of 4d26e6c, so CI's machine ran at least as slowly.
+
+The rows' CPU, 924 CPU-minutes on that state, sets the wall time on eight cores. Two benches spent much of theirs on work that no row needs. On div_prog's kit cells the direct solve and both gmin stepping forms of every operating point fail before source stepping converges: at ff one operating point of a release took 14.3 s of CPU with them and 0.6 s without, with node voltages within 51 uV of each other, and div_release makes 32 of them a corner. out_buf ran its 48-phase sweep in CI, which no row reads, beside the standby case that the standby rows read.
+
+Commit bc74041 puts the divider release decks on KLU from source stepping (noopiter, gminsteps=0), the divider latency runs on source stepping first, out_buf's standby part alone in CI (the sweep is `make out-buf`), and pfd_release ahead of the standby rows. div_release_short at ff took 46.1 s against 87.5 s with the same figures, and div_release gave no wrong release of 32 at tt, ss and ff. Source stepping first on the loop's own decks saved some 9 s an operating point (release_open at tt, 16 s against 7 s) and was not kept. The clean-clone run of commit a4dcd89 passed in 60.0 minutes and 411 CPU-minutes, the rows 3041 s and the faults 532 s, with every row's figure as in the run of 0167491; most of the gain was the machine state, since unchanged benches ran 1.8 to 2.4 times faster, and the measures above saved some 3300 s of CPU (an estimate from the two runs' bench figures). On a state as slow as that of the run of 0167491 the run would take some two hours, which stays open on signoff/pending (run-cost).
