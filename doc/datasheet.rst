@@ -1944,7 +1944,8 @@ The routed block is shown below (M2 and above, `make flow-picture` after `make f
 
 The planted fault flow_lvt_only leaves the flow's cell list at lvt alone. With no slvt
 cell to swap onto the d2 counters' gate path, that path misses setup by 11.3 ps at the
-slow corner (setup_slack -0.0112 ns, `signoff sim` on a patched copy), so the fault fails
+slow corner (setup_slack -0.0112 ns, `signoff sim` on a patched copy and the fault's run
+in the clean-clone CI run of commit a4dcd89), so the fault fails
 the row setup_slack. Hold, the derate and the routing were met in that run.
 
 10 Real-number model
