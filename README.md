@@ -55,7 +55,7 @@ prints.
 | standby current | | 81.8 uA at tt, from the standby operating point (56.5 uA with nbias's diode at I_u) | make standby | schematic |
 | ring power at 4.0 GHz | | 0.755 to 0.831 mW at ss, 0.924 to 1.007 mW at tt, 1.190 to 1.289 mW at ff | bands at tt, ss, ff | schematic |
 | jitter | at most 5 ps | 3.04 ps at ss, the row's corner (ring 2.27, bias 1.90, pump 0.66, in-band 0.20 ps); 3.36 ps at tt and 3.31 ps at ff; ring L(1 MHz) -83.1 dBc/Hz, figure of merit -156.0 dBc/Hz at ss (first estimate by the formula 1.88 ps for the ring) | jitter at ss (CI run of commit 4d26e6c); tt and ff by `make jitter` (datasheet, section 7) | schematic; an estimate from the ring's simulated ISF and device noise through the loop's third-order transfer |
-| whole signoff run | aim of 30 minutes of CI | 60.0 minutes and 411 CPU-minutes on 8 cores for commit a4dcd89, passed (rows 3041 s, faults 532 s); 130.9 minutes and 924 CPU-minutes for commit 0167491 on a machine state on which unchanged benches ran 1.9 to 2.1 times slower; the aim missed after eight recorded attempts | `.ci/run` on clean clones of commits 0167491 and a4dcd89, both passed (datasheet, section 8) | |
+| whole signoff run | aim of 30 minutes of CI | 60.0 minutes and 411 CPU-minutes on 8 cores for commit a4dcd89, passed (rows 3041 s, faults 532 s); 130.9 minutes and 924 CPU-minutes for commit 0167491 on a machine state on which unchanged benches ran 1.8 to 2.4 times slower; the aim missed after eight recorded attempts | `.ci/run` on clean clones of commits 0167491 and a4dcd89, both passed (datasheet, section 8) | |
 | logic_cases | at least 8 | 57 of 61 cases pass on the controller with the re-anchor, the pump hold's lift and the phase check; a phase hit that moves the reference out of its d2 cell clears lock within 6 ns, and the loop relocks from the stored codes in 0.390 to 0.392 us after jumps of +0.7 ns at N = 16 and +-0.8 ns at N = 8, 0.403 and 0.531 us after gaps of three periods, 0.392 and 0.522 us after 1 ns jumps; lock holds at every N through a -0.2 % period step; ring_slip_0p1_n8, ring_slip_0p2_n8, ref_125mhz_n16 and ref_jump_mid_early_n16 (lock high only at the jumped edge itself) are listed misses (datasheet, section 9) | logic (`signoff sim signoff/wimtoc.toml logic`) | RTL around the real-number core at tt |
 | reset_unknowns | at most 0 | 0 unknown output bits, powered up with standby low and with standby high | logic (Icarus reset test) | RTL |
 | cold start and relock in the logic bench (own figures) | 2.5 us, 0.6 us | 2.164 us at every N, 0.496 us | logic | RTL around the real-number core at tt, typed table |
