@@ -169,11 +169,10 @@ def read_run(work):
 # ---------------------------------------------------------------- run
 
 def run_flow(work, log):
-    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
     start = time.monotonic()
     before = os.times()
     with open(log, "w") as output:
-        status = subprocess.run([str(SCRIPT), str(work)], cwd=ROOT, env=environment,
+        status = subprocess.run([str(SCRIPT), str(work)], cwd=ROOT,
                                 stdout=output, stderr=subprocess.STDOUT).returncode
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)

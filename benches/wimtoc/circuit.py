@@ -59,10 +59,11 @@ LATENCY_AIDS = (".option gminsteps=0",) + OPERATING_POINT_AIDS
 # KLU for the loop's decks, the divider latency run, the top band's divider run and the
 # standby case: the kit cells' extracted nets give them thousands of equations, which
 # KLU solves in 0.55 to 0.7 of the CPU of the default Sparse solver. The oscillator decks
-# and the out_buf sweep ran no faster on it, the PFD release deck stopped on a time step,
-# and the divider release deck lost its operating point at ff. Its operating point failed
-# without aid where Sparse's had converged (the settling run at every corner, release_open
-# at tt and ff), so every deck that takes it runs with operating point aids.
+# and the out_buf sweep ran no faster on it, and the PFD release deck stopped on a time
+# step. Its operating point failed without aid where Sparse's had converged (the settling
+# run at every corner, release_open at tt and ff), so every deck here that takes it runs
+# with operating point aids; the divider release deck sets KLU itself and starts from
+# source stepping (benches/div_first_count.spice).
 KIT_SOLVER = ".option klu"
 
 
